@@ -1,0 +1,72 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who were given only the requirements and the plan. Each finding below was shown with a failing case, and the plan was fixed. A second set of cases came from a later reading of the plan and the specification, with no simulation. The table keeps every finding with the test or run that covers it. Where the part is not built yet, the row says so and the part stands on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - DHLx1 setup at tt with 5 ps slews was timed from the closing clock edge, at which Q does not switch, so the reference delay moved by the whole offset at each doubling and never settled.
+     - high
+     - Each constraint table names its timing edge, expected output and reference offset. The latch setup is timed from the D edge with the reference inside the open phase, and its hold is a no-change search.
+     - Not built yet. DHLx1 stands on the pending list at every corner.
+   * - 2
+     - ICGx2 setup of ENA falling leaves GCLK low, so the reference had no edge to time, and the hold of ENA falling expected a pulse but was judged as no change.
+     - high
+     - Expected outputs follow what GCLK does: a full pulse for setup of a rising enable and hold of a falling one, no change for the other two.
+     - Not built yet (``unbuilt:arcs:clock_gate``).
+   * - 3
+     - The CI budget counted half the probes and a deck far cheaper than a real probe, and came to 67 to 77 minutes on 2 cores.
+     - high
+     - The maximum step follows the slowest ramp of the run, conditioning uses 5 ps edges, the pushout bracket comes from the capture probes or the neighbour and never from the far offset.
+     - ``doc/time_step.rst`` (step rule), ``make bench`` and its report in ``reports/``, and the CI log, which prints each stage's time and run count.
+   * - 4
+     - A 0.1 ps sweep of the pushout fault from the capture result to the far offset is about 900 runs, and a sweep that used the search's own reference routine would move with the patch.
+     - high
+     - 21 runs over 1 ps either side of the committed result, judged against a reference from a separate far-offset run and separate code.
+     - ``intime7 check-pushout`` and the ``pushout_reference`` fault of ``signoff/fresh.toml``.
+   * - 5
+     - The release library did not fit the stated CPU time: SDFHx2 alone took 29 minutes on 8 cores at the plan's rates.
+     - high
+     - Re-estimated at 16 CPU hours and built one cell at a time.
+     - Not built yet (``unbuilt:release:full_library``). The measured rates are in ``reports/``.
+   * - 6
+     - Three unseen points for every constraint table of the whole library are 396 direct searches, over an hour of CPU in CI.
+     - high
+     - A release run writes every table's unseen points to ``reports/unseen_points.csv``. CI re-runs the sample's points and recomputes every stored row against the committed tables.
+     - ``intime7 unseen`` in CI, and ``tests/test_unseen.py`` with a report that holds a 2.1 ps entry.
+   * - 7
+     - Icarus Verilog runs no timing checks, and the playback mixed the capture and pushout criteria.
+     - high
+     - Probes are classed by the SDF limits and compared with ngspice under the criterion that the tables carry.
+     - Not built yet (``unbuilt:check:verilog_playback``).
+   * - 8
+     - ``write_path_spice`` read capacitor values as missing subcircuits in the kit's nested netlist and wrote an empty deck.
+     - high
+     - ``kit.flatten`` writes each cell with its ``PM_`` subcircuits inlined for ``write_path_spice``.
+     - ``tests/test_kit.py`` compares element counts, net capacitance and a clock-to-output delay of the two copies. The timed-path check is not built yet (``unbuilt:check:timed_paths``).
+   * - 9
+     - The published NBTI coefficient is negative, so the aged PMOS shift reached DELVTRAND with the wrong sign and sped the cell up.
+     - high
+     - Every shift is the positive increase of the threshold magnitude.
+     - Not built yet (``unbuilt:aging:duty_cycle_shift``, ``unbuilt:aging:idvg``, ``unbuilt:fault:stress_on_nmos``).
+   * - 10
+     - ``report_annotated_check`` prints counts and arc names only, and ``read_sdf`` replaces OpenSTA's own values.
+     - medium
+     - OpenSTA's own values are taken with ``write_sdf`` before ``read_sdf``, annotated values with ``report_checks`` after it.
+     - Not built yet (``unbuilt:check:read_sdf``).
+   * - 11
+     - The sequential headers carry no ``max_capacitance``, and the x2 and x4 cells use wider load indices.
+     - medium
+     - The load index and ``max_capacitance`` are read from each cell's own tables in the kit file.
+     - ``tests/test_conventions.py`` checks the three load ranges at every corner.

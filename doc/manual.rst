@@ -1,0 +1,155 @@
+intime7 reference manual
+========================
+
+intime7 characterises the sequential cells of the ASAP7 R-flavour library in ngspice and writes one Liberty library per cell and corner. It simulates the kit's own extracted netlist, so the figures include the kit's parasitics, and every table value comes from the project's own runs. ``signoff run signoff/fresh.toml`` judges the written libraries. The project's own checks cover what signoff leaves open: exact constraint bounds, the pushout reference and, as they are built, SDF, whole timed paths and mapping.
+
+Cells
+-----
+
+Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind, clock edge, output functions and the arcs to measure. The functions were written from the netlist and its behaviour in ngspice, and signoff's logic check drives every input vector against them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Kind
+     - Inputs
+     - Output
+     - Liberty
+     - Status
+   * - DFFHQNx1_ASAP7_75t_R
+     - rising-edge flop
+     - CLK, D
+     - QN
+     - ``ff (IQ, IQN)``, next_state D, QN = IQN
+     - tt
+   * - DFFLQx4, DHLx1, ICGx2, SDFHx2, DFFASRHQNx1
+     - 
+     - 
+     - 
+     - 
+     - not built yet
+
+The kit has no cell named ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the kit's only rising-edge flop with asynchronous set and reset, stands in its place.
+
+Corners and conventions
+-----------------------
+
+Corners, units, thresholds and table templates are read at run time from the header of the flow's sequential RVT Liberty file of each corner (``$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{TT,FF,SS}_nldm_220123.lib``). A header that lacks a unit, a threshold, the operating conditions or one of the two 7x7 templates stops the run with an error that names the file and the missing item. The load index and ``max_capacitance`` of each cell come from that cell's own tables in the same file, because the kit scales the load index with drive strength. Only the indices are read. The kit's ``normalized_driver_waveform`` is not written, so OpenSTA and signoff take inputs as straight ramps, which is what the decks apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model card
+     - VDD (V)
+     - Temperature (C)
+     - Operating conditions
+   * - tt
+     - ``7nm_TT.pm``
+     - 0.70
+     - 25
+     - PVT_0P7V_25C
+   * - ff
+     - ``7nm_FF.pm``
+     - 0.77
+     - 0
+     - PVT_0P77V_0C
+   * - ss
+     - ``7nm_SS.pm``
+     - 0.63
+     - 100
+     - PVT_0P63V_100C
+
+Delay is measured between 50% crossings of input and output, transition between 10% and 90% of the output swing, with ``slew_derate_from_library`` 1.
+
+Netlists
+--------
+
+``intime7/kit.py`` cuts a cell and its ``PM_`` parasitic subcircuits out of ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp`` and rewrites them for ngspice's OSDI devices. Device names take the ``N`` prefix, ``W`` is dropped (BSIM-CMG takes ``nfin``), the ``$`` annotations are removed, ``%`` in subcircuit names becomes ``_`` and continuation lines are joined. Every resistor and capacitor is kept. A flattened copy with the ``PM_`` contents inlined is written for OpenSTA's ``write_path_spice``, which cannot follow the nested subcircuits.
+
+Simulation
+----------
+
+Every measurement is a batch transient deck rendered from ``intime7/decks/transient.sp`` into the run folder of a worker. Each worker of the process pool owns one folder for its life, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. The simulator options (``reltol=1e-3``, trapezoidal integration) are set once in ``intime7/simulation.py``.
+
+The maximum time step is the smallest of three figures:
+
+* 2% of the slowest ramp of the run, but at least 1 ps,
+* 5 ps,
+* a quarter of the fastest ramp of the run.
+
+The last term was added after runs with a 10 ps data edge and a 320 ps clock stopped with "timestep too small" inside the data edge at a 5 ps step. Every deck contains 5 ps conditioning edges, so the step lies between 1 ps and 1.56 ps. The study of this rule is in ``time_step.rst``.
+
+A flop has two stable states and the operating point of the extracted netlist does not converge, so every deck starts with ``uic``, holds the supplies at their corner value from time zero, and applies one conditioning clock cycle with 5 ps edges that stores the opposite of the value to be captured. The output is measured just before the measured event, and the run fails if it is not within 10% of the rail that the stored state gives. The time allowed for the output to settle grows with the load (12 ps per fF at the x1 load scale) and with the ramp.
+
+A failed ngspice run, a missing measurement or a value that cannot be parsed raises an error that names the cell, corner, arc, slews, load and run folder. No default or neighbouring value replaces it. Every result is written as JSON under ``build/results/CELL/CORNER/`` as soon as it is measured, so an interrupted run resumes where it stopped.
+
+Measurements
+------------
+
+Clock-to-output tables
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each table point is one transient. After conditioning, the data input is set long before a first active clock edge, which switches the output one way, and changed again after it, so a second active edge switches it back. Both edges give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The clock stays inactive for at least 100 ps between the two edges, because a shorter gap left the master latch unsettled and moved the second delay by 1.5 ps.
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+Each input is ramped up and down in 20 ps with the cell in a state in which the pin changes no output (for the clock, the data equals the stored value). The charge drawn from the ideal source over each ramp, divided by VDD, gives ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
+
+Constraint searches
+~~~~~~~~~~~~~~~~~~~
+
+A constraint is found by bisection on the offset between the 50% crossings of the constrained and the related pin. Larger offsets are easier: setup is the clock time minus the data time, hold the data time minus the clock time. Setup is measured with the data held long after the edge and hold with the data set long before it. ``rise_constraint`` holds the constrained pin rising, and the table is indexed by the constrained pin's transition (index_1) and the related pin's (index_2). Constraint probes load the output with the cell's first load index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Criterion
+     - A probe passes when
+   * - capture
+     - the output is within 10% of the expected rail at the observe time, four reference delays after the later edge has ended, and stays there to the end of the run
+   * - pushout
+     - it passes capture and its delay from the clock's 50% crossing is at most (1 + p) times the reference delay, p = 0.10 unless ``--pushout`` sets it
+
+The reference delay is taken at a far offset. The offset starts at the sum of both transitions plus 100 ps and is doubled until the delay moves by less than 0.05 ps, at most four times, and the reference run must itself pass capture.
+
+The capture bracket starts from the neighbouring point's result plus and minus 2 ps, extrapolated from two neighbours along the row (or down the first column) where there are two. The first point of a table starts from the far offset and from minus the sum of both transitions less 50 ps. An end that does not fail or pass as expected is moved outward by doubling its distance, at most six times. Bisection stops when the bracket is no wider than 0.1 ps, within 24 probes, and the passing end is reported. A passing probe below a failing one is an error.
+
+The pushout search starts from the capture result. Its passing end is the lowest capture probe that met the pushout bound, else the neighbouring point's pushout result, else the capture result plus 1, 2, 4 ps and so on, doubling up to 64 ps. It never bisects from the far offset. The steps go past the plan's 8 ps because the hold of D falling at 160 ps on D and 20 ps on the clock lies more than 8 ps above its capture result.
+
+The first column of every table is searched first, one table per worker, and then every row of every table runs in parallel, each point starting from its neighbours along the row. The Liberty tables carry the pushout criterion unless ``--criterion capture`` is given. Both criteria stay in the stored results, and every table gets a plot in ``build/plots/CORNER/`` with one panel per point, showing every probe, the reference delay and the bound.
+
+Views
+-----
+
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables and the delay tables. Its first line says that intime7 generated it and gives the command. The committed DFFHQNx1 library at tt was written by ``intime7 characterise --cell DFFHQNx1 --corner tt``.
+
+Own checks
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Command
+     - Method
+     - Bound
+   * - constraints at unseen points
+     - ``intime7 unseen``
+     - for each constraint table, a direct search at (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes and the last one in the last interval of both, against the table's bilinear interpolation
+     - 2 ps, worst point
+   * - stored unseen points
+     - ``intime7 unseen --report``
+     - every committed constraint table must have its rows in ``reports/unseen_points.csv``, and each stored direct value is compared with the committed table interpolated at its slews
+     - 2 ps, every row
+   * - pushout reference
+     - ``intime7 check-pushout``
+     - the product search at one DFFHQNx1 setup point at tt (20 ps on both pins) against a sweep of 0.1 ps steps over 1 ps either side of the committed value, judged with a reference delay from a separate run at a 1000 ps offset
+     - search and committed value within 0.12 ps of the sweep's lowest passing offset
+
+Sign-off
+--------
+
+``signoff/fresh.toml`` includes the locked specification ``signoff/fresh.limits.toml``, adds the committed libraries of each corner, holds the committed DFFHQNx1 library at tt to the one that CI rebuilds (``[[rebuilt]]``), and plants the pushout-reference fault (``tests/faults/pushout_reference.patch``), which ``intime7 check-pushout`` must catch. ``signoff/pending`` lists every part that is not built or not met yet. ``intime7 pending`` prints it and fails when a measured miss of an accuracy check stands on it.

@@ -1,0 +1,17 @@
+* ${title}
+.include "${models}"
+.include "${netlist}"
+.temp ${temperature}
+.option ${options}
+
+vvdd VDD 0 ${vdd}
+vvss VSS 0 0
+${sources}
+
+${instance}
+${loads}
+
+.tran ${step} ${stop} 0 ${max_step} uic
+
+${measures}
+.end

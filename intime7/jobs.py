@@ -1,0 +1,38 @@
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import cells, conventions, kit
+from .measure.flop import Setting
+from .simulation import Runner
+
+_worker = None
+
+
+class Worker:
+    def __init__(self, root, corner, short, step_scale=1.0):
+        self.conventions = conventions.corner(corner)
+        self.cell = cells.load(short)
+        self.load_index = conventions.load_index(self.cell.name, corner)
+        self.setting = Setting(self.cell, self.conventions.nom_voltage, self.load_index[-1])
+        self.runner = Runner(Path(root) / f"worker-{os.getpid()}", self.conventions, kit.rewrite(self.cell.name), step_scale)
+
+
+def start_worker(root, corner, short, step_scale=1.0):
+    global _worker
+    _worker = Worker(root, corner, short, step_scale)
+
+
+def worker():
+    if _worker is None:
+        raise RuntimeError("no worker started in this process")
+    return _worker
+
+
+def core_count():
+    return len(os.sched_getaffinity(0))
+
+
+def pool(root, corner, short, workers=None, step_scale=1.0):
+    return ProcessPoolExecutor(max_workers=workers or core_count(), initializer=start_worker,
+                               initargs=(str(root), corner, short, step_scale))

@@ -1,0 +1,71 @@
+from pathlib import Path
+
+from . import kit
+from .measure.characterise import constraint_table, constraint_tables, delay_tables
+from .views.liberty import write_library
+from .views.plots import plot_table
+
+CRITERIA = ("pushout", "capture")
+
+
+def constraint_timing(result, table, criterion):
+    edge = "rising" if result.cell.clock_edge == "rise" else "falling"
+    return {"related_pin": table.related, "timing_type": f"{table.kind}_{edge}", "template": "constraint_template_7x7"}
+
+
+def cell_view(result, criterion="pushout"):
+    if criterion not in CRITERIA:
+        raise ValueError(f"criterion {criterion} is not one of {', '.join(CRITERIA)}")
+    cell = result.cell
+    liberty = cell.liberty
+    pins = []
+
+    for pin in cell.inputs:
+        capacitance = result.capacitance[pin]
+        entry = {"name": pin, "direction": "input", "rise_capacitance": capacitance["rise"], "fall_capacitance": capacitance["fall"],
+                 "capacitance": (capacitance["rise"] + capacitance["fall"]) / 2, "timing": []}
+        if pin == cell.clock:
+            entry["clock"] = True
+        pins.append(entry)
+
+    # rise and fall constraint of one pin, kind and related pin share a timing group
+    groups = {}
+    for table in constraint_tables(cell):
+        timing = constraint_timing(result, table, criterion)
+        key = (table.pin, timing["timing_type"], table.related)
+        group = groups.setdefault(key, dict(timing, tables={}))
+        group["tables"]["rise_constraint" if table.rising else "fall_constraint"] = constraint_table(result, table.name, criterion)
+    for (pin, _, _), group in groups.items():
+        next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
+
+    slews = result.conventions.templates["delay_template_7x7"].indices[0][:len({key[0] for key in result.delays})]
+    for output in cell.outputs:
+        timing = []
+        for arc in cell.delays:
+            if arc["output"] == output:
+                timing.append({"related_pin": arc["related"], "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
+                               "template": "delay_template_7x7", "tables": delay_tables(result, slews)})
+        pins.append({"name": output, "direction": "output", "function": liberty["functions"][output],
+                     "max_capacitance": result.load_index[-1], "timing": timing})
+
+    sequential = {"group": liberty["group"], "variables": liberty["variables"]}
+    sequential.update({key: liberty[key] for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
+                                                     "clear_preset_var1", "clear_preset_var2") if key in liberty})
+    return {"name": cell.name, "area": kit.cell_area(cell.name), "sequential": sequential, "pg_pins": dict(cell.supplies), "pins": pins}
+
+
+def write(result, folder, command, criterion="pushout"):
+    path = Path(folder) / result.conventions.corner / f"{result.cell.name}.lib"
+    return write_library(path, result.conventions, [cell_view(result, criterion)], command)
+
+
+def plot(result, folder, p):
+    paths = []
+    index_1, index_2 = result.constraint_index
+    for table in constraint_tables(result.cell):
+        path = Path(folder) / result.conventions.corner / f"{result.cell.name}_{table.name}.png"
+        title = f"{result.cell.name} {result.conventions.corner} {table.kind} of {table.pin} {'rising' if table.rising else 'falling'} (p = {p:g})"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        plot_table(path, title, index_1, index_2, result.constraints[table.name])
+        paths.append(path)
+    return paths

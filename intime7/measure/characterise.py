@@ -1,0 +1,208 @@
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import cells, conventions, jobs, kit
+from ..simulation import SimulationError
+from ..tables import Table
+from . import flop
+from .search import PointResult, Probe, SearchError, neighbour_start, search_point
+
+CAPACITANCE_SLEW = 20.0
+
+
+@dataclass
+class ConstraintTable:
+    pin: str
+    related: str
+    kind: str
+    rising: bool
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.kind}_{'rise' if self.rising else 'fall'}"
+
+
+def constraint_tables(cell):
+    return [ConstraintTable(entry["pin"], entry["related"], kind, rising)
+            for entry in cell.constraints for kind in entry["kinds"] for rising in (True, False)]
+
+
+def write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_suffix(".part")
+    part.write_text(json.dumps(data, indent=1))
+    os.replace(part, path)
+
+
+def read_json(path):
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"stored result {path} cannot be read: {error}") from None
+
+
+# worker tasks
+
+def delay_point(folder, slew, load):
+    path = Path(folder) / f"{slew:g}_{load:g}.json"
+    if path.exists():
+        return read_json(path), 0
+    state = jobs.worker()
+    before = state.runner.runs
+    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "CLK to output", "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
+    values = flop.measure_delay(state.runner, state.setting, slew, load, context)
+    write_json(path, values)
+    return values, state.runner.runs - before
+
+
+def capacitance_pin(folder, pin):
+    path = Path(folder) / f"{pin}.json"
+    if path.exists():
+        return read_json(path), 0
+    state = jobs.worker()
+    before = state.runner.runs
+    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{pin} capacitance", "slew": f"{CAPACITANCE_SLEW:g} ps"}
+    values = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, context)
+    write_json(path, values)
+    return values, state.runner.runs - before
+
+
+def probe_runner(state, table, constrained, related):
+    load = state.load_index[0]
+    case = flop.ConstraintCase(table.kind, table.rising, constrained, related, load)
+    context = {"cell": state.cell.name, "corner": state.conventions.corner,
+               "arc": f"{table.kind} {table.pin} {'rise' if table.rising else 'fall'} to {table.related}",
+               "slews": f"{constrained:g}/{related:g} ps", "load": f"{load:g} fF"}
+    reference = {}
+
+    def run(offset):
+        # windows use the reference delay once the first (far) probe has given it
+        delay_for_window = reference.get("delay", 30.0 + 0.5 * related)
+        captured, delay = flop.probe_constraint(state.runner, state.setting, case, offset, delay_for_window, context)
+        if "delay" not in reference and captured and delay is not None:
+            reference["delay"] = delay
+        return Probe(offset, captured, delay, str(state.runner.folder))
+
+    return run, context
+
+
+def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.10):
+    state = jobs.worker()
+    run, context = probe_runner(state, table, constrained, related)
+    try:
+        return search_point(run, constrained + related, p=p, timing_edge=True, start=start, neighbour_pushout=neighbour_pushout)
+    except SearchError as error:
+        raise SearchError(f"{error}: " + ", ".join(f"{k} {v}" for k, v in context.items()) + f", run folder {state.runner.folder}") from None
+
+
+def constraint_point(folder, table, i, j, constrained, related, start, neighbour_pushout, p):
+    path = Path(folder) / f"{i}_{j}.json"
+    if path.exists():
+        return PointResult.from_dict(read_json(path)), 0
+    state = jobs.worker()
+    before = state.runner.runs
+    result = search(table, constrained, related, start, neighbour_pushout, p)
+    write_json(path, result.to_dict())
+    return result, state.runner.runs - before
+
+
+def constraint_line(folder, table, points, index_1, index_2, known, p):
+    done = {key: result for key, result in known.items()}
+    runs = 0
+    for i, j in points:
+        captures = {key: result.capture for key, result in done.items()}
+        pushouts = {key: result.pushout for key, result in done.items() if result.pushout is not None}
+        start = neighbour_start(captures, i, j)
+        neighbour = neighbour_start(pushouts, i, j)
+        result, count = constraint_point(folder, table, i, j, index_1[i], index_2[j], start, neighbour, p)
+        done[(i, j)] = result
+        runs += count
+    return {key: done[key] for key in points}, runs
+
+
+@dataclass
+class Characterisation:
+    cell: object
+    conventions: object
+    load_index: list
+    delays: dict
+    capacitance: dict
+    constraints: dict
+    constraint_index: tuple
+    runs: dict
+
+
+def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=None, log=print):
+    cell = cells.load(short)
+    conv = conventions.corner(corner)
+    load_index = conventions.load_index(cell.name, corner)
+    slews = conv.templates["delay_template_7x7"].indices[0]
+    constraint_index = conv.templates["constraint_template_7x7"].indices
+    if size:
+        slews, load_index = slews[:size], load_index[:size]
+        constraint_index = [index[:size] for index in constraint_index]
+    results = Path(build) / "results" / cell.name / corner
+    runs = {"delay": 0, "capacitance": 0, "constraint": 0}
+
+    with jobs.pool(Path(build) / "runs" / cell.name / corner, corner, short, workers) as pool:
+        capacitance_jobs = {pin: pool.submit(capacitance_pin, results / "capacitance", pin) for pin in cell.inputs}
+        delay_jobs = {(i, j): pool.submit(delay_point, results / "delay", slew, load)
+                      for i, slew in enumerate(slews) for j, load in enumerate(load_index)}
+
+        # first column of every table, then its rows in parallel
+        tables = constraint_tables(cell)
+        rows, columns = len(constraint_index[0]), len(constraint_index[1])
+        firsts = {table.name: pool.submit(constraint_line, results / table.name, table, [(i, 0) for i in range(rows)],
+                                          *constraint_index, {}, p) for table in tables}
+        constraints = {}
+        lines = {}
+        for table in tables:
+            column, count = firsts[table.name].result()
+            runs["constraint"] += count
+            constraints[table.name] = dict(column)
+            for i in range(rows):
+                known = {key: value for key, value in column.items() if key[0] == i}
+                lines[table.name, i] = pool.submit(constraint_line, results / table.name, table,
+                                                   [(i, j) for j in range(1, columns)], *constraint_index, known, p)
+        for (name, i), job in lines.items():
+            row, count = job.result()
+            runs["constraint"] += count
+            constraints[name].update(row)
+        log(f"{cell.name} {corner}: constraint tables done, {runs['constraint']} runs")
+
+        capacitance = {}
+        for pin, job in capacitance_jobs.items():
+            capacitance[pin], count = job.result()
+            runs["capacitance"] += count
+        delays = {}
+        for key, job in delay_jobs.items():
+            delays[key], count = job.result()
+            runs["delay"] += count
+
+    return Characterisation(cell, conv, load_index if not size else load_index, delays, capacitance, constraints,
+                            (list(constraint_index[0]), list(constraint_index[1])), runs)
+
+
+def delay_tables(result, slews):
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    rows, columns = len(slews), len(result.load_index)
+    return {name: Table(list(slews), list(result.load_index), [[result.delays[i, j][name] for j in range(columns)] for i in range(rows)])
+            for name in names}
+
+
+def constraint_table(result, name, criterion):
+    index_1, index_2 = result.constraint_index
+    points = result.constraints[name]
+    values = []
+    for i in range(len(index_1)):
+        row = []
+        for j in range(len(index_2)):
+            point = points[i, j]
+            value = point.pushout if criterion == "pushout" else point.capture
+            if value is None:
+                raise SearchError(f"{name} point {i},{j} has no {criterion} result")
+            row.append(value)
+        values.append(row)
+    return Table(list(index_1), list(index_2), values)

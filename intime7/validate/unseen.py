@@ -1,0 +1,386 @@
+import csv
+import math
+import os
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .. import cells, jobs
+from ..conventions import ConventionsError
+from ..measure.characterise import constraint_tables, search
+from ..simulation import SimulationError
+from ..tables import Table
+from ..views.liberty import find_cell, read_library
+from .interpolate import bilinear
+
+BOUND = 2.0
+PUSHOUT = 0.10
+POINTS = ((7.5, 30.0), (56.0, 113.0), (226.0, 260.0))
+CRITERIA = ("pushout", "capture")
+CONSTRAINTS = {"rise_constraint": "rise", "fall_constraint": "fall"}
+VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+COLUMNS = ["cell", "corner", "table", "timing_type", "constraint", "criterion", "constrained_ps", "related_ps",
+           "direct_ps", "interpolated_ps", "error_ps", "runs"]
+TIMING_TYPE = re.compile(r"^([a-z_]+)_(rising|falling)$")
+
+# stored values carry four decimals, so a row's own error may differ from its difference by rounding only
+STORED_SLACK = 1e-3
+
+
+class UnseenError(Exception):
+    pass
+
+
+@dataclass
+class ConstraintView:
+    cell: str
+    corner: str
+    pin: str
+    related: str
+    timing_type: str
+    constraint: str
+    table: Table
+
+    @property
+    def name(self):
+        kind = TIMING_TYPE.match(self.timing_type)[1]
+        return f"{self.pin}_{kind}_{CONSTRAINTS[self.constraint]}"
+
+    @property
+    def where(self):
+        return f"{self.cell} {self.corner} {self.name}"
+
+
+@dataclass
+class Point:
+    cell: str
+    corner: str
+    table: str
+    timing_type: str
+    constraint: str
+    criterion: str
+    constrained: float
+    related: float
+    direct: float
+    interpolated: float
+    runs: int
+
+    @property
+    def error(self):
+        return self.direct - self.interpolated
+
+    def row(self):
+        return {
+            "cell": self.cell, "corner": self.corner, "table": self.table, "timing_type": self.timing_type,
+            "constraint": self.constraint, "criterion": self.criterion,
+            "constrained_ps": f"{self.constrained:g}", "related_ps": f"{self.related:g}",
+            "direct_ps": f"{self.direct:.4f}", "interpolated_ps": f"{self.interpolated:.4f}",
+            "error_ps": f"{self.error:.4f}", "runs": str(self.runs),
+        }
+
+    def label(self, full=False):
+        name = f"{self.cell} {self.corner} {self.table}" if full else self.table
+        return f"{name} ({self.constrained:g}, {self.related:g}) ps"
+
+    def line(self, full=False):
+        return (f"{self.label(full)} {self.criterion}: direct {self.direct:.3f} ps, interpolated {self.interpolated:.3f} ps, "
+                f"error {self.error:.3f} ps, {self.runs} runs")
+
+
+# points and judgement
+
+def unseen_points(table, where="table"):
+    found = []
+    for constrained, related in POINTS:
+        inside = (table.index_1[0] <= constrained <= table.index_1[-1]
+                  and table.index_2[0] <= related <= table.index_2[-1])
+        if not inside:
+            continue
+        if constrained in table.index_1 or related in table.index_2:
+            raise UnseenError(f"{where}: point ({constrained:g}, {related:g}) ps lies on the table's grid")
+        found.append((constrained, related))
+    if not found:
+        raise UnseenError(f"{where}: no unseen point lies inside {table.index_1[0]:g} to {table.index_1[-1]:g} "
+                          f"by {table.index_2[0]:g} to {table.index_2[-1]:g} ps")
+    return found
+
+
+def worst(points):
+    if not points:
+        raise UnseenError("no point to judge")
+    return max(points, key=lambda point: abs(point.error))
+
+
+def within(point, bound=BOUND):
+    return abs(point.error) <= bound
+
+
+def summary(points, problems, label, what, bound=BOUND, full=False):
+    errors = f", {len(problems)} errors" if problems else ""
+    if not points:
+        return f"{label}: no {what} judged{errors}, bound {bound:g} ps: FAIL", False
+    point = worst(points)
+    passed = within(point, bound) and not problems
+    text = (f"{label}: worst error {point.error:.3f} ps at {point.label(full)} over {len(points)} {what}{errors}, "
+            f"bound {bound:g} ps: {'PASS' if passed else 'FAIL'}")
+    return text, passed
+
+
+# liberty tables
+
+def template_variables(library, name, where):
+    templates = library.find("lu_table_template", name)
+    if len(templates) != 1:
+        raise UnseenError(f"{where}: template {name} is defined {len(templates)} times")
+    attributes = templates[0].attributes
+    return tuple(attributes.get(f"variable_{k}") for k in (1, 2))
+
+
+def constraint_views(path, cell_name, corner):
+    try:
+        library = read_library(path)
+        cell = find_cell(library, cell_name)
+    except ValueError as error:
+        raise UnseenError(str(error)) from None
+    if library.names != [f"{cell_name}_{corner}"]:
+        raise UnseenError(f"{path}: library {library.names} is not {cell_name}_{corner}")
+    unit = library.attributes.get("time_unit")
+    if unit != "1ps":
+        raise UnseenError(f"{path}: time_unit is {unit!r}, not 1ps")
+
+    views = {}
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            for group in timing.groups:
+                if group.kind not in CONSTRAINTS:
+                    continue
+                timing_type = str(timing.attributes.get("timing_type", ""))
+                where = f"{path} line {group.line}: {group.kind} of pin {', '.join(pin.names)} {timing_type}"
+                if len(pin.names) != 1 or not TIMING_TYPE.match(timing_type):
+                    raise UnseenError(f"{where} is not a constraint of one pin at a clock edge")
+                if not isinstance(group.table, Table):
+                    raise UnseenError(f"{where} is not a two-axis table")
+                if not group.names or template_variables(library, group.names[0], where) != VARIABLES:
+                    raise UnseenError(f"{where} does not use a template of {' by '.join(VARIABLES)}")
+                view = ConstraintView(cell_name, corner, pin.names[0], str(timing.attributes.get("related_pin", "")),
+                                      timing_type, group.kind, group.table)
+                if view.name in views:
+                    raise UnseenError(f"{where}: a second table named {view.name}")
+                views[view.name] = view
+    return views
+
+
+def matched_tables(cell, corner, liberty):
+    views = constraint_views(liberty, cell.name, corner)
+    edge = "rising" if cell.clock_edge == "rise" else "falling"
+    pairs, problems = [], []
+    for table in constraint_tables(cell):
+        view = views.pop(table.name, None)
+        expected = (table.related, f"{table.kind}_{edge}", "rise_constraint" if table.rising else "fall_constraint")
+        if view is None:
+            problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {table.pin}, {expected[1]} to {table.related})")
+        elif (view.related, view.timing_type, view.constraint) != expected:
+            problems.append(f"{liberty}: table {table.name} is {view.constraint} {view.timing_type} to {view.related}, "
+                            f"the cell describes {expected[2]} {expected[1]} to {expected[0]}")
+        else:
+            pairs.append((table, view))
+    for name in sorted(views):
+        problems.append(f"{liberty}: table {name} is not in the description of {cell.name}")
+    if problems:
+        raise UnseenError("; ".join(problems))
+    return pairs
+
+
+# direct searches
+
+def direct_point(table, constrained, related, p):
+    state = jobs.worker()
+    before = state.runner.runs
+    result = search(table, constrained, related, None, None, p)
+    return result, state.runner.runs - before
+
+
+def judged_point(view, constrained, related, result, runs, criterion):
+    value = result.pushout if criterion == "pushout" else result.capture
+    if value is None or not math.isfinite(value):
+        raise UnseenError(f"{view.where} ({constrained:g}, {related:g}) ps: the direct search gave no {criterion} result")
+    return Point(view.cell, view.corner, view.name, view.timing_type, view.constraint, criterion, constrained, related,
+                 value, bilinear(view.table, constrained, related), runs)
+
+
+def measure(short, corner, liberty, criterion="pushout", build=Path("build"), workers=None, p=PUSHOUT):
+    if criterion not in CRITERIA:
+        raise UnseenError(f"criterion {criterion} is not one of {', '.join(CRITERIA)}")
+    cell = cells.load(short)
+    pairs = matched_tables(cell, corner, liberty)
+
+    plan, problems = [], []
+    for table, view in pairs:
+        try:
+            plan.extend((table, view, point) for point in unseen_points(view.table, view.where))
+        except UnseenError as error:
+            problems.append(str(error))
+    if not plan:
+        return [], problems
+
+    points = []
+    with jobs.pool(Path(build) / "runs" / cell.name / corner / "unseen", corner, short, workers) as pool:
+        submitted = [(view, point, pool.submit(direct_point, table, *point, p)) for table, view, point in plan]
+        for view, (constrained, related), job in submitted:
+            # any failure of one search is kept as an error of the check, and the other searches still report
+            try:
+                result, runs = job.result()
+                points.append(judged_point(view, constrained, related, result, runs, criterion))
+            except Exception as error:
+                problems.append(f"{view.where} ({constrained:g}, {related:g}) ps: {type(error).__name__}: {error}")
+    return points, problems
+
+
+# report file
+
+def number(text, column, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise UnseenError(f"{where}: {column} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise UnseenError(f"{where}: {column} is {text!r}")
+    return value
+
+
+def parse_row(row, where):
+    if None in row or any(value is None for value in row.values()):
+        raise UnseenError(f"{where}: row does not have the {len(COLUMNS)} fields of the header")
+    for column in COLUMNS[:6]:
+        if not row[column].strip():
+            raise UnseenError(f"{where}: {column} is empty")
+    if row["criterion"] not in CRITERIA:
+        raise UnseenError(f"{where}: criterion {row['criterion']!r} is not one of {', '.join(CRITERIA)}")
+    if row["constraint"] not in CONSTRAINTS:
+        raise UnseenError(f"{where}: constraint {row['constraint']!r} is not one of {', '.join(CONSTRAINTS)}")
+    values = {column: number(row[column], column, where) for column in COLUMNS[6:11]}
+    if not re.fullmatch(r"[0-9]+", row["runs"]):
+        raise UnseenError(f"{where}: runs is {row['runs']!r}, not a count")
+
+    point = Point(row["cell"], row["corner"], row["table"], row["timing_type"], row["constraint"], row["criterion"],
+                  values["constrained_ps"], values["related_ps"], values["direct_ps"], values["interpolated_ps"],
+                  int(row["runs"]))
+    if abs(point.error - values["error_ps"]) > STORED_SLACK:
+        raise UnseenError(f"{where}: error_ps {values['error_ps']:g} is not direct_ps minus interpolated_ps")
+    return point
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise UnseenError(f"{path}: no such report")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != COLUMNS:
+            raise UnseenError(f"{path}: header is {reader.fieldnames}, expected {','.join(COLUMNS)}")
+        return [parse_row(row, f"{path} line {reader.line_num}") for row in reader]
+
+
+def write_csv(path, points):
+    path = Path(path)
+
+    # rows of other cells and corners in an existing report are kept
+    fresh = {(point.cell, point.corner) for point in points}
+    kept = [row for row in read_rows(path) if (row.cell, row.corner) not in fresh] if path.exists() else []
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_suffix(".part")
+    with part.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(point.row() for point in kept + list(points))
+    os.replace(part, path)
+    return path
+
+
+def check_report(report, folder, criterion="pushout"):
+    folder = Path(folder)
+    files = sorted(folder.glob("*/*.lib"))
+    if not files:
+        raise UnseenError(f"{folder}: holds no Liberty file of the form CORNER/CELL.lib")
+    rows = read_rows(report)
+
+    views, expected, problems = {}, {}, []
+    for path in files:
+        for name, view in constraint_views(path, path.stem, path.parent.name).items():
+            key = (view.cell, view.corner, name)
+            views[key] = view
+            try:
+                expected[key] = unseen_points(view.table, view.where)
+            except UnseenError as error:
+                problems.append(str(error))
+
+    found = {}
+    for row in rows:
+        key = (row.cell, row.corner, row.table)
+        point = (row.constrained, row.related)
+        view = views.get(key)
+        if view is None:
+            problems.append(f"stale row {row.label(True)}: no committed Liberty file holds this table")
+            continue
+        if (row.timing_type, row.constraint) != (view.timing_type, view.constraint):
+            problems.append(f"row {row.label(True)} names {row.constraint} {row.timing_type}, "
+                            f"the committed table is {view.constraint} {view.timing_type}")
+        if row.criterion != criterion:
+            problems.append(f"row {row.label(True)} was searched under {row.criterion}, the library carries {criterion}")
+        if point not in expected.get(key, []):
+            problems.append(f"stale row {row.label(True)}: not one of the table's unseen points")
+            continue
+        if point in found.setdefault(key, {}):
+            problems.append(f"row {row.label(True)} appears twice")
+            continue
+        found[key][point] = row
+
+    points = []
+    for key, view in views.items():
+        for point in expected.get(key, []):
+            row = found.get(key, {}).get(point)
+            if row is None:
+                problems.append(f"missing row: {view.where} ({point[0]:g}, {point[1]:g}) ps")
+                continue
+            points.append(replace(row, interpolated=bilinear(view.table, *point)))
+    return points, problems
+
+
+# command
+
+def main(options, log=print):
+    report = getattr(options, "report", None)
+    label, what, full = ("unseen report", "rows", True) if report else ("unseen points", "points", False)
+    try:
+        if report:
+            if options.cell or options.liberty:
+                raise UnseenError("--report reads a stored report against --library and takes neither --cell nor --liberty")
+            points, problems = check_report(report, options.library, options.criterion)
+        else:
+            missing = [flag for flag, value in (("--cell", options.cell), ("--corner", options.corner),
+                                                ("--liberty", options.liberty)) if not value]
+            if missing:
+                raise UnseenError(f"needs {', '.join(missing)} (or --report)")
+            points, problems = measure(options.cell, options.corner, options.liberty, options.criterion,
+                                       Path(options.build), options.workers)
+    except (UnseenError, SimulationError, ConventionsError, cells.CellError) as error:
+        points, problems = [], [str(error)]
+
+    for point in points:
+        log(point.line(full))
+    for problem in problems:
+        log(f"error: {problem}")
+
+    if not report and points and not problems:
+        cell = points[0].cell
+        out = Path(options.csv) if options.csv else Path(options.build) / "unseen" / f"{cell}_{options.corner}.csv"
+        try:
+            log(f"wrote {write_csv(out, points)}")
+        except UnseenError as error:
+            log(f"error: {error}")
+            problems.append(str(error))
+
+    text, passed = summary(points, problems, label, what, BOUND, full)
+    log(text)
+    return 0 if passed else 1

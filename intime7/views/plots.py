@@ -1,0 +1,78 @@
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
+from matplotlib.ticker import NullLocator
+
+from intime7.measure.search import PointResult
+
+FIGURE_SIZE = (14, 14)
+DPI = 60
+LINEAR_SPAN = 20.0
+
+
+def _panel(axes, result):
+    delays = [item.probe.delay for item in result.probes if item.probe.delay is not None]
+    levels = list(delays)
+    if result.reference_delay is not None:
+        levels += [result.reference_delay, (1 + result.p) * result.reference_delay]
+    if levels:
+        low, high = min(levels), max(levels)
+        margin = 0.1 * (high - low) or 1.0
+        bottom, top = low - margin, high + margin
+    else:
+        bottom, top = 0.0, 1.0
+    axes.set_ylim(bottom, top)
+
+    # probes without a delay sit on the floor of the panel
+    for captured, marker, colour, size in ((True, "o", "tab:blue", 3), (False, "x", "tab:red", 4)):
+        chosen = [item.probe for item in result.probes if item.probe.captured == captured]
+        offsets = [probe.offset for probe in chosen]
+        levels = [probe.delay if probe.delay is not None else bottom for probe in chosen]
+        axes.plot(offsets, levels, marker, color=colour, markersize=size, clip_on=False)
+
+    if result.reference_delay is not None:
+        axes.axhline(result.reference_delay, color="grey", linestyle="--", linewidth=0.8)
+        axes.axhline((1 + result.p) * result.reference_delay, color="tab:orange", linestyle=":", linewidth=0.8)
+    axes.axvline(result.capture, color="tab:green", linewidth=0.8)
+    if result.pushout is not None:
+        axes.axvline(result.pushout, color="tab:purple", linewidth=0.8)
+
+    # symlog keeps the bisection near the limit readable beside the far reference probes
+    axes.set_xscale("symlog", linthresh=LINEAR_SPAN)
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.tick_params(labelsize=6)
+
+
+def plot_table(path, title, index_1, index_2, results):
+    for i in range(len(index_1)):
+        for j in range(len(index_2)):
+            if (i, j) not in results:
+                raise ValueError(f"{title} has no result for point ({i}, {j})")
+            if not isinstance(results[(i, j)], PointResult):
+                raise TypeError(f"{title} point ({i}, {j}) holds {type(results[(i, j)]).__name__}, not a PointResult")
+    extra = set(results) - {(i, j) for i in range(len(index_1)) for j in range(len(index_2))}
+    if extra:
+        raise ValueError(f"{title} has results outside its {len(index_1)} by {len(index_2)} table: {sorted(extra)}")
+
+    figure = Figure(figsize=FIGURE_SIZE)
+    FigureCanvasAgg(figure)
+    grid = figure.subplots(len(index_1), len(index_2), squeeze=False)
+    for i, first in enumerate(index_1):
+        for j, second in enumerate(index_2):
+            axes = grid[i][j]
+            _panel(axes, results[(i, j)])
+            axes.set_title(f"{first:g} / {second:g}", fontsize=7)
+
+    # legend
+    handles = [
+        Line2D([], [], marker="o", color="tab:blue", linestyle="", label="captured"),
+        Line2D([], [], marker="x", color="tab:red", linestyle="", label="not captured"),
+        Line2D([], [], color="grey", linestyle="--", label="reference delay"),
+        Line2D([], [], color="tab:orange", linestyle=":", label="pushout bound"),
+        Line2D([], [], color="tab:green", label="capture"),
+        Line2D([], [], color="tab:purple", label="pushout"),
+    ]
+    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=9)
+    figure.suptitle(f"{title}  (offset ps against delay ps)", fontsize=11)
+    figure.subplots_adjust(left=0.04, right=0.98, bottom=0.06, top=0.94, wspace=0.25, hspace=0.35)
+    figure.savefig(path, dpi=DPI)

@@ -1,0 +1,56 @@
+import math
+
+import pytest
+
+from intime7.measure.search import Probe, search_point
+from intime7.views.plots import plot_table
+
+INDEX_1 = [5.0, 20.0]
+INDEX_2 = [5.0, 40.0]
+
+
+def flop(setup, timing_edge=True):
+    def run(offset):
+        captured = offset >= setup
+        delay = 20.0 + 30.0 * math.exp(-(offset - setup) / 2.0) if captured and timing_edge else None
+        return Probe(offset, captured, delay)
+    return run
+
+
+def table(timing_edge=True):
+    results = {}
+    for i, first in enumerate(INDEX_1):
+        for j, second in enumerate(INDEX_2):
+            results[(i, j)] = search_point(
+                flop(10.0 + 0.2 * first - 0.1 * second, timing_edge), first + second, timing_edge=timing_edge
+            )
+    return results
+
+
+def test_plot_writes_png(tmp_path):
+    path = tmp_path / "setup_rising.png"
+    plot_table(path, "DFFHQNx1 D setup_rising", INDEX_1, INDEX_2, table())
+    data = path.read_bytes()
+    assert data.startswith(b"\x89PNG")
+    assert len(data) > 1000
+
+
+def test_plot_without_timing_edge(tmp_path):
+    path = tmp_path / "hold.png"
+    plot_table(path, "no change table", INDEX_1, INDEX_2, table(timing_edge=False))
+    assert path.read_bytes().startswith(b"\x89PNG")
+
+
+def test_plot_missing_point(tmp_path):
+    results = table()
+    del results[(1, 0)]
+    with pytest.raises(ValueError, match=r"no result for point \(1, 0\)"):
+        plot_table(tmp_path / "missing.png", "setup_rising", INDEX_1, INDEX_2, results)
+    assert not (tmp_path / "missing.png").exists()
+
+
+def test_plot_garbled_point(tmp_path):
+    results = table()
+    results[(0, 1)] = results[(0, 1)].to_dict()
+    with pytest.raises(TypeError, match="not a PointResult"):
+        plot_table(tmp_path / "garbled.png", "setup_rising", INDEX_1, INDEX_2, results)

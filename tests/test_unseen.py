@@ -1,0 +1,418 @@
+import argparse
+import shutil
+from pathlib import Path
+
+import pytest
+
+from intime7 import cells, cli
+from intime7.conventions import Conventions
+from intime7.measure.search import PointResult
+from intime7.tables import Table, Template
+from intime7.validate import unseen
+from intime7.validate.unseen import Point, UnseenError
+from intime7.views.liberty import write_library
+
+CASES = Path(__file__).parent / "cases"
+DFF = "DFFHQNx1_ASAP7_75t_R"
+SLEWS = [5, 10, 20, 40, 80, 160, 320]
+
+# bilinear surfaces, so the table's interpolation equals the surface at every point
+SURFACES = {
+    ("setup_rising", "rise_constraint"): (10.0, 0.05, 0.02, 0.0001),
+    ("setup_rising", "fall_constraint"): (12.0, 0.04, 0.03, 0.0002),
+    ("hold_rising", "rise_constraint"): (-4.0, 0.01, -0.02, 0.0001),
+    ("hold_rising", "fall_constraint"): (-3.0, -0.01, 0.01, -0.0001),
+    ("recovery_rising", "rise_constraint"): (8.0, 0.02, 0.01, 0.0001),
+    ("recovery_rising", "fall_constraint"): (9.0, 0.03, 0.01, 0.0001),
+}
+
+
+# made-up inputs
+
+def conventions(corner="tt"):
+    thresholds = {}
+    for edge in ["rise", "fall"]:
+        thresholds[f"input_threshold_pct_{edge}"] = 50
+        thresholds[f"output_threshold_pct_{edge}"] = 50
+        thresholds[f"slew_lower_threshold_pct_{edge}"] = 10
+        thresholds[f"slew_upper_threshold_pct_{edge}"] = 90
+    thresholds["slew_derate_from_library"] = 1
+    return Conventions(
+        corner=corner,
+        library_path="platforms/asap7/lib/NLDM/header.lib",
+        library_name="header_tt",
+        nom_process=1,
+        nom_voltage=0.7,
+        nom_temperature=25,
+        operating_conditions="PVT_0P7V_25C",
+        units={
+            "time_unit": "1ps", "voltage_unit": "1V", "current_unit": "1mA", "leakage_power_unit": "1pW",
+            "pulling_resistance_unit": "1kohm", "capacitive_load_unit": (1, "ff"),
+        },
+        thresholds=thresholds,
+        voltage_map={"VDD": 0.7, "VSS": 0},
+        templates={
+            "constraint_template_7x7": Template("constraint_template_7x7", ["constrained_pin_transition", "related_pin_transition"], [SLEWS, SLEWS]),
+        },
+        default_max_transition=320,
+        attributes={"delay_model": "table_lookup"},
+    )
+
+
+def surface(timing_type, constraint, shift=0.0, index=SLEWS):
+    a, b, c, d = SURFACES[timing_type, constraint]
+    return Table(list(index), list(index), [[a + shift + b * x + c * y + d * x * y for y in index] for x in index])
+
+
+def flop(kinds=("setup", "hold"), shifts=None, index=SLEWS):
+    shifts = shifts or {}
+    timing = []
+    for kind in kinds:
+        timing_type = f"{kind}_rising"
+        tables = {constraint: surface(timing_type, constraint, shifts.get((timing_type, constraint), 0.0), index)
+                  for constraint in ("rise_constraint", "fall_constraint")}
+        timing.append({"related_pin": "CLK", "timing_type": timing_type, "template": "constraint_template_7x7", "tables": tables})
+    return {
+        "name": DFF, "area": 0.2916,
+        "sequential": {"group": "ff", "variables": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"},
+        "pg_pins": {"VDD": "primary_power", "VSS": "primary_ground"},
+        "pins": [
+            {"name": "CLK", "direction": "input", "clock": True, "capacitance": 0.5},
+            {"name": "D", "direction": "input", "capacitance": 0.6, "timing": timing},
+            {"name": "QN", "direction": "output", "function": "IQN"},
+        ],
+    }
+
+
+def library(folder, cell=None, corner="tt"):
+    path = Path(folder) / "liberty" / corner / f"{DFF}.lib"
+    write_library(path, conventions(corner), [cell or flop()], "intime7 characterise --cell DFFHQNx1 --corner tt")
+    return path
+
+
+def point(error, table="D_setup_rise", constrained=7.5, related=30.0, interpolated=10.0):
+    return Point(DFF, "tt", table, "setup_rising", "rise_constraint", "pushout", constrained, related,
+                 interpolated + error, interpolated, 15)
+
+
+def run(arguments, capsys):
+    code = cli.main(arguments)
+    lines = capsys.readouterr().out.splitlines()
+    return code, lines
+
+
+# point list
+
+def test_three_points_off_grid_on_the_full_table():
+    table = surface("setup_rising", "rise_constraint")
+    points = unseen.unseen_points(table)
+    assert len(points) == 3
+    for constrained, related in points:
+        assert SLEWS[0] < constrained < SLEWS[-1] and SLEWS[0] < related < SLEWS[-1]
+        assert constrained not in SLEWS and related not in SLEWS
+
+
+def test_one_point_in_the_last_interval_of_both_axes():
+    points = unseen.unseen_points(surface("setup_rising", "rise_constraint"))
+    last = [(c, r) for c, r in points if SLEWS[-2] < c < SLEWS[-1] and SLEWS[-2] < r < SLEWS[-1]]
+    assert last == [(226.0, 260.0)]
+
+
+def test_smaller_table_keeps_only_points_inside():
+    assert unseen.unseen_points(surface("setup_rising", "rise_constraint", index=SLEWS[:4])) == [(7.5, 30.0)]
+    assert unseen.unseen_points(surface("setup_rising", "rise_constraint", index=SLEWS[:6])) == [(7.5, 30.0), (56.0, 113.0)]
+
+
+def test_table_with_no_point_inside_is_an_error():
+    with pytest.raises(UnseenError, match="no unseen point"):
+        unseen.unseen_points(surface("setup_rising", "rise_constraint", index=SLEWS[:2]))
+
+
+def test_point_on_the_grid_is_an_error():
+    table = Table([5, 56, 320], [5, 30, 320], [[0, 0, 0], [0, 0, 0], [0, 0, 0]])
+    with pytest.raises(UnseenError, match="on the table's grid"):
+        unseen.unseen_points(table)
+
+
+# judgement
+
+def test_error_is_direct_minus_interpolated():
+    assert point(-1.5).error == pytest.approx(-1.5)
+    assert point(0.75, interpolated=-3.0).direct == pytest.approx(-2.25)
+
+
+def test_bound_is_inclusive():
+    assert unseen.within(point(2.0))
+    assert not unseen.within(point(2.01))
+    assert unseen.within(point(-2.0))
+    assert not unseen.within(point(-2.01))
+
+
+def test_worst_of_unequal_errors_in_both_orders():
+    small, large = point(0.4, constrained=7.5), point(1.6, constrained=56.0)
+    assert unseen.worst([small, large]) is large
+    assert unseen.worst([large, small]) is large
+
+
+def test_worst_takes_the_magnitude_of_negative_errors():
+    positive, negative = point(1.2, constrained=7.5), point(-1.9, constrained=56.0)
+    assert unseen.worst([positive, negative]) is negative
+    assert unseen.worst([negative, positive]) is negative
+    low, lower = point(-0.3, constrained=7.5), point(-2.5, constrained=56.0)
+    assert unseen.worst([low, lower]) is lower
+    assert unseen.worst([lower, low]) is lower
+
+
+def test_summary_passes_at_the_bound_and_fails_past_it():
+    text, passed = unseen.summary([point(0.5), point(2.0, constrained=56.0)], [], "unseen points", "points")
+    assert passed
+    assert text == "unseen points: worst error 2.000 ps at D_setup_rise (56, 30) ps over 2 points, bound 2 ps: PASS"
+    text, passed = unseen.summary([point(-2.01), point(0.5, constrained=56.0)], [], "unseen points", "points")
+    assert not passed
+    assert text.endswith("bound 2 ps: FAIL")
+    assert "worst error -2.010 ps at D_setup_rise (7.5, 30) ps" in text
+
+
+def test_summary_fails_with_an_error_or_no_point():
+    text, passed = unseen.summary([point(0.1)], ["D_hold_rise (7.5, 30) ps: search failed"], "unseen points", "points")
+    assert not passed and text.endswith("1 errors, bound 2 ps: FAIL")
+    text, passed = unseen.summary([], [], "unseen points", "points")
+    assert not passed and text.endswith("FAIL")
+    with pytest.raises(UnseenError):
+        unseen.worst([])
+
+
+def test_direct_value_follows_the_criterion(tmp_path):
+    views = unseen.constraint_views(library(tmp_path), DFF, "tt")
+    view = views["D_setup_rise"]
+    result = PointResult(capture=9.0, pushout=13.0, reference_delay=30.0, far_offset=500.0, p=0.1)
+    pushout = unseen.judged_point(view, 56.0, 113.0, result, 17, "pushout")
+    capture = unseen.judged_point(view, 56.0, 113.0, result, 17, "capture")
+    assert pushout.direct == 13.0 and capture.direct == 9.0
+    assert pushout.interpolated == pytest.approx(15.6928, abs=1e-9)
+    assert pushout.error == pytest.approx(13.0 - 15.6928, abs=1e-9)
+    assert (pushout.table, pushout.timing_type, pushout.constraint, pushout.runs) == ("D_setup_rise", "setup_rising", "rise_constraint", 17)
+
+
+def test_missing_pushout_result_is_an_error(tmp_path):
+    view = unseen.constraint_views(library(tmp_path), DFF, "tt")["D_hold_fall"]
+    result = PointResult(capture=-3.0, pushout=None, reference_delay=None, far_offset=500.0, p=0.1)
+    with pytest.raises(UnseenError, match="no pushout result"):
+        unseen.judged_point(view, 7.5, 30.0, result, 12, "pushout")
+
+
+# liberty tables against the cell
+
+def test_tables_match_the_cell_description(tmp_path):
+    pairs = unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path))
+    assert [table.name for table, view in pairs] == ["D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall"]
+    assert all(table.name == view.name for table, view in pairs)
+
+
+def test_missing_table_is_named(tmp_path):
+    with pytest.raises(UnseenError, match="no table D_hold_rise.*no table D_hold_fall"):
+        unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(kinds=("setup",))))
+
+
+def test_extra_table_is_an_error(tmp_path):
+    with pytest.raises(UnseenError, match="D_recovery_rise is not in the description"):
+        unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(kinds=("setup", "hold", "recovery"))))
+
+
+def test_library_of_another_corner_is_an_error(tmp_path):
+    path = library(tmp_path, corner="ss")
+    with pytest.raises(UnseenError, match="is not DFFHQNx1_ASAP7_75t_R_tt"):
+        unseen.matched_tables(cells.load("DFFHQNx1"), "tt", path)
+
+
+def test_missing_and_garbled_liberty_are_errors(tmp_path):
+    with pytest.raises(UnseenError, match="no such file"):
+        unseen.constraint_views(tmp_path / "none.lib", DFF, "tt")
+    path = library(tmp_path)
+    path.write_text(path.read_text().replace('"12.355, 12.51', '"12.355, 1x.51', 1))
+    with pytest.raises(UnseenError, match="not a number"):
+        unseen.constraint_views(path, DFF, "tt")
+
+
+def test_swapped_template_axes_are_an_error(tmp_path):
+    path = library(tmp_path)
+    text = path.read_text()
+    swapped = (text.replace("variable_1 : constrained_pin_transition", "variable_1 : related_pin_transition", 1)
+               .replace("variable_2 : related_pin_transition", "variable_2 : constrained_pin_transition", 1))
+    assert swapped != text
+    path.write_text(swapped)
+    with pytest.raises(UnseenError, match="does not use a template"):
+        unseen.constraint_views(path, DFF, "tt")
+
+
+# report file
+
+def test_report_that_agrees_with_the_library_passes(tmp_path):
+    library(tmp_path)
+    points, problems = unseen.check_report(CASES / "unseen_good.csv", tmp_path / "liberty")
+    assert problems == []
+    assert len(points) == 12
+    worst = unseen.worst(points)
+    assert (worst.table, worst.constrained, worst.related) == ("D_setup_rise", 226.0, 260.0)
+    assert worst.error == pytest.approx(1.95, abs=1e-6)
+
+
+def test_report_with_an_entry_over_the_bound_fails(tmp_path):
+    library(tmp_path)
+    points, problems = unseen.check_report(CASES / "unseen_over.csv", tmp_path / "liberty")
+    assert problems == []
+    worst = unseen.worst(points)
+    assert (worst.table, worst.constrained) == ("D_hold_fall", 56.0)
+    assert worst.error == pytest.approx(2.1, abs=1e-6)
+    assert unseen.summary(points, problems, "unseen report", "rows", full=True)[1] is False
+
+
+def test_report_with_a_missing_row_fails(tmp_path):
+    library(tmp_path)
+    points, problems = unseen.check_report(CASES / "unseen_missing_row.csv", tmp_path / "liberty")
+    assert problems == [f"missing row: {DFF} tt D_hold_rise (226, 260) ps"]
+    assert len(points) == 11
+
+
+def test_report_with_a_stale_row_fails(tmp_path):
+    library(tmp_path)
+    points, problems = unseen.check_report(CASES / "unseen_stale_row.csv", tmp_path / "liberty")
+    assert len(problems) == 1
+    assert problems[0].startswith(f"stale row {DFF} tt D_recovery_rise (7.5, 30) ps")
+
+
+def test_report_row_at_another_point_is_stale(tmp_path):
+    library(tmp_path)
+    report = tmp_path / "moved.csv"
+    report.write_text((CASES / "unseen_good.csv").read_text().replace("D_hold_rise,hold_rising,rise_constraint,pushout,56,", "D_hold_rise,hold_rising,rise_constraint,pushout,60,"))
+    points, problems = unseen.check_report(report, tmp_path / "liberty")
+    assert any("D_hold_rise (60, 113) ps: not one of the table's unseen points" in problem for problem in problems)
+    assert f"missing row: {DFF} tt D_hold_rise (56, 113) ps" in problems
+
+
+def test_report_row_twice_fails(tmp_path):
+    library(tmp_path)
+    lines = (CASES / "unseen_good.csv").read_text().splitlines()
+    report = tmp_path / "twice.csv"
+    report.write_text("\n".join(lines + [lines[3]]) + "\n")
+    points, problems = unseen.check_report(report, tmp_path / "liberty")
+    assert problems == [f"row {DFF} tt D_setup_rise (226, 260) ps appears twice"]
+
+
+def test_report_of_another_criterion_fails(tmp_path):
+    library(tmp_path)
+    points, problems = unseen.check_report(CASES / "unseen_good.csv", tmp_path / "liberty", criterion="capture")
+    assert len(problems) == 12 and all("searched under pushout" in problem for problem in problems)
+
+
+def test_changed_table_is_judged_by_its_new_values(tmp_path):
+    # the stored error of 2.1 ps at D_hold_fall (56, 113) shrinks to 1.6 ps once the table rises by 0.5 ps
+    library(tmp_path, flop(shifts={("hold_rising", "fall_constraint"): 0.5}))
+    points, problems = unseen.check_report(CASES / "unseen_over.csv", tmp_path / "liberty")
+    assert problems == []
+    moved = next(row for row in points if (row.table, row.constrained) == ("D_hold_fall", 56.0))
+    assert moved.interpolated == pytest.approx(-3.0628 + 0.5, abs=1e-6)
+    assert moved.error == pytest.approx(1.6, abs=1e-6)
+    assert unseen.worst(points).error == pytest.approx(1.95, abs=1e-6)
+    assert unseen.summary(points, problems, "unseen report", "rows")[1] is True
+
+    # the stored error of 1.95 ps at D_setup_rise (226, 260) grows to 2.05 ps once the table falls by 0.1 ps
+    library(tmp_path, flop(shifts={("setup_rising", "rise_constraint"): -0.1}))
+    points, problems = unseen.check_report(CASES / "unseen_good.csv", tmp_path / "liberty")
+    assert problems == []
+    assert unseen.worst(points).error == pytest.approx(2.05, abs=1e-6)
+    assert unseen.summary(points, problems, "unseen report", "rows")[1] is False
+
+
+@pytest.mark.parametrize("name, message", [
+    ("unseen_not_a_number.csv", "direct_ps is '16.3x1', not a number"),
+    ("unseen_short_row.csv", "line 6: row does not have the 12 fields"),
+    ("unseen_no_runs_column.csv", "header is"),
+    ("unseen_none.csv", "no such report"),
+])
+def test_garbled_or_missing_report_fails(tmp_path, name, message):
+    library(tmp_path)
+    with pytest.raises(UnseenError, match=message):
+        unseen.check_report(CASES / name, tmp_path / "liberty")
+
+
+def test_row_whose_error_is_not_its_difference_fails(tmp_path):
+    library(tmp_path)
+    report = tmp_path / "error.csv"
+    report.write_text((CASES / "unseen_good.csv").read_text().replace(",0.4200,17", ",0.5200,17"))
+    with pytest.raises(UnseenError, match="error_ps 0.52 is not direct_ps minus interpolated_ps"):
+        unseen.check_report(report, tmp_path / "liberty")
+
+
+def test_folder_without_liberty_fails(tmp_path):
+    (tmp_path / "liberty" / "tt").mkdir(parents=True)
+    with pytest.raises(UnseenError, match="holds no Liberty file"):
+        unseen.check_report(CASES / "unseen_good.csv", tmp_path / "liberty")
+
+
+def test_written_report_reads_back_and_keeps_other_cells(tmp_path):
+    report = tmp_path / "reports" / "unseen_points.csv"
+    shutil.copy(CASES / "unseen_good.csv", tmp_path / "old.csv")
+    other = Point("DFFLQx4_ASAP7_75t_R", "tt", "D_setup_fall", "setup_falling", "fall_constraint", "pushout",
+                  7.5, 30.0, 11.25, 10.5, 14)
+    unseen.write_csv(report, [other])
+    unseen.write_csv(report, unseen.read_rows(tmp_path / "old.csv"))
+    rows = unseen.read_rows(report)
+    assert len(rows) == 13
+    assert rows[0] == other
+    assert rows[1:] == unseen.read_rows(CASES / "unseen_good.csv")
+
+    fresh = point(0.25)
+    unseen.write_csv(report, [fresh])
+    assert unseen.read_rows(report) == [other, fresh]
+
+
+def test_garbled_existing_report_is_not_overwritten(tmp_path):
+    report = tmp_path / "unseen_points.csv"
+    shutil.copy(CASES / "unseen_not_a_number.csv", report)
+    with pytest.raises(UnseenError, match="not a number"):
+        unseen.write_csv(report, [point(0.25)])
+    assert report.read_text() == (CASES / "unseen_not_a_number.csv").read_text()
+
+
+# command
+
+def test_command_passes_a_report_that_agrees(tmp_path, capsys):
+    library(tmp_path)
+    code, lines = run(["unseen", "--report", str(CASES / "unseen_good.csv"), "--library", str(tmp_path / "liberty")], capsys)
+    assert code == 0
+    assert len(lines) == 13
+    assert lines[-1] == (f"unseen report: worst error 1.950 ps at {DFF} tt D_setup_rise (226, 260) ps over 12 rows, "
+                         "bound 2 ps: PASS")
+
+
+@pytest.mark.parametrize("name", ["unseen_over.csv", "unseen_missing_row.csv", "unseen_stale_row.csv",
+                                  "unseen_not_a_number.csv", "unseen_none.csv"])
+def test_command_fails_a_bad_report(tmp_path, capsys, name):
+    library(tmp_path)
+    code, lines = run(["unseen", "--report", str(CASES / name), "--library", str(tmp_path / "liberty")], capsys)
+    assert code == 1
+    assert lines[-1].startswith("unseen report:") and lines[-1].endswith("bound 2 ps: FAIL")
+
+
+def test_command_fails_without_a_liberty_file(tmp_path, capsys):
+    code, lines = run(["unseen", "--cell", "DFFHQNx1", "--corner", "tt", "--liberty", str(tmp_path / "none.lib"),
+                       "--build", str(tmp_path / "build")], capsys)
+    assert code == 1
+    assert not (tmp_path / "build").exists()
+
+
+def test_command_fails_on_a_table_with_no_point_inside(tmp_path, capsys):
+    path = library(tmp_path, flop(index=SLEWS[:2]))
+    code, lines = run(["unseen", "--cell", "DFFHQNx1", "--corner", "tt", "--liberty", str(path),
+                       "--build", str(tmp_path / "build")], capsys)
+    assert code == 1
+    assert sum("no unseen point lies inside 5 to 10 by 5 to 10 ps" in line for line in lines) == 4
+    assert lines[-1] == "unseen points: no points judged, 4 errors, bound 2 ps: FAIL"
+
+
+def test_command_needs_a_cell_or_a_report(capsys):
+    options = argparse.Namespace(report=None, cell=None, corner="tt", liberty=None, criterion="pushout",
+                                 csv=None, workers=None, build="build", library="liberty")
+    assert unseen.main(options) == 1
+    assert "needs --cell, --liberty" in capsys.readouterr().out

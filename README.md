@@ -1,0 +1,41 @@
+# intime7
+
+intime7 characterises the ASAP7 R-flavour sequential cells in ngspice and writes their timing views. Every cell is simulated from the kit's own extracted netlist (`$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp`) through the compiled BSIM-CMG model `bsimcmg.osdi`, at the kit's TT, FF and SS model corners. Units, thresholds, corners and table templates are read from the headers of the flow's sequential RVT Liberty files in `$FLOW_HOME/platforms/asap7/lib/NLDM/`, and every number in a written view comes from the project's own ngspice runs.
+
+## Set-up
+
+| Command | What it does |
+|---|---|
+| `make library` | installs the package and characterises every described target cell at the three corners with the local cores |
+| `make test` | installs the package and runs the tests |
+
+`make library` builds what exists and prints which target cells have no description yet. The written Liberty goes to `liberty/CORNER/CELL.lib`, and the plots of every constraint search to `build/plots/`.
+
+## Tools
+
+The project needs these tools on the PATH. A missing tool stops a run with a message that names it.
+
+| Tool | Use |
+|---|---|
+| ngspice (with OSDI) | every simulation |
+| OpenSTA (`sta`) | reads every written Liberty file |
+| Yosys | reads and maps with the written libraries |
+| Icarus Verilog | plays back the Verilog models |
+| `signoff` | the project's sign-off: `signoff run signoff/fresh.toml` |
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which `intime7 pending` prints.
+
+## Cells
+
+The requested cells were checked against the kit netlist. The kit has no cell named ASYNC_DFFHx1. Its only rising-edge flop with asynchronous set and reset is DFFASRHQNx1_ASAP7_75t_R, which stands in its place and is reported under its kit name.
+
+| Requested | Kit cell | Status |
+|---|---|---|
+| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt |
+| DFFLQx4 | DFFLQx4_ASAP7_75t_R | not built yet |
+| DHLx1 | DHLx1_ASAP7_75t_R | not built yet |
+| ICGx2 | ICGx2_ASAP7_75t_R | not built yet |
+| SDFHx2 | SDFHx2_ASAP7_75t_R | not built yet |
+| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | not built yet |
+
+The reference manual is in `doc/`.
