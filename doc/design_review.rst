@@ -70,3 +70,38 @@ First review
      - medium
      - The load index and ``max_capacitance`` are read from each cell's own tables in the kit file.
      - ``tests/test_conventions.py`` checks the three load ranges at every corner.
+
+Second reading of the plan
+--------------------------
+
+These cases came from a reading of the plan and the specification, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 320 ps slews on D and CLK and a 50 ps D-to-Q delay, the DHLx1 setup reference puts D's 50% point 100 ps before CLK's, when CLK has already fallen to 75% of VDD, so the reference delay is pushed out and the setup table is optimistic. The row has no settling test.
+     - high
+     - The whole D ramp lies in the fully open phase, and the high time is doubled until the reference delay settles to 0.05 ps.
+     - Not built yet. The rule is in ``manual.rst`` and the case is ``miss:review:latch_setup_reference``.
+   * - 2
+     - A stored unseen-point row of 0.8 ps still passes CI after the latch search is changed and its table moves by 6 ps, because nothing ties the row to the table values it judged.
+     - high
+     - The report stores the slews and the direct value of each point, and CI interpolates the committed table at those slews and recomputes the error.
+     - ``intime7 unseen --report`` in CI, and ``tests/test_unseen.py`` (a table moved away from its stored direct value fails).
+   * - 3
+     - With setup 12 ps and hold -6 ps, D changing 3 ps before CLK lies outside the window and the transistor flop keeps the old D, but a model that samples D at the clock edge takes the new one.
+     - high
+     - ``$setuphold`` and ``$recrem`` get delayed signals that drive the behaviour, and the playback includes probes beyond negative limits.
+     - Not built yet. The rule is in ``manual.rst`` and the case is ``miss:review:verilog_negative_limits``.
+   * - 4
+     - The last transition interval is 160 to 320 ps, so a change of 0.1 ps/ps in the slope of setup against transition uses up the 2 ps bound, and the plan's only answer to a miss was to leave the cell out.
+     - medium
+     - Each table carries its own index values, and a missed interval gains an index value.
+     - Tables carry their own indices in the writer and reader (``tests/test_liberty.py``). The refinement is not built yet (``miss:review:grid_refinement``). On the DFFHQNx1 library at tt the worst unseen error is 0.87 ps, at (226, 260) ps of the hold of D falling, so no table needs a point yet.

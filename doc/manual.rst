@@ -153,3 +153,20 @@ Sign-off
 --------
 
 ``signoff/fresh.toml`` includes the locked specification ``signoff/fresh.limits.toml``, adds the committed libraries of each corner, holds the committed DFFHQNx1 library at tt to the one that CI rebuilds (``[[rebuilt]]``), and plants the pushout-reference fault (``tests/faults/pushout_reference.patch``), which ``intime7 check-pushout`` must catch. ``signoff/pending`` lists every part that is not built or not met yet. ``intime7 pending`` prints it and fails when a measured miss of an accuracy check stands on it.
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from the review cases in ``design_review.rst`` and bind the parts when they are built. Each part stands on ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Rule
+   * - DHLx1 setup reference
+     - The whole D ramp lies inside the fully open phase, with CLK at its rail, and the high time is doubled until the reference delay moves by less than 0.05 ps, at most four times, as the far offset of a flop is.
+   * - Verilog model
+     - ``$setuphold`` and ``$recrem`` carry delayed reference and data signals, and the behaviour is driven by the delayed signals, so negative limits capture the right data. The Icarus playback applies the same delays in its testbench and includes probes beyond each negative limit.
+   * - Table refinement
+     - A constraint table whose unseen point misses gains an index value in that interval, the new row or column is measured and the check is run again. The added runs count in the budget.

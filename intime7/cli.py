@@ -90,9 +90,11 @@ def step_study(options, arguments):
     from .validate import timestep
 
     tools("ngspice")
-    given = {name: getattr(options, name) for name in ("fraction", "floor", "ceiling") if getattr(options, name) is not None}
+    names = ("fraction", "floor", "ceiling", "edge_fraction")
+    given = {name: getattr(options, name) for name in names if getattr(options, name) is not None}
     rule = timestep.Rule(**given)
-    rows = timestep.study(rule, options.width, options.workers, Path(options.build))
+    width = timestep.WIDTH if options.width is None else options.width
+    rows = timestep.study(rule, width, options.workers, Path(options.build))
     print(timestep.render(rows))
     bad = timestep.failures(rows)
     print(f"step study: {command_line(arguments)}: " + (f"FAIL ({len(bad)} of {len(rows)} rows)" if bad else "PASS"))
@@ -159,7 +161,9 @@ def main(argv=None):
     study.add_argument("--fraction", type=float, help="maximum step as a fraction of the slowest ramp (default from the product rule)")
     study.add_argument("--floor", type=float, help="least maximum step in ps (default from the product rule)")
     study.add_argument("--ceiling", type=float, help="greatest maximum step in ps (default from the product rule)")
-    study.add_argument("--width", type=float, default=0.01, help="bracket width of the study's searches in ps")
+    study.add_argument("--edge-fraction", type=float,
+                       help="greatest maximum step as a fraction of the fastest ramp (default from the product rule)")
+    study.add_argument("--width", type=float, help="bracket width of the study's searches in ps (default 0.01)")
     study.add_argument("--workers", type=int, default=4)
     study.add_argument("--build", default="build/step_study")
     study.set_defaults(handler=step_study)

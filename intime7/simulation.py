@@ -31,6 +31,9 @@ def require_tool(name):
 
 
 def max_step(slowest_slew, fastest_slew=None):
+    for slew in (slowest_slew, fastest_slew):
+        if slew is not None and not (math.isfinite(slew) and slew > 0):
+            raise SimulationError(f"ramp of {slew} ps cannot set a time step")
     step = min(STEP_CEILING, max(STEP_FLOOR, STEP_FRACTION * slowest_slew / RAMP_SPAN))
     if fastest_slew is not None:
         step = min(step, EDGE_FRACTION * fastest_slew / RAMP_SPAN)
@@ -151,7 +154,7 @@ class Runner:
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(\s|$)")
 _FAILED = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\s.*failed!", re.I)
 _FATAL = re.compile(r"^\s*(error(?!: measure)|fatal)|timestep too small|simulation\(s\) aborted|no such command|"
-                    r"unable to open|undefined parameter|too (few|many) parameters", re.I)
+                    r"unable to open|undefined parameter|too (few|many) parameters|is not a valid .* line, ignored", re.I)
 
 
 def parse(stdout, stderr):

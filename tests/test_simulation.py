@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -43,7 +44,7 @@ def sample(name):
 def rc_deck(measures, context=None):
     signals = {"in": Signal(0, [Edge(RC_EDGE, True, RC_SLEW)])}
     return Deck(title="rc low-pass", cell="rcnet", ports=["in", "out"], signals=signals, loads={}, stop=400.0,
-                measures=measures, slowest=RC_SLEW, context=context or {"case": "rc low-pass"})
+                measures=measures, context=context or {"case": "rc low-pass"})
 
 
 @pytest.fixture(scope="module")
@@ -108,6 +109,7 @@ def test_edge_before_time_zero_fails(time, fails):
 # maximum step
 def test_step_rule_constants():
     assert (simulation.STEP_FRACTION, simulation.STEP_FLOOR, simulation.STEP_CEILING) == (0.02, 1.0, 5.0)
+    assert simulation.EDGE_FRACTION == 0.25
 
 
 # the rule leaves the floor at 40 ps and reaches the ceiling at 200 ps
@@ -118,6 +120,26 @@ def test_step_rule_constants():
 ])
 def test_max_step(slew, step):
     assert max_step(slew) == pytest.approx(step, abs=1e-9)
+
+
+# the fastest ramp caps the step at 5 ps when it is 16 ps, and at the floor when it is 3.2 ps
+@pytest.mark.parametrize("slowest, fastest, step", [
+    (320.0, 320.0, 5.0), (320.0, 16.1, 5.0), (320.0, 16.0, 5.0), (320.0, 15.9, 4.96875),
+    (320.0, 5.0, 1.5625), (80.0, 5.0, 1.5625), (80.0, 8.0, 2.0), (40.0, 5.0, 1.0),
+    (40.0, 3.3, 1.0), (40.0, 3.2, 1.0), (40.0, 3.1, 0.96875), (5.0, 320.0, 1.0),
+])
+def test_max_step_with_the_fastest_ramp(slowest, fastest, step):
+    assert max_step(slowest, fastest) == pytest.approx(step, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale, step", [(1.0, "1.562p"), (0.5, "0.7812p")])
+@pytest.mark.parametrize("slews", [(5.0, 320.0), (320.0, 5.0)])
+def test_rendered_step_follows_both_ramps(tmp_path, tt, scale, step, slews):
+    deck = rc_deck([])
+    deck.signals["in"].edges = [Edge(300.0, True, slews[0]), Edge(800.0, False, slews[1])]
+    text = Runner(tmp_path / "render", tt, RC_NETLIST, scale).render(deck, "render").read_text()
+    tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
+    assert (tran[1], tran[4]) == (step, step)
 
 
 @pytest.mark.parametrize("slew", [None, "40"])
@@ -272,7 +294,7 @@ def test_missing_measurement_names_the_run_folder(tmp_path, tt):
     ".subckt rcnet in out\nr1 in out 1k\nr2 out\nc1 out 0 20f\n.ends rcnet\n",
 ])
 def test_deck_with_a_syntax_error_fails(tmp_path, tt, netlist):
-    with pytest.raises(SimulationError, match=f"run folder {tmp_path / 'bad'}"):
+    with pytest.raises(SimulationError, match=rf"^ngspice failed .*run folder {re.escape(str(tmp_path / 'bad'))}$"):
         Runner(tmp_path / "bad", tt, netlist).run(rc_deck([".meas tran out_cross when v(out)=0.35 rise=1"]))
 
 

@@ -35,12 +35,14 @@ def conditioned(setting, stored):
     return {cell.clock: clock, cell.data: data}
 
 
-def output_measures(setting, name, output, rising, after, prefix):
+def output_measures(setting, edge, output, rising, after, prefix):
+    # the delay is measured from the edge's own time, because ngspice prints six digits and an absolute
+    # crossing after 1 ns would keep only 0.01 ps
     half = setting.vdd / 2
     low, high = 0.1 * setting.vdd, 0.9 * setting.vdd
     way = "rise" if rising else "fall"
     first, second = (low, high) if rising else (high, low)
-    return [f".meas tran {prefix}cross when v({output})={half:.6g} {way}=1 td={after:.4f}p",
+    return [f".meas tran {prefix}delay trig at={edge:.6f}p targ v({output}) val={half:.6g} {way}=1 td={after:.4f}p",
             f".meas tran {prefix}slew trig v({output}) val={first:.6g} {way}=1 td={after:.4f}p "
             f"targ v({output}) val={second:.6g} {way}=1 td={after:.4f}p"]
 
@@ -79,8 +81,8 @@ def delay_deck(setting, slew, load, context):
     pre_first = first - ramp / 2 - 1
     pre_second = second - ramp / 2 - 1
     measures = [level_measure("before_first", output, pre_first), level_measure("before_second", output, pre_second)]
-    measures += output_measures(setting, "first", output, captured_one == 1, pre_first, "first_")
-    measures += output_measures(setting, "second", output, captured_one == 0, pre_second, "second_")
+    measures += output_measures(setting, first, output, captured_one == 1, pre_first, "first_")
+    measures += output_measures(setting, second, output, captured_one == 0, pre_second, "second_")
     deck = Deck(title=f"{cell.name} {context.get('arc', '')} delay", cell=cell.name, ports=cell.ports, signals=signals,
                 loads={output: load}, stop=stop, measures=measures, context=context)
     return deck, first, second, captured_one
@@ -92,8 +94,8 @@ def measure_delay(runner, setting, slew, load, context):
     output = next(iter(setting.cell.outputs))
     check_level(values, "before_first", 1 - captured_one, setting, context, runner.folder)
     check_level(values, "before_second", captured_one, setting, context, runner.folder)
-    first_delay = values["first_cross"] * 1e12 - first
-    second_delay = values["second_cross"] * 1e12 - second
+    first_delay = values["first_delay"] * 1e12
+    second_delay = values["second_delay"] * 1e12
     first_slew = values["first_slew"] * 1e12
     second_slew = values["second_slew"] * 1e12
     if captured_one == 1:
@@ -145,7 +147,7 @@ def constraint_deck(setting, case, offset, reference_delay, context):
     measures = [level_measure("before", output, pre), level_measure("observed", output, observe),
                 f".meas tran highest max v({output}) from={observe:.4f}p to={stop:.4f}p",
                 f".meas tran lowest min v({output}) from={observe:.4f}p to={stop:.4f}p",
-                output_measures(setting, "", output, expected == 1, pre, "")[0]]
+                output_measures(setting, edge, output, expected == 1, pre, "")[0]]
     deck = Deck(title=f"{cell.name} {case.kind} probe", cell=cell.name, ports=cell.ports, signals=signals,
                 loads={output: case.load}, stop=stop, measures=measures,
                 context=context)
@@ -155,12 +157,12 @@ def constraint_deck(setting, case, offset, reference_delay, context):
 def probe_constraint(runner, setting, case, offset, reference_delay, context):
     context = dict(context, offset=f"{offset:.4f} ps")
     deck, edge, expected, before = constraint_deck(setting, case, offset, reference_delay, context)
-    values = runner.run(deck, "constraint", optional=("cross",))
+    values = runner.run(deck, "constraint", optional=("delay",))
     check_level(values, "before", before, setting, context, runner.folder)
     target = expected * setting.vdd
     band = RAIL_BAND * setting.vdd
     captured = all(abs(values[name] - target) <= band for name in ("observed", "highest", "lowest"))
-    delay = values["cross"] * 1e12 - edge if "cross" in values else None
+    delay = values["delay"] * 1e12 if "delay" in values else None
     return captured, delay
 
 

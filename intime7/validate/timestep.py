@@ -32,17 +32,19 @@ class Rule:
     fraction: float = simulation.STEP_FRACTION
     floor: float = simulation.STEP_FLOOR
     ceiling: float = simulation.STEP_CEILING
+    edge_fraction: float = simulation.EDGE_FRACTION
 
     def check(self):
-        for name in ("fraction", "floor", "ceiling"):
+        for name in ("fraction", "floor", "ceiling", "edge_fraction"):
             value = getattr(self, name)
             if not math.isfinite(value) or value <= 0:
-                raise ValueError(f"step {name} {value!r} is not a positive number")
+                raise ValueError(f"step {name.replace('_', ' ')} {value!r} is not a positive number")
         if self.ceiling < self.floor:
             raise ValueError(f"step ceiling {self.ceiling:g} ps is below the floor {self.floor:g} ps")
 
     def describe(self):
-        return f"fraction {self.fraction:g}, floor {self.floor:g} ps, ceiling {self.ceiling:g} ps"
+        return (f"fraction {self.fraction:g}, floor {self.floor:g} ps, ceiling {self.ceiling:g} ps, "
+                f"edge fraction {self.edge_fraction:g}")
 
 
 @dataclass
@@ -50,7 +52,7 @@ class Row:
     quantity: str
     point: str
     bound: float
-    step: float = None
+    steps: dict = field(default_factory=dict)
     values: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)
     errors: list = field(default_factory=list)
@@ -70,6 +72,7 @@ class Row:
 
 def start_worker(root, rule, width):
     simulation.STEP_FRACTION, simulation.STEP_FLOOR, simulation.STEP_CEILING = rule.fraction, rule.floor, rule.ceiling
+    simulation.EDGE_FRACTION = rule.edge_fraction
     search.WIDTH = width
     jobs.start_worker(root, CORNER, CELL)
 
@@ -79,6 +82,15 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+# every probe of a search has the same edges, so the last deck written gives the step of them all
+def deck_step(path):
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".tran":
+            return float(words[4].removesuffix("p"))
+    raise simulation.SimulationError(f"deck {path} has no .tran line")
+
+
 def delay_run(slew, load, scale):
     state = jobs.worker()
     state.runner.step_scale = scale
@@ -86,8 +98,7 @@ def delay_run(slew, load, scale):
                "load": f"{load:g} fF", "step scale": f"{scale:g}"}
     before, started = state.runner.runs, child_seconds()
     values = flop.measure_delay(state.runner, state.setting, slew, load, context)
-    step = simulation.max_step(max(slew, flop.FAST))
-    return values, state.runner.runs - before, child_seconds() - started, step
+    return values, state.runner.runs - before, child_seconds() - started, deck_step(state.runner.folder / "delay.sp")
 
 
 def constraint_run(kind, constrained, related, scale):
@@ -99,8 +110,7 @@ def constraint_run(kind, constrained, related, scale):
     if result.pushout is None:
         raise search.SearchError(f"{kind} search at {constrained:g}/{related:g} ps gave no pushout result")
     values = {"capture": result.capture, "pushout": result.pushout}
-    step = simulation.max_step(max(constrained, related))
-    return values, state.runner.runs - before, child_seconds() - started, step
+    return values, state.runner.runs - before, child_seconds() - started, deck_step(state.runner.folder / "constraint.sp")
 
 
 # study
@@ -160,7 +170,7 @@ def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_s
                 row = rows[job.point, name]
                 row.values[job.scale] = values[key]
                 row.seconds[job.scale] = seconds / count
-                row.step = step
+                row.steps[job.scale] = step
 
     counts = ", ".join(f"scale {scale:g} {count}" for scale, count in sorted(runs.items(), reverse=True))
     log(f"step study {CELL} {CORNER}: {rule.describe()}, search width {width:g} ps; "
@@ -169,24 +179,24 @@ def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_s
 
 
 def number(value, digits=3):
-    return "" if value is None else f"{value:.{digits}f}"
+    return "" if value is None else f"{round(value, digits) + 0.0:.{digits}f}"
 
 
 def render(rows):
     scales = SCALES + (FINE_SCALE,)
-    heads = (["Quantity", "Point", "Step", *(f"At {scale:g}" for scale in scales), "Halving", "Next",
+    heads = (["Quantity", "Point", "Step 1", *(f"At {scale:g}" for scale in scales), "Halving", "Next",
               *(f"CPU {scale:g}" for scale in scales), "Bound", "Result"])
     lines = []
     for row in rows:
         result = "ERROR" if row.errors else ("PASS" if row.passed else "FAIL")
-        lines.append([row.quantity, row.point, number(row.step, 2), *(number(row.values.get(scale)) for scale in scales),
+        lines.append([row.quantity, row.point, number(row.steps.get(SCALES[0])), *(number(row.values.get(scale)) for scale in scales),
                       number(row.change(*SCALES)), number(row.change(SCALES[-1], FINE_SCALE)),
                       *(number(row.seconds.get(scale), 2) for scale in scales), f"{row.bound:g}", result])
     widths = [max(len(text) for text in column) for column in zip(heads, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    table = [rule, "  ".join(text.ljust(width) for text, width in zip(heads, widths)).rstrip(), rule]
+    border = "  ".join("=" * width for width in widths)
+    table = [border, "  ".join(text.ljust(width) for text, width in zip(heads, widths)).rstrip(), border]
     table += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in lines]
-    table.append(rule)
+    table.append(border)
     errors = [f"{row.quantity} at {row.point}, {error}" for row in rows for error in row.errors]
     return "\n".join(table + errors)
 
