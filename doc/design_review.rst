@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who were given only the requirements and the plan. Each finding below was shown with a failing case, and the plan was fixed. A second set of cases came from a later reading of the plan and the specification, with no simulation. The table keeps every finding with the test or run that covers it. Where the part is not built yet, the row says so and the part stands on ``signoff/pending``.
+The architecture was reviewed before any design work by reviewers who were given only the requirements and the architecture. Each finding below was shown with a failing case, and the architecture was fixed. A second set of cases came from a later reading of the architecture and the specification, with no simulation, and a third review worked cases through the changes made while the first cell was built. The table keeps every finding with the test or run that covers it. Where the part is not built yet, the row says so and the part stands on ``signoff/pending``.
 
 First review
 ------------
@@ -36,7 +36,7 @@ First review
      - 21 runs over 1 ps either side of the committed result, judged against a reference from a separate far-offset run and separate code.
      - ``intime7 check-pushout`` and the ``pushout_reference`` fault of ``signoff/fresh.toml``.
    * - 5
-     - The release library did not fit the stated CPU time: SDFHx2 alone took 29 minutes on 8 cores at the plan's rates.
+     - The release library did not fit the stated CPU time: SDFHx2 alone took 29 minutes on 8 cores at the architecture's rates.
      - high
      - Re-estimated at 16 CPU hours and built one cell at a time.
      - Not built yet (``unbuilt:release:full_library``). The measured rates are in ``reports/``.
@@ -71,10 +71,10 @@ First review
      - The load index and ``max_capacitance`` are read from each cell's own tables in the kit file.
      - ``tests/test_conventions.py`` checks the three load ranges at every corner.
 
-Second reading of the plan
---------------------------
+Second reading of the architecture
+----------------------------------
 
-These cases came from a reading of the plan and the specification, with no simulation.
+These cases came from a reading of the architecture and the specification, with no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,47 @@ These cases came from a reading of the plan and the specification, with no simul
      - ``$setuphold`` and ``$recrem`` get delayed signals that drive the behaviour, and the playback includes probes beyond negative limits.
      - Not built yet. The rule is in ``manual.rst`` and the case is ``miss:review:verilog_negative_limits``.
    * - 4
-     - The last transition interval is 160 to 320 ps, so a change of 0.1 ps/ps in the slope of setup against transition uses up the 2 ps bound, and the plan's only answer to a miss was to leave the cell out.
+     - The last transition interval is 160 to 320 ps, so a change of 0.1 ps/ps in the slope of setup against transition uses up the 2 ps bound, and the architecture's only answer to a miss was to leave the cell out.
      - medium
      - Each table carries its own index values, and a missed interval gains an index value.
      - Tables carry their own indices in the writer and reader (``tests/test_liberty.py``). The refinement is not built yet (``miss:review:grid_refinement``). On the DFFHQNx1 library at tt the worst unseen error is 0.87 ps, at (226, 260) ps of the hold of D falling, so no table needs a point yet.
+
+Review of the changes made for the first cell
+---------------------------------------------
+
+Building DFFHQNx1 at tt changed the architecture in five places: the maximum step is also capped by a quarter of the fastest ramp of the run, the pushout search steps beyond 8 ps, the clock stays inactive for 100 ps between the two edges of a delay deck, constraint probes load the output with the first load index, and the simulator options are fixed. One reviewer, given the requirements, the architecture and these changes, worked cases through them with short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss the fixed windows of the delay deck were too short: at 5 ps and 0.72 fF the second edge's delay and transition were missing, and at 46.08 fF both transitions were.
+     - high
+     - Windows grow with load and ramp, an edge starts only once the output is within 1% of its rail, and a point whose output has not settled is run again with doubled windows, at most twice.
+     - ``tests/test_delay_windows.py``. The four table corners at tt, ff and ss all completed with these rules.
+   * - 2
+     - At ss the far-offset reference of setup of D rising at 5/5 ps moves by 0.06 to 0.10 ps at every doubling up to 1760 ps, so every such point stops with an error. The delay depends on how long D was held before the clock, and the same drift is 0.08 ps at tt.
+     - high
+     - None yet. The ss corner is not characterised.
+     - ``miss:review:ss_data_hold_drift``, and the expected failure of the ss case in ``tests/test_delay_windows.py`` (cell_fall moves 0.067 ps when the windows double).
+   * - 3
+     - The sample took 3,139 constraint runs (median 16 and worst 25 a point), and a whole search costs 0.95 s a run because the far-offset reference probes are long decks, against the 0.6 s that the bench took from short probes. With an aged sample at the same rate CI would take about 64 minutes on 2 cores.
+     - high
+     - ``make bench`` now times whole searches, reference probes included, and CI prints the CPU time of the sample. Sharing the reference down a column is not done, because the reference moves with the data's hold time (finding 2).
+     - ``reports/bench.rst``, and ``miss:budget:runs_per_constraint``. The aged sample is not built yet.
+   * - 4
+     - At tt, 5 ps and 46.08 fF, QN was 0.686 V (2% short of the rail) before the first edge, and ``cell_fall`` read 210.87 ps against 215.77 ps with doubled waits.
+     - medium
+     - The settling rule of finding 1.
+     - ``tests/test_delay_windows.py`` (doubling the windows moves no delay by 0.05 ps at tt, 5 ps, 46.08 fF).
+   * - 5
+     - At ff, halving the 1 ps step moves ``rise_transition`` at 5 ps and 0.72 fF by 0.054 ps, over the 0.05 ps rule, and the step study runs at tt only.
+     - low
+     - None yet. The ff corner is not characterised.
+     - ``miss:review:ff_step_rule``.

@@ -71,7 +71,7 @@ Netlists
 Simulation
 ----------
 
-Every measurement is a batch transient deck rendered from ``intime7/decks/transient.sp`` into the run folder of a worker. Each worker of the process pool owns one folder for its life, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. The simulator options (``reltol=1e-3``, trapezoidal integration) are set once in ``intime7/simulation.py``.
+Every measurement is a batch transient deck rendered from ``intime7/decks/transient.sp`` into the run folder of a worker. Each worker of the process pool owns one folder for its life, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. The simulator options are set once in ``intime7/simulation.py``: trapezoidal integration, ``reltol=1e-3`` and ``abstol=1e-11``. The current tolerance is ten times ngspice's default because at 1 pA Newton stalled on a settled 46 fF output (ff, 5 ps clock: 12,927 steps in 161 s against 3,895 steps in 3.6 s at 10 pA, with delays equal to 0.001 ps).
 
 The maximum time step is the smallest of three figures:
 
@@ -81,7 +81,7 @@ The maximum time step is the smallest of three figures:
 
 The last term was added after runs with a 10 ps data edge and a 320 ps clock stopped with "timestep too small" inside the data edge at a 5 ps step. Every deck contains 5 ps conditioning edges, so the step lies between 1 ps and 1.56 ps. The study of this rule is in ``time_step.rst``.
 
-A flop has two stable states and the operating point of the extracted netlist does not converge, so every deck starts with ``uic``, holds the supplies at their corner value from time zero, and applies one conditioning clock cycle with 5 ps edges that stores the opposite of the value to be captured. The output is measured just before the measured event, and the run fails if it is not within 10% of the rail that the stored state gives. The time allowed for the output to settle grows with the load (12 ps per fF at the x1 load scale) and with the ramp.
+A flop has two stable states and the operating point of the extracted netlist does not converge, so every deck starts with ``uic``, holds the supplies at their corner value from time zero, and applies one conditioning clock cycle with 5 ps edges that stores the opposite of the value to be captured. The output is measured just before the measured event, and a constraint probe fails if it is not within 10% of the rail that the stored state gives. Delays are measured from the edge's own time, because ngspice prints measurements to six digits and an absolute crossing after 1 ns would keep only 0.01 ps.
 
 A failed ngspice run, a missing measurement or a value that cannot be parsed raises an error that names the cell, corner, arc, slews, load and run folder. No default or neighbouring value replaces it. Every result is written as JSON under ``build/results/CELL/CORNER/`` as soon as it is measured, so an interrupted run resumes where it stopped.
 
@@ -91,7 +91,7 @@ Measurements
 Clock-to-output tables
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each table point is one transient. After conditioning, the data input is set long before a first active clock edge, which switches the output one way, and changed again after it, so a second active edge switches it back. Both edges give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The clock stays inactive for at least 100 ps between the two edges, because a shorter gap left the master latch unsettled and moved the second delay by 1.5 ps.
+Each table point is one transient. After conditioning, the data input is set long before a first active clock edge, which switches the output one way, and changed again after it, so a second active edge switches it back. Both edges give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The clock stays inactive for at least 100 ps between the two edges, because a shorter gap left the master latch unsettled and moved the second delay by 1.5 ps. The time allowed after each edge is 60 ps plus the ramp plus 25 ps per fF of load at the x1 load scale, and an edge is only applied once the output is within 1% of its rail. An output still 2% short at 46 fF read ``cell_fall`` 4.9 ps low. When the output has not settled, or an edge falls outside the run, the windows are doubled, at most twice, and the point then fails with an error.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -117,7 +117,7 @@ The reference delay is taken at a far offset. The offset starts at the sum of bo
 
 The capture bracket starts from the neighbouring point's result plus and minus 2 ps, extrapolated from two neighbours along the row (or down the first column) where there are two. The first point of a table starts from the far offset and from minus the sum of both transitions less 50 ps. An end that does not fail or pass as expected is moved outward by doubling its distance, at most six times. Bisection stops when the bracket is no wider than 0.1 ps, within 24 probes, and the passing end is reported. A passing probe below a failing one is an error.
 
-The pushout search starts from the capture result. Its passing end is the lowest capture probe that met the pushout bound, else the neighbouring point's pushout result, else the capture result plus 1, 2, 4 ps and so on, doubling up to 64 ps. It never bisects from the far offset. The steps go past the plan's 8 ps because the hold of D falling at 160 ps on D and 20 ps on the clock lies more than 8 ps above its capture result.
+The pushout search starts from the capture result. Its passing end is the lowest capture probe that met the pushout bound, else the neighbouring point's pushout result, else the capture result plus 1, 2, 4 ps and so on, doubling up to 64 ps. It never bisects from the far offset. Steps beyond 8 ps are needed because the pushout result of the hold of D falling lies 8.65 ps above its capture result at 160 ps on D and 20 ps on the clock, and 11.19 ps above it at 320 ps and 20 ps.
 
 The first column of every table is searched first, one table per worker, and then every row of every table runs in parallel, each point starting from its neighbours along the row. The Liberty tables carry the pushout criterion unless ``--criterion capture`` is given. Both criteria stay in the stored results, and every table gets a plot in ``build/plots/CORNER/`` with one panel per point, showing every probe, the reference delay and the bound.
 

@@ -61,43 +61,43 @@ The product search stops when its bracket is 0.1 ps wide, which is as wide as th
 Figures
 -------
 
-Made with ``intime7 step-study`` (4 workers, 270 runs, 174 s wall):
+Made with ``intime7 step-study`` at the commit that holds this file (4 workers, 275 runs, 112 s wall):
 
-===============  ===========  ======  =======  =======  =======  =======  =====  =====  =======  ========  =====  ======
-Quantity         Point        Step 1  At 1     At 0.5   At 0.25  Halving  Next   CPU 1  CPU 0.5  CPU 0.25  Bound  Result
-===============  ===========  ======  =======  =======  =======  =======  =====  =====  =======  ========  =====  ======
-cell_rise        5 / 0.72     1.000   48.903   48.915            0.012           0.76   1.25               0.05   PASS
-rise_transition  5 / 0.72     1.000   18.478   18.442            -0.036          0.76   1.25               0.05   PASS
-cell_fall        5 / 0.72     1.000   48.169   48.187            0.018           0.76   1.25               0.05   PASS
-fall_transition  5 / 0.72     1.000   19.675   19.650            -0.025          0.76   1.25               0.05   PASS
-cell_rise        20 / 2.88    1.000   66.695   66.691            -0.004          0.95   2.05               0.05   PASS
-rise_transition  20 / 2.88    1.000   38.140   38.124            -0.017          0.95   2.05               0.05   PASS
-cell_fall        20 / 2.88    1.000   66.953   66.952            -0.001          0.95   2.05               0.05   PASS
-fall_transition  20 / 2.88    1.000   36.423   36.403            -0.020          0.95   2.05               0.05   PASS
-cell_rise        80 / 11.52   1.562   119.052  119.034           -0.018          1.03   3.29               0.05   PASS
-rise_transition  80 / 11.52   1.562   111.002  110.993           -0.009          1.03   3.29               0.05   PASS
-cell_fall        80 / 11.52   1.562   116.205  116.197           -0.008          1.03   3.29               0.05   PASS
-fall_transition  80 / 11.52   1.562   92.355   92.342            -0.013          1.03   3.29               0.05   PASS
-cell_rise        320 / 46.08  1.562   288.860  288.850  288.850  -0.010   0.000  4.45   11.35    17.78     0.05   PASS
-rise_transition  320 / 46.08  1.562   413.039  413.038  413.038  -0.001   0.000  4.45   11.35    17.78     0.05   PASS
-cell_fall        320 / 46.08  1.562   264.960  264.960  264.960  0.000    0.000  4.45   11.35    17.78     0.05   PASS
-fall_transition  320 / 46.08  1.562   326.417  326.415  326.415  -0.002   0.000  4.45   11.35    17.78     0.05   PASS
-setup capture    5 / 5        1.000   6.573    6.573             0.000           0.65   1.18               0.1    PASS
-setup pushout    5 / 5        1.000   10.000   10.009            0.009           0.65   1.18               0.1    PASS
-setup capture    40 / 40      1.000   7.491    7.484             -0.007          0.73   1.51               0.1    PASS
-setup pushout    40 / 40      1.000   9.390    9.383             -0.007          0.73   1.51               0.1    PASS
-setup capture    320 / 320    1.562   8.414    8.414    8.414    0.000    0.000  1.85   2.89     5.73      0.1    PASS
-setup pushout    320 / 320    1.562   9.465    9.457    9.457    -0.008   0.000  1.85   2.89     5.73      0.1    PASS
-hold capture     20 / 20      1.000   -2.141   -2.107            0.034           0.67   1.28               0.1    PASS
-hold pushout     20 / 20      1.000   -1.367   -1.328            0.040           0.67   1.28               0.1    PASS
-===============  ===========  ======  =======  =======  =======  =======  =====  =====  =======  ========  =====  ======
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
+Quantity         Point        Step 1  At 1     At 0.5   At 0.25  Halving  Next    CPU 1  CPU 0.5  CPU 0.25  Bound  Result
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
+cell_rise        5 / 0.72     1.000   48.903   48.915            0.012            0.80   1.41               0.05   PASS
+rise_transition  5 / 0.72     1.000   18.478   18.442            -0.036           0.80   1.41               0.05   PASS
+cell_fall        5 / 0.72     1.000   48.174   48.192            0.018            0.80   1.41               0.05   PASS
+fall_transition  5 / 0.72     1.000   19.673   19.648            -0.025           0.80   1.41               0.05   PASS
+cell_rise        20 / 2.88    1.000   66.695   66.691            -0.005           1.03   1.92               0.05   PASS
+rise_transition  20 / 2.88    1.000   38.140   38.124            -0.017           1.03   1.92               0.05   PASS
+cell_fall        20 / 2.88    1.000   66.950   66.948            -0.002           1.03   1.92               0.05   PASS
+fall_transition  20 / 2.88    1.000   36.421   36.401            -0.020           1.03   1.92               0.05   PASS
+cell_rise        80 / 11.52   1.562   119.051  119.034           -0.017           1.53   2.47               0.05   PASS
+rise_transition  80 / 11.52   1.562   111.000  110.992           -0.008           1.53   2.47               0.05   PASS
+cell_fall        80 / 11.52   1.562   116.210  116.201           -0.008           1.53   2.47               0.05   PASS
+fall_transition  80 / 11.52   1.562   92.348   92.335            -0.013           1.53   2.47               0.05   PASS
+cell_rise        320 / 46.08  1.562   288.859  288.850  288.847  -0.009   -0.003  3.84   7.31     15.61     0.05   PASS
+rise_transition  320 / 46.08  1.562   413.027  413.034  413.037  0.007    0.002   3.84   7.31     15.61     0.05   PASS
+cell_fall        320 / 46.08  1.562   265.658  265.658  265.658  0.001    0.000   3.84   7.31     15.61     0.05   PASS
+fall_transition  320 / 46.08  1.562   326.352  326.355  326.358  0.002    0.004   3.84   7.31     15.61     0.05   PASS
+setup capture    5 / 5        1.000   6.591    6.599             0.009            0.63   1.18               0.1    PASS
+setup pushout    5 / 5        1.000   10.026   10.034            0.009            0.63   1.18               0.1    PASS
+setup capture    40 / 40      1.000   7.528    7.521             -0.007           0.79   1.47               0.1    PASS
+setup pushout    40 / 40      1.000   9.420    9.413             -0.007           0.79   1.47               0.1    PASS
+setup capture    320 / 320    1.562   8.431    8.422    8.422    -0.008   0.000   1.05   1.90     3.64      0.1    PASS
+setup pushout    320 / 320    1.562   9.474    9.474    9.474    0.000    0.000   1.05   1.90     3.64      0.1    PASS
+hold capture     20 / 20      1.000   -2.135   -2.107            0.028            0.72   1.30               0.1    PASS
+hold pushout     20 / 20      1.000   -1.362   -1.328            0.034            0.72   1.30               0.1    PASS
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
 
-Every row passes. The largest changes are 0.036 ps on ``rise_transition`` at 5 ps and 0.72 fF, where the step sits on the 1 ps floor, and 0.040 ps on the hold pushout at 20 ps and 20 ps.
+Every row passes. The largest changes are 0.036 ps on ``rise_transition`` at 5 ps and 0.72 fF, where the step sits on the 1 ps floor, and 0.034 ps on the hold pushout at 20 ps and 20 ps.
 
 Other rules
 -----------
 
-The same study was run with the edge term lifted (``--edge-fraction 1`` puts it at 6.25 ps, above the ceiling), which is the rule as it stood before that term was added, and with two lower ceilings.
+An earlier run of the study, made before the 10 pA current tolerance and before delays were measured from the edge's own time, was also run with the edge term lifted (``--edge-fraction 1`` puts it at 6.25 ps, above the ceiling), which is the rule as it stood before that term was added, and with two lower ceilings.
 
 .. list-table::
    :header-rows: 1
@@ -143,4 +143,4 @@ Without the edge term the 5 ps ceiling fails at the slowest point. ``cell_rise``
 Limits of the figures
 ---------------------
 
-ngspice prints a ``when`` measurement with six significant digits, so an output crossing later than 1 ns is read to 0.01 ps. The delays at 320 ps and 46.08 fF cross at about 1.1 ns and 2.7 ns, which is why their values end in 0 and why 0.000 there means a change below 0.01 ps. The CPU figures come from a machine shared with other jobs. Repeated runs of the same deck differed by up to a factor of two (0.40 s to 0.76 s for the delay run at 5 ps and 0.72 fF), so only large ratios between rules mean much.
+The study runs at tt only. At ff, halving the 1 ps step moves ``rise_transition`` at 5 ps and 0.72 fF by 0.054 ps, which is over the bound and stands on ``signoff/pending``. The CPU figures come from a machine shared with other jobs, where repeated runs of the same deck differed by up to a factor of two, so only large ratios between rules mean much.

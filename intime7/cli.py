@@ -1,4 +1,5 @@
 import argparse
+import resource
 import shlex
 import sys
 import time
@@ -31,12 +32,16 @@ def characterise(options, arguments):
 
     tools("ngspice")
     started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = run(options.cell, options.corner, Path(options.build), options.workers, options.pushout, options.size)
     path = library.write(result, options.out, command_line(arguments), options.criterion)
     plots = library.plot(result, Path(options.build) / "plots", options.pushout)
     total = sum(result.runs.values())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     print(f"{result.cell.name} {options.corner}: wrote {path} and {len(plots)} plots; "
-          f"{total} ngspice runs ({', '.join(f'{k} {v}' for k, v in result.runs.items())}) in {time.time() - started:.0f} s")
+          f"{total} ngspice runs ({', '.join(f'{k} {v}' for k, v in result.runs.items())}) in {time.time() - started:.0f} s, "
+          f"{cpu:.0f} CPU s in the workers")
 
 
 def build_library(options, arguments):
@@ -110,7 +115,7 @@ def bench(options, arguments):
         characterise(argparse.Namespace(cell="DFFHQNx1", corner="tt", build=options.build, workers=options.workers, pushout=0.10,
                                         size=None, out=str(Path(options.build) / "liberty"), criterion="pushout"),
                      ["characterise", "--cell", "DFFHQNx1", "--corner", "tt", "--build", options.build])
-    print(study.report(results, Path(options.build) / "bench"))
+    print(study.report(results, Path(options.build) / "bench", options.workers))
 
 
 def main(argv=None):

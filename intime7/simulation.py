@@ -10,7 +10,9 @@ from string import Template
 from . import kit
 
 DECKS = Path(__file__).parent / "decks"
-OPTIONS = "reltol=1e-3"
+# a 10 pA current tolerance in place of 1 pA: at 1 pA Newton stalled on a settled 46 fF output (ff, 5 ps clock,
+# 12,927 steps in 161 s against 3,895 in 3.6 s) with delays equal to 0.001 ps
+OPTIONS = "reltol=1e-3 abstol=1e-11"
 # the maximum step follows the slowest ramp of the run (see doc/time_step.rst for the study behind it)
 STEP_FRACTION = 0.02
 STEP_FLOOR = 1.0

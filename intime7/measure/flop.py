@@ -5,12 +5,15 @@ from ..simulation import Deck, Edge, Signal, SimulationError
 FAST = 5.0
 CONDITION_EDGE = 20.0
 CONDITION_WIDTH = 40.0
-QUIET = 150.0
 RAIL_BAND = 0.1
+# a delay edge starts only once the output is within 1% of its rail, because at 46 fF an output still 2% short
+# read cell_fall 4.9 ps low
+SETTLED_BAND = 0.01
+WINDOW_RETRIES = 2
 SETTLE_BASE = 60.0
-SETTLE_PER_SLEW = 0.7
+SETTLE_PER_SLEW = 1.0
 # output settling per fF at the cell's smallest drive, scaled by the kit's load index
-SETTLE_PER_FF = 12.0
+SETTLE_PER_FF = 25.0
 REFERENCE_LOAD_SPAN = 46.08
 
 
@@ -51,24 +54,28 @@ def level_measure(name, output, at):
     return f".meas tran {name} find v({output}) at={at:.4f}p"
 
 
+def settled(values, name, expected, setting, band):
+    return name in values and abs(values[name] - expected * setting.vdd) <= band * setting.vdd
+
+
 def check_level(values, name, expected, setting, context, folder):
     volts = values[name]
-    if abs(volts - expected * setting.vdd) > RAIL_BAND * setting.vdd:
+    if not settled(values, name, expected, setting, RAIL_BAND):
         raise SimulationError(f"output at {volts:.3f} V before the measured event, expected {expected * setting.vdd:.2f} V: "
                               + ", ".join(f"{key} {value}" for key, value in context.items()) + f", run folder {folder}")
 
 
-def delay_deck(setting, slew, load, context):
+def delay_deck(setting, slew, load, context, scale=1):
     cell = setting.cell
     output = next(iter(cell.outputs))
     signals = conditioned(setting, 0)
     clock, data = signals[cell.clock], signals[cell.data]
     active = setting.idle() == 0
-    settle = setting.settle(slew, load)
+    settle = setting.settle(slew, load) * scale
     ramp = slew / 0.8
 
     data.edges.append(Edge(CONDITION_EDGE + CONDITION_WIDTH + 20, True, FAST))
-    first = CONDITION_EDGE + CONDITION_WIDTH + setting.settle(FAST, load) + ramp / 2
+    first = CONDITION_EDGE + CONDITION_WIDTH + setting.settle(FAST, load) * scale + ramp / 2
     clock.edges.append(Edge(first, active, slew))
     back = first + settle
     data.edges.append(Edge(back, False, FAST))
@@ -88,19 +95,32 @@ def delay_deck(setting, slew, load, context):
     return deck, first, second, captured_one
 
 
+def delay_run(runner, setting, slew, load, context, scale):
+    deck, first, second, captured_one = delay_deck(setting, slew, load, context, scale)
+    names = [measure.split()[2] for measure in deck.measures]
+    values = runner.run(deck, "delay", optional=names)
+    done = (settled(values, "before_first", 1 - captured_one, setting, SETTLED_BAND)
+            and settled(values, "before_second", captured_one, setting, SETTLED_BAND) and all(name in values for name in names))
+    if not done:
+        return None, values
+    first_edge = {"delay": values["first_delay"] * 1e12, "transition": values["first_slew"] * 1e12}
+    second_edge = {"delay": values["second_delay"] * 1e12, "transition": values["second_slew"] * 1e12}
+    rise, fall = (first_edge, second_edge) if captured_one == 1 else (second_edge, first_edge)
+    return {"cell_rise": rise["delay"], "rise_transition": rise["transition"],
+            "cell_fall": fall["delay"], "fall_transition": fall["transition"]}, values
+
+
 def measure_delay(runner, setting, slew, load, context):
-    deck, first, second, captured_one = delay_deck(setting, slew, load, context)
-    values = runner.run(deck, "delay")
-    output = next(iter(setting.cell.outputs))
-    check_level(values, "before_first", 1 - captured_one, setting, context, runner.folder)
-    check_level(values, "before_second", captured_one, setting, context, runner.folder)
-    first_delay = values["first_delay"] * 1e12
-    second_delay = values["second_delay"] * 1e12
-    first_slew = values["first_slew"] * 1e12
-    second_slew = values["second_slew"] * 1e12
-    if captured_one == 1:
-        return {"cell_rise": first_delay, "rise_transition": first_slew, "cell_fall": second_delay, "fall_transition": second_slew}
-    return {"cell_fall": first_delay, "fall_transition": first_slew, "cell_rise": second_delay, "rise_transition": second_slew}
+    # the windows double, at most twice, when the output has not settled or an edge fell outside the run
+    for attempt in range(WINDOW_RETRIES + 1):
+        scale = 2 ** attempt
+        result, values = delay_run(runner, setting, slew, load, context, scale)
+        if result is not None:
+            return result
+    found = ", ".join(f"{name} {value:.4g}" for name, value in values.items())
+    raise SimulationError(f"output not within {SETTLED_BAND:.0%} of its rail before an edge, or an edge missing, with windows of "
+                          f"{scale} times the estimate ({found}): " + ", ".join(f"{key} {value}" for key, value in context.items())
+                          + f", run folder {runner.folder}")
 
 
 @dataclass

@@ -1,16 +1,12 @@
 import json
 import resource
 import statistics
-import time
 from pathlib import Path
 
-from .. import cells, conventions, kit
-from ..measure import flop
-from ..measure.flop import Setting
-from ..simulation import Runner
+from .. import cells, jobs
+from ..measure import characterise
 
-RAMPS = (5.0, 40.0, 320.0)
-REPEATS = 3
+SLEWS = (5.0, 40.0, 320.0)
 
 
 def runs_per_value(results):
@@ -27,34 +23,31 @@ def runs_per_value(results):
             for name, values in (("capture", capture), ("pushout", pushout), ("both", both))}
 
 
-def cpu_per_run(folder, short="DFFHQNx1", corner="tt"):
-    cell = cells.load(short)
-    conv = conventions.corner(corner)
-    load_index = conventions.load_index(cell.name, corner)
-    runner = Runner(folder, conv, kit.rewrite(cell.name))
-    setting = Setting(cell, conv.nom_voltage, load_index[-1])
-    figures = {}
-    for ramp in RAMPS:
-        case = flop.ConstraintCase("setup", True, ramp, ramp, load_index[0])
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        start = time.time()
-        for repeat in range(REPEATS):
-            flop.probe_constraint(runner, setting, case, 10.0 + repeat, 50.0, {"bench": f"{ramp:g} ps"})
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / REPEATS
-        figures[ramp] = {"cpu_s": cpu, "wall_s": (time.time() - start) / REPEATS}
-    peak = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
-    return figures, peak
+def timed_search(table, slew):
+    state = jobs.worker()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runs = state.runner.runs
+    characterise.search(table, slew, slew)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return slew, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, state.runner.runs - runs, after.ru_maxrss / 1024
 
 
-def report(results, folder):
+def whole_searches(folder, short="DFFHQNx1", corner="tt", workers=None):
+    # whole searches, so the long far-offset reference probes count at their real share
+    table = next(table for table in characterise.constraint_tables(cells.load(short)) if table.name == "D_setup_rise")
+    with jobs.pool(folder, corner, short, workers or len(SLEWS)) as pool:
+        timed = [job.result() for job in [pool.submit(timed_search, table, slew) for slew in SLEWS]]
+    return {slew: {"cpu_s": cpu, "runs": runs, "per_run_s": cpu / runs} for slew, cpu, runs, _ in timed}, max(peak for *_, peak in timed)
+
+
+def report(results, folder, workers=None):
     counts = runs_per_value(results)
-    figures, peak = cpu_per_run(folder)
+    figures, peak = whole_searches(folder, workers=workers)
     lines = ["ngspice runs per constraint value (capture counts its reference runs):"]
     for name, entry in counts.items():
         lines.append(f"  {name:<8} median {entry['median']:g}, worst {entry['worst']}, over {entry['points']} values")
-    lines.append("CPU seconds per setup probe at equal constrained and related ramps:")
-    for ramp, entry in figures.items():
-        lines.append(f"  {ramp:>5g} ps  {entry['cpu_s']:.2f} s CPU, {entry['wall_s']:.2f} s wall")
+    lines.append("whole setup searches of D rising at equal D and CLK slews, reference probes included:")
+    for slew, entry in figures.items():
+        lines.append(f"  {slew:>5g} ps  {entry['runs']} runs, {entry['cpu_s']:.1f} s CPU, {entry['per_run_s']:.2f} s CPU per run")
     lines.append(f"peak memory of one ngspice run: {peak:.0f} MB")
     return "\n".join(lines)

@@ -1,0 +1,50 @@
+import pytest
+
+from intime7 import cells, conventions, kit
+from intime7.measure import flop
+from intime7.simulation import Runner, SimulationError
+
+CELL = "DFFHQNx1"
+
+
+def setup_for(corner, folder):
+    cell = cells.load(CELL)
+    conv = conventions.corner(corner)
+    runner = Runner(folder, conv, kit.rewrite(cell.name))
+    return runner, flop.Setting(cell, conv.nom_voltage, conventions.load_index(cell.name, corner)[-1])
+
+
+# the heaviest load at tt read cell_fall 4.9 ps low when the output was still 2% short of its rail, and the ss
+# corner lost edges outside fixed windows
+@pytest.mark.parametrize("corner, slew, load", [
+    ("tt", 5.0, 46.08),
+    pytest.param("ss", 5.0, 0.72, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss miss:review:ss_data_hold_drift: at ss the delay drifts with how long D was held before the clock, "
+        "and cell_fall moves 0.067 ps when the windows double"))),
+])
+def test_longer_windows_move_no_delay(tmp_path, corner, slew, load):
+    runner, setting = setup_for(corner, tmp_path)
+    measured = flop.measure_delay(runner, setting, slew, load, {"corner": corner})
+    longer, _ = flop.delay_run(runner, setting, slew, load, {"corner": corner}, 4)
+    assert longer is not None
+    for name, value in measured.items():
+        assert value == pytest.approx(longer[name], abs=0.05), name
+
+
+def test_delay_edges_are_not_swapped(tmp_path):
+    runner, setting = setup_for("tt", tmp_path)
+    values = flop.measure_delay(runner, setting, 20.0, 2.88, {})
+    # QN falls when a 1 is captured: a falling output is faster here and its transition differs
+    assert values["cell_rise"] != pytest.approx(values["cell_fall"], abs=0.01)
+    assert 30 < values["cell_fall"] < 120 and 30 < values["cell_rise"] < 120
+    assert 10 < values["rise_transition"] < 80 and 10 < values["fall_transition"] < 80
+
+
+def test_window_retries_end_in_an_error(tmp_path, monkeypatch):
+    runner, setting = setup_for("tt", tmp_path)
+    monkeypatch.setattr(flop, "SETTLE_PER_FF", 0.0)
+    monkeypatch.setattr(flop, "SETTLE_BASE", 40.0)
+    monkeypatch.setattr(flop, "SETTLE_PER_SLEW", 0.0)
+    with pytest.raises(SimulationError, match="not within 1% of its rail"):
+        flop.measure_delay(runner, setting, 5.0, 46.08, {"case": "short windows"})
+    assert runner.runs == flop.WINDOW_RETRIES + 1
