@@ -170,3 +170,8 @@ These rules come from the review cases in ``design_review.rst`` and bind the par
      - ``$setuphold`` and ``$recrem`` carry delayed reference and data signals, and the behaviour is driven by the delayed signals, so negative limits capture the right data. The Icarus playback applies the same delays in its testbench and includes probes beyond each negative limit.
    * - Table refinement
      - A constraint table whose unseen point misses gains an index value in that interval, the new row or column is measured and the check is run again. The added runs count in the budget.
+
+Cost
+----
+
+``make bench`` prints, for the DFFHQNx1 sample at tt, the ngspice runs per constraint value under each criterion, the CPU time of whole setup searches at 5, 40 and 320 ps (reference probes included), the peak memory of one ngspice run and the stage times of the last ``.ci/run`` in the tree. The figures of a recorded run are in ``reports/bench.rst``.

@@ -24,6 +24,7 @@ class Cell:
     liberty: dict
     delays: list
     constraints: list
+    corners: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
 
     def output_level(self, output, state):
@@ -46,7 +47,8 @@ def load(short, folder=CELLS):
     try:
         cell = Cell(short=short, name=data["name"], kind=data["kind"], ports=data["ports"], supplies=data["supplies"],
                     clock=data["clock"], clock_edge=data["clock_edge"], data=data["data"], outputs=data["outputs"],
-                    liberty=data["liberty"], delays=data.get("delay", []), constraints=data.get("constraint", []))
+                    liberty=data["liberty"], delays=data.get("delay", []), constraints=data.get("constraint", []),
+                    corners=data["corners"])
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}") from None
     if cell.kind not in KINDS:

@@ -48,11 +48,14 @@ def build_library(options, arguments):
     built, missing = [], []
     for short in TARGETS:
         try:
-            cells.load(short)
+            cell = cells.load(short)
         except cells.CellError as error:
             missing.append(f"{short}: {error}")
             continue
         for corner in options.corners:
+            if corner not in cell.corners:
+                missing.append(f"{short} at {corner}: not characterised at this corner yet")
+                continue
             characterise(argparse.Namespace(cell=short, corner=corner, build=options.build, workers=options.workers,
                                             pushout=0.10, size=None, out=options.out, criterion="pushout"),
                          ["characterise", "--cell", short, "--corner", corner])

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from intime7.kit import flow_home
 from intime7.tables import Template
+from intime7.views.liberty import LibertyError, read_group
 
 HEADER = "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{process}_nldm_220123.lib"
 CORNERS = {"tt": "TT", "ff": "FF", "ss": "SS"}
@@ -46,117 +47,11 @@ class Conventions:
     attributes: dict = field(default_factory=dict)
 
 
-@dataclass
-class Group:
-    kind: str
-    args: list
-    line: int
-    simple: list = field(default_factory=list)
-    complex: list = field(default_factory=list)
-    groups: list = field(default_factory=list)
-
-
-# liberty tokenizer
-SPACE = re.compile(r"(?:\s|\\[ \t]*\r?\n|/\*.*?\*/)*", re.S)
-TOKEN = re.compile(r'"(?:[^"\\\n]|\\.)*"|[(){}:;,]|(?:[^\s(){}:;,"\\/]|/(?!\*))+', re.S)
-PUNCTUATION = set("(){}:;,")
-
-
-class Reader:
-    def __init__(self, text, path, start=0, lenient=False):
-        self.text, self.path, self.position = text, path, start
-        self.token, self.at, self.lenient = None, start, lenient
-        self.line = text.count("\n", 0, start) + 1
-        self.advance()
-
-    def advance(self):
-        self.previous = self.position
-        self.position = SPACE.match(self.text, self.position).end()
-        self.line += self.text.count("\n", self.at, self.position)
-        self.at = self.position
-        if self.position >= len(self.text):
-            self.token = None
-            return
-        match = TOKEN.match(self.text, self.position)
-        if not match:
-            raise self.error(f"cannot read {self.text[self.position:self.position + 20]!r}")
-        self.token, self.position = match[0], match.end()
-
-    def new_line(self):
-        return "\n" in self.text[self.previous:self.at]
-
-    def error(self, message):
-        return ConventionsError(f"{self.path} line {self.line}: {message}")
-
-    def take(self, expected=None):
-        token = self.token
-        if token is None:
-            raise self.error(f"file ends where {expected or 'a statement'} is due (unbalanced braces)")
-        if expected is not None and token != expected:
-            raise self.error(f"expected {expected!r}, found {token!r}")
-        self.advance()
-        return token
-
-    def word(self, after):
-        token = self.take()
-        if token in PUNCTUATION:
-            raise self.error(f"expected a name or value after {after}, found {token!r}")
-        return token.strip('"')
-
-
-def read_args(reader, name):
-    reader.take("(")
-    args = []
-    while reader.token != ")":
-        args.append(reader.word(f"{name} ("))
-        if reader.token == ",":
-            reader.take(",")
-        elif reader.token != ")":
-            raise reader.error(f"expected ',' or ')' in the arguments of {name}, found {reader.token!r}")
-    reader.take(")")
-    return args
-
-
-def read_body(reader, group, stop=None):
-    # returns the name of the statement it stopped before, or None once the group closes
-    while True:
-        if reader.token is None:
-            raise reader.error(f"file ends inside {group.kind} ({', '.join(group.args)}) (unbalanced braces)")
-        if reader.token == "}":
-            reader.take("}")
-            return None
-        line = reader.line
-        name = reader.word(f"{group.kind} group")
-        if name == stop:
-            return name
-        if reader.token == ":":
-            reader.take(":")
-            group.simple.append((name, reader.word(f"{name} :"), line))
-            if not (reader.lenient and reader.token != ";" and reader.new_line()):
-                reader.take(";")
-        elif reader.token == "(":
-            args = read_args(reader, name)
-            if reader.token == "{":
-                reader.take("{")
-                inner = Group(name, args, line)
-                if read_body(reader, inner, stop) is not None:
-                    raise reader.error(f"{stop} group opens inside {name} ({', '.join(args)}) (unbalanced braces)")
-                group.groups.append(inner)
-            else:
-                reader.take(";")
-                group.complex.append((name, args, line))
-        else:
-            raise reader.error(f"statement {name} is neither an attribute nor a group")
-
-
-def read_group(reader, kind, stop=None):
-    line = reader.line
-    name = reader.word("top level")
-    if name != kind:
-        raise reader.error(f"expected a {kind} group, found {name!r}")
-    group = Group(kind, read_args(reader, kind), line)
-    reader.take("{")
-    return group, read_body(reader, group, stop)
+def parse(text, path, kind, **options):
+    try:
+        return read_group(text, str(path), kind, **options)
+    except LibertyError as error:
+        raise ConventionsError(f"{error.source} line {error.line}: {error.message}") from None
 
 
 # values
@@ -174,15 +69,6 @@ def index(text, what, path):
     return values
 
 
-def unique_simple(group, path):
-    found = {}
-    for name, value, line in group.simple:
-        if name in found:
-            raise ConventionsError(f"{path} line {line}: {name} is set twice in {group.kind} ({', '.join(group.args)})")
-        found[name] = value
-    return found
-
-
 def take_one(found, name, path, where="header"):
     if name not in found:
         raise ConventionsError(f"{path}: {where} lacks {name}")
@@ -190,20 +76,20 @@ def take_one(found, name, path, where="header"):
 
 
 def read_template(group, path):
-    if len(group.args) != 1:
-        raise ConventionsError(f"{path} line {group.line}: lu_table_template needs one name, has {group.args}")
-    name = group.args[0]
-    found = unique_simple(group, path)
+    if len(group.names) != 1:
+        raise ConventionsError(f"{path} line {group.line}: lu_table_template needs one name, has {group.names}")
+    name = group.names[0]
+    found = dict(group.attributes)
     variables = []
     while f"variable_{len(variables) + 1}" in found:
         variables.append(found.pop(f"variable_{len(variables) + 1}"))
     if found or not variables:
         raise ConventionsError(f"{path} line {group.line}: lu_table_template {name} has variables {variables} and stray {sorted(found)}")
     indices = {}
-    for kind, args, line in group.complex:
-        if kind in indices or len(args) != 1:
-            raise ConventionsError(f"{path} line {line}: {kind} of lu_table_template {name} is repeated or not one string")
-        indices[kind] = index(args[0], f"{kind} of lu_table_template {name}", path)
+    for entry in group.complex:
+        if entry.name in indices or len(entry.values) != 1:
+            raise ConventionsError(f"{path} line {entry.line}: {entry.name} of lu_table_template {name} is repeated or not one string")
+        indices[entry.name] = index(entry.values[0], f"{entry.name} of lu_table_template {name}", path)
     wanted = [f"index_{position}" for position in range(1, len(variables) + 1)]
     if sorted(indices) != wanted:
         raise ConventionsError(f"{path}: lu_table_template {name} has {sorted(indices)} for {len(variables)} variables")
@@ -214,24 +100,22 @@ def read_header(path, corner):
     path = Path(path)
     if not path.is_file():
         raise ConventionsError(f"kit library {path} is missing")
-    reader = Reader(path.read_text(), path)
-    library, stopped = read_group(reader, "library", stop="cell")
-    if stopped is None and reader.token is not None:
-        raise reader.error(f"text {reader.token!r} after the library group closes (unbalanced braces)")
-    if len(library.args) != 1:
-        raise ConventionsError(f"{path}: library group needs one name, has {library.args}")
-    found = unique_simple(library, path)
+    # the kit files are large, so the reading stops at the first cell
+    library = parse(path.read_text(), path, "library", stop="cell", strict=True, typed=False)
+    if len(library.names) != 1:
+        raise ConventionsError(f"{path}: library group needs one name, has {library.names}")
+    found = dict(library.attributes)
     for name in PROVENANCE:
         found.pop(name, None)
 
     # nominal point and operating conditions
     nominal = {name: number(take_one(found, name, path), name, path) for name in NOMINALS}
-    conditions = [group for group in library.groups if group.kind == "operating_conditions"]
+    conditions = library.find("operating_conditions")
     if len(conditions) != 1:
         raise ConventionsError(f"{path}: header has {len(conditions)} operating_conditions groups, needs one")
     condition = conditions[0]
-    settings = unique_simple(condition, path)
-    where = f"operating_conditions ({', '.join(condition.args)})"
+    settings = dict(condition.attributes)
+    where = f"operating_conditions ({', '.join(condition.names)})"
     for name in ("voltage", "temperature"):
         value = number(take_one(settings, name, path, where), f"{where} {name}", path)
         if value != nominal[f"nom_{name}"]:
@@ -243,7 +127,8 @@ def read_header(path, corner):
 
     # complex attributes
     voltage_map = {}
-    for name, args, line in library.complex:
+    for entry in library.complex:
+        name, args, line = entry.name, entry.values, entry.line
         if name == "capacitive_load_unit":
             if len(args) != 2 or "capacitive_load_unit" in units:
                 raise ConventionsError(f"{path} line {line}: capacitive_load_unit needs one pair of arguments, has {args}")
@@ -261,9 +146,7 @@ def read_header(path, corner):
 
     # templates, leaving out the driver waveform and its template since inputs are ramps
     templates = {}
-    for group in library.groups:
-        if group.kind != "lu_table_template":
-            continue
+    for group in library.find("lu_table_template"):
         template = read_template(group, path)
         if "normalized_voltage" in template.variables:
             continue
@@ -277,11 +160,11 @@ def read_header(path, corner):
     return Conventions(
         corner=corner,
         library_path=str(path),
-        library_name=library.args[0],
+        library_name=library.names[0],
         nom_process=nominal["nom_process"],
         nom_voltage=nominal["nom_voltage"],
         nom_temperature=nominal["nom_temperature"],
-        operating_conditions=condition.args[0],
+        operating_conditions=condition.names[0],
         units=units,
         thresholds=thresholds,
         voltage_map=voltage_map,
@@ -321,9 +204,7 @@ def check_corners():
 # cell load index
 def find_group(group, kind):
     for inner in group.groups:
-        if inner.kind == kind:
-            return inner
-        found = find_group(inner, kind)
+        found = inner if inner.kind == kind else find_group(inner, kind)
         if found is not None:
             return found
     return None
@@ -335,16 +216,16 @@ def cell_load_index(conventions, cell):
     match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text, re.M)
     if not match:
         raise ConventionsError(f"cell {cell} is not in the kit library {path}")
-    # some kit cells end a simple attribute at the line break without a semicolon, so cells are read leniently
-    group, _ = read_group(Reader(text, path, match.start(), lenient=True), "cell")
+    # some kit cells end an attribute at the line break without a semicolon, so cells are not read strictly
+    group = parse(text, path, "cell", start=match.start(), typed=False)
     table = find_group(group, "cell_rise")
     if table is None:
         raise ConventionsError(f"cell {cell} has no cell_rise table in {path}")
 
-    template = conventions.templates.get(table.args[0] if table.args else None)
+    template = conventions.templates.get(table.names[0] if table.names else None)
     if template is None or template.variables[1:2] != [LOAD_VARIABLE]:
-        raise ConventionsError(f"cell {cell}: first cell_rise table uses template {table.args}, whose index_2 is not {LOAD_VARIABLE}")
-    indices = [args for kind, args, line in table.complex if kind == "index_2"]
+        raise ConventionsError(f"cell {cell}: first cell_rise table uses template {table.names}, whose index_2 is not {LOAD_VARIABLE}")
+    indices = table.complex_values("index_2")
     if len(indices) != 1 or len(indices[0]) != 1:
         raise ConventionsError(f"cell {cell}: first cell_rise table in {path} needs one index_2 string")
 

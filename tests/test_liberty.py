@@ -9,7 +9,7 @@ import pytest
 
 from intime7.conventions import Conventions
 from intime7.tables import Table, Template
-from intime7.views.liberty import cell_tables, find_cell, pin_attributes, read_library, write_library
+from intime7.views.liberty import LibertyError, cell_tables, find_cell, pin_attributes, read_group, read_library, write_library
 
 CASES = Path(__file__).parent / "cases"
 COMMAND = "intime7 characterise --cell DFFHQNx1 --corner tt"
@@ -542,6 +542,69 @@ def test_reader_takes_the_kit_library():
     tables = cell_tables(library, DFF)[("QN", "CLK", "rising_edge", "")]
     assert sorted(tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
     assert all(len(table.values) == 7 and len(table.values[0]) == 7 for table in tables.values())
+
+
+# group reader
+
+def layouts(old="", new=""):
+    text = (CASES / "liberty_layouts.lib").read_text()
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+def test_group_read_stops_at_the_first_cell():
+    library = read_group(layouts(), "layouts text", "library", stop="cell", typed=False)
+    assert library.names == ["layouts"]
+    assert library.attributes == {"delay_model": "table_lookup", "time_unit": "1ps", "nom_voltage": "0.7"}
+    assert library.complex_values("voltage_map") == [["VDD", "0.7"], ["VSS", "0"]]
+    assert [group.names for group in library.groups] == [["delay_2x3"], ["pulse_3"]]
+
+
+def test_group_read_without_cells_needs_the_library_closed():
+    header = layouts().split("  cell (")[0]
+    assert read_group(header + "}\n", "layouts text", "library", stop="cell").attributes["nom_voltage"] == 0.7
+    with pytest.raises(LibertyError, match=r"^layouts text:2: group library \(layouts\) is not closed"):
+        read_group(header, "layouts text", "library", stop="cell")
+
+
+def test_group_read_from_an_offset_counts_lines_from_the_file_start():
+    text = layouts("    area : 0.2;", "    area : 0.2")
+    cell = read_group(text, "layouts text", "cell", start=text.index("  cell (LATCHx1)"))
+    assert (cell.names, cell.line, cell.lines["area"]) == (["LATCHx1"], 19, 20)
+    assert cell.attributes["area"] == 0.2
+    assert cell.find("pin", "Q")[0].find("timing")[0].attributes["when"] == "!D"
+
+
+def test_group_read_keeps_a_string_over_two_lines():
+    text = layouts('time_unit : "1ps";', 'comment : "first\n  second";\n  time_unit : "1ps";')
+    library = read_group(text, "layouts text", "library", stop="cell")
+    assert library.attributes["comment"] == "first\n  second"
+    assert library.lines["time_unit"] == 6
+
+
+@pytest.mark.parametrize("old, new, options, message", [
+    ("", "", {"strict": True}, "9: 'lu_table_template' found where ';' after nom_voltage was expected"),
+    ('time_unit : "1ps";', "time_unit : 1 ps;", {"strict": True}, "4: 'ps' found where ';' after time_unit was expected"),
+    ("voltage_map (VSS, 0);", "voltage_map (VSS, 0)", {"strict": True}, "8: 'nom_voltage' found where ';' after voltage_map was expected"),
+    ("voltage_map (VSS, 0);", "voltage_map (VSS 0);", {}, "7: expected ',' or ')' in the arguments of voltage_map, found '0'"),
+    ("voltage_map (VSS, 0);", "voltage_map (VSS, 0,);", {}, "7: ')' found in the arguments of voltage_map"),
+    ("nom_voltage : 0.7", "nom_voltage 0.7", {}, "8: statement nom_voltage is neither an attribute nor a group"),
+    ("nom_voltage : 0.7", "nom_voltage : 0.7;\n  nom_voltage : 0.75;", {}, "9: nom_voltage is set twice in library (layouts)"),
+    ("nom_voltage : 0.7", "nom_voltage : high", {}, "8: nom_voltage value 'high' is not a number"),
+    ("  }\n  cell (", "  cell (", {}, "18: cell group opens inside lu_table_template (pulse_3) (unbalanced braces)"),
+    ("  lu_table_template (pulse_3)", "  }\n  lu_table_template (pulse_3)", {}, "16: text 'lu_table_template' after the library group closes (unbalanced braces)"),
+    ("library (layouts) {", "cell (layouts) {", {}, "2: expected a library group"),
+])
+def test_garbled_group_read_names_source_and_line(old, new, options, message):
+    with pytest.raises(LibertyError) as failure:
+        read_group(layouts(old, new), "layouts text", "library", stop="cell", **options)
+    assert str(failure.value) == f"layouts text:{message}"
+
+
+@pytest.mark.parametrize("text", ["", "/* only a comment */\n"])
+def test_group_read_of_missing_text_fails(text):
+    with pytest.raises(LibertyError, match="^layouts text:1: file ends where an attribute or group name was expected"):
+        read_group(text, "layouts text", "library", stop="cell")
 
 
 # other readers

@@ -40,7 +40,14 @@ def whole_searches(folder, short="DFFHQNx1", corner="tt", workers=None):
     return {slew: {"cpu_s": cpu, "runs": runs, "per_run_s": cpu / runs} for slew, cpu, runs, _ in timed}, max(peak for *_, peak in timed)
 
 
-def report(results, folder, workers=None):
+def ci_stages(path):
+    path = Path(path)
+    if not path.is_file():
+        return [f"no CI stage times: {path} is written by .ci/run"]
+    return [f"  {line}" for line in path.read_text().splitlines() if line.strip()]
+
+
+def report(results, folder, workers=None, stages="build/ci_stages.txt"):
     counts = runs_per_value(results)
     figures, peak = whole_searches(folder, workers=workers)
     lines = ["ngspice runs per constraint value (capture counts its reference runs):"]
@@ -50,4 +57,6 @@ def report(results, folder, workers=None):
     for slew, entry in figures.items():
         lines.append(f"  {slew:>5g} ps  {entry['runs']} runs, {entry['cpu_s']:.1f} s CPU, {entry['per_run_s']:.2f} s CPU per run")
     lines.append(f"peak memory of one ngspice run: {peak:.0f} MB")
+    lines.append("CI stages of the last .ci/run in this tree:")
+    lines += ci_stages(stages)
     return "\n".join(lines)

@@ -428,9 +428,14 @@ class Group:
 PUNCTUATION = set("(){}:;,")
 
 
-def tokenize(text, source):
-    tokens = []
-    i, line, size = 0, 1, len(text)
+class LibertyError(ValueError):
+    def __init__(self, source, line, message):
+        super().__init__(f"{source}:{line}: {message}")
+        self.source, self.line, self.message = source, line, message
+
+
+def tokenize(text, source, start=0):
+    i, line, size = start, text.count("\n", 0, start) + 1, len(text)
     while i < size:
         char = text[i]
         if char == "\n":
@@ -443,7 +448,7 @@ def tokenize(text, source):
         elif text.startswith("/*", i):
             end = text.find("*/", i + 2)
             if end < 0:
-                raise ValueError(f"{source}:{line}: comment is not closed")
+                raise LibertyError(source, line, "comment is not closed")
             line += text.count("\n", i, end)
             i = end + 2
         elif text.startswith("//", i):
@@ -457,12 +462,12 @@ def tokenize(text, source):
                     line += 1
                 end += 1
             if end >= size:
-                raise ValueError(f"{source}:{start_line}: string is not closed")
+                raise LibertyError(source, start_line, "string is not closed")
             body = re.sub(r"\\\r?\n", "", text[i + 1:end])
-            tokens.append(Token("string", body, start_line))
+            yield Token("string", body, start_line)
             i = end + 1
         elif char in PUNCTUATION:
-            tokens.append(Token(char, char, line))
+            yield Token(char, char, line)
             i += 1
         else:
             end = i
@@ -470,9 +475,8 @@ def tokenize(text, source):
                 if text[end] == "\\" and text[end + 1:end + 2] in ("\n", "\r"):
                     break
                 end += 1
-            tokens.append(Token("word", text[i:end], line))
+            yield Token("word", text[i:end], line)
             i = end
-    return tokens
 
 
 def value_of(token):
@@ -487,30 +491,48 @@ def value_of(token):
 
 
 class Parser:
-    def __init__(self, tokens, source):
-        self.tokens = tokens
+    # strict asks for ';' after every attribute, typed turns values into numbers and flags,
+    # and a stop statement directly inside the outer group ends the reading there
+    def __init__(self, tokens, source, strict=False, typed=True, stop=None):
+        self.tokens = iter(tokens)
         self.source = source
-        self.position = 0
+        self.strict, self.typed, self.stop = strict, typed, stop
+        self.stopped = False
+        self.depth = 0
+        self.line = 1
+        self.next = next(self.tokens, None)
 
     def fail(self, line, message):
-        raise ValueError(f"{self.source}:{line}: {message}")
+        raise LibertyError(self.source, line, message)
 
     def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
+        return self.next
 
     def take(self, what):
-        token = self.peek()
+        token = self.next
         if token is None:
-            last = self.tokens[-1].line if self.tokens else 1
-            self.fail(last, f"file ends where {what} was expected")
-        self.position += 1
+            self.fail(self.line, f"file ends where {what} was expected")
+        self.line = token.line
+        self.next = next(self.tokens, None)
         return token
+
+    def skip(self, kind):
+        if self.next is not None and self.next.kind == kind:
+            self.take(kind)
+            return True
+        return False
 
     def expect(self, kind, what):
         token = self.take(what)
         if token.kind != kind:
             self.fail(token.line, f"{token.text!r} found where {what} was expected")
         return token
+
+    def end(self, name):
+        if self.strict:
+            self.expect(";", f"';' after {name.text}")
+        else:
+            self.skip(";")
 
     def numeric(self, name, value):
         if isinstance(value, str) and is_number(value):
@@ -519,20 +541,23 @@ class Parser:
             self.fail(name.line, f"{name.text} value {value!r} is not a number")
         return value
 
-    def arguments(self):
+    def arguments(self, name):
         found = []
+        if self.skip(")"):
+            return found
         while True:
-            token = self.take("an argument or ')'")
-            if token.kind == ")":
-                return found
-            if token.kind == ",":
-                continue
+            token = self.take(f"an argument of {name.text}")
             if token.kind not in ("word", "string"):
-                self.fail(token.line, f"{token.text!r} found in an argument list")
+                self.fail(token.line, f"{token.text!r} found in the arguments of {name.text}")
             found.append(token)
+            separator = self.take(f"',' or ')' in the arguments of {name.text}")
+            if separator.kind == ")":
+                return found
+            if separator.kind != ",":
+                self.fail(separator.line, f"expected ',' or ')' in the arguments of {name.text}, found {separator.text!r}")
 
     def statements(self, parent):
-        while True:
+        while not self.stopped:
             token = self.peek()
             if token is None:
                 if parent.kind != "":
@@ -541,7 +566,12 @@ class Parser:
             if token.kind == "}":
                 if parent.kind == "":
                     self.fail(token.line, "'}' closes no group")
-                self.position += 1
+                self.take("'}'")
+                return
+            if token.kind == "word" and token.text == self.stop:
+                if self.depth != 1:
+                    self.fail(token.line, f"{self.stop} group opens inside {parent.kind} ({', '.join(parent.names)}) (unbalanced braces)")
+                self.stopped = True
                 return
             self.statement(parent)
 
@@ -549,43 +579,42 @@ class Parser:
         name = self.expect("word", "an attribute or group name")
         separator = self.take(f"':' or '(' after {name.text}")
 
-        # simple attribute, whose value runs to ';' or to the end of its line
+        # simple attribute, whose value runs to ';' or to the end of its line, or is one token when strict
         if separator.kind == ":":
             parts = []
             while True:
                 token = self.peek()
-                if token is None or token.kind in ("}", ";") or (parts and token.line != parts[-1].line):
+                if token is None or token.kind in ("}", ";") or (parts and (self.strict or token.line != parts[-1].line)):
                     break
                 if token.kind not in ("word", "string"):
                     self.fail(token.line, f"{token.text!r} found in the value of {name.text}")
-                parts.append(token)
-                self.position += 1
+                parts.append(self.take("a value"))
             if not parts:
                 self.fail(name.line, f"attribute {name.text} has no value")
-            if self.peek() is not None and self.peek().kind == ";":
-                self.position += 1
+            self.end(name)
             if name.text in parent.attributes:
-                self.fail(name.line, f"attribute {name.text} is repeated in {parent.kind} ({', '.join(parent.names)})")
-            value = value_of(parts[0]) if len(parts) == 1 else " ".join(part.text for part in parts)
-            if name.text in NUMERIC:
+                self.fail(name.line, f"{name.text} is set twice in {parent.kind} ({', '.join(parent.names)})")
+            value = " ".join(part.text for part in parts)
+            if self.typed and len(parts) == 1:
+                value = value_of(parts[0])
+            if self.typed and name.text in NUMERIC:
                 value = self.numeric(name, value)
             parent.attributes[name.text] = value
             parent.lines[name.text] = name.line
             return
 
         if separator.kind != "(":
-            self.fail(separator.line, f"{separator.text!r} found after {name.text}")
-        arguments = self.arguments()
+            self.fail(name.line, f"statement {name.text} is neither an attribute nor a group")
+        arguments = self.arguments(name)
         values = [argument.text for argument in arguments]
-        token = self.peek()
-        if token is not None and token.kind == "{":
-            self.position += 1
+        if self.skip("{"):
             group = Group(name.text, values, name.line)
+            self.depth += 1
             self.statements(group)
+            self.depth -= 1
             parent.groups.append(group)
             return
-        if token is not None and token.kind == ";":
-            self.position += 1
+        self.end(name)
         parent.complex.append(Complex(name.text, values, name.line, [argument.line for argument in arguments]))
 
 
@@ -669,9 +698,8 @@ def read_library(path):
     source = str(path)
     if not path.is_file():
         raise ValueError(f"{source}: no such file")
-    tokens = tokenize(path.read_text(), source)
     top = Group("", [], 0)
-    Parser(tokens, source).statements(top)
+    Parser(tokenize(path.read_text(), source), source).statements(top)
 
     libraries = top.find("library")
     if len(libraries) != 1 or top.attributes or top.complex or len(top.groups) != 1:
@@ -680,6 +708,21 @@ def read_library(path):
     templates = template_indices(library, source)
     attach_tables(library, templates, source)
     return library
+
+
+def read_group(text, source, kind, start=0, stop=None, **options):
+    # reads the one group that starts at offset start and leaves the text after it unread,
+    # unless a stop was given, in which case nothing may follow the group
+    parser = Parser(tokenize(text, source, start), source, stop=stop, **options)
+    top = Group("", [], 0)
+    first = parser.peek()
+    parser.statement(top)
+    if [group.kind for group in top.groups] != [kind]:
+        parser.fail(first.line, f"expected a {kind} group")
+    following = parser.peek()
+    if stop is not None and not parser.stopped and following is not None:
+        parser.fail(following.line, f"text {following.text!r} after the {kind} group closes (unbalanced braces)")
+    return top.groups[0]
 
 
 def find_cell(library, cell):

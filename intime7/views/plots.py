@@ -1,34 +1,37 @@
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
-from matplotlib.ticker import NullLocator
 
 from intime7.measure.search import PointResult
 
 FIGURE_SIZE = (14, 14)
 DPI = 60
-LINEAR_SPAN = 20.0
+WINDOW = 4.0
+DELAY_SPAN = 3.0
+
+
+def _clamped(value, low, high):
+    return min(max(value, low), high)
 
 
 def _panel(axes, result):
-    delays = [item.probe.delay for item in result.probes if item.probe.delay is not None]
-    levels = list(delays)
+    # the panel shows the limits closely, and probes outside it are drawn on its edge as triangles
+    limits = [result.capture] + ([result.pushout] if result.pushout is not None else [])
+    left, right = min(limits) - WINDOW, max(limits) + WINDOW
     if result.reference_delay is not None:
-        levels += [result.reference_delay, (1 + result.p) * result.reference_delay]
-    if levels:
-        low, high = min(levels), max(levels)
-        margin = 0.1 * (high - low) or 1.0
-        bottom, top = low - margin, high + margin
+        bottom = (1 - result.p) * result.reference_delay
+        top = (1 + DELAY_SPAN * result.p) * result.reference_delay
     else:
         bottom, top = 0.0, 1.0
+    axes.set_xlim(left, right)
     axes.set_ylim(bottom, top)
 
-    # probes without a delay sit on the floor of the panel
-    for captured, marker, colour, size in ((True, "o", "tab:blue", 3), (False, "x", "tab:red", 4)):
-        chosen = [item.probe for item in result.probes if item.probe.captured == captured]
-        offsets = [probe.offset for probe in chosen]
-        levels = [probe.delay if probe.delay is not None else bottom for probe in chosen]
-        axes.plot(offsets, levels, marker, color=colour, markersize=size, clip_on=False)
+    for captured, marker, colour in ((True, "o", "tab:blue"), (False, "x", "tab:red")):
+        for probe in (item.probe for item in result.probes if item.probe.captured == captured):
+            level = probe.delay if probe.delay is not None else bottom
+            x, y = _clamped(probe.offset, left, right), _clamped(level, bottom, top)
+            shape = marker if (x, y) == (probe.offset, level) else ("<" if probe.offset < left else ">" if probe.offset > right else "^")
+            axes.plot([x], [y], shape, color=colour, markersize=3, clip_on=False)
 
     if result.reference_delay is not None:
         axes.axhline(result.reference_delay, color="grey", linestyle="--", linewidth=0.8)
@@ -36,10 +39,6 @@ def _panel(axes, result):
     axes.axvline(result.capture, color="tab:green", linewidth=0.8)
     if result.pushout is not None:
         axes.axvline(result.pushout, color="tab:purple", linewidth=0.8)
-
-    # symlog keeps the bisection near the limit readable beside the far reference probes
-    axes.set_xscale("symlog", linthresh=LINEAR_SPAN)
-    axes.xaxis.set_minor_locator(NullLocator())
     axes.tick_params(labelsize=6)
 
 
@@ -71,6 +70,7 @@ def plot_table(path, title, index_1, index_2, results):
         Line2D([], [], color="tab:orange", linestyle=":", label="pushout bound"),
         Line2D([], [], color="tab:green", label="capture"),
         Line2D([], [], color="tab:purple", label="pushout"),
+        Line2D([], [], marker=">", color="grey", linestyle="", label="probe beyond the panel"),
     ]
     figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=9)
     figure.suptitle(f"{title}  (offset ps against delay ps)", fontsize=11)
