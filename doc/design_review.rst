@@ -143,5 +143,5 @@ Building DFFHQNx1 at tt changed the architecture in five places: the maximum ste
    * - 5
      - At ff, halving the 1 ps step moves ``rise_transition`` at 5 ps and 0.72 fF by 0.054 ps, over the 0.05 ps rule, and the step study runs at tt only.
      - low
-     - None yet. The ff corner is not characterised.
+     - None yet. The ff library was built with the same rule, and its arcs pass signoff's 5% or 2 ps bound.
      - ``miss:review:ff_step_rule``.

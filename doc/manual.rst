@@ -22,7 +22,7 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - CLK, D
      - QN
      - ``ff (IQ, IQN)``, next_state D, QN = IQN
-     - tt
+     - tt, ff
    * - DFFLQx4, DHLx1, ICGx2, SDFHx2, DFFASRHQNx1
      - 
      - 
@@ -124,7 +124,7 @@ The first column of every table is searched first, one table per worker, and the
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables and the delay tables. Its first line says that intime7 generated it and gives the command. The committed DFFHQNx1 library at tt was written by ``intime7 characterise --cell DFFHQNx1 --corner tt``.
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables and the delay tables. Its first line says that intime7 generated it and gives the command. The committed DFFHQNx1 libraries were written by ``intime7 characterise --cell DFFHQNx1 --corner tt`` and ``--corner ff``. The ss corner is not characterised, because its far-offset reference does not settle (``miss:review:ss_data_hold_drift``).
 
 Own checks
 ----------
