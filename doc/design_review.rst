@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who were given only the requirements and the architecture. Each finding below was shown with a failing case, and the architecture was fixed. A second set of cases came from a later reading of the architecture and the specification, with no simulation, and a third review worked cases through the changes made while the first cell was built. The table keeps every finding with the test or run that covers it. Where the part is not built yet, the row says so and the part stands on ``signoff/pending``.
+Before any design work, reviewers who were given only the requirements and the architecture worked concrete cases through it. Each finding below was shown with a failing case, and the architecture was fixed. A second set of cases came from a later reading of the architecture and the specification, with no simulation, and a third review worked cases through the changes made while the first cell was built. The table keeps every finding with the test or run that covers it. Where the part is not built yet, the row says so and the part stands on ``signoff/pending``.
 
 First review
 ------------
