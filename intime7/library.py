@@ -8,11 +8,6 @@ from .views.plots import plot_table
 CRITERIA = ("pushout", "capture")
 
 
-def constraint_timing(result, table, criterion):
-    edge = "rising" if result.cell.clock_edge == "rise" else "falling"
-    return {"related_pin": table.related, "timing_type": f"{table.kind}_{edge}", "template": "constraint_template_7x7"}
-
-
 def cell_view(result, criterion="pushout"):
     if criterion not in CRITERIA:
         raise ValueError(f"criterion {criterion} is not one of {', '.join(CRITERIA)}")
@@ -31,10 +26,10 @@ def cell_view(result, criterion="pushout"):
     # rise and fall constraint of one pin, kind and related pin share a timing group
     groups = {}
     for table in constraint_tables(cell):
-        timing = constraint_timing(result, table, criterion)
-        key = (table.pin, timing["timing_type"], table.related)
-        group = groups.setdefault(key, dict(timing, tables={}))
-        group["tables"]["rise_constraint" if table.rising else "fall_constraint"] = constraint_table(result, table.name, criterion)
+        timing_type = table.timing_type(cell)
+        group = groups.setdefault((table.pin, timing_type, table.related), {
+            "related_pin": table.related, "timing_type": timing_type, "template": "constraint_template_7x7", "tables": {}})
+        group["tables"][table.group] = constraint_table(result, table.name, criterion)
     for (pin, _, _), group in groups.items():
         next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
 

@@ -3,7 +3,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, conventions, jobs, kit
+from .. import cells, conventions, jobs
 from ..simulation import SimulationError
 from ..tables import Table
 from . import flop
@@ -22,6 +22,13 @@ class ConstraintTable:
     @property
     def name(self):
         return f"{self.pin}_{self.kind}_{'rise' if self.rising else 'fall'}"
+
+    @property
+    def group(self):
+        return "rise_constraint" if self.rising else "fall_constraint"
+
+    def timing_type(self, cell):
+        return f"{self.kind}_{'rising' if cell.clock_edge == 'rise' else 'falling'}"
 
 
 def constraint_tables(cell):
@@ -109,7 +116,7 @@ def constraint_point(folder, table, i, j, constrained, related, start, neighbour
 
 
 def constraint_line(folder, table, points, index_1, index_2, known, p):
-    done = {key: result for key, result in known.items()}
+    done = dict(known)
     runs = 0
     for i, j in points:
         captures = {key: result.capture for key, result in done.items()}
@@ -181,7 +188,7 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
             delays[key], count = job.result()
             runs["delay"] += count
 
-    return Characterisation(cell, conv, load_index if not size else load_index, delays, capacitance, constraints,
+    return Characterisation(cell, conv, load_index, delays, capacitance, constraints,
                             (list(constraint_index[0]), list(constraint_index[1])), runs)
 
 

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from ..simulation import Deck, Edge, Signal, SimulationError
+from ..simulation import RAMP_SPAN, Deck, Edge, Signal, SimulationError
 
 FAST = 5.0
 CONDITION_EDGE = 20.0
@@ -72,7 +72,7 @@ def delay_deck(setting, slew, load, context, scale=1):
     clock, data = signals[cell.clock], signals[cell.data]
     active = setting.idle() == 0
     settle = setting.settle(slew, load) * scale
-    ramp = slew / 0.8
+    ramp = slew / RAMP_SPAN
 
     data.edges.append(Edge(CONDITION_EDGE + CONDITION_WIDTH + 20, True, FAST))
     first = CONDITION_EDGE + CONDITION_WIDTH + setting.settle(FAST, load) * scale + ramp / 2
@@ -145,7 +145,7 @@ def constraint_deck(setting, case, offset, reference_delay, context):
     signals = conditioned(setting, 1 - value)
     clock, data = signals[cell.clock], signals[cell.data]
     active = setting.idle() == 0
-    data_ramp, clock_ramp = case.constrained_slew / 0.8, case.related_slew / 0.8
+    data_ramp, clock_ramp = case.constrained_slew / RAMP_SPAN, case.related_slew / RAMP_SPAN
     start = CONDITION_EDGE + CONDITION_WIDTH + setting.settle(FAST, case.load)
 
     if case.kind == "setup":
@@ -190,7 +190,7 @@ def capacitance_deck(setting, pin, slew, context):
     cell = setting.cell
     output = next(iter(cell.outputs))
     signals = conditioned(setting, 0)
-    ramp = slew / 0.8
+    ramp = slew / RAMP_SPAN
     start = CONDITION_EDGE + CONDITION_WIDTH + setting.settle(FAST, 0)
     rise = start + ramp / 2
     fall = rise + ramp + 60

@@ -1,8 +1,7 @@
 from pathlib import Path
 
-from .. import jobs
+from .. import cells, jobs
 from ..measure import characterise, flop
-from ..simulation import SimulationError
 from ..views.liberty import cell_tables, read_library
 
 STEP = 0.1
@@ -54,15 +53,13 @@ def judge(search_value, committed, limit, tolerance=STEP + 0.02):
 
 def check(liberty, cell_short="DFFHQNx1", corner="tt", p=0.10, build=Path("build") / "pushout_check", workers=None, log=print):
     library = read_library(liberty)
-    from .. import cells
     cell = cells.load(cell_short)
     table = next(table for table in characterise.constraint_tables(cell) if table.name == TABLE)
     tables = cell_tables(library, cell.name)
-    edge = "rising" if cell.clock_edge == "rise" else "falling"
-    key = (table.pin, table.related, f"{table.kind}_{edge}", "")
+    key = (table.pin, table.related, table.timing_type(cell), "")
     if key not in tables:
         raise PushoutCheckError(f"{liberty} has no {table.kind} table of {table.pin}")
-    values = tables[key]["rise_constraint" if table.rising else "fall_constraint"]
+    values = tables[key][table.group]
     i, j = POINT
     constrained, related = values.index_1[i], values.index_2[j]
     committed = values.values[i][j]

@@ -172,11 +172,10 @@ def constraint_views(path, cell_name, corner):
 
 def matched_tables(cell, corner, liberty):
     views = constraint_views(liberty, cell.name, corner)
-    edge = "rising" if cell.clock_edge == "rise" else "falling"
     pairs, problems = [], []
     for table in constraint_tables(cell):
         view = views.pop(table.name, None)
-        expected = (table.related, f"{table.kind}_{edge}", "rise_constraint" if table.rising else "fall_constraint")
+        expected = (table.related, table.timing_type(cell), table.group)
         if view is None:
             problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {table.pin}, {expected[1]} to {table.related})")
         elif (view.related, view.timing_type, view.constraint) != expected:
