@@ -128,8 +128,8 @@ Building DFFHQNx1 at tt changed the architecture in five places: the maximum ste
    * - 2
      - At ss the far-offset reference of setup of D rising at 5/5 ps moves by 0.06 to 0.10 ps at every doubling up to 1760 ps, so every such point stops with an error. The delay depends on how long D was held before the clock, and the same drift is 0.08 ps at tt.
      - high
-     - None yet. The ss corner is not characterised.
-     - ``miss:review:ss_data_hold_drift``, and the expected failure of the ss case in ``tests/test_delay_windows.py`` (cell_fall moves 0.067 ps when the windows double).
+     - The settled start (row 2 of the review of the settled start below).
+     - ``tests/test_settled_state.py`` and the ss case of ``tests/test_delay_windows.py``.
    * - 3
      - The sample took 3,139 constraint runs (median 16 and worst 25 a point), and a whole search costs 0.95 s a run because the far-offset reference probes are long decks, against the 0.6 s that the bench took from short probes. With an aged sample at the same rate CI would take about 64 minutes on 2 cores.
      - high
@@ -143,5 +143,45 @@ Building DFFHQNx1 at tt changed the architecture in five places: the maximum ste
    * - 5
      - At ff, halving the 1 ps step moves ``rise_transition`` at 5 ps and 0.72 fF by 0.054 ps, over the 0.05 ps rule, and the step study runs at tt only.
      - low
-     - None yet. The ff library was built with the same rule, and its arcs pass signoff's 5% or 2 ps bound.
-     - ``miss:review:ff_step_rule``.
+     - A 0.75 ps floor (row 4 of the review of the settled start below).
+     - ``intime7 step-study`` at tt, ff and ss, in ``time_step.rst``.
+
+Review of the settled start
+---------------------------
+
+The hold decks and the ss corner changed the architecture in four places. Every measured run starts from a DC operating point with the storage nodes held by ``.ic`` from a cached state run, setup references come from that state with the data already at the captured value, hold probes start with the data at the captured value so that the setup side is infinitely far, and the step floor is 0.75 ps with a 1.5625 ps ceiling. The first rows below are the cases that led to the change. The rows after them come from one reviewer, given the requirements, the architecture and the changed manual, who worked cases through the new hold deck and the ss fix with short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - DFFHQNx1 at tt, hold of D rising at 5/5 ps. The hold deck set D to the captured value 13 ps before the clock, inside the setup side's own pushout zone. The capture boundary moved from +4 ps to -4 ps as that time grew to 60 ps, and the tables read 4.05 ps at (5, 5) and 4.85 ps at (10, 5) while the rest of the table fell with D's transition. The unseen-point check shared the deck and agreed.
+     - high
+     - A hold probe starts from the settled state with D already at the captured value and moves it once, at the offset. The table now reads -4.561, -5.795 and -7.920 ps at (5, 5), (10, 5) and (20, 5).
+     - ``tests/test_hold_sweep.py``, a deck and driver written apart from ``intime7/measure``, which holds the storage loop by hand-named nodes and sweeps the offset in 0.25 ps steps. It passes from -4.50 ps against the table's -4.561 ps.
+   * - 2
+     - At ss the setup reference of D rising at 5/5 ps moved 0.065 to 0.104 ps at each doubling up to 1.76 ns, so every such point stopped with an error, and ``cell_fall`` at 5 ps and 0.72 fF moved 0.067 ps when the delay windows doubled. The node N_M16_d of the master keeper is lifted to 0.728 V by a data edge (VDD 0.63 V) and leaks to 0.600 V over about 50 ns. At tt the same drift is 0.03 to 0.04 ps a doubling, under the rule, and 0.43 ps in all.
+     - high
+     - Every measured run starts from the settled state, and a setup reference has no data edge. The settled reference at ss is 74.102 ps against 74.105 ps from a run with D moved 113 ns ahead.
+     - ``tests/test_settled_state.py`` (the settled reference against a run with D moved 28 ns ahead at ss, within 0.05 ps) and the ss case of ``tests/test_delay_windows.py``, which no longer fails.
+   * - 3
+     - With ``.nodeset`` in place of ``.ic``, dynamic gmin stepping at ff lost the state of the settled setup reference of D falling, and QN started at 0.770 V where 0 V was stored.
+     - high
+     - The state is written as ``.ic`` without ``uic``, so the nodes are held through the operating point and released at time zero.
+     - ``tests/test_settled_state.py`` runs every state at ff and a swapped state that must fail.
+   * - 4
+     - At ff, halving the 1 ps step moved ``rise_transition`` at 5 ps and 0.72 fF by 0.055 ps, over the 0.05 ps rule, and the study ran at tt only.
+     - low
+     - The floor is 0.75 ps. Without the conditioning edges the ceiling would have risen to 5 ps, which the first study showed to fail at 320 ps, so the ceiling is 1.5625 ps, the step that those edges set.
+     - ``intime7 step-study --corner CORNER`` at tt, ff and ss, in ``time_step.rst``.
+   * - 5
+     - The second simulation as first specified sets D 200 ps ahead of the clock. There the hold of D rising at 5/5 ps passes from -4.00 ps, 0.56 ps above the settled table, because the same leakage drift moves the hold boundary with the setup side (capture from -4.50 ps at 200 ps, -4.75 ps at 1.6 ns and -5.00 ps from the operating point).
+     - medium
+     - None. The table's setup side is the settled limit, and the case stays in as written.
+     - The 200 ps case of ``tests/test_hold_sweep.py``, a strict expected failure, and ``miss:hold_sweep:setup_side_200ps``.

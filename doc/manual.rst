@@ -22,7 +22,7 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - CLK, D
      - QN
      - ``ff (IQ, IQN)``, next_state D, QN = IQN
-     - tt, ff
+     - tt, ff, ss
    * - DFFLQx4, DHLx1, ICGx2, SDFHx2, DFFASRHQNx1
      - 
      - 
@@ -73,15 +73,54 @@ Simulation
 
 Every measurement is a batch transient deck rendered from ``intime7/decks/transient.sp`` into the run folder of a worker. Each worker of the process pool owns one folder for its life, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. The simulator options are set once in ``intime7/simulation.py``: trapezoidal integration, ``reltol=1e-3`` and ``abstol=1e-11``. The current tolerance is ten times ngspice's default because at 1 pA Newton stalled on a settled 46 fF output (ff, 5 ps clock: 12,927 steps in 161 s against 3,895 steps in 3.6 s at 10 pA, with delays equal to 0.001 ps).
 
+Every command that runs ngspice first checks, in the parent process before any worker starts, that ``PDK_ROOT`` and ``FLOW_HOME`` are set, that ngspice is on ``PATH``, that the kit netlist, ``bsimcmg.osdi`` and the model card of each corner it uses are present and that the Liberty header of each of those corners can be read. Commands that write a Liberty file also check for the kit LEF, which gives the cell area. Anything missing is named on one line and the command exits with 1, while ``pending`` and ``unseen --report`` run no simulation and check none of it.
+
 The maximum time step is the smallest of three figures:
 
-* 2% of the slowest ramp of the run, but at least 1 ps,
-* 5 ps,
+* 2% of the slowest ramp of the run, but at least 0.75 ps,
+* 1.5625 ps,
 * a quarter of the fastest ramp of the run.
 
-The last term was added after runs with a 10 ps data edge and a 320 ps clock stopped with "timestep too small" inside the data edge at a 5 ps step. Every deck contains 5 ps conditioning edges, so the step lies between 1 ps and 1.56 ps. The study of this rule is in ``time_step.rst``.
+The ceiling is the step that the 5 ps edges of the old conditioning cycle set in every run of the first time-step study. The floor was 1 ps until the study was run at ff, where halving it moved ``rise_transition`` at 5 ps and 0.72 fF by 0.055 ps. The last term was added after runs with a 10 ps data edge and a 320 ps clock stopped with "timestep too small" inside the data edge at a 5 ps step. The study of this rule at all three corners is in ``time_step.rst``.
 
-A flop has two stable states and the operating point of the extracted netlist does not converge, so every deck starts with ``uic``, holds the supplies at their corner value from time zero, and applies one conditioning clock cycle with 5 ps edges that stores the opposite of the value to be captured. The output is measured just before the measured event, and a constraint probe fails if it is not within 10% of the rail that the stored state gives. Delays are measured from the edge's own time, because ngspice prints measurements to six digits and an absolute crossing after 1 ns would keep only 0.01 ps.
+Delays are measured from the edge's own time, because ngspice prints measurements to six digits and an absolute crossing after 1 ns would keep only 0.01 ps. The output is measured just before the measured event, and a run whose output is not within 10% of the rail that the stored state gives stops with an error.
+
+Settled start
+~~~~~~~~~~~~~
+
+A flop has two stable states, and the operating point of the extracted netlist does not converge from ngspice's own starting guess. Every measured run therefore starts from a held state. For each stored value and data level it needs, a worker makes one state run. The state run starts with ``uic``, stores the value with one clock cycle of 5 ps edges, sets the data input and holds it for 200 ps. The cell's nodes that lie within 1% of a rail at its end are read from ngspice's raw file and written as ``.ic`` lines into every measured deck that starts from that state. The measured deck runs without ``uic``, so ngspice computes a DC operating point with those nodes held, releases them at time zero and starts the transient from the settled cell, with the clock idle and the data at its level. Nodes between the rails are left free, so the operating point finds their leakage balance. With ``.nodeset`` in place of ``.ic``, gmin stepping lost the state of the settled setup reference of D falling at ff.
+
+The settled start is needed because of floating nodes. In DFFHQNx1 the node N_M16_d between the two PMOS devices of the master keeper floats while CLK is low. A data edge lifts it above VDD through the gate capacitance of its upper device (0.728 V with VDD at 0.63 V at ss) and it then leaks down by subthreshold conduction, so the clock-to-QN delay falls with the logarithm of the time since the data edge. Runs from ``uic`` with D rising a given time before a 5 ps clock edge, 0.72 fF on QN and a 1 ps maximum step, gave these delays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time from D to CLK
+     - tt (ps)
+     - ss (ps)
+   * - 110 ps
+     - 48.193
+     - 74.790
+   * - 1.76 ns
+     - 48.100
+     - 74.443
+   * - 7.04 ns
+     - 48.022
+     - 74.244
+   * - 28.2 ns
+     - 47.934
+     - 74.122
+   * - 113 ns
+     - 47.848
+     - 74.105
+   * - 451 ns
+     - 47.786
+     - not run
+   * - settled start
+     - 47.767
+     - 74.102
+
+At ss the delay moves 0.065 to 0.104 ps at each doubling between 110 ps and 1.76 ns and settles near 50 ns, where N_M16_d reaches 0.600 V. At tt it moves 0.03 to 0.04 ps at each doubling out to 451 ns, which is under the 0.05 ps rule of the far offset although the whole drift is 0.43 ps. A far offset that doubles from 110 ps therefore either fails (ss) or settles on a value that is not the limit (tt). The settled start is that limit, and ``tests/test_settled_state.py`` holds it to a run from ``uic`` with D moved 28 ns ahead of the clock at ss. The same drift moved ``cell_fall`` by 0.067 ps at ss when the delay windows were doubled, while the second edge of a delay point still followed a data change inside the run.
 
 A failed ngspice run, a missing measurement or a value that cannot be parsed raises an error that names the cell, corner, arc, slews, load and run folder. No default or neighbouring value replaces it. Every result is written as JSON under ``build/results/CELL/CORNER/`` as soon as it is measured, so an interrupted run resumes where it stopped.
 
@@ -91,7 +130,7 @@ Measurements
 Clock-to-output tables
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each table point is one transient. After conditioning, the data input is set long before a first active clock edge, which switches the output one way, and changed again after it, so a second active edge switches it back. Both edges give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The clock stays inactive for at least 100 ps between the two edges, because a shorter gap left the master latch unsettled and moved the second delay by 1.5 ps. The time allowed after each edge is 60 ps plus the ramp plus 25 ps per fF of load at the x1 load scale, and an edge is only applied once the output is within 1% of its rail. An output still 2% short at 46 fF read ``cell_fall`` 4.9 ps low. When the output has not settled, or an edge falls outside the run, the windows are doubled, at most twice, and the point then fails with an error.
+Each table point is two transients, one for each value captured. Each starts from the settled state that stores the other value with the data input already at the new one, and a single active clock edge switches the output. Together they give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The time allowed after the edge is 60 ps plus the ramp plus 25 ps per fF of load at the x1 load scale. When the output has not reached both slew thresholds, or was not within 1% of its rail before the edge, the window is doubled, at most twice, and the point then fails with an error. An output still 2% short of its rail at 46 fF once read ``cell_fall`` 4.9 ps low.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -101,7 +140,7 @@ Each input is ramped up and down in 20 ps with the cell in a state in which the 
 Constraint searches
 ~~~~~~~~~~~~~~~~~~~
 
-A constraint is found by bisection on the offset between the 50% crossings of the constrained and the related pin. Larger offsets are easier: setup is the clock time minus the data time, hold the data time minus the clock time. Setup is measured with the data held long after the edge and hold with the data set long before it. ``rise_constraint`` holds the constrained pin rising, and the table is indexed by the constrained pin's transition (index_1) and the related pin's (index_2). Constraint probes load the output with the cell's first load index.
+A constraint is found by bisection on the offset between the 50% crossings of the constrained and the related pin. Larger offsets are easier: setup is the clock time minus the data time, hold the data time minus the clock time. A setup probe starts from the settled state with the data at the stored value and moves it once, at the offset, so the hold side is infinitely far. A hold probe starts from the settled state with the data already at the value to be captured and moves it back once, at the offset, so the setup side is infinitely far. With the data set only 13 ps ahead of the clock, as the hold decks once did, the hold of D rising at 5 ps on both pins read 4.05 ps at tt, and the capture boundary moved from +4 ps to -4 ps as that time grew to 60 ps. ``rise_constraint`` holds the constrained pin rising, and the table is indexed by the constrained pin's transition (index_1) and the related pin's (index_2). Constraint probes load the output with the cell's first load index.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +152,7 @@ A constraint is found by bisection on the offset between the 50% crossings of th
    * - pushout
      - it passes capture and its delay from the clock's 50% crossing is at most (1 + p) times the reference delay, p = 0.10 unless ``--pushout`` sets it
 
-The reference delay is taken at a far offset. The offset starts at the sum of both transitions plus 100 ps and is doubled until the delay moves by less than 0.05 ps, at most four times, and the reference run must itself pass capture.
+The reference delay of a setup table is taken in one run from the settled state with the data already at the captured value, which is the limit of a far offset. The reference of a hold table is taken at a far hold offset. That offset starts at the sum of both transitions plus 100 ps and is doubled until the delay moves by less than 0.05 ps, at most four times. Either reference run must itself pass capture. The far offset of a setup table (the sum of both transitions plus 100 ps) is still the passing end with which the first point of a table starts.
 
 The capture bracket starts from the neighbouring point's result plus and minus 2 ps, extrapolated from two neighbours along the row (or down the first column) where there are two. The first point of a table starts from the far offset and from minus the sum of both transitions less 50 ps. An end that does not fail or pass as expected is moved outward by doubling its distance, at most six times. Bisection stops when the bracket is no wider than 0.1 ps, within 24 probes, and the passing end is reported. A passing probe below a failing one is an error.
 
@@ -124,7 +163,7 @@ The first column of every table is searched first, one table per worker, and the
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables and the delay tables. Its first line says that intime7 generated it and gives the command. The committed DFFHQNx1 libraries were written by ``intime7 characterise --cell DFFHQNx1 --corner tt`` and ``--corner ff``. The ss corner is not characterised, because its far-offset reference does not settle (``miss:review:ss_data_hold_drift``).
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables and the delay tables. Its first line says that intime7 generated it and gives the command. The committed DFFHQNx1 libraries were written by ``intime7 characterise --cell DFFHQNx1 --corner CORNER --build build/release`` at tt, ff and ss.
 
 Own checks
 ----------
@@ -138,12 +177,16 @@ Own checks
      - Bound
    * - constraints at unseen points
      - ``intime7 unseen``
-     - for each constraint table, a direct search at (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes and the last one in the last interval of both, against the table's bilinear interpolation
+     - for each constraint table, a direct search at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation
      - 2 ps, worst point
    * - stored unseen points
      - ``intime7 unseen --report``
      - every committed constraint table must have its rows in ``reports/unseen_points.csv``, and each stored direct value is compared with the committed table interpolated at its slews
      - 2 ps, every row
+   * - second simulation of hold
+     - ``tests/test_hold_sweep.py``
+     - the hold of D rising of DFFHQNx1 at tt, 5 ps on both pins and 0.72 fF, from a deck template and driver of its own (``tests/cases/hold_sweep.sp``) that share no code with ``intime7/measure``; the offset is swept in 0.25 ps steps from -8 to +6 ps with the storage loop held through the operating point by four nodes named from the netlist, and the lowest offset that captures and meets the 10% pushout bound against its own far run is compared with the committed table at (5, 5); the comparison is ``intime7/validate/hold_sweep.py``
+     - 0.5 ps
    * - pushout reference
      - ``intime7 check-pushout``
      - the product search at one DFFHQNx1 setup point at tt (20 ps on both pins) against a sweep of 0.1 ps steps over 1 ps either side of the committed value, judged with a reference delay from a separate run at a 1000 ps offset

@@ -3,8 +3,8 @@ Time step
 
 ngspice limits its internal step to the print step of ``.tran`` when no maximum is given, so every deck sets the maximum step from its own input ramps. A ramp here is the full 0 to 100% swing, which lasts the slew divided by 0.8. The maximum step is the smallest of three figures:
 
-* 2% of the slowest ramp of the run, but at least 1 ps,
-* 5 ps,
+* 2% of the slowest ramp of the run, but at least 0.75 ps,
+* 1.5625 ps,
 * a quarter of the fastest ramp of the run.
 
 The four constants live in ``intime7/simulation.py``.
@@ -19,16 +19,16 @@ The four constants live in ``intime7/simulation.py``.
      - 0.02
      - fraction of the slowest ramp
    * - ``STEP_FLOOR``
-     - 1.0 ps
+     - 0.75 ps
      - least step from the slowest ramp
    * - ``STEP_CEILING``
-     - 5.0 ps
+     - 1.5625 ps
      - greatest step
    * - ``EDGE_FRACTION``
      - 0.25
      - fraction of the fastest ramp
 
-Every deck holds the 5 ps edges of the conditioning cycle, so the last term is 1.5625 ps in every run (the deck prints it as ``1.562p``). The step is therefore 1 ps while the slowest slew is at most 40 ps, rises to 1.562 ps at 62.5 ps, and stays there. The ceiling does not act in the present decks, and the fraction acts only between 40 ps and 62.5 ps.
+The step is 0.75 ps while the slowest slew is at most 30 ps, rises to 1.5625 ps at 62.5 ps and stays there. The fastest ramp acts only when an edge is faster than 5 ps. Until the decks started from a settled state, every run held the 5 ps edges of a conditioning cycle, which capped every step at 1.5625 ps. The ceiling keeps that cap now that the measured decks have no such edges, because the first study found a 5 ps step at 320 ps slews 0.12 ps off on halving. The floor was 1 ps until the study was run at ff.
 
 Requirement
 -----------
@@ -38,7 +38,7 @@ Halving the step must move a clock-to-output delay or transition by less than 0.
 Study
 -----
 
-``intime7 step-study`` runs DFFHQNx1 at tt with the step multiplied by 1 and by 0.5, and by 0.25 at one delay point and one setup point to show convergence. The delay points give ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` of QN from one transient each. The constraint points are full searches of the D rise constraint, judged by both the capture and the pushout criterion. Points are given as input slew and load (ps, fF) for delays and as constrained and related slew (ps) for constraints.
+``intime7 step-study --corner CORNER`` runs DFFHQNx1 at one corner with the step multiplied by 1 and by 0.5, and by 0.25 at one delay point and one setup point to show convergence. The delay points give ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` of QN from one transient each. The constraint points are full searches of the D rise constraint, judged by both the capture and the pushout criterion. Points are given as input slew and load (ps, fF) for delays and as constrained and related slew (ps) for constraints.
 
 The product search stops when its bracket is 0.1 ps wide, which is as wide as the bound, so a change below the bound would not show. The study narrows the bracket to 0.01 ps. Its pool workers start with an initializer that sets the step constants and the search width from the command's options (``--fraction``, ``--floor``, ``--ceiling``, ``--edge-fraction``, ``--width``), so other rules can be tried without editing the product. A row passes when the change from scale 1 to scale 0.5 is inside the bound. The change from 0.5 to 0.25 is shown but not judged. The command exits with 1 if a row fails or a run stops with an error.
 
@@ -97,7 +97,7 @@ Every row passes. The largest changes are 0.036 ps on ``rise_transition`` at 5 p
 Other rules
 -----------
 
-An earlier run of the study, made before the 10 pA current tolerance and before delays were measured from the edge's own time, was also run with the edge term lifted (``--edge-fraction 1`` puts it at 6.25 ps, above the ceiling), which is the rule as it stood before that term was added, and with two lower ceilings.
+An earlier run of the study, made with the decks that started from ``uic`` with 5 ps conditioning edges, before the 10 pA current tolerance and before delays were measured from the edge's own time, was also run with the edge term lifted (``--edge-fraction 1`` puts it at 6.25 ps, above the ceiling), which is the rule as it stood before that term was added, and with two lower ceilings.
 
 .. list-table::
    :header-rows: 1
@@ -143,4 +143,4 @@ Without the edge term the 5 ps ceiling fails at the slowest point. ``cell_rise``
 Limits of the figures
 ---------------------
 
-The study runs at tt only. At ff, halving the 1 ps step moves ``rise_transition`` at 5 ps and 0.72 fF by 0.054 ps, which is over the bound and stands on ``signoff/pending``. The CPU figures come from a machine shared with other jobs, where repeated runs of the same deck differed by up to a factor of two, so only large ratios between rules mean much.
+The study covers DFFHQNx1 at four delay points and four constraint points a corner, and rising data only. The CPU figures come from a machine shared with other jobs, where repeated runs of the same deck differed by up to a factor of two, so only large ratios between rules mean much.

@@ -3,10 +3,13 @@ import resource
 import shlex
 import sys
 import time
+from concurrent.futures.process import BrokenProcessPool
+from functools import partial
 from pathlib import Path
 
-from . import cells, pending
+from . import cells, conventions, kit, pending
 from .conventions import ConventionsError
+from .jobs import WorkerError
 from .kit import KitError
 from .measure.search import SearchError
 from .pending import PendingError
@@ -17,9 +20,24 @@ TARGETS = ["DFFHQNx1", "DFFLQx4", "DHLx1", "ICGx2", "SDFHx2", "DFFASRHQNx1"]
 CORNERS = ["tt", "ff", "ss"]
 
 
-def tools(*names):
-    for name in names:
-        require_tool(name)
+def preflight(corners, area=False):
+    checks = [kit.pdk_root, kit.flow_home, kit.netlist_path, kit.osdi_path]
+    checks += [partial(kit.model_path, corner) for corner in corners]
+    checks += [partial(conventions.corner, corner) for corner in corners]
+    if area:
+        checks.append(kit.lef_path)
+    checks.append(partial(require_tool, "ngspice"))
+
+    # every path function repeats an unset PDK_ROOT or FLOW_HOME, so each message is kept once
+    problems = []
+    for check in checks:
+        try:
+            check()
+        except (KitError, ConventionsError, SimulationError) as error:
+            if str(error) not in problems:
+                problems.append(str(error))
+    if problems:
+        raise KitError(". ".join(problems))
 
 
 def command_line(arguments):
@@ -27,10 +45,10 @@ def command_line(arguments):
 
 
 def characterise(options, arguments):
+    preflight([options.corner], area=True)
     from . import library
     from .measure.characterise import characterise as run
 
-    tools("ngspice")
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = run(options.cell, options.corner, Path(options.build), options.workers, options.pushout, options.size)
@@ -45,6 +63,7 @@ def characterise(options, arguments):
 
 
 def build_library(options, arguments):
+    preflight(options.corners, area=True)
     built, missing = [], []
     for short in TARGETS:
         try:
@@ -76,9 +95,9 @@ def show_pending(options, arguments):
 
 
 def check_pushout(options, arguments):
+    preflight(["tt"])
     from .validate import pushout
 
-    tools("ngspice")
     faults = pushout.check(options.liberty, workers=options.workers)
     for fault in faults:
         print(f"pushout check: {fault}")
@@ -90,19 +109,19 @@ def unseen(options, arguments):
     from .validate.unseen import main as check
 
     if not options.report:
-        tools("ngspice")
+        preflight([options.corner] if options.corner else [])
     return check(options)
 
 
 def step_study(options, arguments):
     from .validate import timestep
 
-    tools("ngspice")
+    preflight([options.corner])
     names = ("fraction", "floor", "ceiling", "edge_fraction")
     given = {name: getattr(options, name) for name in names if getattr(options, name) is not None}
     rule = timestep.Rule(**given)
     width = timestep.WIDTH if options.width is None else options.width
-    rows = timestep.study(rule, width, options.workers, Path(options.build))
+    rows = timestep.study(rule, width, options.workers, Path(options.build), corner=options.corner)
     print(timestep.render(rows))
     bad = timestep.failures(rows)
     print(f"step study: {command_line(arguments)}: " + (f"FAIL ({len(bad)} of {len(rows)} rows)" if bad else "PASS"))
@@ -110,9 +129,9 @@ def step_study(options, arguments):
 
 
 def bench(options, arguments):
+    preflight(["tt"], area=True)
     from .validate import bench as study
 
-    tools("ngspice")
     results = Path(options.build) / "results" / "DFFHQNx1_ASAP7_75t_R" / "tt"
     if not results.is_dir():
         characterise(argparse.Namespace(cell="DFFHQNx1", corner="tt", build=options.build, workers=options.workers, pushout=0.10,
@@ -172,6 +191,7 @@ def main(argv=None):
     study.add_argument("--edge-fraction", type=float,
                        help="greatest maximum step as a fraction of the fastest ramp (default from the product rule)")
     study.add_argument("--width", type=float, help="bracket width of the study's searches in ps (default 0.01)")
+    study.add_argument("--corner", default="tt", choices=CORNERS)
     study.add_argument("--workers", type=int, default=4)
     study.add_argument("--build", default="build/step_study")
     study.set_defaults(handler=step_study)
@@ -184,8 +204,12 @@ def main(argv=None):
     options = parser.parse_args(arguments)
     try:
         return options.handler(options, arguments) or 0
-    except (SimulationError, SearchError, PushoutCheckError, cells.CellError, ConventionsError, KitError, PendingError, ValueError) as error:
+    except (SimulationError, SearchError, PushoutCheckError, cells.CellError, ConventionsError, KitError, PendingError,
+            WorkerError, ValueError) as error:
         print(f"intime7: {error}", file=sys.stderr)
+        return 1
+    except BrokenProcessPool as error:
+        print(f"intime7: a worker process of the pool stopped abruptly ({error})", file=sys.stderr)
         return 1
 
 

@@ -7,6 +7,11 @@ from .measure.flop import Setting
 from .simulation import Runner
 
 _worker = None
+_failure = None
+
+
+class WorkerError(Exception):
+    pass
 
 
 class Worker:
@@ -19,11 +24,20 @@ class Worker:
 
 
 def start_worker(root, corner, short, step_scale=1.0):
-    global _worker
-    _worker = Worker(root, corner, short, step_scale)
+    global _worker, _failure
+    _worker, _failure = None, None
+
+    # an error raised in a pool initializer breaks the pool and each child prints its own traceback, so the
+    # error is kept here and raised by the first job instead, which carries it back to the parent
+    try:
+        _worker = Worker(root, corner, short, step_scale)
+    except Exception as error:
+        _failure = f"worker for {short} at {corner} could not start: {type(error).__name__}: {error}"
 
 
 def worker():
+    if _failure is not None:
+        raise WorkerError(_failure)
     if _worker is None:
         raise RuntimeError("no worker started in this process")
     return _worker

@@ -48,6 +48,13 @@ def osdi_path():
     return path
 
 
+def lef_path():
+    path = flow_home() / LEF
+    if not path.is_file():
+        raise KitError(f"kit LEF {path} is missing")
+    return path
+
+
 @dataclass
 class Subcircuit:
     name: str
@@ -176,9 +183,7 @@ def flatten(cell, path=None):
 
 
 def cell_area(cell):
-    path = flow_home() / LEF
-    if not path.is_file():
-        raise KitError(f"kit LEF {path} is missing")
+    path = lef_path()
     match = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}", path.read_text(), re.M | re.S)
     if not match:
         raise KitError(f"cell {cell} is not in the kit LEF {path}")

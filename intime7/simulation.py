@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+import struct
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,12 +15,15 @@ DECKS = Path(__file__).parent / "decks"
 OPTIONS = "reltol=1e-3 abstol=1e-11"
 # the maximum step follows the slowest ramp of the run (see doc/time_step.rst for the study behind it)
 STEP_FRACTION = 0.02
-STEP_FLOOR = 1.0
-STEP_CEILING = 5.0
+STEP_FLOOR = 0.75
+STEP_CEILING = 1.5625
 # a step over a third of the fastest ramp stopped runs with "timestep too small" inside a 10 ps edge, so the
 # fastest ramp of the run caps it too
 EDGE_FRACTION = 0.25
 RAMP_SPAN = 0.8
+RAIL_FRACTION = 0.01
+# a state run keeps only its last picoseconds in the raw file
+STATE_KEEP = 2.0
 
 
 class SimulationError(Exception):
@@ -99,6 +103,7 @@ class Deck:
     stop: float
     measures: list
     context: dict = field(default_factory=dict)
+    state: dict = field(default_factory=dict)
 
 
 def describe(context):
@@ -108,6 +113,7 @@ def describe(context):
 class Runner:
     def __init__(self, folder, conventions, netlist_text, step_scale=1.0):
         self.step_scale = step_scale
+        self.states = {}
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.conventions = conventions
@@ -116,26 +122,32 @@ class Runner:
         self.netlist.write_text(netlist_text)
         self.runs = 0
 
-    def render(self, deck, name):
+    def render(self, deck, name, keep=None):
         vdd = self.conventions.nom_voltage
         sources = [f"v{pin} {pin} 0 pwl({signal.pwl(vdd)})" for pin, signal in deck.signals.items()]
         loads = [f"cload_{pin} {pin} 0 {value:.6g}f" for pin, value in deck.loads.items()]
         slews = [edge.slew for signal in deck.signals.values() for edge in signal.edges]
         step = max_step(max(slews), min(slews)) * self.step_scale
+        # a deck with a state holds those nodes through the DC operating point and releases them at time zero,
+        # any other starts from zero with uic; .nodeset alone lost the state in gmin stepping at ff
+        initial = [f".ic v({node})={volts:.6g}" for node, volts in sorted(deck.state.items())]
+        start = 0.0 if keep is None else deck.stop - keep
         text = Template((DECKS / "transient.sp").read_text()).substitute(
             title=deck.title, models=kit.model_path(self.conventions.corner), netlist=self.netlist.name,
             temperature=self.conventions.nom_temperature, options=OPTIONS, vdd=vdd, sources="\n".join(sources),
-            instance=f"xcell {' '.join(deck.ports)} {deck.cell}", loads="\n".join(loads),
-            step=f"{step:.4g}p", stop=f"{deck.stop:.4f}p", max_step=f"{step:.4g}p", measures="\n".join(deck.measures))
+            instance=f"xcell {' '.join(deck.ports)} {deck.cell}", loads="\n".join(loads), initial="\n".join(initial),
+            step=f"{step:.4g}p", stop=f"{deck.stop:.4f}p", start=f"{start:.4f}p", max_step=f"{step:.4g}p",
+            uic="" if deck.state else "uic", measures="\n".join(deck.measures))
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         return path
 
-    def run(self, deck, name="probe", optional=()):
-        path = self.render(deck, name)
+    def run(self, deck, name="probe", optional=(), raw=None):
+        path = self.render(deck, name, None if raw is None else STATE_KEEP)
         self.runs += 1
+        command = ["ngspice", "-b", path.name] if raw is None else ["ngspice", "-b", "-r", raw, path.name]
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=600)
+            done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True, timeout=600)
         except FileNotFoundError:
             raise SimulationError("ngspice is not on PATH; intime7 needs it") from None
         except subprocess.TimeoutExpired:
@@ -150,6 +162,57 @@ class Runner:
         if missing:
             raise SimulationError(f"measurement {', '.join(missing)} missing: {describe(deck.context)}, run folder {self.folder}")
         return values
+
+    def state(self, key, deck):
+        if key in self.states:
+            return self.states[key]
+        # ngspice takes no .meas in a batch run that writes a raw file, so the state is read from the raw file alone
+        if deck.measures:
+            raise SimulationError(f"a state run reads its raw file and takes no measurement: {describe(deck.context)}")
+        name = f"state_{len(self.states)}"
+        self.run(deck, name, raw=f"{name}.raw")
+        where = f"{describe(deck.context)}, run folder {self.folder}"
+        voltages = read_raw(self.folder / f"{name}.raw", where)
+        held = rail_nodes(voltages, self.conventions.nom_voltage, where)
+        self.states[key] = (held, voltages)
+        return held, voltages
+
+
+def read_raw(path, where):
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise SimulationError(f"raw file {path} cannot be read ({error}): {where}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"raw file {path} has no binary section: {where}")
+    header = data[:marker].decode(errors="replace")
+    counts = {key: re.search(rf"^No\. {key}:\s*(\d+)", header, re.M) for key in ("Variables", "Points")}
+    if None in counts.values() or "\nVariables:" not in header:
+        raise SimulationError(f"raw file {path} has a garbled header: {where}")
+    variables, points = (int(counts[key][1]) for key in ("Variables", "Points"))
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", header.split("\nVariables:", 1)[1], re.M)
+    body = data[marker + len(b"Binary:\n"):]
+    if len(names) != variables or points < 1 or len(body) != 8 * variables * points:
+        raise SimulationError(f"raw file {path} holds {len(names)} of {variables} names and {len(body)} bytes "
+                              f"for {points} points: {where}")
+    last = struct.unpack_from(f"<{variables}d", body, 8 * variables * (points - 1))
+    if not all(math.isfinite(value) for value in last):
+        raise SimulationError(f"raw file {path} holds a value that is not a number: {where}")
+    return dict(zip(names, last))
+
+
+def rail_nodes(voltages, vdd, where):
+    # floating stack nodes are left out, so that the operating point finds their leakage balance; holding the
+    # nodes at a rail is enough to pick the state of the storage loop
+    found = {}
+    for name, volts in voltages.items():
+        match = re.fullmatch(r"v\((xcell\.[^#()]+)\)", name)
+        if match and min(abs(volts), abs(volts - vdd)) <= RAIL_FRACTION * vdd:
+            found[match[1]] = volts
+    if not found:
+        raise SimulationError(f"no cell node lies at a rail at the end of the state run: {where}")
+    return found
 
 
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(\s|$)")

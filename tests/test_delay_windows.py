@@ -14,14 +14,9 @@ def setup_for(corner, folder):
     return runner, flop.Setting(cell, conv.nom_voltage, conventions.load_index(cell.name, corner)[-1])
 
 
-# the heaviest load at tt read cell_fall 4.9 ps low when the output was still 2% short of its rail, and the ss
-# corner lost edges outside fixed windows
-@pytest.mark.parametrize("corner, slew, load", [
-    ("tt", 5.0, 46.08),
-    pytest.param("ss", 5.0, 0.72, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss miss:review:ss_data_hold_drift: at ss the delay drifts with how long D was held before the clock, "
-        "and cell_fall moves 0.067 ps when the windows double"))),
-])
+# the heaviest load at tt read cell_fall 4.9 ps low when the output was still 2% short of its rail, and at ss
+# cell_fall moved 0.067 ps with the windows while the deck started from uic and D moved inside it
+@pytest.mark.parametrize("corner, slew, load", [("tt", 5.0, 46.08), ("ss", 5.0, 0.72)])
 def test_longer_windows_move_no_delay(tmp_path, corner, slew, load):
     runner, setting = setup_for(corner, tmp_path)
     measured = flop.measure_delay(runner, setting, slew, load, {"corner": corner})
@@ -47,4 +42,7 @@ def test_window_retries_end_in_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(flop, "SETTLE_PER_SLEW", 0.0)
     with pytest.raises(SimulationError, match="not within 1% of its rail"):
         flop.measure_delay(runner, setting, 5.0, 46.08, {"case": "short windows"})
-    assert runner.runs == flop.WINDOW_RETRIES + 1
+
+    # one state run, then one edge run a try, since the first edge already misses
+    assert len(runner.states) == 1
+    assert runner.runs == flop.WINDOW_RETRIES + 1 + len(runner.states)

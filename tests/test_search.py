@@ -4,6 +4,7 @@ import math
 import pytest
 
 from intime7.measure.search import (
+    FAR_MARGIN,
     PointResult,
     Probe,
     SearchError,
@@ -381,3 +382,48 @@ def test_stored_result_garbled():
     del stored["probes"][1]["delay"]
     with pytest.raises(SearchError, match="missing"):
         PointResult.from_dict(stored)
+
+
+# settled reference
+
+def settled_run(flop, delay=None, captured=True):
+    return lambda: Probe(math.inf, captured, flop.d0 if delay is None else delay, "settled")
+
+
+def test_settled_reference_takes_one_run_and_no_doubling():
+    flop = Flop()
+    offset, delay, probes = reference(flop, 10.0, settled=settled_run(flop))
+    assert (offset, delay) == (10.0 + FAR_MARGIN, flop.d0)
+    assert flop.offsets == [] and len(probes) == 1
+
+
+def test_settled_reference_is_kept_and_stored():
+    flop = Flop()
+    result = search_point(flop, slew_sum=40.0, start=11.0, settled=settled_run(flop, 47.5))
+    assert result.reference_delay == 47.5
+    assert [item.probe.offset for item in result.probes if item.stage == "reference"] == [math.inf]
+    assert result.runs["reference"] == 1
+
+    stored = result.to_dict()
+    assert stored["probes"][0]["offset"] is None
+    again = PointResult.from_dict(json.loads(json.dumps(stored)))
+    assert again.probes[0].probe.offset == math.inf and again.pushout == result.pushout
+
+
+def test_stored_capture_probe_without_offset_fails():
+    flop = Flop()
+    stored = search_point(flop, slew_sum=40.0, start=11.0, settled=settled_run(flop)).to_dict()
+    stored["probes"][1]["offset"] = None
+    with pytest.raises(SearchError, match="offset"):
+        PointResult.from_dict(stored)
+
+
+def test_settled_reference_that_fails_capture():
+    with pytest.raises(SearchError, match="does not capture"):
+        reference(Flop(), 10.0, settled=settled_run(Flop(), captured=False))
+
+
+@pytest.mark.parametrize("probe", [Probe(500.0, True, 20.0), "not a probe"])
+def test_settled_reference_at_a_finite_offset_fails(probe):
+    with pytest.raises(SearchError, match="infinite offset"):
+        reference(Flop(), 10.0, settled=lambda: probe)

@@ -108,25 +108,25 @@ def test_edge_before_time_zero_fails(time, fails):
 
 # maximum step
 def test_step_rule_constants():
-    assert (simulation.STEP_FRACTION, simulation.STEP_FLOOR, simulation.STEP_CEILING) == (0.02, 1.0, 5.0)
+    assert (simulation.STEP_FRACTION, simulation.STEP_FLOOR, simulation.STEP_CEILING) == (0.02, 0.75, 1.5625)
     assert simulation.EDGE_FRACTION == 0.25
 
 
-# the rule leaves the floor at 40 ps and reaches the ceiling at 200 ps
+# the rule leaves the floor at 30 ps and reaches the ceiling at 62.5 ps
 @pytest.mark.parametrize("slew, step", [
-    (5.0, 1.0), (39.6, 1.0), (40.0, 1.0), (40.4, 1.01),
-    (80.0, 2.0), (120.0, 3.0),
-    (199.6, 4.99), (200.0, 5.0), (200.4, 5.0), (320.0, 5.0),
+    (5.0, 0.75), (29.6, 0.75), (30.0, 0.75), (30.4, 0.76),
+    (40.0, 1.0), (50.0, 1.25),
+    (62.1, 1.5525), (62.5, 1.5625), (62.9, 1.5625), (320.0, 1.5625),
 ])
 def test_max_step(slew, step):
     assert max_step(slew) == pytest.approx(step, abs=1e-9)
 
 
-# the fastest ramp caps the step at 5 ps when it is 16 ps, and at the floor when it is 3.2 ps
+# the fastest ramp caps the step at the ceiling when it is 5 ps, and at the floor when it is 2.4 ps
 @pytest.mark.parametrize("slowest, fastest, step", [
-    (320.0, 320.0, 5.0), (320.0, 16.1, 5.0), (320.0, 16.0, 5.0), (320.0, 15.9, 4.96875),
-    (320.0, 5.0, 1.5625), (80.0, 5.0, 1.5625), (80.0, 8.0, 2.0), (40.0, 5.0, 1.0),
-    (40.0, 3.3, 1.0), (40.0, 3.2, 1.0), (40.0, 3.1, 0.96875), (5.0, 320.0, 1.0),
+    (320.0, 320.0, 1.5625), (320.0, 5.1, 1.5625), (320.0, 5.0, 1.5625), (320.0, 4.9, 1.53125),
+    (80.0, 5.0, 1.5625), (80.0, 4.0, 1.25), (40.0, 5.0, 1.0), (40.0, 3.2, 1.0), (40.0, 3.1, 0.96875),
+    (30.0, 2.5, 0.75), (30.0, 2.4, 0.75), (30.0, 2.3, 0.71875), (5.0, 320.0, 0.75),
 ])
 def test_max_step_with_the_fastest_ramp(slowest, fastest, step):
     assert max_step(slowest, fastest) == pytest.approx(step, abs=1e-9)

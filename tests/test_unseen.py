@@ -103,10 +103,10 @@ def run(arguments, capsys):
 
 # point list
 
-def test_three_points_off_grid_on_the_full_table():
+def test_four_points_off_grid_on_the_full_table():
     table = surface("setup_rising", "rise_constraint")
     points = unseen.unseen_points(table)
-    assert len(points) == 3
+    assert len(points) == 4
     for constrained, related in points:
         assert SLEWS[0] < constrained < SLEWS[-1] and SLEWS[0] < related < SLEWS[-1]
         assert constrained not in SLEWS and related not in SLEWS
@@ -118,14 +118,20 @@ def test_one_point_in_the_last_interval_of_both_axes():
     assert last == [(226.0, 260.0)]
 
 
+def test_one_point_in_the_first_interval_of_both_axes():
+    points = unseen.unseen_points(surface("setup_rising", "rise_constraint"))
+    first = [(c, r) for c, r in points if SLEWS[0] < c < SLEWS[1] and SLEWS[0] < r < SLEWS[1]]
+    assert first == [(7.5, 7.5)]
+
+
 def test_smaller_table_keeps_only_points_inside():
-    assert unseen.unseen_points(surface("setup_rising", "rise_constraint", index=SLEWS[:4])) == [(7.5, 30.0)]
-    assert unseen.unseen_points(surface("setup_rising", "rise_constraint", index=SLEWS[:6])) == [(7.5, 30.0), (56.0, 113.0)]
+    assert unseen.unseen_points(surface("setup_rising", "rise_constraint", index=SLEWS[:4])) == [(7.5, 7.5), (7.5, 30.0)]
+    assert unseen.unseen_points(surface("setup_rising", "rise_constraint", index=SLEWS[:6])) == [(7.5, 7.5), (7.5, 30.0), (56.0, 113.0)]
 
 
 def test_table_with_no_point_inside_is_an_error():
     with pytest.raises(UnseenError, match="no unseen point"):
-        unseen.unseen_points(surface("setup_rising", "rise_constraint", index=SLEWS[:2]))
+        unseen.unseen_points(surface("setup_rising", "rise_constraint", index=[5, 7]))
 
 
 def test_point_on_the_grid_is_an_error():
@@ -251,7 +257,7 @@ def test_report_that_agrees_with_the_library_passes(tmp_path):
     library(tmp_path)
     points, problems = unseen.check_report(CASES / "unseen_good.csv", tmp_path / "liberty")
     assert problems == []
-    assert len(points) == 12
+    assert len(points) == 16
     worst = unseen.worst(points)
     assert (worst.table, worst.constrained, worst.related) == ("D_setup_rise", 226.0, 260.0)
     assert worst.error == pytest.approx(1.95, abs=1e-6)
@@ -271,7 +277,7 @@ def test_report_with_a_missing_row_fails(tmp_path):
     library(tmp_path)
     points, problems = unseen.check_report(CASES / "unseen_missing_row.csv", tmp_path / "liberty")
     assert problems == [f"missing row: {DFF} tt D_hold_rise (226, 260) ps"]
-    assert len(points) == 11
+    assert len(points) == 15
 
 
 def test_report_with_a_stale_row_fails(tmp_path):
@@ -302,7 +308,7 @@ def test_report_row_twice_fails(tmp_path):
 def test_report_of_another_criterion_fails(tmp_path):
     library(tmp_path)
     points, problems = unseen.check_report(CASES / "unseen_good.csv", tmp_path / "liberty", criterion="capture")
-    assert len(problems) == 12 and all("searched under pushout" in problem for problem in problems)
+    assert len(problems) == 16 and all("searched under pushout" in problem for problem in problems)
 
 
 def test_changed_table_is_judged_by_its_new_values(tmp_path):
@@ -358,7 +364,7 @@ def test_written_report_reads_back_and_keeps_other_cells(tmp_path):
     unseen.write_csv(report, [other])
     unseen.write_csv(report, unseen.read_rows(tmp_path / "old.csv"))
     rows = unseen.read_rows(report)
-    assert len(rows) == 13
+    assert len(rows) == 17
     assert rows[0] == other
     assert rows[1:] == unseen.read_rows(CASES / "unseen_good.csv")
 
@@ -381,8 +387,8 @@ def test_command_passes_a_report_that_agrees(tmp_path, capsys):
     library(tmp_path)
     code, lines = run(["unseen", "--report", str(CASES / "unseen_good.csv"), "--library", str(tmp_path / "liberty")], capsys)
     assert code == 0
-    assert len(lines) == 13
-    assert lines[-1] == (f"unseen report: worst error 1.950 ps at {DFF} tt D_setup_rise (226, 260) ps over 12 rows, "
+    assert len(lines) == 17
+    assert lines[-1] == (f"unseen report: worst error 1.950 ps at {DFF} tt D_setup_rise (226, 260) ps over 16 rows, "
                          "bound 2 ps: PASS")
 
 
@@ -403,11 +409,11 @@ def test_command_fails_without_a_liberty_file(tmp_path, capsys):
 
 
 def test_command_fails_on_a_table_with_no_point_inside(tmp_path, capsys):
-    path = library(tmp_path, flop(index=SLEWS[:2]))
+    path = library(tmp_path, flop(index=[5, 7]))
     code, lines = run(["unseen", "--cell", "DFFHQNx1", "--corner", "tt", "--liberty", str(path),
                        "--build", str(tmp_path / "build")], capsys)
     assert code == 1
-    assert sum("no unseen point lies inside 5 to 10 by 5 to 10 ps" in line for line in lines) == 4
+    assert sum("no unseen point lies inside 5 to 7 by 5 to 7 ps" in line for line in lines) == 4
     assert lines[-1] == "unseen points: no points judged, 4 errors, bound 2 ps: FAIL"
 
 

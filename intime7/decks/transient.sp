@@ -10,8 +10,9 @@ ${sources}
 
 ${instance}
 ${loads}
+${initial}
 
-.tran ${step} ${stop} 0 ${max_step} uic
+.tran ${step} ${stop} ${start} ${max_step} ${uic}
 
 ${measures}
 .end

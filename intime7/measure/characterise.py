@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -90,7 +91,7 @@ def probe_runner(state, table, constrained, related):
         captured, delay = flop.probe_constraint(state.runner, state.setting, case, offset, delay_for_window, context)
         if "delay" not in reference and captured and delay is not None:
             reference["delay"] = delay
-        return Probe(offset, captured, delay, str(state.runner.folder))
+        return Probe(math.inf if offset is None else offset, captured, delay, str(state.runner.folder))
 
     return run, context
 
@@ -98,8 +99,12 @@ def probe_runner(state, table, constrained, related):
 def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.10):
     state = jobs.worker()
     run, context = probe_runner(state, table, constrained, related)
+
+    # setup is referred to the settled data, hold to a far hold side doubled as the search does
+    settled = (lambda: run(None)) if table.kind == "setup" else None
     try:
-        return search_point(run, constrained + related, p=p, timing_edge=True, start=start, neighbour_pushout=neighbour_pushout)
+        return search_point(run, constrained + related, p=p, timing_edge=True, start=start, neighbour_pushout=neighbour_pushout,
+                            settled=settled)
     except SearchError as error:
         raise SearchError(f"{error}: " + ", ".join(f"{k} {v}" for k, v in context.items()) + f", run folder {state.runner.folder}") from None
 

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from ..simulation import RAMP_SPAN, Deck, Edge, Signal, SimulationError
@@ -15,6 +16,10 @@ SETTLE_PER_SLEW = 1.0
 # output settling per fF at the cell's smallest drive, scaled by the kit's load index
 SETTLE_PER_FF = 25.0
 REFERENCE_LOAD_SPAN = 46.08
+# the state run holds its inputs this long after conditioning before its node voltages are read
+STATE_HOLD = 200.0
+# the first measured edge starts this long after the operating point
+LEAD = 10.0
 
 
 @dataclass
@@ -30,12 +35,29 @@ class Setting:
         return 0 if self.cell.clock_edge == "rise" else 1
 
 
-def conditioned(setting, stored):
+def state_deck(setting, stored, data_level, context):
     cell = setting.cell
     idle = setting.idle()
     clock = Signal(idle, [Edge(CONDITION_EDGE, idle == 0, FAST), Edge(CONDITION_EDGE + CONDITION_WIDTH, idle == 1, FAST)])
     data = Signal(stored)
-    return {cell.clock: clock, cell.data: data}
+    change = CONDITION_EDGE + CONDITION_WIDTH + 20
+    if data_level != stored:
+        data.edges.append(Edge(change, bool(data_level), FAST))
+    return Deck(title=f"{cell.name} state {stored} with {cell.data} at {data_level}", cell=cell.name, ports=cell.ports,
+                signals={cell.clock: clock, cell.data: data}, loads={}, stop=change + STATE_HOLD, measures=[], context=context)
+
+
+def settled_state(runner, setting, stored, data_level, context):
+    # every measured run starts from the DC operating point with the clock idle, because a floating stack node
+    # of the keeper (N_M16_d of DFFHQNx1) decays by leakage for about 50 ns at ss after a data edge, and a
+    # reference with a data edge 1.76 ns away still moved 0.1 ps a doubling; the state run only picks which of
+    # the two stable states the operating point holds
+    deck = state_deck(setting, stored, data_level, context)
+    held, voltages = runner.state((stored, data_level), deck)
+    output = next(iter(setting.cell.outputs))
+    values = {"stored": voltages.get(f"v({output.lower()})", math.nan)}
+    check_level(values, "stored", setting.cell.output_level(output, stored), setting, context, runner.folder)
+    return held
 
 
 def output_measures(setting, edge, output, rising, after, prefix):
@@ -65,47 +87,41 @@ def check_level(values, name, expected, setting, context, folder):
                               + ", ".join(f"{key} {value}" for key, value in context.items()) + f", run folder {folder}")
 
 
-def delay_deck(setting, slew, load, context, scale=1):
+def edge_deck(setting, slew, load, captured, context, held, scale=1):
     cell = setting.cell
     output = next(iter(cell.outputs))
-    signals = conditioned(setting, 0)
-    clock, data = signals[cell.clock], signals[cell.data]
     active = setting.idle() == 0
-    settle = setting.settle(slew, load) * scale
-    ramp = slew / RAMP_SPAN
+    edge = LEAD + slew / RAMP_SPAN / 2
+    clock = Signal(setting.idle(), [Edge(edge, active, slew)])
+    stop = edge + setting.settle(slew, load) * scale
+    level = cell.output_level(output, captured)
+    pre = LEAD - 1
+    measures = [level_measure("before", output, pre)] + output_measures(setting, edge, output, level == 1, pre, "")
+    deck = Deck(title=f"{cell.name} {context.get('arc', '')} delay capturing {captured}", cell=cell.name, ports=cell.ports,
+                signals={cell.clock: clock, cell.data: Signal(captured)}, loads={output: load}, stop=stop,
+                measures=measures, context=context, state=held)
+    return deck, level
 
-    data.edges.append(Edge(CONDITION_EDGE + CONDITION_WIDTH + 20, True, FAST))
-    first = CONDITION_EDGE + CONDITION_WIDTH + setting.settle(FAST, load) * scale + ramp / 2
-    clock.edges.append(Edge(first, active, slew))
-    back = first + settle
-    data.edges.append(Edge(back, False, FAST))
-    clock.edges.append(Edge(back + 20 + ramp / 2, not active, slew))
-    second = back + 20 + ramp + 100 + ramp / 2
-    clock.edges.append(Edge(second, active, slew))
-    stop = second + settle
 
-    captured_one = cell.output_level(output, 1)
-    pre_first = first - ramp / 2 - 1
-    pre_second = second - ramp / 2 - 1
-    measures = [level_measure("before_first", output, pre_first), level_measure("before_second", output, pre_second)]
-    measures += output_measures(setting, first, output, captured_one == 1, pre_first, "first_")
-    measures += output_measures(setting, second, output, captured_one == 0, pre_second, "second_")
-    deck = Deck(title=f"{cell.name} {context.get('arc', '')} delay", cell=cell.name, ports=cell.ports, signals=signals,
-                loads={output: load}, stop=stop, measures=measures, context=context)
-    return deck, first, second, captured_one
+def edge_run(runner, setting, slew, load, captured, context, scale):
+    held = settled_state(runner, setting, 1 - captured, captured, context)
+    deck, level = edge_deck(setting, slew, load, captured, context, held, scale)
+    names = [measure.split()[2] for measure in deck.measures]
+    values = runner.run(deck, f"delay_{captured}", optional=names)
+    check_level(values, "before", 1 - level, setting, context, runner.folder)
+    if not (settled(values, "before", 1 - level, setting, SETTLED_BAND) and all(name in values for name in names)):
+        return None, values
+    return {"delay": values["delay"] * 1e12, "transition": values["slew"] * 1e12, "level": level}, values
 
 
 def delay_run(runner, setting, slew, load, context, scale):
-    deck, first, second, captured_one = delay_deck(setting, slew, load, context, scale)
-    names = [measure.split()[2] for measure in deck.measures]
-    values = runner.run(deck, "delay", optional=names)
-    done = (settled(values, "before_first", 1 - captured_one, setting, SETTLED_BAND)
-            and settled(values, "before_second", captured_one, setting, SETTLED_BAND) and all(name in values for name in names))
-    if not done:
-        return None, values
-    first_edge = {"delay": values["first_delay"] * 1e12, "transition": values["first_slew"] * 1e12}
-    second_edge = {"delay": values["second_delay"] * 1e12, "transition": values["second_slew"] * 1e12}
-    rise, fall = (first_edge, second_edge) if captured_one == 1 else (second_edge, first_edge)
+    edges = {}
+    for captured in (1, 0):
+        result, values = edge_run(runner, setting, slew, load, captured, context, scale)
+        if result is None:
+            return None, values
+        edges[result["level"]] = result
+    rise, fall = edges[1], edges[0]
     return {"cell_rise": rise["delay"], "rise_transition": rise["transition"],
             "cell_fall": fall["delay"], "fall_transition": fall["transition"]}, values
 
@@ -138,45 +154,54 @@ class ConstraintCase:
         return int(not self.rising)
 
 
-def constraint_deck(setting, case, offset, reference_delay, context):
+def constraint_deck(setting, case, offset, reference_delay, context, held):
+    # an offset of None leaves the constrained pin at the captured value from the operating point, which is the
+    # settled reference of a setup table
     cell = setting.cell
     output = next(iter(cell.outputs))
     value = case.captured
-    signals = conditioned(setting, 1 - value)
-    clock, data = signals[cell.clock], signals[cell.data]
     active = setting.idle() == 0
     data_ramp, clock_ramp = case.constrained_slew / RAMP_SPAN, case.related_slew / RAMP_SPAN
-    start = CONDITION_EDGE + CONDITION_WIDTH + setting.settle(FAST, case.load)
 
-    if case.kind == "setup":
-        edge = max(start + clock_ramp / 2, start + offset + data_ramp / 2)
+    if offset is None:
+        data = Signal(value)
+        edge = LEAD + clock_ramp / 2
+    elif case.kind == "setup":
+        data = Signal(1 - value)
+        edge = LEAD + max(clock_ramp / 2, offset + data_ramp / 2)
         data.edges.append(Edge(edge - offset, bool(value), case.constrained_slew))
     else:
-        data.edges.append(Edge(start, bool(value), FAST))
-        start += 2 * FAST
-        edge = max(start + clock_ramp / 2, start + data_ramp / 2 - offset)
+        data = Signal(value)
+        edge = LEAD + max(clock_ramp / 2, data_ramp / 2 - offset)
         data.edges.append(Edge(edge + offset, not value, case.constrained_slew))
-    clock.edges.append(Edge(edge, active, case.related_slew))
+    clock = Signal(setting.idle(), [Edge(edge, active, case.related_slew)])
 
     later = max(clock.last_edge_end(), data.last_edge_end())
     observe = later + 4 * reference_delay
     stop = observe + max(reference_delay, 20.0)
-    pre = min(e.start for e in clock.edges[2:] + data.edges[-1:]) - 1
+    pre = min(edge.start for edge in clock.edges + data.edges) - 1
     expected = cell.output_level(output, value)
     before = cell.output_level(output, 1 - value)
     measures = [level_measure("before", output, pre), level_measure("observed", output, observe),
                 f".meas tran highest max v({output}) from={observe:.4f}p to={stop:.4f}p",
                 f".meas tran lowest min v({output}) from={observe:.4f}p to={stop:.4f}p",
                 output_measures(setting, edge, output, expected == 1, pre, "")[0]]
-    deck = Deck(title=f"{cell.name} {case.kind} probe", cell=cell.name, ports=cell.ports, signals=signals,
-                loads={output: case.load}, stop=stop, measures=measures,
-                context=context)
+    deck = Deck(title=f"{cell.name} {case.kind} probe", cell=cell.name, ports=cell.ports,
+                signals={cell.clock: clock, cell.data: data}, loads={output: case.load}, stop=stop, measures=measures,
+                context=context, state=held)
     return deck, edge, expected, before
 
 
+def initial_data(case, offset):
+    if offset is None or case.kind == "hold":
+        return case.captured
+    return 1 - case.captured
+
+
 def probe_constraint(runner, setting, case, offset, reference_delay, context):
-    context = dict(context, offset=f"{offset:.4f} ps")
-    deck, edge, expected, before = constraint_deck(setting, case, offset, reference_delay, context)
+    context = dict(context, offset="settled" if offset is None else f"{offset:.4f} ps")
+    held = settled_state(runner, setting, 1 - case.captured, initial_data(case, offset), context)
+    deck, edge, expected, before = constraint_deck(setting, case, offset, reference_delay, context, held)
     values = runner.run(deck, "constraint", optional=("delay",))
     check_level(values, "before", before, setting, context, runner.folder)
     target = expected * setting.vdd
@@ -186,13 +211,12 @@ def probe_constraint(runner, setting, case, offset, reference_delay, context):
     return captured, delay
 
 
-def capacitance_deck(setting, pin, slew, context):
+def capacitance_deck(setting, pin, slew, context, held):
     cell = setting.cell
     output = next(iter(cell.outputs))
-    signals = conditioned(setting, 0)
     ramp = slew / RAMP_SPAN
-    start = CONDITION_EDGE + CONDITION_WIDTH + setting.settle(FAST, 0)
-    rise = start + ramp / 2
+    signals = {cell.clock: Signal(setting.idle()), cell.data: Signal(0)}
+    rise = LEAD + ramp / 2
     fall = rise + ramp + 60
     signal = signals[pin]
     if pin == cell.clock and setting.idle() == 1:
@@ -203,14 +227,15 @@ def capacitance_deck(setting, pin, slew, context):
     windows = {"rise": (rise - ramp / 2 - 1, rise + ramp / 2 + 30), "fall": (fall - ramp / 2 - 1, fall + ramp / 2 + 30)}
     measures = [f".meas tran charge_{way} integ i(v{pin}) from={low:.4f}p to={high:.4f}p" for way, (low, high) in windows.items()]
     measures.append(level_measure("settled", output, stop - 1))
-    measures.append(level_measure("before", output, start - 1))
+    measures.append(level_measure("before", output, LEAD - 1))
     deck = Deck(title=f"{cell.name} {pin} capacitance", cell=cell.name, ports=cell.ports, signals=signals, loads={output: 0.72},
-                stop=stop, measures=measures, context=context)
+                stop=stop, measures=measures, context=context, state=held)
     return deck
 
 
 def measure_capacitance(runner, setting, pin, slew, context):
-    deck = capacitance_deck(setting, pin, slew, context)
+    held = settled_state(runner, setting, 0, 0, context)
+    deck = capacitance_deck(setting, pin, slew, context, held)
     values = runner.run(deck, f"capacitance_{pin}")
     output = next(iter(setting.cell.outputs))
     level = setting.cell.output_level(output, 0)

@@ -55,7 +55,7 @@ class PointResult:
             "probes": [
                 {
                     "stage": item.stage,
-                    "offset": item.probe.offset,
+                    "offset": item.probe.offset if math.isfinite(item.probe.offset) else None,
                     "captured": item.probe.captured,
                     "delay": item.probe.delay,
                     "folder": item.probe.folder,
@@ -81,8 +81,10 @@ class PointResult:
                 raise SearchError(f"stored probe has unknown stage {item['stage']!r}")
             if not isinstance(item["captured"], bool) or not isinstance(item["folder"], str):
                 raise SearchError(f"stored probe is garbled: {item!r}")
+            # a settled reference has no offset
+            settled = item["stage"] == "reference" and item["offset"] is None
             probe = Probe(
-                _stored_number(item, "offset"),
+                math.inf if settled else _stored_number(item, "offset"),
                 item["captured"],
                 _stored_number(item, "delay", optional=True),
                 item["folder"],
@@ -231,11 +233,22 @@ def _reference_delay(probe, timing_edge):
     return probe.delay
 
 
-def reference(run, slew_sum, timing_edge=True):
+def reference(run, slew_sum, timing_edge=True, settled=None):
     if not isinstance(slew_sum, (int, float)) or not math.isfinite(slew_sum) or slew_sum < 0:
         raise SearchError(f"slew sum {slew_sum!r} is not a finite non-negative number")
     prober = _prober(run)
     offset = slew_sum + FAR_MARGIN
+
+    # a settled run holds the constrained pin at its captured value from the operating point, the limit that
+    # the doubling below approaches, so it needs no doubling
+    if settled is not None:
+        probe = settled()
+        if not isinstance(probe, Probe) or probe.offset != math.inf:
+            raise SearchError(f"settled reference returned {probe!r}, not a Probe at an infinite offset")
+        if isinstance(prober, _Prober):
+            prober.history.append(StagedProbe(prober.stage, probe))
+        return offset, _reference_delay(probe, timing_edge), [probe]
+
     probes = [prober(offset)]
     delay = _reference_delay(probes[0], timing_edge)
     if not timing_edge:
@@ -325,11 +338,11 @@ def pushout_search(run, capture_probes, capture_result, reference_delay, p, neig
     return result, history.probes[first:]
 
 
-def search_point(run, slew_sum, p=0.10, timing_edge=True, start=None, neighbour_pushout=None):
+def search_point(run, slew_sum, p=0.10, timing_edge=True, start=None, neighbour_pushout=None, settled=None):
     prober = _Prober(run)
 
     prober.stage = "reference"
-    far_offset, reference_delay, _ = reference(prober, slew_sum, timing_edge)
+    far_offset, reference_delay, _ = reference(prober, slew_sum, timing_edge, settled)
 
     prober.stage = "capture"
     capture, capture_probes = capture_search(prober, start, slew_sum, far_offset)

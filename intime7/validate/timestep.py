@@ -9,7 +9,7 @@ from .. import jobs, simulation
 from ..measure import characterise, flop, search
 
 CELL = "DFFHQNx1"
-CORNER = "tt"
+CORNERS = ("tt", "ff", "ss")
 SCALES = (1.0, 0.5)
 FINE_SCALE = 0.25
 DELAY_POINTS = ((5.0, 0.72), (20.0, 2.88), (80.0, 11.52), (320.0, 46.08))
@@ -70,11 +70,11 @@ class Row:
 
 # worker side
 
-def start_worker(root, rule, width):
+def start_worker(root, rule, width, corner):
     simulation.STEP_FRACTION, simulation.STEP_FLOOR, simulation.STEP_CEILING = rule.fraction, rule.floor, rule.ceiling
     simulation.EDGE_FRACTION = rule.edge_fraction
     search.WIDTH = width
-    jobs.start_worker(root, CORNER, CELL)
+    jobs.start_worker(root, corner, CELL)
 
 
 def child_seconds():
@@ -94,11 +94,11 @@ def deck_step(path):
 def delay_run(slew, load, scale):
     state = jobs.worker()
     state.runner.step_scale = scale
-    context = {"cell": state.cell.name, "corner": CORNER, "arc": "CLK to output", "slew": f"{slew:g} ps",
+    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "CLK to output", "slew": f"{slew:g} ps",
                "load": f"{load:g} fF", "step scale": f"{scale:g}"}
     before, started = state.runner.runs, child_seconds()
     values = flop.measure_delay(state.runner, state.setting, slew, load, context)
-    return values, state.runner.runs - before, child_seconds() - started, deck_step(state.runner.folder / "delay.sp")
+    return values, state.runner.runs - before, child_seconds() - started, deck_step(state.runner.folder / "delay_1.sp")
 
 
 def constraint_run(kind, constrained, related, scale):
@@ -141,7 +141,9 @@ def plan():
     return planned
 
 
-def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_study", log=print):
+def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_study", log=print, corner="tt"):
+    if corner not in CORNERS:
+        raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     rule = rule or Rule()
     rule.check()
     if not math.isfinite(width) or width <= 0:
@@ -156,7 +158,7 @@ def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_s
 
     # searches are the long jobs, so they go to the workers first
     with ProcessPoolExecutor(max_workers=workers, initializer=start_worker,
-                             initargs=(str(Path(build) / "runs"), rule, width)) as pool:
+                             initargs=(str(Path(build) / corner / "runs"), rule, width, corner)) as pool:
         submitted = [(job, pool.submit(job.task, *job.arguments)) for job in sorted(planned, key=lambda job: job.cost, reverse=True)]
         for job, future in submitted:
             try:
@@ -173,7 +175,7 @@ def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_s
                 row.steps[job.scale] = step
 
     counts = ", ".join(f"scale {scale:g} {count}" for scale, count in sorted(runs.items(), reverse=True))
-    log(f"step study {CELL} {CORNER}: {rule.describe()}, search width {width:g} ps; "
+    log(f"step study {CELL} {corner}: {rule.describe()}, search width {width:g} ps; "
         f"{sum(runs.values())} runs ({counts}) in {time.time() - started:.0f} s with {workers} workers")
     return list(rows.values())
 

@@ -15,7 +15,7 @@ from .interpolate import bilinear
 
 BOUND = 2.0
 PUSHOUT = 0.10
-POINTS = ((7.5, 30.0), (56.0, 113.0), (226.0, 260.0))
+POINTS = ((7.5, 7.5), (7.5, 30.0), (56.0, 113.0), (226.0, 260.0))
 CRITERIA = ("pushout", "capture")
 CONSTRAINTS = {"rise_constraint": "rise", "fall_constraint": "fall"}
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")

@@ -31,7 +31,7 @@ The requested cells were checked against the kit netlist. The kit has no cell na
 
 | Requested | Kit cell | Status |
 |---|---|---|
-| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt and ff |
+| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt, ff and ss |
 | DFFLQx4 | DFFLQx4_ASAP7_75t_R | not built yet |
 | DHLx1 | DHLx1_ASAP7_75t_R | not built yet |
 | ICGx2 | ICGx2_ASAP7_75t_R | not built yet |
