@@ -149,7 +149,7 @@ Building DFFHQNx1 at tt changed the architecture in five places: the maximum ste
 Review of the settled start
 ---------------------------
 
-The hold decks and the ss corner changed the architecture in four places. Every measured run starts from a DC operating point with the storage nodes held by ``.ic`` from a cached state run, setup references come from that state with the data already at the captured value, hold probes start with the data at the captured value so that the setup side is infinitely far, and the step floor is 0.75 ps with a 1.5625 ps ceiling. The first rows below are the cases that led to the change. The rows after them come from one reviewer, given the requirements, the architecture and the changed manual, who worked cases through the new hold deck and the ss fix with short ngspice runs.
+The hold decks and the ss corner changed the architecture in four places. Every measured run starts from a DC operating point with the storage nodes held by ``.ic`` from a cached state run, setup references come from that state with the data already at the captured value, hold probes start with the data at the captured value so that the setup side is infinitely far, and the step floor is 0.75 ps with a 1.5625 ps ceiling. Rows 1 to 5 are the cases that led to the change. Rows 6 to 9 come from one reviewer, given the requirements, the architecture and the changed manual, who worked cases through the new hold deck and the ss fix with short ngspice runs.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +185,25 @@ The hold decks and the ss corner changed the architecture in four places. Every 
      - medium
      - None. The table's setup side is the settled limit, and the case stays in as written.
      - The 200 ps case of ``tests/test_hold_sweep.py``, a strict expected failure, and ``miss:hold_sweep:setup_side_200ps``.
+   * - 6
+     - Found by signoff's fault check and by the reviewer. The pushout-reference check took its own reference from a run with D 1000 ps ahead of the clock, 52.650 ps against the search's settled 52.285 ps for the setup of D rising at 20/20 ps at tt. Near the pushout bound of a setup table the delay moves only about 0.2 ps per ps of offset, so the sweep passed from 10.224 ps against the search's 10.400 ps and the clean copy failed the 0.12 ps tolerance.
+     - high
+     - The check makes its own settled reference run with the product deck, apart from the search code that the planted fault changes. Clean, the sweep passes from 10.424 ps against the search's 10.400 ps, and with the fault the search gives 7.986 ps and the check fails.
+     - The ``pushout_reference`` entry of ``signoff/fresh.toml``, which runs the check clean and patched.
+   * - 7
+     - Reviewer. The hold tables take the setup side at the settled limit, but in a design D reaches the captured value at most one clock period ahead. Hold of D falling at 5/5 ps at tt is 7.539 ps settled, 8.418 ps with D set 1 ns ahead and 8.564 ps with the clock running at 1 ns and 450 ps of setup side, and 12.227, 12.910 and 13.203 ps at ss. Hold of D rising at 5/5 ps is -5.156 ps against -4.766 ps at tt. At 40/40 ps at tt the hold of D falling is 10.781 ps against 11.709 ps. The tables are 0.4 to 1.0 ps below a finite setup side, on the optimistic side for hold.
+     - high
+     - None in this change. The far, settled setup side is the definition that the hold rule asks for, and no finite setup side settles under its doubling rule, because the boundary follows the same logarithmic leakage drift. A stated finite setup side, such as one clock period, would also make each hold probe about three times as long. The choice is left open with its figures.
+     - ``miss:review:hold_setup_side``, and the 200 ps case of ``tests/test_hold_sweep.py``, a strict expected failure that shows the same shift on the hold of D rising.
+   * - 8
+     - Reviewer. From 62.5 ps input slews up the step sat at the 1.5625 ps ceiling while the output edge at 0.72 fF lasts only 13 to 20 ps. Halving it moved ``fall_transition`` at 80 ps and 0.72 fF by 0.138 ps at ff and ``rise_transition`` at 320 ps and 0.72 fF by 0.130 ps, against the 0.05 ps bound. The study had no point that paired a slow input with a light load.
+     - medium
+     - A deck that measures an output transition steps at the 0.75 ps floor. The study now has the points (80, 0.72) and (320, 0.72) at every corner.
+     - ``intime7 step-study`` at tt, ff and ss in ``time_step.rst``, and ``tests/test_simulation.py`` (a delay deck renders the floor step).
+   * - 9
+     - Reviewer. Every setup probe moves D inside its run, so at ss its delay stays 0.7% or more above the settled reference (74.665 ps with D 440 ps ahead against 74.115 ps). With ``--pushout 0.005`` the setup search at 5/5 ps stops with "no offset up to 75.3037 ps meets the pushout bound of 74.4851 ps", and 0.02 gives 31.241 ps against a capture result of 11.304 ps.
+     - low
+     - None. The default fraction of 0.10 is not affected, a fraction that cannot be met stops the search with that error, and the manual states the limit.
+     - ``doc/manual.rst`` (constraint searches).
+
+The reviewer worked these cases without finding a fault. At every corner and in all four states the held nodes lie within 0.2% of a rail (377 to 384 of 396 nodes), and the free ones are stack nodes between -0.152 V and 0.912 V. From the operating point no node moved more than 2 mV over 200 ns at ss or 1 us at tt. State runs took 0.28 to 0.67 s and measured decks converged in 0.15 to 0.53 s at every load and corner. Only an unloaded deck at ff in the state that stores 0 with D at 0 failed its operating point, and no measured deck is unloaded. At ss and 46.08 fF, doubling the delay window changed no value. The setup capture boundary with the clock running at 1 ns equals the settled one at tt (7.197 ps) and is 0.05 ps from it at ss. At ff with a 5 ps data edge and a 320 ps clock, halving the step moved the capture and pushout results by 0.061 and 0.055 ps, inside the 0.1 ps bound. The far probe that starts the first setup point lies 0.9% above the settled reference, inside the pushout bound. The hold reference always stops after one doubling, which costs one run a point and gives no wrong value.

@@ -81,7 +81,7 @@ The maximum time step is the smallest of three figures:
 * 1.5625 ps,
 * a quarter of the fastest ramp of the run.
 
-The ceiling is the step that the 5 ps edges of the old conditioning cycle set in every run of the first time-step study. The floor was 1 ps until the study was run at ff, where halving it moved ``rise_transition`` at 5 ps and 0.72 fF by 0.055 ps. The last term was added after runs with a 10 ps data edge and a 320 ps clock stopped with "timestep too small" inside the data edge at a 5 ps step. The study of this rule at all three corners is in ``time_step.rst``.
+A deck that measures an output transition (the delay tables) steps at the floor whatever its input ramps, because at the first load index the output edge lasts only 13 to 20 ps. The ceiling is the step that the 5 ps edges of the old conditioning cycle set in every run of the first time-step study. The floor was 1 ps until the study was run at ff, where halving it moved ``rise_transition`` at 5 ps and 0.72 fF by 0.055 ps. The last term was added after runs with a 10 ps data edge and a 320 ps clock stopped with "timestep too small" inside the data edge at a 5 ps step. The study of this rule at all three corners is in ``time_step.rst``.
 
 Delays are measured from the edge's own time, because ngspice prints measurements to six digits and an absolute crossing after 1 ns would keep only 0.01 ps. The output is measured just before the measured event, and a run whose output is not within 10% of the rail that the stored state gives stops with an error.
 
@@ -152,7 +152,7 @@ A constraint is found by bisection on the offset between the 50% crossings of th
    * - pushout
      - it passes capture and its delay from the clock's 50% crossing is at most (1 + p) times the reference delay, p = 0.10 unless ``--pushout`` sets it
 
-The reference delay of a setup table is taken in one run from the settled state with the data already at the captured value, which is the limit of a far offset. The reference of a hold table is taken at a far hold offset. That offset starts at the sum of both transitions plus 100 ps and is doubled until the delay moves by less than 0.05 ps, at most four times. Either reference run must itself pass capture. The far offset of a setup table (the sum of both transitions plus 100 ps) is still the passing end with which the first point of a table starts.
+The reference delay of a setup table is taken in one run from the settled state with the data already at the captured value, which is the limit of a far offset. The reference of a hold table is taken at a far hold offset. That offset starts at the sum of both transitions plus 100 ps and is doubled until the delay moves by less than 0.05 ps, at most four times. Either reference run must itself pass capture. Because a setup probe moves the data inside its run, its delay at ss never comes closer than about 0.7% to the settled reference, so a pushout fraction below about 0.02 cannot be met there and the search stops with an error. The far offset of a setup table (the sum of both transitions plus 100 ps) is still the passing end with which the first point of a table starts.
 
 The capture bracket starts from the neighbouring point's result plus and minus 2 ps, extrapolated from two neighbours along the row (or down the first column) where there are two. The first point of a table starts from the far offset and from minus the sum of both transitions less 50 ps. An end that does not fail or pass as expected is moved outward by doubling its distance, at most six times. Bisection stops when the bracket is no wider than 0.1 ps, within 24 probes, and the passing end is reported. A passing probe below a failing one is an error.
 
@@ -189,7 +189,7 @@ Own checks
      - 0.5 ps
    * - pushout reference
      - ``intime7 check-pushout``
-     - the product search at one DFFHQNx1 setup point at tt (20 ps on both pins) against a sweep of 0.1 ps steps over 1 ps either side of the committed value, judged with a reference delay from a separate run at a 1000 ps offset
+     - the product search at one DFFHQNx1 setup point at tt (20 ps on both pins) against a sweep of 0.1 ps steps over 1 ps either side of the committed value, judged with a reference delay from a settled run that the check makes itself, apart from the search's code
      - search and committed value within 0.12 ps of the sweep's lowest passing offset
 
 Sign-off

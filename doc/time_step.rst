@@ -61,38 +61,105 @@ The product search stops when its bracket is 0.1 ps wide, which is as wide as th
 Figures
 -------
 
-Made with ``intime7 step-study`` at the commit that holds this file (4 workers, 275 runs, 112 s wall):
+Made with ``intime7 step-study --corner CORNER --workers 3`` at each corner, on the code of commit 873ae30 (tt 275 runs in 124 s, ff 265 runs in 130 s, ss 287 runs in 148 s, the three run side by side on an 8-core machine):
+
+tt
+~~
 
 ===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
 Quantity         Point        Step 1  At 1     At 0.5   At 0.25  Halving  Next    CPU 1  CPU 0.5  CPU 0.25  Bound  Result
 ===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
-cell_rise        5 / 0.72     1.000   48.903   48.915            0.012            0.80   1.41               0.05   PASS
-rise_transition  5 / 0.72     1.000   18.478   18.442            -0.036           0.80   1.41               0.05   PASS
-cell_fall        5 / 0.72     1.000   48.174   48.192            0.018            0.80   1.41               0.05   PASS
-fall_transition  5 / 0.72     1.000   19.673   19.648            -0.025           0.80   1.41               0.05   PASS
-cell_rise        20 / 2.88    1.000   66.695   66.691            -0.005           1.03   1.92               0.05   PASS
-rise_transition  20 / 2.88    1.000   38.140   38.124            -0.017           1.03   1.92               0.05   PASS
-cell_fall        20 / 2.88    1.000   66.950   66.948            -0.002           1.03   1.92               0.05   PASS
-fall_transition  20 / 2.88    1.000   36.421   36.401            -0.020           1.03   1.92               0.05   PASS
-cell_rise        80 / 11.52   1.562   119.051  119.034           -0.017           1.53   2.47               0.05   PASS
-rise_transition  80 / 11.52   1.562   111.000  110.992           -0.008           1.53   2.47               0.05   PASS
-cell_fall        80 / 11.52   1.562   116.210  116.201           -0.008           1.53   2.47               0.05   PASS
-fall_transition  80 / 11.52   1.562   92.348   92.335            -0.013           1.53   2.47               0.05   PASS
-cell_rise        320 / 46.08  1.562   288.859  288.850  288.847  -0.009   -0.003  3.84   7.31     15.61     0.05   PASS
-rise_transition  320 / 46.08  1.562   413.027  413.034  413.037  0.007    0.002   3.84   7.31     15.61     0.05   PASS
-cell_fall        320 / 46.08  1.562   265.658  265.658  265.658  0.001    0.000   3.84   7.31     15.61     0.05   PASS
-fall_transition  320 / 46.08  1.562   326.352  326.355  326.358  0.002    0.004   3.84   7.31     15.61     0.05   PASS
-setup capture    5 / 5        1.000   6.591    6.599             0.009            0.63   1.18               0.1    PASS
-setup pushout    5 / 5        1.000   10.026   10.034            0.009            0.63   1.18               0.1    PASS
-setup capture    40 / 40      1.000   7.528    7.521             -0.007           0.79   1.47               0.1    PASS
-setup pushout    40 / 40      1.000   9.420    9.413             -0.007           0.79   1.47               0.1    PASS
-setup capture    320 / 320    1.562   8.431    8.422    8.422    -0.008   0.000   1.05   1.90     3.64      0.1    PASS
-setup pushout    320 / 320    1.562   9.474    9.474    9.474    0.000    0.000   1.05   1.90     3.64      0.1    PASS
-hold capture     20 / 20      1.000   -2.135   -2.107            0.028            0.72   1.30               0.1    PASS
-hold pushout     20 / 20      1.000   -1.362   -1.328            0.034            0.72   1.30               0.1    PASS
+cell_rise        5 / 0.72     0.750   48.856   48.862            0.006            0.42   0.56               0.05   PASS
+rise_transition  5 / 0.72     0.750   18.433   18.416            -0.017           0.42   0.56               0.05   PASS
+cell_fall        5 / 0.72     0.750   47.777   47.785            0.008            0.42   0.56               0.05   PASS
+fall_transition  5 / 0.72     0.750   19.536   19.512            -0.024           0.42   0.56               0.05   PASS
+cell_rise        20 / 2.88    0.750   66.574   66.571            -0.003           0.64   0.83               0.05   PASS
+rise_transition  20 / 2.88    0.750   38.068   38.058            -0.009           0.64   0.83               0.05   PASS
+cell_fall        20 / 2.88    0.750   66.497   66.497            0.001            0.64   0.83               0.05   PASS
+fall_transition  20 / 2.88    0.750   36.330   36.326            -0.004           0.64   0.83               0.05   PASS
+cell_rise        80 / 11.52   1.562   118.945  118.928           -0.018           0.57   1.00               0.05   PASS
+rise_transition  80 / 11.52   1.562   110.971  110.960           -0.011           0.57   1.00               0.05   PASS
+cell_fall        80 / 11.52   1.562   115.848  115.837           -0.011           0.57   1.00               0.05   PASS
+fall_transition  80 / 11.52   1.562   92.356   92.336            -0.020           0.57   1.00               0.05   PASS
+cell_rise        320 / 46.08  1.562   288.773  288.763  288.760  -0.009   -0.003  1.46   2.59     4.12      0.05   PASS
+rise_transition  320 / 46.08  1.562   413.028  413.035  413.037  0.007    0.002   1.46   2.59     4.12      0.05   PASS
+cell_fall        320 / 46.08  1.562   265.523  265.523  265.524  0.000    0.000   1.46   2.59     4.12      0.05   PASS
+fall_transition  320 / 46.08  1.562   326.353  326.355  326.358  0.001    0.004   1.46   2.59     4.12      0.05   PASS
+setup capture    5 / 5        0.750   7.169    7.174             0.005            0.58   0.94               0.1    PASS
+setup pushout    5 / 5        0.750   10.883   10.889            0.005            0.58   0.94               0.1    PASS
+setup capture    40 / 40      1.000   8.775    8.766             -0.009           0.62   0.97               0.1    PASS
+setup pushout    40 / 40      1.000   10.658   10.648            -0.009           0.62   0.97               0.1    PASS
+setup capture    320 / 320    1.562   9.513    9.519    9.519    0.005    0.000   0.87   1.50     2.59      0.1    PASS
+setup pushout    320 / 320    1.562   10.506   10.517   10.511   0.011    -0.005  0.87   1.50     2.59      0.1    PASS
+hold capture     20 / 20      0.750   -5.991   -5.957            0.034            0.68   1.20               0.1    PASS
+hold pushout     20 / 20      0.750   -5.404   -5.365            0.040            0.68   1.20               0.1    PASS
 ===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
 
-Every row passes. The largest changes are 0.036 ps on ``rise_transition`` at 5 ps and 0.72 fF, where the step sits on the 1 ps floor, and 0.034 ps on the hold pushout at 20 ps and 20 ps.
+ff
+~~
+
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
+Quantity         Point        Step 1  At 1     At 0.5   At 0.25  Halving  Next    CPU 1  CPU 0.5  CPU 0.25  Bound  Result
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
+cell_rise        5 / 0.72     0.750   34.660   34.662            0.001            0.55   0.70               0.05   PASS
+rise_transition  5 / 0.72     0.750   12.841   12.807            -0.033           0.55   0.70               0.05   PASS
+cell_fall        5 / 0.72     0.750   33.428   33.432            0.004            0.55   0.70               0.05   PASS
+fall_transition  5 / 0.72     0.750   13.274   13.236            -0.038           0.55   0.70               0.05   PASS
+cell_rise        20 / 2.88    0.750   47.598   47.593            -0.005           0.66   0.99               0.05   PASS
+rise_transition  20 / 2.88    0.750   26.265   26.251            -0.014           0.66   0.99               0.05   PASS
+cell_fall        20 / 2.88    0.750   47.105   47.106            0.001            0.66   0.99               0.05   PASS
+fall_transition  20 / 2.88    0.750   25.333   25.316            -0.017           0.66   0.99               0.05   PASS
+cell_rise        80 / 11.52   1.562   83.216   83.192            -0.024           0.74   1.08               0.05   PASS
+rise_transition  80 / 11.52   1.562   75.264   75.260            -0.004           0.74   1.08               0.05   PASS
+cell_fall        80 / 11.52   1.562   82.098   82.088            -0.011           0.74   1.08               0.05   PASS
+fall_transition  80 / 11.52   1.562   66.162   66.146            -0.016           0.74   1.08               0.05   PASS
+cell_rise        320 / 46.08  1.562   193.469  193.456  193.453  -0.013   -0.002  1.19   2.54     4.79      0.05   PASS
+rise_transition  320 / 46.08  1.562   277.803  277.805  277.807  0.002    0.002   1.19   2.54     4.79      0.05   PASS
+cell_fall        320 / 46.08  1.562   184.662  184.658  184.657  -0.005   -0.001  1.19   2.54     4.79      0.05   PASS
+fall_transition  320 / 46.08  1.562   235.080  235.081  235.082  0.001    0.000   1.19   2.54     4.79      0.05   PASS
+setup capture    5 / 5        0.750   5.031    5.042             0.010            0.80   0.92               0.1    PASS
+setup pushout    5 / 5        0.750   6.842    6.858             0.016            0.80   0.92               0.1    PASS
+setup capture    40 / 40      1.000   5.720    5.691             -0.028           0.82   1.05               0.1    PASS
+setup pushout    40 / 40      1.000   6.571    6.552             -0.019           0.82   1.05               0.1    PASS
+setup capture    320 / 320    1.562   5.951    5.957    5.957    0.005    0.000   1.05   1.62     2.54      0.1    PASS
+setup pushout    320 / 320    1.562   6.327    6.333    6.333    0.005    0.000   1.05   1.62     2.54      0.1    PASS
+hold capture     20 / 20      0.750   -4.173   -4.168            0.006            0.83   1.20               0.1    PASS
+hold pushout     20 / 20      0.750   -3.846   -3.840            0.006            0.83   1.20               0.1    PASS
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
+
+ss
+~~
+
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
+Quantity         Point        Step 1  At 1     At 0.5   At 0.25  Halving  Next    CPU 1  CPU 0.5  CPU 0.25  Bound  Result
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
+cell_rise        5 / 0.72     0.750   73.259   73.268            0.009            0.33   0.50               0.05   PASS
+rise_transition  5 / 0.72     0.750   29.440   29.429            -0.012           0.33   0.50               0.05   PASS
+cell_fall        5 / 0.72     0.750   74.115   74.126            0.011            0.33   0.50               0.05   PASS
+fall_transition  5 / 0.72     0.750   32.481   32.467            -0.015           0.33   0.50               0.05   PASS
+cell_rise        20 / 2.88    0.750   99.208   99.208            0.000            0.40   0.69               0.05   PASS
+rise_transition  20 / 2.88    0.750   61.285   61.280            -0.005           0.40   0.69               0.05   PASS
+cell_fall        20 / 2.88    0.750   101.866  101.869           0.003            0.40   0.69               0.05   PASS
+fall_transition  20 / 2.88    0.750   58.387   58.379            -0.008           0.40   0.69               0.05   PASS
+cell_rise        80 / 11.52   1.562   178.729  178.720           -0.009           0.53   0.90               0.05   PASS
+rise_transition  80 / 11.52   1.562   181.491  181.486           -0.005           0.53   0.90               0.05   PASS
+cell_fall        80 / 11.52   1.562   173.735  173.732           -0.003           0.53   0.90               0.05   PASS
+fall_transition  80 / 11.52   1.562   142.697  142.692           -0.005           0.53   0.90               0.05   PASS
+cell_rise        320 / 46.08  1.562   452.228  452.220  452.220  -0.008   0.000   1.34   2.36     4.99      0.05   PASS
+rise_transition  320 / 46.08  1.562   680.020  680.025  680.026  0.005    0.002   1.34   2.36     4.99      0.05   PASS
+cell_fall        320 / 46.08  1.562   400.097  400.098  400.102  0.000    0.004   1.34   2.36     4.99      0.05   PASS
+fall_transition  320 / 46.08  1.562   497.170  497.177  497.180  0.007    0.003   1.34   2.36     4.99      0.05   PASS
+setup capture    5 / 5        0.750   11.288   11.293            0.005            0.76   1.21               0.1    PASS
+setup pushout    5 / 5        0.750   18.437   18.437            0.000            0.76   1.21               0.1    PASS
+setup capture    40 / 40      1.000   13.193   13.193            0.000            0.69   1.23               0.1    PASS
+setup pushout    40 / 40      1.000   17.346   17.346            0.000            0.69   1.23               0.1    PASS
+setup capture    320 / 320    1.562   16.043   16.032   16.026   -0.011   -0.005  0.99   1.71     3.12      0.1    PASS
+setup pushout    320 / 320    1.562   18.487   18.487   18.481   0.000    -0.005  0.99   1.71     3.12      0.1    PASS
+hold capture     20 / 20      0.750   -8.645   -8.645            0.000            0.78   1.38               0.1    PASS
+hold pushout     20 / 20      0.750   -7.499   -7.499            0.000            0.78   1.38               0.1    PASS
+===============  ===========  ======  =======  =======  =======  =======  ======  =====  =======  ========  =====  ======
+
+Every row passes at every corner. At tt the largest change on halving is 0.024 ps for a delay or transition (``fall_transition`` at 5 / 0.72) and 0.040 ps for a constraint (the hold pushout at 20 / 20). At ff the largest change on halving is 0.038 ps for a delay or transition (``fall_transition`` at 5 / 0.72) and 0.028 ps for a constraint (the setup capture at 40 / 40). At ss the largest change on halving is 0.015 ps for a delay or transition (``fall_transition`` at 5 / 0.72) and 0.011 ps for a constraint (the setup capture at 320 / 320).
 
 Other rules
 -----------

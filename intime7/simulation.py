@@ -104,6 +104,9 @@ class Deck:
     measures: list
     context: dict = field(default_factory=dict)
     state: dict = field(default_factory=dict)
+    # a deck that measures an output transition steps at the floor, because at the first load index the output
+    # edge lasts 13 to 20 ps whatever the input ramp, and a 1.56 ps step moved it 0.138 ps on halving at ff
+    transition: bool = False
 
 
 def describe(context):
@@ -127,7 +130,10 @@ class Runner:
         sources = [f"v{pin} {pin} 0 pwl({signal.pwl(vdd)})" for pin, signal in deck.signals.items()]
         loads = [f"cload_{pin} {pin} 0 {value:.6g}f" for pin, value in deck.loads.items()]
         slews = [edge.slew for signal in deck.signals.values() for edge in signal.edges]
-        step = max_step(max(slews), min(slews)) * self.step_scale
+        step = max_step(max(slews), min(slews))
+        if deck.transition:
+            step = min(step, STEP_FLOOR)
+        step *= self.step_scale
         # a deck with a state holds those nodes through the DC operating point and releases them at time zero,
         # any other starts from zero with uic; .nodeset alone lost the state in gmin stepping at ff
         initial = [f".ic v({node})={volts:.6g}" for node, volts in sorted(deck.state.items())]

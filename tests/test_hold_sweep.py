@@ -260,7 +260,8 @@ def simulate(folder, name, offset, reference, side=SETUP_SIDE, held=None):
 @pytest.mark.parametrize("side", [
     pytest.param(SETUP_SIDE, id="setup side 200 ps", marks=pytest.mark.xfail(strict=True, reason=(
         "listed miss miss:hold_sweep:setup_side_200ps: with D set 200 ps ahead of the clock the sweep passes from "
-        "-4.00 ps, 0.56 ps above the table, whose setup side is the operating point"))),
+        "-4.00 ps, 0.56 ps above the table, whose setup side is the operating point (see also "
+        "miss:review:hold_setup_side)"))),
     pytest.param(None, id="operating point"),
 ])
 def test_committed_hold_matches_deck_sweep(tmp_path, side):

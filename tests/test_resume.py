@@ -58,7 +58,12 @@ def stored(results):
 def runs_of(relative, path):
     if relative.parts[0] in TABLES:
         return len(json.loads(path.read_text())["probes"])
-    return 1
+    # a delay point is one run for each value captured
+    return 2 if relative.parts[0] == "delay" else 1
+
+
+def state_runs(folders):
+    return sum(len(list(folder.glob("state_*.raw"))) for folder in folders)
 
 
 def test_interrupted_run_resumes_from_stored_points(tmp_path):
@@ -97,6 +102,8 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
     missing_part.parent.mkdir(parents=True, exist_ok=True)
     missing_part.write_text(GARBLED)
 
+    # each worker makes its own state runs, which belong to no stored point
+    workers_before = set((build / "runs" / CELL / "tt").glob("worker-*"))
     second = subprocess.Popen(command(build), cwd=tmp_path, start_new_session=True, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True)
     try:
@@ -127,4 +134,7 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
     clean = sum(runs_of(relative, path) for relative, path in after.items())
     saved = sum(runs_of(relative, results / relative) for relative in snapshot)
     assert saved > 0
-    assert total == clean - saved < clean, f"{total} runs on resume, {clean} in all, {saved} stored before the kill"
+    states = state_runs(set((build / "runs" / CELL / "tt").glob("worker-*")) - workers_before)
+    assert 0 < states <= 2 * 4
+    assert total - states == clean - saved < clean, (f"{total} runs on resume with {states} state runs, {clean} in all, "
+                                                     f"{saved} stored before the kill")

@@ -142,6 +142,16 @@ def test_rendered_step_follows_both_ramps(tmp_path, tt, scale, step, slews):
     assert (tran[1], tran[4]) == (step, step)
 
 
+@pytest.mark.parametrize("transition, step", [(False, "1.562p"), (True, "0.75p")])
+def test_transition_deck_steps_at_the_floor(tmp_path, tt, transition, step):
+    deck = rc_deck([])
+    deck.signals["in"].edges = [Edge(300.0, True, 320.0)]
+    deck.transition = transition
+    text = Runner(tmp_path / "render", tt, RC_NETLIST).render(deck, "render").read_text()
+    tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
+    assert tran[4] == step
+
+
 @pytest.mark.parametrize("slew", [None, "40"])
 def test_max_step_missing_or_text_fails(slew):
     with pytest.raises(TypeError):

@@ -99,7 +99,7 @@ def edge_deck(setting, slew, load, captured, context, held, scale=1):
     measures = [level_measure("before", output, pre)] + output_measures(setting, edge, output, level == 1, pre, "")
     deck = Deck(title=f"{cell.name} {context.get('arc', '')} delay capturing {captured}", cell=cell.name, ports=cell.ports,
                 signals={cell.clock: clock, cell.data: Signal(captured)}, loads={output: load}, stop=stop,
-                measures=measures, context=context, state=held)
+                measures=measures, context=context, state=held, transition=True)
     return deck, level
 
 

@@ -6,7 +6,6 @@ from ..views.liberty import cell_tables, read_library
 
 STEP = 0.1
 SPAN = 1.0
-FAR = 1000.0
 TABLE = "D_setup_rise"
 POINT = (2, 2)
 
@@ -66,9 +65,11 @@ def check(liberty, cell_short="DFFHQNx1", corner="tt", p=0.10, build=Path("build
 
     with jobs.pool(Path(build), corner, cell_short, workers) as pool:
         searched = pool.submit(product_search, table, constrained, related, p)
-        far = pool.submit(own_probe, table, constrained, related, FAR, 30.0 + 0.5 * related).result()[1]
+        # the reference is the settled run of the deck, made here and not by the search, so a fault in the
+        # search's reference cannot move both
+        far = pool.submit(own_probe, table, constrained, related, None, 30.0 + 0.5 * related).result()[1]
         if not far[0] or far[1] is None:
-            raise PushoutCheckError(f"the far-offset run at {FAR:g} ps does not capture")
+            raise PushoutCheckError("the settled reference run does not capture")
         reference = far[1]
         offsets = [committed + STEP * k for k in range(-round(SPAN / STEP), round(SPAN / STEP) + 1)]
         runs = [pool.submit(own_probe, table, constrained, related, offset, reference) for offset in offsets]
