@@ -46,3 +46,18 @@ def test_window_retries_end_in_an_error(tmp_path, monkeypatch):
     # one state run, then one edge run a try, since the first edge already misses
     assert len(runner.states) == 1
     assert runner.runs == flop.WINDOW_RETRIES + 1 + len(runner.states)
+
+
+def test_missing_level_before_the_edge_fails(tmp_path, monkeypatch):
+    runner, setting = setup_for("tt", tmp_path)
+    flop.settled_state(runner, setting, 0, 1, {})
+    real = runner.run
+
+    def without_level(deck, name="probe", optional=(), raw=None):
+        deck.measures = [measure for measure in deck.measures if measure.split()[2] != "before"]
+        deck.measures.append(f".meas tran before find v(QN) at={deck.stop * 10:.4f}p")
+        return real(deck, name, optional, raw)
+
+    monkeypatch.setattr(runner, "run", without_level)
+    with pytest.raises(SimulationError):
+        flop.measure_delay(runner, setting, 5.0, 0.72, {"case": "no level"})

@@ -106,8 +106,9 @@ def edge_deck(setting, slew, load, captured, context, held, scale=1):
 def edge_run(runner, setting, slew, load, captured, context, scale):
     held = settled_state(runner, setting, 1 - captured, captured, context)
     deck, level = edge_deck(setting, slew, load, captured, context, held, scale)
+    # the edge may fall outside a short window, so only its measures may be missing
     names = [measure.split()[2] for measure in deck.measures]
-    values = runner.run(deck, f"delay_{captured}", optional=names)
+    values = runner.run(deck, f"delay_{captured}", optional=[name for name in names if name != "before"])
     check_level(values, "before", 1 - level, setting, context, runner.folder)
     if not (settled(values, "before", 1 - level, setting, SETTLED_BAND) and all(name in values for name in names)):
         return None, values
