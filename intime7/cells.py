@@ -4,6 +4,7 @@ from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 KINDS = ("flop",)
+EDGES = {"rise": ("CLK", "rising_edge"), "fall": ("!CLK", "falling_edge")}
 
 
 class CellError(Exception):
@@ -24,6 +25,7 @@ class Cell:
     liberty: dict
     delays: list
     constraints: list
+    pulses: list = field(default_factory=list)
     corners: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
 
@@ -48,10 +50,27 @@ def load(short, folder=CELLS):
         cell = Cell(short=short, name=data["name"], kind=data["kind"], ports=data["ports"], supplies=data["supplies"],
                     clock=data["clock"], clock_edge=data["clock_edge"], data=data["data"], outputs=data["outputs"],
                     liberty=data["liberty"], delays=data.get("delay", []), constraints=data.get("constraint", []),
-                    corners=data["corners"])
+                    pulses=data.get("pulse", []), corners=data["corners"])
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}") from None
     if cell.kind not in KINDS:
         raise CellError(f"{path}: kind {cell.kind} is not built yet (known: {', '.join(KINDS)})")
+    if cell.clock_edge not in EDGES:
+        raise CellError(f"{path}: clock_edge {cell.clock_edge!r} is not one of {', '.join(EDGES)}")
+
+    # the edge that the decks drive must be the one that the views name
+    clocked_on, timing_type = EDGES[cell.clock_edge]
+    clocked_on = clocked_on.replace("CLK", cell.clock)
+    if cell.liberty.get("clocked_on") != clocked_on:
+        raise CellError(f"{path}: clock_edge {cell.clock_edge} needs clocked_on {clocked_on!r}, "
+                        f"the description has {cell.liberty.get('clocked_on')!r}")
+    for arc in cell.delays:
+        if arc.get("related") == cell.clock and arc.get("timing_type") != timing_type:
+            raise CellError(f"{path}: clock_edge {cell.clock_edge} needs timing_type {timing_type} on the arc to "
+                            f"{arc.get('output')}, the description has {arc.get('timing_type')!r}")
+    for entry in cell.pulses:
+        if entry.get("pin") != cell.clock or entry.get("when") != cell.data:
+            raise CellError(f"{path}: a pulse width is measured on {cell.clock} for each value of {cell.data}, "
+                            f"the description has {entry}")
     cell.inputs = [port for port in cell.ports if port not in cell.supplies and port not in cell.outputs]
     return cell

@@ -18,7 +18,7 @@ THRESHOLDS = (
     "slew_derate_from_library",
 )
 NOMINALS = ("nom_process", "nom_voltage", "nom_temperature")
-REQUIRED_TEMPLATES = ("delay_template_7x7", "constraint_template_7x7")
+REQUIRED_TEMPLATES = ("delay_template_7x7", "constraint_template_7x7", "mpw_constraint_template_7x7")
 LOAD_VARIABLE = "total_output_net_capacitance"
 CAPACITANCE_SCALE = {"ff": 1.0, "pf": 1e3}
 

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import kit
-from .measure.characterise import constraint_table, constraint_tables, delay_tables
+from .measure.characterise import constraint_table, constraint_tables, delay_tables, pulse_tables, pulse_vector
 from .views.liberty import write_library
 from .views.plots import plot_table
 
@@ -33,6 +33,16 @@ def cell_view(result, criterion="pushout"):
     for (pin, _, _), group in groups.items():
         next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
 
+    # high and low pulse widths of one data value share a timing group
+    pulses = {}
+    for table in pulse_tables(cell):
+        group = pulses.setdefault((table.pin, table.when), {
+            "related_pin": table.pin, "timing_type": "min_pulse_width", "when": table.when, "sdf_cond": table.sdf_cond,
+            "template": "mpw_constraint_template_7x7", "tables": {}})
+        group["tables"][table.group] = pulse_vector(result, table.name, criterion)
+    for (pin, _), group in pulses.items():
+        next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
+
     slews = result.conventions.templates["delay_template_7x7"].indices[0][:len({key[0] for key in result.delays})]
     for output in cell.outputs:
         timing = []
@@ -62,5 +72,11 @@ def plot(result, folder, p):
         title = f"{result.cell.name} {result.conventions.corner} {table.kind} of {table.pin} {'rising' if table.rising else 'falling'} (p = {p:g})"
         path.parent.mkdir(parents=True, exist_ok=True)
         plot_table(path, title, index_1, index_2, result.constraints[table.name])
+        paths.append(path)
+    for table in pulse_tables(result.cell):
+        path = Path(folder) / result.conventions.corner / f"{result.cell.name}_{table.name}.png"
+        title = (f"{result.cell.name} {result.conventions.corner} {'high' if table.high else 'low'} pulse of {table.pin} "
+                 f"with {table.data} at {table.value} (p = {p:g})")
+        plot_table(path, title, result.pulse_index, None, result.pulses[table.name], axis="width")
         paths.append(path)
     return paths

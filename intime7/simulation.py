@@ -64,23 +64,37 @@ class Edge:
         return self.time + self.ramp / 2
 
 
+def ramp_level(edge, time):
+    share = (time - edge.start) / edge.ramp
+    return share if edge.rising else 1 - share
+
+
 @dataclass
 class Signal:
     initial: int
     edges: list = field(default_factory=list)
 
     def pwl(self, vdd):
-        points = [(0.0, self.initial * vdd)]
+        points = [(0.0, float(self.initial))]
         level = self.initial
+        previous = None
         for edge in sorted(self.edges, key=lambda edge: edge.time):
             if edge.rising == bool(level):
                 raise SimulationError(f"edge at {edge.time:.3f} ps does not change the level")
             if edge.start <= points[-1][0]:
-                raise SimulationError(f"edge at {edge.time:.3f} ps overlaps the one before it")
-            points.append((edge.start, level * vdd))
+                # a pulse narrower than its ramps turns where the two ramps cross, so it stays a straight-ramp
+                # pulse of the stated 50% width that falls short of the rail
+                if previous is None or edge.slew != previous.slew or edge.start <= previous.start:
+                    raise SimulationError(f"edge at {edge.time:.3f} ps overlaps the one before it")
+                points.pop()
+                turn = (previous.start + edge.end) / 2
+                points.append((turn, ramp_level(previous, turn)))
+            else:
+                points.append((edge.start, float(level)))
             level = int(edge.rising)
-            points.append((edge.end, level * vdd))
-        return " ".join(f"{time:.6f}p {volts:.6g}" for time, volts in points)
+            points.append((edge.end, float(level)))
+            previous = edge
+        return " ".join(f"{time:.6f}p {volts * vdd:.6g}" for time, volts in points)
 
     def level_at(self, time):
         level = self.initial

@@ -13,6 +13,16 @@ class Table:
 
 
 @dataclass
+class Vector:
+    index_1: list
+    values: list
+
+    def __post_init__(self):
+        if len(self.values) != len(self.index_1):
+            raise ValueError(f"table of {len(self.values)} values does not match an index of {len(self.index_1)}")
+
+
+@dataclass
 class Template:
     name: str
     variables: list

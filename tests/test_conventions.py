@@ -143,7 +143,8 @@ def test_good_header():
     assert case.thresholds["slew_derate_from_library"] == 0.5
     assert case.voltage_map == {"VDD": 0.75, "VSS": 0.0}
     assert case.default_max_transition == 0.64
-    assert set(case.templates) == {"constraint_template_7x7", "delay_template_7x7", "pulse_template_3"}
+    assert set(case.templates) == {"constraint_template_7x7", "delay_template_7x7", "mpw_constraint_template_7x7", "pulse_template_3"}
+    assert case.templates["mpw_constraint_template_7x7"].indices == [[0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32]]
     assert case.templates["pulse_template_3"] == Template("pulse_template_3", ["constrained_pin_transition"], [[0.01, 0.1, 1.0]])
     assert case.attributes == {
         "delay_model": "table_lookup", "default_fanout_load": "2", "in_place_swap_mode": "match_footprint",
@@ -229,6 +230,7 @@ def test_header_missing_complex_attribute_fails(tmp_path, line, message):
 @pytest.mark.parametrize("head, message", [
     ("operating_conditions (PVT_0P75V_40C)", "0 operating_conditions groups"),
     ("lu_table_template (constraint_template_7x7)", "header lacks lu_table_template constraint_template_7x7"),
+    ("lu_table_template (mpw_constraint_template_7x7)", "header lacks lu_table_template mpw_constraint_template_7x7"),
 ])
 def test_header_missing_group_fails(tmp_path, head, message):
     with pytest.raises(ConventionsError, match=message):

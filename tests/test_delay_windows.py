@@ -7,18 +7,20 @@ from intime7.simulation import Runner, SimulationError
 CELL = "DFFHQNx1"
 
 
-def setup_for(corner, folder):
-    cell = cells.load(CELL)
+def setup_for(corner, folder, short=CELL):
+    cell = cells.load(short)
     conv = conventions.corner(corner)
     runner = Runner(folder, conv, kit.rewrite(cell.name))
     return runner, flop.Setting(cell, conv.nom_voltage, conventions.load_index(cell.name, corner)[-1])
 
 
 # the heaviest load at tt read cell_fall 4.9 ps low when the output was still 2% short of its rail, and at ss
-# cell_fall moved 0.067 ps with the windows while the deck started from uic and D moved inside it
-@pytest.mark.parametrize("corner, slew, load", [("tt", 5.0, 46.08), ("ss", 5.0, 0.72)])
-def test_longer_windows_move_no_delay(tmp_path, corner, slew, load):
-    runner, setting = setup_for(corner, tmp_path)
+# cell_fall moved 0.067 ps with the windows while the deck started from uic and D moved inside it; at ss the
+# x4 cell's window at 5 ps and 184.32 fF ends with Q at 98% of its rail
+@pytest.mark.parametrize("short, corner, slew, load", [("DFFHQNx1", "tt", 5.0, 46.08), ("DFFHQNx1", "ss", 5.0, 0.72),
+                                                       ("DFFLQx4", "ss", 5.0, 184.32), ("DFFLQx4", "tt", 320.0, 184.32)])
+def test_longer_windows_move_no_delay(tmp_path, short, corner, slew, load):
+    runner, setting = setup_for(corner, tmp_path, short)
     measured = flop.measure_delay(runner, setting, slew, load, {"corner": corner})
     longer, _ = flop.delay_run(runner, setting, slew, load, {"corner": corner}, 4)
     assert longer is not None

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from intime7.tables import Table
-from intime7.validate.interpolate import bilinear, locate
+from intime7.tables import Table, Vector
+from intime7.validate.interpolate import bilinear, linear, locate
 
 SLEWS = [1.0, 2.0, 4.0]
 LOADS = [10.0, 20.0, 40.0, 80.0]
@@ -147,3 +147,29 @@ def test_value_that_is_not_a_number_fails(garbage):
     # a broken value far from the point still rejects the table
     with pytest.raises(ValueError, match="row 0 holds"):
         bilinear(table, 3.0, 70.0)
+
+
+# one-axis tables: 5, 10 and 20 ps hold 30, 31 and 37 ps, so each interval has its own slope
+def widths():
+    return Vector([5.0, 10.0, 20.0], [30.0, 31.0, 37.0])
+
+
+@pytest.mark.parametrize("x, expected", [(7.5, 30.5), (12.5, 32.5), (17.5, 35.5), (5.0, 30.0), (10.0, 31.0), (20.0, 37.0)])
+def test_linear_off_grid_and_in_the_last_interval(x, expected):
+    assert linear(widths(), x) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("x", [4.999, 20.001, math.nan, None, True])
+def test_linear_outside_or_garbled_point_fails(x):
+    with pytest.raises(ValueError):
+        linear(widths(), x)
+
+
+@pytest.mark.parametrize("table", [
+    Table([1.0, 2.0], [1.0, 2.0], [[1.0, 2.0], [3.0, 4.0]]),
+    Vector([5.0, 10.0], [30.0, math.inf]),
+    Vector([10.0, 5.0], [30.0, 31.0]),
+])
+def test_linear_on_a_garbled_table_fails(table):
+    with pytest.raises(ValueError):
+        linear(table, 7.5)

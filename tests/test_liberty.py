@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from intime7.conventions import Conventions
-from intime7.tables import Table, Template
+from intime7.tables import Table, Template, Vector
 from intime7.views.liberty import LibertyError, cell_tables, find_cell, pin_attributes, read_group, read_library, write_library
 
 CASES = Path(__file__).parent / "cases"
@@ -45,6 +45,7 @@ def conventions():
         templates={
             "delay_template_7x7": Template("delay_template_7x7", ["input_net_transition", "total_output_net_capacitance"], [SLEWS, LOADS]),
             "constraint_template_7x7": Template("constraint_template_7x7", ["constrained_pin_transition", "related_pin_transition"], [SLEWS, SLEWS]),
+            "mpw_constraint_template_7x7": Template("mpw_constraint_template_7x7", ["constrained_pin_transition"], [SLEWS]),
             "unused_template_2x2": Template("unused_template_2x2", ["input_net_transition", "total_output_net_capacitance"], [[1, 2], [1, 2]]),
         },
         default_max_transition=320,
@@ -299,6 +300,45 @@ def test_round_trip_when_and_sdf_cond(tmp_path):
     timings = find_cell(library, cell["name"]).find("pin", "GCLK")[0].find("timing")
     found = [(timing.attributes.get("when"), timing.attributes.get("sdf_cond")) for timing in timings]
     assert found == [("ENA", "ENA"), ("!ENA & SE", "~ENA & SE"), (None, None)]
+
+
+def pulse_widths(when, sdf_cond, base):
+    return {"related_pin": "CLK", "timing_type": "min_pulse_width", "when": when, "sdf_cond": sdf_cond,
+            "template": "mpw_constraint_template_7x7",
+            "tables": {"rise_constraint": Vector(list(SLEWS), [base + 0.3 * x + 0.00123456789 * x * x for x in SLEWS]),
+                       "fall_constraint": Vector(list(SLEWS), [base - 7 + 0.25 * x for x in SLEWS])}}
+
+
+def test_round_trip_pulse_widths(tmp_path):
+    cell = flop()
+    cell["pins"][0]["timing"] = [pulse_widths("D", "D", 35.0), pulse_widths("!D", "~D", 28.0)]
+    path = written(tmp_path, cell)
+    text = path.read_text()
+    assert "lu_table_template (mpw_constraint_template_7x7) {" in text and "unused_template_2x2" not in text
+    timings = find_cell(read_library(path), DFF).find("pin", "CLK")[0].find("timing")
+    assert [(timing.attributes.get("when"), timing.attributes.get("sdf_cond")) for timing in timings] == [("D", "D"), ("!D", "~D")]
+    for timing, wanted in zip(timings, cell["pins"][0]["timing"]):
+        assert timing.attributes["timing_type"] == "min_pulse_width"
+        for group in timing.groups:
+            source = wanted["tables"][group.kind]
+            assert group.table == Vector([float(x) for x in SLEWS], [rounded(value) for value in source.values])
+
+
+@pytest.mark.parametrize("template, message", [
+    ("constraint_template_7x7", "has 2 variables, a one-axis table has one"),
+])
+def test_pulse_widths_on_a_two_axis_template_fail(tmp_path, template, message):
+    cell = flop()
+    timing = pulse_widths("D", "D", 35.0)
+    timing["template"] = template
+    cell["pins"][0]["timing"] = [timing]
+    with pytest.raises(ValueError, match=message):
+        written(tmp_path, cell)
+
+
+def test_pulse_vector_of_wrong_length_fails():
+    with pytest.raises(ValueError, match="6 values does not match an index of 7"):
+        Vector(list(SLEWS), [1.0] * 6)
 
 
 def test_round_trip_header(tmp_path):

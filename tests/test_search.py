@@ -427,3 +427,28 @@ def test_settled_reference_that_fails_capture():
 def test_settled_reference_at_a_finite_offset_fails(probe):
     with pytest.raises(SearchError, match="infinite offset"):
         reference(Flop(), 10.0, settled=lambda: probe)
+
+
+# least offset, as a pulse width search uses it
+
+# a pulse that captures at the least width cannot be bracketed from below
+@pytest.mark.parametrize("width, fails", [(1.05, False), (1.0, True), (0.95, True)])
+def test_least_width_must_fail_capture(width, fails):
+    flop = Flop(setup=width)
+    if fails:
+        with pytest.raises(SearchError, match="no failing capture offset found down to 1 ps"):
+            search_point(flop, slew_sum=5.0, settled=settled_run(flop), least=1.0)
+    else:
+        result = search_point(flop, slew_sum=5.0, settled=settled_run(flop), least=1.0)
+        assert width <= result.capture <= width + 0.1
+    assert min(flop.offsets) == 1.0
+
+
+@pytest.mark.parametrize("start", [None, 1.5, 40.0, 33.0])
+def test_width_search_never_probes_below_the_least(start):
+    flop = Flop(setup=35.9)
+    result = search_point(flop, slew_sum=5.0, start=start, settled=settled_run(flop), least=1.0)
+    assert min(flop.offsets) >= 1.0
+    assert flop.setup <= result.capture <= flop.setup + 0.1
+    assert result.pushout >= result.capture
+    assert flop.pushout_limit(flop.d0) <= result.pushout <= flop.pushout_limit(flop.d0) + 0.1

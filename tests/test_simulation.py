@@ -85,15 +85,36 @@ def test_edge_that_keeps_the_level_fails(initial, edges):
         Signal(initial, edges).pwl(VDD)
 
 
-# the first ramp ends at 112.5 ps, so the second starts there when its centre is at 125 ps
-@pytest.mark.parametrize("centre, fails", [(125.001, False), (125.0, True), (124.999, True), (110.0, True)])
-def test_overlapping_edges_fail(centre, fails):
-    signal = Signal(0, [Edge(100.0, True, 20.0), Edge(centre, False, 20.0)])
-    if fails:
-        with pytest.raises(SimulationError, match="overlaps"):
-            signal.pwl(VDD)
+# the first ramp ends at 112.5 ps, so the second starts there when its centre is at 125 ps; a later one keeps the
+# rail, an earlier one turns where the two ramps cross, at 0.5 + width / (2 * 25 ps) of the supply
+@pytest.mark.parametrize("centre, turn, level", [(125.001, None, 1.0), (125.0, 112.5, 1.0), (110.0, 105.0, 0.7),
+                                                 (100.5, 100.25, 0.51)])
+def test_overlapping_edges_of_one_slew_clip_the_pulse(centre, turn, level):
+    found = points(Signal(0, [Edge(100.0, True, 20.0), Edge(centre, False, 20.0)]).pwl(VDD))
+    assert found[1] == pytest.approx((87.5, 0.0))
+    if turn is None:
+        assert found[2] == pytest.approx((112.5, VDD)) and len(found) == 5
     else:
-        assert points(signal.pwl(VDD))[-1] == pytest.approx((centre + 12.5, 0.0))
+        assert len(found) == 4
+        assert found[2] == pytest.approx((turn, level * VDD), abs=1e-6)
+    assert found[-1] == pytest.approx((centre + 12.5, 0.0))
+
+
+def test_clipped_low_pulse_turns_at_its_crossing():
+    found = points(Signal(1, [Edge(100.0, False, 8.0), Edge(104.0, True, 8.0)]).pwl(VDD))
+    expected = [(0.0, VDD), (95.0, VDD), (102.0, 0.3 * VDD), (109.0, VDD)]
+    assert len(found) == len(expected)
+    for point, wanted in zip(found, expected):
+        assert point == pytest.approx(wanted, abs=1e-6)
+
+
+@pytest.mark.parametrize("edges", [
+    [Edge(100.0, True, 20.0), Edge(110.0, False, 40.0)],
+    [Edge(100.0, True, 20.0), Edge(100.0, False, 20.0)],
+])
+def test_overlapping_edges_of_unequal_slew_or_time_fail(edges):
+    with pytest.raises(SimulationError, match="overlaps"):
+        Signal(0, edges).pwl(VDD)
 
 
 @pytest.mark.parametrize("time, fails", [(12.501, False), (12.5, True), (5.0, True)])

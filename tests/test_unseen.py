@@ -7,7 +7,7 @@ import pytest
 from intime7 import cells, cli
 from intime7.conventions import Conventions
 from intime7.measure.search import PointResult
-from intime7.tables import Table, Template
+from intime7.tables import Table, Template, Vector
 from intime7.validate import unseen
 from intime7.validate.unseen import Point, UnseenError
 from intime7.views.liberty import write_library
@@ -53,6 +53,7 @@ def conventions(corner="tt"):
         voltage_map={"VDD": 0.7, "VSS": 0},
         templates={
             "constraint_template_7x7": Template("constraint_template_7x7", ["constrained_pin_transition", "related_pin_transition"], [SLEWS, SLEWS]),
+            "mpw_constraint_template_7x7": Template("mpw_constraint_template_7x7", ["constrained_pin_transition"], [SLEWS]),
         },
         default_max_transition=320,
         attributes={"delay_model": "table_lookup"},
@@ -64,7 +65,22 @@ def surface(timing_type, constraint, shift=0.0, index=SLEWS):
     return Table(list(index), list(index), [[a + shift + b * x + c * y + d * x * y for y in index] for x in index])
 
 
-def flop(kinds=("setup", "hold"), shifts=None, index=SLEWS):
+# pulse widths are linear in each interval of the clock's transition: 160 and 320 ps hold 80 and 120 ps here
+def widths(base, index=SLEWS):
+    return Vector(list(index), [base + 0.25 * x for x in index])
+
+
+def pulses(data_values=(1, 0), index=SLEWS):
+    groups = []
+    for value in data_values:
+        when, sdf_cond = ("D", "D") if value else ("!D", "~D")
+        groups.append({"related_pin": "CLK", "timing_type": "min_pulse_width", "when": when, "sdf_cond": sdf_cond,
+                       "template": "mpw_constraint_template_7x7",
+                       "tables": {"rise_constraint": widths(40.0 - value, index), "fall_constraint": widths(30.0 - value, index)}})
+    return groups
+
+
+def flop(kinds=("setup", "hold"), shifts=None, index=SLEWS, widths_of=()):
     shifts = shifts or {}
     timing = []
     for kind in kinds:
@@ -77,7 +93,7 @@ def flop(kinds=("setup", "hold"), shifts=None, index=SLEWS):
         "sequential": {"group": "ff", "variables": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"},
         "pg_pins": {"VDD": "primary_power", "VSS": "primary_ground"},
         "pins": [
-            {"name": "CLK", "direction": "input", "clock": True, "capacitance": 0.5},
+            {"name": "CLK", "direction": "input", "clock": True, "capacitance": 0.5, "timing": pulses(widths_of, index)},
             {"name": "D", "direction": "input", "capacitance": 0.6, "timing": timing},
             {"name": "QN", "direction": "output", "function": "IQN"},
         ],
@@ -210,19 +226,77 @@ def test_missing_pushout_result_is_an_error(tmp_path):
 # liberty tables against the cell
 
 def test_tables_match_the_cell_description(tmp_path):
-    pairs = unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path))
-    assert [table.name for table, view in pairs] == ["D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall"]
+    pairs = unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(widths_of=(1, 0))))
+    assert [table.name for table, view in pairs] == ["D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall",
+                                                     "CLK_pulse_high_D1", "CLK_pulse_low_D1", "CLK_pulse_high_D0",
+                                                     "CLK_pulse_low_D0"]
     assert all(table.name == view.name for table, view in pairs)
 
 
 def test_missing_table_is_named(tmp_path):
     with pytest.raises(UnseenError, match="no table D_hold_rise.*no table D_hold_fall"):
-        unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(kinds=("setup",))))
+        unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(kinds=("setup",), widths_of=(1, 0))))
+    with pytest.raises(UnseenError, match="no table CLK_pulse_high_D0 .rise_constraint of CLK, min_pulse_width to CLK.; "
+                                          ".*no table CLK_pulse_low_D0"):
+        unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(widths_of=(1,))))
 
 
 def test_extra_table_is_an_error(tmp_path):
     with pytest.raises(UnseenError, match="D_recovery_rise is not in the description"):
-        unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(kinds=("setup", "hold", "recovery"))))
+        unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(kinds=("setup", "hold", "recovery"),
+                                                                                   widths_of=(1, 0))))
+
+
+# pulse widths
+def test_pulse_table_has_one_point_in_its_last_interval():
+    assert unseen.unseen_points(widths(40.0)) == [(226.0, 226.0)]
+    with pytest.raises(UnseenError, match="no unseen point lies inside 5 to 160 ps"):
+        unseen.unseen_points(Vector(SLEWS[:-1], [1.0] * 6))
+    with pytest.raises(UnseenError, match="lies on the table's grid"):
+        unseen.unseen_points(Vector([5.0, 226.0, 320.0], [1.0, 2.0, 3.0]))
+
+
+def test_pulse_point_is_interpolated_on_its_own_axis(tmp_path):
+    views = unseen.constraint_views(library(tmp_path, flop(widths_of=(1, 0))), DFF, "tt")
+    view = views["CLK_pulse_low_D0"]
+    assert (view.timing_type, view.constraint, view.when, view.related) == ("min_pulse_width", "fall_constraint", "!D", "CLK")
+    result = PointResult(capture=80.0, pushout=87.5, reference_delay=60.0, far_offset=326.0, p=0.1)
+    judged = unseen.judged_point(view, 226.0, 226.0, result, 19, "pushout")
+    # 30 + 0.25 * 226 by hand
+    assert judged.interpolated == pytest.approx(86.5, abs=1e-9)
+    assert judged.error == pytest.approx(1.0, abs=1e-9)
+    with pytest.raises(UnseenError, match="needs one transition"):
+        unseen.judged_point(view, 226.0, 113.0, result, 19, "pushout")
+
+
+def test_pulse_rows_of_a_report_are_judged(tmp_path):
+    library(tmp_path, flop(widths_of=(1, 0)))
+    rows = [Point(DFF, "tt", name, "min_pulse_width", group, "pushout", 226.0, 226.0, value + error, value, 18)
+            for name, group, value, error in (("CLK_pulse_high_D1", "rise_constraint", 95.5, 0.3),
+                                              ("CLK_pulse_low_D1", "fall_constraint", 85.5, -2.1),
+                                              ("CLK_pulse_high_D0", "rise_constraint", 96.5, 0.0),
+                                              ("CLK_pulse_low_D0", "fall_constraint", 86.5, 1.2))]
+    report = unseen.write_csv(tmp_path / "report.csv", rows + unseen.read_rows(CASES / "unseen_good.csv"))
+    points, problems = unseen.check_report(report, tmp_path / "liberty")
+    assert problems == [] and len(points) == 20
+    worst = unseen.worst(points)
+    assert (worst.table, worst.error) == ("CLK_pulse_low_D1", pytest.approx(-2.1, abs=1e-6))
+
+    moved = report.read_text().replace("CLK_pulse_high_D0,min_pulse_width,rise_constraint,pushout,226,226",
+                                       "CLK_pulse_high_D0,min_pulse_width,rise_constraint,pushout,226,260")
+    report.write_text(moved)
+    points, problems = unseen.check_report(report, tmp_path / "liberty")
+    assert f"missing row: {DFF} tt CLK_pulse_high_D0 (226, 226) ps" in problems
+
+
+def test_pulse_table_on_a_two_axis_template_is_an_error(tmp_path):
+    path = library(tmp_path, flop(widths_of=(1,)))
+    text = path.read_text()
+    old = "lu_table_template (mpw_constraint_template_7x7) {\n    variable_1 : constrained_pin_transition;"
+    assert old in text
+    path.write_text(text.replace(old, old.replace("constrained_pin_transition", "related_pin_transition")))
+    with pytest.raises(UnseenError, match="does not use a template of constrained_pin_transition alone"):
+        unseen.constraint_views(path, DFF, "tt")
 
 
 def test_library_of_another_corner_is_an_error(tmp_path):
@@ -409,12 +483,13 @@ def test_command_fails_without_a_liberty_file(tmp_path, capsys):
 
 
 def test_command_fails_on_a_table_with_no_point_inside(tmp_path, capsys):
-    path = library(tmp_path, flop(index=[5, 7]))
+    path = library(tmp_path, flop(index=[5, 7], widths_of=(1, 0)))
     code, lines = run(["unseen", "--cell", "DFFHQNx1", "--corner", "tt", "--liberty", str(path),
                        "--build", str(tmp_path / "build")], capsys)
     assert code == 1
     assert sum("no unseen point lies inside 5 to 7 by 5 to 7 ps" in line for line in lines) == 4
-    assert lines[-1] == "unseen points: no points judged, 4 errors, bound 2 ps: FAIL"
+    assert sum("no unseen point lies inside 5 to 7 ps" in line for line in lines) == 4
+    assert lines[-1] == "unseen points: no points judged, 8 errors, bound 2 ps: FAIL"
 
 
 def test_command_needs_a_cell_or_a_report(capsys):

@@ -1,16 +1,19 @@
 import json
 import math
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import cells, conventions, jobs
 from ..simulation import SimulationError
-from ..tables import Table
+from ..tables import Table, Vector
 from . import flop
+from ..progress import Progress
 from .search import PointResult, Probe, SearchError, neighbour_start, search_point
 
 CAPACITANCE_SLEW = 20.0
+# the narrowest clock pulse a width search tries
+LEAST_WIDTH = 1.0
 
 
 @dataclass
@@ -35,6 +38,35 @@ class ConstraintTable:
 def constraint_tables(cell):
     return [ConstraintTable(entry["pin"], entry["related"], kind, rising)
             for entry in cell.constraints for kind in entry["kinds"] for rising in (True, False)]
+
+
+@dataclass
+class PulseTable:
+    pin: str
+    data: str
+    high: bool
+    value: int
+
+    @property
+    def name(self):
+        return f"{self.pin}_pulse_{'high' if self.high else 'low'}_{self.data}{self.value}"
+
+    @property
+    def group(self):
+        return "rise_constraint" if self.high else "fall_constraint"
+
+    @property
+    def when(self):
+        return self.data if self.value else f"!{self.data}"
+
+    @property
+    def sdf_cond(self):
+        return self.data if self.value else f"~{self.data}"
+
+
+def pulse_tables(cell):
+    return [PulseTable(entry["pin"], entry["when"], high, value)
+            for entry in cell.pulses for value in (1, 0) for high in (True, False)]
 
 
 def write_json(path, data):
@@ -77,6 +109,20 @@ def capacitance_pin(folder, pin):
     return values, state.runner.runs - before
 
 
+def reference_window(reference, guess, probe):
+    # windows use the reference delay once a reference probe has given it; until then a probe that does not
+    # capture is run again with the window doubled, at most twice, because DFFLQx4 at ss switches after the
+    # guessed window of 30 ps plus half the clock transition had been observed
+    if "delay" in reference:
+        return probe(reference["delay"])
+    for attempt in range(flop.WINDOW_RETRIES + 1):
+        captured, delay = probe(guess * 2 ** attempt)
+        if captured and delay is not None:
+            reference["delay"] = delay
+            break
+    return captured, delay
+
+
 def probe_runner(state, table, constrained, related):
     load = state.load_index[0]
     case = flop.ConstraintCase(table.kind, table.rising, constrained, related, load)
@@ -86,11 +132,9 @@ def probe_runner(state, table, constrained, related):
     reference = {}
 
     def run(offset):
-        # windows use the reference delay once the first (far) probe has given it
-        delay_for_window = reference.get("delay", 30.0 + 0.5 * related)
-        captured, delay = flop.probe_constraint(state.runner, state.setting, case, offset, delay_for_window, context)
-        if "delay" not in reference and captured and delay is not None:
-            reference["delay"] = delay
+        captured, delay = reference_window(reference, 30.0 + 0.5 * related,
+                                           lambda window: flop.probe_constraint(state.runner, state.setting, case, offset,
+                                                                                window, context))
         return Probe(math.inf if offset is None else offset, captured, delay, str(state.runner.folder))
 
     return run, context
@@ -109,13 +153,43 @@ def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.
         raise SearchError(f"{error}: " + ", ".join(f"{k} {v}" for k, v in context.items()) + f", run folder {state.runner.folder}") from None
 
 
+def pulse_runner(state, table, slew):
+    load = state.load_index[0]
+    case = flop.PulseCase(table.high, table.value, slew, load)
+    context = {"cell": state.cell.name, "corner": state.conventions.corner,
+               "arc": f"{'high' if table.high else 'low'} pulse of {table.pin} with {table.data} at {table.value}",
+               "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
+    reference = {}
+
+    def run(width):
+        captured, delay = reference_window(reference, 30.0 + 0.5 * slew,
+                                           lambda window: flop.probe_pulse(state.runner, state.setting, case, width, window,
+                                                                           context))
+        return Probe(math.inf if width is None else width, captured, delay, str(state.runner.folder))
+
+    return run, context
+
+
+def pulse_search(table, slew, start=None, neighbour_pushout=None, p=0.10):
+    state = jobs.worker()
+    run, context = pulse_runner(state, table, slew)
+    try:
+        return search_point(run, slew, p=p, timing_edge=True, start=start, neighbour_pushout=neighbour_pushout,
+                            settled=lambda: run(None), least=LEAST_WIDTH)
+    except SearchError as error:
+        raise SearchError(f"{error}: " + ", ".join(f"{k} {v}" for k, v in context.items()) + f", run folder {state.runner.folder}") from None
+
+
 def constraint_point(folder, table, i, j, constrained, related, start, neighbour_pushout, p):
     path = Path(folder) / f"{i}_{j}.json"
     if path.exists():
         return PointResult.from_dict(read_json(path)), 0
     state = jobs.worker()
     before = state.runner.runs
-    result = search(table, constrained, related, start, neighbour_pushout, p)
+    if isinstance(table, PulseTable):
+        result = pulse_search(table, constrained, start, neighbour_pushout, p)
+    else:
+        result = search(table, constrained, related, start, neighbour_pushout, p)
     write_json(path, result.to_dict())
     return result, state.runner.runs - before
 
@@ -144,30 +218,58 @@ class Characterisation:
     constraints: dict
     constraint_index: tuple
     runs: dict
+    pulses: dict = field(default_factory=dict)
+    pulse_index: list = field(default_factory=list)
 
 
-def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=None, log=print):
+def tracked(job, progress, table):
+    # a point job gives one value, a line job a mapping of its points
+    def done(future):
+        if not future.cancelled() and future.exception() is None:
+            result, runs = future.result()
+            points = len(result) if table not in ("delay", "capacitance") else 1
+            progress.advance(table, points, runs)
+
+    job.add_done_callback(done)
+    return job
+
+
+def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=None, stream=None):
     cell = cells.load(short)
     conv = conventions.corner(corner)
     load_index = conventions.load_index(cell.name, corner)
     slews = conv.templates["delay_template_7x7"].indices[0]
     constraint_index = conv.templates["constraint_template_7x7"].indices
+    pulse_index = conv.templates["mpw_constraint_template_7x7"].indices[0]
     if size:
-        slews, load_index = slews[:size], load_index[:size]
+        slews, load_index, pulse_index = slews[:size], load_index[:size], pulse_index[:size]
         constraint_index = [index[:size] for index in constraint_index]
     results = Path(build) / "results" / cell.name / corner
-    runs = {"delay": 0, "capacitance": 0, "constraint": 0}
+    runs = {"delay": 0, "capacitance": 0, "constraint": 0, "pulse": 0}
 
-    with jobs.pool(Path(build) / "runs" / cell.name / corner, corner, short, workers) as pool:
-        capacitance_jobs = {pin: pool.submit(capacitance_pin, results / "capacitance", pin) for pin in cell.inputs}
-        delay_jobs = {(i, j): pool.submit(delay_point, results / "delay", slew, load)
+    tables = constraint_tables(cell)
+    pulses = pulse_tables(cell)
+    rows, columns = len(constraint_index[0]), len(constraint_index[1])
+    sizes = {"delay": len(slews) * len(load_index), "capacitance": len(cell.inputs)}
+    sizes.update({table.name: rows * columns for table in tables})
+    sizes.update({table.name: len(pulse_index) for table in pulses})
+
+    with jobs.pool(Path(build) / "runs" / cell.name / corner, corner, short, workers) as pool, \
+            Progress(f"{cell.name} {corner}", sizes, stream=stream) as progress:
+        capacitance_jobs = {pin: tracked(pool.submit(capacitance_pin, results / "capacitance", pin), progress, "capacitance")
+                            for pin in cell.inputs}
+        delay_jobs = {(i, j): tracked(pool.submit(delay_point, results / "delay", slew, load), progress, "delay")
                       for i, slew in enumerate(slews) for j, load in enumerate(load_index)}
 
+        # a pulse table is one line of points, each started from the one before
+        pulse_jobs = {table.name: tracked(pool.submit(constraint_line, results / table.name, table,
+                                                      [(i, 0) for i in range(len(pulse_index))], pulse_index, [0.0], {}, p),
+                                          progress, table.name)
+                      for table in pulses}
+
         # first column of every table, then its rows in parallel
-        tables = constraint_tables(cell)
-        rows, columns = len(constraint_index[0]), len(constraint_index[1])
-        firsts = {table.name: pool.submit(constraint_line, results / table.name, table, [(i, 0) for i in range(rows)],
-                                          *constraint_index, {}, p) for table in tables}
+        firsts = {table.name: tracked(pool.submit(constraint_line, results / table.name, table, [(i, 0) for i in range(rows)],
+                                                  *constraint_index, {}, p), progress, table.name) for table in tables}
         constraints = {}
         lines = {}
         for table in tables:
@@ -176,13 +278,18 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
             constraints[table.name] = dict(column)
             for i in range(rows):
                 known = {key: value for key, value in column.items() if key[0] == i}
-                lines[table.name, i] = pool.submit(constraint_line, results / table.name, table,
-                                                   [(i, j) for j in range(1, columns)], *constraint_index, known, p)
+                lines[table.name, i] = tracked(pool.submit(constraint_line, results / table.name, table,
+                                                           [(i, j) for j in range(1, columns)], *constraint_index, known, p),
+                                               progress, table.name)
         for (name, i), job in lines.items():
             row, count = job.result()
             runs["constraint"] += count
             constraints[name].update(row)
-        log(f"{cell.name} {corner}: constraint tables done, {runs['constraint']} runs")
+
+        pulse_results = {}
+        for name, job in pulse_jobs.items():
+            pulse_results[name], count = job.result()
+            runs["pulse"] += count
 
         capacitance = {}
         for pin, job in capacitance_jobs.items():
@@ -194,7 +301,7 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
             runs["delay"] += count
 
     return Characterisation(cell, conv, load_index, delays, capacitance, constraints,
-                            (list(constraint_index[0]), list(constraint_index[1])), runs)
+                            (list(constraint_index[0]), list(constraint_index[1])), runs, pulse_results, list(pulse_index))
 
 
 def delay_tables(result, slews):
@@ -218,3 +325,15 @@ def constraint_table(result, name, criterion):
             row.append(value)
         values.append(row)
     return Table(list(index_1), list(index_2), values)
+
+
+def pulse_vector(result, name, criterion):
+    points = result.pulses[name]
+    values = []
+    for i in range(len(result.pulse_index)):
+        point = points[i, 0]
+        value = point.pushout if criterion == "pushout" else point.capture
+        if value is None:
+            raise SearchError(f"{name} point {i} has no {criterion} result")
+        values.append(value)
+    return Vector(list(result.pulse_index), values)

@@ -35,25 +35,31 @@ class Setting:
         return 0 if self.cell.clock_edge == "rise" else 1
 
 
-def state_deck(setting, stored, data_level, context):
+def state_deck(setting, stored, data_level, context, active=False):
     cell = setting.cell
     idle = setting.idle()
-    clock = Signal(idle, [Edge(CONDITION_EDGE, idle == 0, FAST), Edge(CONDITION_EDGE + CONDITION_WIDTH, idle == 1, FAST)])
+    edges = [Edge(CONDITION_EDGE, idle == 0, FAST)]
+    if not active:
+        edges.append(Edge(CONDITION_EDGE + CONDITION_WIDTH, idle == 1, FAST))
+    clock = Signal(idle, edges)
     data = Signal(stored)
     change = CONDITION_EDGE + CONDITION_WIDTH + 20
     if data_level != stored:
         data.edges.append(Edge(change, bool(data_level), FAST))
-    return Deck(title=f"{cell.name} state {stored} with {cell.data} at {data_level}", cell=cell.name, ports=cell.ports,
-                signals={cell.clock: clock, cell.data: data}, loads={}, stop=change + STATE_HOLD, measures=[], context=context)
+    level = "active" if active else "idle"
+    return Deck(title=f"{cell.name} state {stored} with {cell.data} at {data_level} and {cell.clock} {level}", cell=cell.name,
+                ports=cell.ports, signals={cell.clock: clock, cell.data: data}, loads={}, stop=change + STATE_HOLD, measures=[],
+                context=context)
 
 
-def settled_state(runner, setting, stored, data_level, context):
-    # every measured run starts from the DC operating point with the clock idle, because a floating stack node
-    # of the keeper (N_M16_d of DFFHQNx1) decays by leakage for about 50 ns at ss after a data edge, and a
-    # reference with a data edge 1.76 ns away still moved 0.1 ps a doubling; the state run only picks which of
-    # the two stable states the operating point holds
-    deck = state_deck(setting, stored, data_level, context)
-    held, voltages = runner.state((stored, data_level), deck)
+def settled_state(runner, setting, stored, data_level, context, active=False):
+    # every measured run starts from the DC operating point, because a floating stack node of the keeper
+    # (N_M16_d of DFFHQNx1) decays by leakage for about 50 ns at ss after a data edge, and a reference with a
+    # data edge 1.76 ns away still moved 0.1 ps a doubling; the state run only picks which of the two stable
+    # states the operating point holds, with the clock idle or, for a pulse that opens the master, active
+    deck = state_deck(setting, stored, data_level, context, active)
+    key = (stored, data_level) if not active else (stored, data_level, "active")
+    held, voltages = runner.state(key, deck)
     output = next(iter(setting.cell.outputs))
     values = {"stored": voltages.get(f"v({output.lower()})", math.nan)}
     check_level(values, "stored", setting.cell.output_level(output, stored), setting, context, runner.folder)
@@ -204,6 +210,65 @@ def probe_constraint(runner, setting, case, offset, reference_delay, context):
     held = settled_state(runner, setting, 1 - case.captured, initial_data(case, offset), context)
     deck, edge, expected, before = constraint_deck(setting, case, offset, reference_delay, context, held)
     values = runner.run(deck, "constraint", optional=("delay",))
+    check_level(values, "before", before, setting, context, runner.folder)
+    target = expected * setting.vdd
+    band = RAIL_BAND * setting.vdd
+    captured = all(abs(values[name] - target) <= band for name in ("observed", "highest", "lowest"))
+    delay = values["delay"] * 1e12 if "delay" in values else None
+    return captured, delay
+
+
+@dataclass
+class PulseCase:
+    high: bool
+    data: int
+    slew: float
+    load: float
+
+    def captures(self, setting):
+        # a pulse at the active level starts with the capturing edge, the other ends with it
+        return self.high == (setting.idle() == 0)
+
+
+def pulse_deck(setting, case, width, reference_delay, context, held):
+    # a width of None is the settled reference, a lone capturing edge from the operating point with the clock idle
+    cell = setting.cell
+    output = next(iter(cell.outputs))
+    idle = setting.idle()
+    ramp = case.slew / RAMP_SPAN
+    first = LEAD + ramp / 2
+    if width is None:
+        clock = Signal(idle, [Edge(first, idle == 0, case.slew)])
+        edge = first
+    elif case.captures(setting):
+        clock = Signal(idle, [Edge(first, idle == 0, case.slew), Edge(first + width, idle == 1, case.slew)])
+        edge = first
+    else:
+        clock = Signal(1 - idle, [Edge(first, idle == 1, case.slew), Edge(first + width, idle == 0, case.slew)])
+        edge = first + width
+
+    observe = clock.last_edge_end() + 4 * reference_delay
+    stop = observe + max(reference_delay, 20.0)
+    pre = LEAD - 1
+    expected = cell.output_level(output, case.data)
+    before = cell.output_level(output, 1 - case.data)
+    measures = [level_measure("before", output, pre), level_measure("observed", output, observe),
+                f".meas tran highest max v({output}) from={observe:.4f}p to={stop:.4f}p",
+                f".meas tran lowest min v({output}) from={observe:.4f}p to={stop:.4f}p",
+                output_measures(setting, edge, output, expected == 1, pre, "")[0]]
+    level = "high" if case.high else "low"
+    deck = Deck(title=f"{cell.name} {level} pulse of {cell.clock} with {cell.data} at {case.data}", cell=cell.name,
+                ports=cell.ports, signals={cell.clock: clock, cell.data: Signal(case.data)}, loads={output: case.load},
+                stop=stop, measures=measures, context=context, state=held)
+    return deck, expected, before
+
+
+def probe_pulse(runner, setting, case, width, reference_delay, context):
+    context = dict(context, width="settled" if width is None else f"{width:.4f} ps")
+    active = width is not None and not case.captures(setting)
+    held = settled_state(runner, setting, 1 - case.data, case.data, context, active)
+    deck, expected, before = pulse_deck(setting, case, width, reference_delay, context, held)
+    values = runner.run(deck, "pulse", optional=("delay",))
     check_level(values, "before", before, setting, context, runner.folder)
     target = expected * setting.vdd
     band = RAIL_BAND * setting.vdd

@@ -268,21 +268,25 @@ def reference(run, slew_sum, timing_edge=True, settled=None):
     )
 
 
-def capture_search(run, start, slew_sum, far_offset):
+def capture_search(run, start, slew_sum, far_offset, least=None):
     history = _History(_prober(run), _captured, "capture")
     if start is None:
         middle, low, high = 0.0, -slew_sum - FAIL_MARGIN, far_offset
     else:
         middle, low, high = start, start - START_SPAN, start + START_SPAN
+    if least is not None:
+        middle, low = max(middle, least), max(low, least)
     history.probe(low)
     history.probe(high)
 
     # widen each end away from the middle until the bracket has both
     moves = 0
     while history.bracket()[0] is None:
-        if moves == MAX_EXPANSIONS:
+        if moves == MAX_EXPANSIONS or low == least:
             raise SearchError(f"no failing capture offset found down to {low:.6g} ps")
         low = middle - 2 * (middle - low)
+        if least is not None:
+            low = max(low, least)
         history.probe(low)
         moves += 1
     moves = 0
@@ -338,14 +342,14 @@ def pushout_search(run, capture_probes, capture_result, reference_delay, p, neig
     return result, history.probes[first:]
 
 
-def search_point(run, slew_sum, p=0.10, timing_edge=True, start=None, neighbour_pushout=None, settled=None):
+def search_point(run, slew_sum, p=0.10, timing_edge=True, start=None, neighbour_pushout=None, settled=None, least=None):
     prober = _Prober(run)
 
     prober.stage = "reference"
     far_offset, reference_delay, _ = reference(prober, slew_sum, timing_edge, settled)
 
     prober.stage = "capture"
-    capture, capture_probes = capture_search(prober, start, slew_sum, far_offset)
+    capture, capture_probes = capture_search(prober, start, slew_sum, far_offset, least)
 
     pushout = None
     if timing_edge:

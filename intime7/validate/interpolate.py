@@ -2,7 +2,7 @@ import bisect
 import math
 import numbers
 
-from intime7.tables import Table
+from intime7.tables import Table, Vector
 
 
 def check_index(index, axis):
@@ -49,3 +49,17 @@ def bilinear(table, x1, x2):
     t = (x1 - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i])
     u = (x2 - table.index_2[j]) / (table.index_2[j + 1] - table.index_2[j])
     return (1 - t) * (1 - u) * low_low + (1 - t) * u * low_high + t * (1 - u) * high_low + t * u * high_high
+
+
+def linear(table, x):
+    if not isinstance(table, Vector):
+        raise ValueError(f"{table!r} is not a one-axis table")
+    if len(table.values) != len(table.index_1):
+        raise ValueError(f"table has {len(table.values)} values for {len(table.index_1)} index_1 values")
+    for value in table.values:
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ValueError(f"table holds {value}")
+
+    i = locate(table.index_1, x, "index_1")
+    t = (x - table.index_1[i]) / (table.index_1[i + 1] - table.index_1[i])
+    return (1 - t) * table.values[i] + t * table.values[i + 1]

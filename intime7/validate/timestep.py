@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .. import jobs, simulation
 from ..measure import characterise, flop, search
+from ..progress import Progress
 
 CELL = "DFFHQNx1"
 CORNERS = ("tt", "ff", "ss")
@@ -141,7 +142,7 @@ def plan():
     return planned
 
 
-def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_study", log=print, corner="tt"):
+def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_study", log=print, corner="tt", stream=None):
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     rule = rule or Rule()
@@ -157,8 +158,12 @@ def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_s
     started = time.time()
 
     # searches are the long jobs, so they go to the workers first
+    sizes = {}
+    for job in planned:
+        sizes[f"step scale {job.scale:g}"] = sizes.get(f"step scale {job.scale:g}", 0) + 1
     with ProcessPoolExecutor(max_workers=workers, initializer=start_worker,
-                             initargs=(str(Path(build) / corner / "runs"), rule, width, corner)) as pool:
+                             initargs=(str(Path(build) / corner / "runs"), rule, width, corner)) as pool, \
+            Progress(f"step study {CELL} {corner}", sizes, stream=stream) as progress:
         submitted = [(job, pool.submit(job.task, *job.arguments)) for job in sorted(planned, key=lambda job: job.cost, reverse=True)]
         for job, future in submitted:
             try:
@@ -166,7 +171,9 @@ def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_s
             except Exception as error:
                 for name in job.names:
                     rows[job.point, name].errors.append(f"scale {job.scale:g}: {error}")
+                progress.advance(f"step scale {job.scale:g}", 1, 0)
                 continue
+            progress.advance(f"step scale {job.scale:g}", 1, count)
             runs[job.scale] = runs.get(job.scale, 0) + count
             for name, key in job.names.items():
                 row = rows[job.point, name]

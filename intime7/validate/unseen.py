@@ -7,18 +7,23 @@ from pathlib import Path
 
 from .. import cells, jobs
 from ..conventions import ConventionsError
-from ..measure.characterise import constraint_tables, search
+from ..progress import Progress
+from ..measure.characterise import PulseTable, constraint_tables, pulse_search, pulse_tables, search
 from ..simulation import SimulationError
-from ..tables import Table
+from ..tables import Table, Vector
 from ..views.liberty import find_cell, read_library
-from .interpolate import bilinear
+from .interpolate import bilinear, linear
 
 BOUND = 2.0
 PUSHOUT = 0.10
 POINTS = ((7.5, 7.5), (7.5, 30.0), (56.0, 113.0), (226.0, 260.0))
+# a pulse width table has one axis, the clock's own transition, so its point repeats it
+PULSE_POINTS = ((226.0, 226.0),)
+PULSE = "min_pulse_width"
 CRITERIA = ("pushout", "capture")
 CONSTRAINTS = {"rise_constraint": "rise", "fall_constraint": "fall"}
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+PULSE_VARIABLES = ("constrained_pin_transition", None)
 COLUMNS = ["cell", "corner", "table", "timing_type", "constraint", "criterion", "constrained_ps", "related_ps",
            "direct_ps", "interpolated_ps", "error_ps", "runs"]
 TIMING_TYPE = re.compile(r"^([a-z_]+)_(rising|falling)$")
@@ -40,9 +45,13 @@ class ConstraintView:
     timing_type: str
     constraint: str
     table: Table
+    when: str | None = None
 
     @property
     def name(self):
+        if self.timing_type == PULSE:
+            value = 0 if self.when.startswith("!") else 1
+            return f"{self.pin}_pulse_{'high' if self.constraint == 'rise_constraint' else 'low'}_{self.when.lstrip('!')}{value}"
         kind = TIMING_TYPE.match(self.timing_type)[1]
         return f"{self.pin}_{kind}_{CONSTRAINTS[self.constraint]}"
 
@@ -90,6 +99,13 @@ class Point:
 # points and judgement
 
 def unseen_points(table, where="table"):
+    if isinstance(table, Vector):
+        found = [point for point in PULSE_POINTS if table.index_1[0] <= point[0] <= table.index_1[-1]]
+        if any(point[0] in table.index_1 for point in found):
+            raise UnseenError(f"{where}: a point of {', '.join(f'{point[0]:g}' for point in found)} ps lies on the table's grid")
+        if not found:
+            raise UnseenError(f"{where}: no unseen point lies inside {table.index_1[0]:g} to {table.index_1[-1]:g} ps")
+        return found
     found = []
     for constrained, related in POINTS:
         inside = (table.index_1[0] <= constrained <= table.index_1[-1]
@@ -136,6 +152,27 @@ def template_variables(library, name, where):
     return tuple(attributes.get(f"variable_{k}") for k in (1, 2))
 
 
+def interpolated(view, point):
+    if isinstance(view.table, Vector):
+        if point[1] != point[0]:
+            raise UnseenError(f"{view.where}: a pulse width point needs one transition, not ({point[0]:g}, {point[1]:g}) ps")
+        return linear(view.table, point[0])
+    return bilinear(view.table, *point)
+
+
+def pulse_view(library, pin, timing, group, cell_name, corner, where):
+    when = str(timing.attributes.get("when", ""))
+    related = str(timing.attributes.get("related_pin", ""))
+    if not re.fullmatch(r"!?[A-Za-z_]\w*", when) or related != pin.names[0]:
+        raise UnseenError(f"{where} needs the pin itself as related_pin and one data pin or its negation as when, "
+                          f"has {related!r} and {when!r}")
+    if not isinstance(group.table, Vector):
+        raise UnseenError(f"{where} is not a one-axis table")
+    if not group.names or template_variables(library, group.names[0], where) != PULSE_VARIABLES:
+        raise UnseenError(f"{where} does not use a template of constrained_pin_transition alone")
+    return ConstraintView(cell_name, corner, pin.names[0], related, PULSE, group.kind, group.table, when)
+
+
 def constraint_views(path, cell_name, corner):
     try:
         library = read_library(path)
@@ -156,14 +193,17 @@ def constraint_views(path, cell_name, corner):
                     continue
                 timing_type = str(timing.attributes.get("timing_type", ""))
                 where = f"{path} line {group.line}: {group.kind} of pin {', '.join(pin.names)} {timing_type}"
-                if len(pin.names) != 1 or not TIMING_TYPE.match(timing_type):
-                    raise UnseenError(f"{where} is not a constraint of one pin at a clock edge")
-                if not isinstance(group.table, Table):
-                    raise UnseenError(f"{where} is not a two-axis table")
-                if not group.names or template_variables(library, group.names[0], where) != VARIABLES:
-                    raise UnseenError(f"{where} does not use a template of {' by '.join(VARIABLES)}")
-                view = ConstraintView(cell_name, corner, pin.names[0], str(timing.attributes.get("related_pin", "")),
-                                      timing_type, group.kind, group.table)
+                if len(pin.names) == 1 and timing_type == PULSE:
+                    view = pulse_view(library, pin, timing, group, cell_name, corner, where)
+                else:
+                    if len(pin.names) != 1 or not TIMING_TYPE.match(timing_type):
+                        raise UnseenError(f"{where} is not a constraint of one pin at a clock edge")
+                    if not isinstance(group.table, Table):
+                        raise UnseenError(f"{where} is not a two-axis table")
+                    if not group.names or template_variables(library, group.names[0], where) != VARIABLES:
+                        raise UnseenError(f"{where} does not use a template of {' by '.join(VARIABLES)}")
+                    view = ConstraintView(cell_name, corner, pin.names[0], str(timing.attributes.get("related_pin", "")),
+                                          timing_type, group.kind, group.table)
                 if view.name in views:
                     raise UnseenError(f"{where}: a second table named {view.name}")
                 views[view.name] = view
@@ -173,11 +213,12 @@ def constraint_views(path, cell_name, corner):
 def matched_tables(cell, corner, liberty):
     views = constraint_views(liberty, cell.name, corner)
     pairs, problems = [], []
-    for table in constraint_tables(cell):
+    expectations = [(table, (table.related, table.timing_type(cell), table.group)) for table in constraint_tables(cell)]
+    expectations += [(table, (table.pin, PULSE, table.group)) for table in pulse_tables(cell)]
+    for table, expected in expectations:
         view = views.pop(table.name, None)
-        expected = (table.related, table.timing_type(cell), table.group)
         if view is None:
-            problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {table.pin}, {expected[1]} to {table.related})")
+            problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {table.pin}, {expected[1]} to {expected[0]})")
         elif (view.related, view.timing_type, view.constraint) != expected:
             problems.append(f"{liberty}: table {table.name} is {view.constraint} {view.timing_type} to {view.related}, "
                             f"the cell describes {expected[2]} {expected[1]} to {expected[0]}")
@@ -195,7 +236,10 @@ def matched_tables(cell, corner, liberty):
 def direct_point(table, constrained, related, p):
     state = jobs.worker()
     before = state.runner.runs
-    result = search(table, constrained, related, None, None, p)
+    if isinstance(table, PulseTable):
+        result = pulse_search(table, constrained, None, None, p)
+    else:
+        result = search(table, constrained, related, None, None, p)
     return result, state.runner.runs - before
 
 
@@ -204,10 +248,10 @@ def judged_point(view, constrained, related, result, runs, criterion):
     if value is None or not math.isfinite(value):
         raise UnseenError(f"{view.where} ({constrained:g}, {related:g}) ps: the direct search gave no {criterion} result")
     return Point(view.cell, view.corner, view.name, view.timing_type, view.constraint, criterion, constrained, related,
-                 value, bilinear(view.table, constrained, related), runs)
+                 value, interpolated(view, (constrained, related)), runs)
 
 
-def measure(short, corner, liberty, criterion="pushout", build=Path("build"), workers=None, p=PUSHOUT):
+def measure(short, corner, liberty, criterion="pushout", build=Path("build"), workers=None, p=PUSHOUT, stream=None):
     if criterion not in CRITERIA:
         raise UnseenError(f"criterion {criterion} is not one of {', '.join(CRITERIA)}")
     cell = cells.load(short)
@@ -223,15 +267,21 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
         return [], problems
 
     points = []
-    with jobs.pool(Path(build) / "runs" / cell.name / corner / "unseen", corner, short, workers) as pool:
+    sizes = {}
+    for _, view, _ in plan:
+        sizes[view.name] = sizes.get(view.name, 0) + 1
+    with jobs.pool(Path(build) / "runs" / cell.name / corner / "unseen", corner, short, workers) as pool, \
+            Progress(f"{cell.name} {corner} unseen points", sizes, stream=stream) as progress:
         submitted = [(view, point, pool.submit(direct_point, table, *point, p)) for table, view, point in plan]
         for view, (constrained, related), job in submitted:
             # any failure of one search is kept as an error of the check, and the other searches still report
+            runs = 0
             try:
                 result, runs = job.result()
                 points.append(judged_point(view, constrained, related, result, runs, criterion))
             except Exception as error:
                 problems.append(f"{view.where} ({constrained:g}, {related:g}) ps: {type(error).__name__}: {error}")
+            progress.advance(view.name, 1, runs)
     return points, problems
 
 
@@ -342,7 +392,7 @@ def check_report(report, folder, criterion="pushout"):
             if row is None:
                 problems.append(f"missing row: {view.where} ({point[0]:g}, {point[1]:g}) ps")
                 continue
-            points.append(replace(row, interpolated=bilinear(view.table, *point)))
+            points.append(replace(row, interpolated=interpolated(view, point)))
     return points, problems
 
 

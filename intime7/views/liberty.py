@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from intime7.tables import Table
+from intime7.tables import Table, Vector
 
 DIGITS = 6
 INDENT = "  "
@@ -121,9 +121,27 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
 
+def write_vector(out, name, table, template, where):
+    if len(template.variables) != 1:
+        raise ValueError(f"{where}: template {template.name} has {len(template.variables)} variables, a one-axis table has one")
+    index_1 = index_text(table.index_1, f"{where} index_1")
+    if len(table.values) != len(table.index_1):
+        raise ValueError(f"{where}: {len(table.values)} values for {len(table.index_1)} index_1 values")
+    row = ", ".join(number(value, f"{where} value {k}") for k, value in enumerate(table.values))
+
+    out.open(f"{name} ({template.name})")
+    out.line(f'index_1 ("{index_1}");')
+    out.line("values ( \\")
+    out.line(f'{INDENT}"{row}" \\')
+    out.line(");")
+    out.close()
+
+
 def write_table(out, name, table, template, where):
     if name not in TABLE_NAMES:
         raise ValueError(f"{where}: unknown table {name}")
+    if isinstance(table, Vector):
+        return write_vector(out, name, table, template, where)
     if not isinstance(table, Table):
         raise ValueError(f"{where}: {name} is not a Table")
     if len(template.variables) != 2:
@@ -391,12 +409,6 @@ class Token:
     kind: str
     text: str
     line: int
-
-
-@dataclass
-class Vector:
-    index_1: list
-    values: list
 
 
 @dataclass

@@ -42,25 +42,33 @@ def _panel(axes, result):
     axes.tick_params(labelsize=6)
 
 
-def plot_table(path, title, index_1, index_2, results):
+def plot_table(path, title, index_1, index_2, results, axis="offset"):
+    # a one-axis table (index_2 None) keeps its points at (i, 0) and is drawn as one row of panels
+    columns = [None] if index_2 is None else index_2
     for i in range(len(index_1)):
-        for j in range(len(index_2)):
+        for j in range(len(columns)):
             if (i, j) not in results:
                 raise ValueError(f"{title} has no result for point ({i}, {j})")
             if not isinstance(results[(i, j)], PointResult):
                 raise TypeError(f"{title} point ({i}, {j}) holds {type(results[(i, j)]).__name__}, not a PointResult")
-    extra = set(results) - {(i, j) for i in range(len(index_1)) for j in range(len(index_2))}
+    extra = set(results) - {(i, j) for i in range(len(index_1)) for j in range(len(columns))}
     if extra:
-        raise ValueError(f"{title} has results outside its {len(index_1)} by {len(index_2)} table: {sorted(extra)}")
+        raise ValueError(f"{title} has results outside its {len(index_1)} by {len(columns)} table: {sorted(extra)}")
 
-    figure = Figure(figsize=FIGURE_SIZE)
+    figure = Figure(figsize=FIGURE_SIZE if index_2 is not None else (FIGURE_SIZE[0], FIGURE_SIZE[1] / 3))
     FigureCanvasAgg(figure)
-    grid = figure.subplots(len(index_1), len(index_2), squeeze=False)
-    for i, first in enumerate(index_1):
-        for j, second in enumerate(index_2):
-            axes = grid[i][j]
-            _panel(axes, results[(i, j)])
-            axes.set_title(f"{first:g} / {second:g}", fontsize=7)
+    if index_2 is None:
+        grid = figure.subplots(1, len(index_1), squeeze=False)
+        for i, first in enumerate(index_1):
+            _panel(grid[0][i], results[(i, 0)])
+            grid[0][i].set_title(f"{first:g} ps", fontsize=7)
+    else:
+        grid = figure.subplots(len(index_1), len(index_2), squeeze=False)
+        for i, first in enumerate(index_1):
+            for j, second in enumerate(index_2):
+                axes = grid[i][j]
+                _panel(axes, results[(i, j)])
+                axes.set_title(f"{first:g} / {second:g}", fontsize=7)
 
     # legend
     handles = [
@@ -73,6 +81,9 @@ def plot_table(path, title, index_1, index_2, results):
         Line2D([], [], marker=">", color="grey", linestyle="", label="probe beyond the panel"),
     ]
     figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=9)
-    figure.suptitle(f"{title}  (offset ps against delay ps)", fontsize=11)
-    figure.subplots_adjust(left=0.04, right=0.98, bottom=0.06, top=0.94, wspace=0.25, hspace=0.35)
+    figure.suptitle(f"{title}  ({axis} ps against delay ps)", fontsize=11)
+    if index_2 is None:
+        figure.subplots_adjust(left=0.04, right=0.98, bottom=0.2, top=0.82, wspace=0.3)
+    else:
+        figure.subplots_adjust(left=0.04, right=0.98, bottom=0.06, top=0.94, wspace=0.25, hspace=0.35)
     figure.savefig(path, dpi=DPI)

@@ -43,6 +43,10 @@ library (intime7_case_good) {
     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
   }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.005, 0.01, 0.02, 0.04, 0.08, 0.16, 0.32");
+  }
   lu_table_template (pulse_template_3) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.01, 0.1, 1");
