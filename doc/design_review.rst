@@ -207,3 +207,35 @@ The hold decks and the ss corner changed the architecture in four places. Every 
      - ``doc/manual.rst`` (constraint searches).
 
 The reviewer worked these cases without finding a fault. At every corner and in all four states the held nodes lie within 0.2% of a rail (377 to 384 of 396 nodes), and the free ones are stack nodes between -0.152 V and 0.912 V. From the operating point no node moved more than 2 mV over 200 ns at ss or 1 us at tt. State runs took 0.28 to 0.67 s and measured decks converged in 0.15 to 0.53 s at every load and corner. Only an unloaded deck at ff in the state that stores 0 with D at 0 failed its operating point, and no measured deck is unloaded. At ss and 46.08 fF, doubling the delay window changed no value. The setup capture boundary with the clock running at 1 ns equals the settled one at tt (7.197 ps) and is 0.05 ps from it at ss. At ff with a 5 ps data edge and a 320 ps clock, halving the step moved the capture and pushout results by 0.061 and 0.055 ps, inside the 0.1 ps bound. The far probe that starts the first setup point lies 0.9% above the settled reference, inside the pushout bound. The hold reference always stops after one doubling, which costs one run a point and gives no wrong value.
+
+Review of the falling edge and the pulse width
+----------------------------------------------
+
+DFFLQx4 and the clock's minimum pulse width changed the architecture in three places. The clock's idle level and measured edge come from the cell description, a pulse that opens the master needs a state with the clock held at its active level, and two ramps that overlap in a narrow pulse now make a clipped triangle. One reviewer, given the requirements, the architecture and the change, worked cases through the falling edge, the 184 fF windows and the pulse widths at 5 and 320 ps with short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Found by the ss run and by the reviewer. DFFLQx4 at ss, 5 ps clock, 2.88 fF. A reference run sized its window from a guessed delay of 30 ps plus half the clock transition, so the output was observed 146 ps after the start of the edge while Q crossed 50% after 124 ps and was not yet within 10% of its rail. The setup of D rising and both pulse tables with D at 1 stopped with "reference probe at inf ps does not capture".
+     - high
+     - Until a reference delay is known, a probe that does not capture is run again with its window doubled, at most twice. The ss setup reference at 5/5 ps is 123.99 ps.
+     - ``tests/test_falling_edge.py`` (the window doubling with a stub probe at and just past each doubling, and the ss reference in ngspice, which fails with the guessed window and passes after doubling), and the ss run of DFFLQx4.
+   * - 2
+     - Reviewer. At ss, 5 ps and 184.32 fF the delay window of DFFLQx4 ends at 1230 ps with Q at 98% of its rail. The 1% rule applies to the level before the edge, which the operating point sets, and not to the end of the window, so no doubling took place. Doubling the window changed no value (cell_rise 429.930 ps, rise_transition 685.956 ps).
+     - low
+     - None. The manual now states that the window doubles when an edge is missing from it, and that the 1% rule is on the level before the edge.
+     - ``tests/test_delay_windows.py`` (DFFLQx4 at 5 ps and 184.32 fF at ss and at 320 ps and 184.32 fF at tt, each against a window four times as long, within 0.05 ps).
+   * - 3
+     - Reviewer. A pulse that ends with the capturing edge has its delay measured from that edge, and from a triangle at 320 ps it stays below the reference (DFFLQx4 high pulse with D at 0: 99.03 ps at an 86 ps width against 131.36 ps), so only capture limits those tables. The widths at 320 ps (84 to 126 ps at tt) are a quarter to two fifths of the kit's 321.045 ps, which is floored at the transition.
+     - low
+     - None. This follows the definition, and the manual states both points.
+     - ``doc/manual.rst`` (minimum pulse width).
+
+The reviewer worked these cases without finding a fault. The state, delay, setup, hold and pulse decks of DFFLQx4 drive the falling edge, a description that changes only ``clock_edge`` is refused, and one that is swapped throughout stops every measurement with an error. At 184.32 fF at tt and ss, halving the step moved no delay by more than 0.015 ps and doubling or quadrupling the window moved none. In all 16 pulse cases at tt (both cells, four tables, 5 and 320 ps) and five at ss, the cell fails 0.1 ps below the table value and works at it, works at 2 ps above and fails capture at 70%, every sampled width below fails and every one above passes up to 600 ps. Halving the step moved two widths by 0.051 ps and left the others unchanged. A run 3 ns longer changed no pass or fail at the boundary of DFFHQNx1's high pulse, and a 84.115 ps triangle at 320 ps peaks at 0.605 of VDD with its 50% crossings 84.116 ps apart. Decks started from ``uic`` with a real clock history agreed with the pulse widths within 0.1 ps in five cases, among them both states with the clock held at its active level, and within 0.1 to 0.3 ps for DFFHQNx1's high pulse at 5 ps (36.0 to 36.2 ps against 35.887 ps), which fits the settled start. The kit's pulse tables of the two cells differ, and at 5 ps ours lie within 3 ps of them at tt (DFFLQx4 20.449 and 48.938 ps with D at 1 against 21.97 and 46.65 ps).

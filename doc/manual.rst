@@ -21,21 +21,29 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - rising-edge flop
      - CLK, D
      - QN
-     - ``ff (IQ, IQN)``, next_state D, QN = IQN
+     - ``ff (IQ, IQN)``, clocked_on CLK, next_state D, QN = IQN
      - tt, ff, ss
-   * - DFFLQx4, DHLx1, ICGx2, SDFHx2, DFFASRHQNx1
+   * - DFFLQx4_ASAP7_75t_R
+     - falling-edge flop
+     - CLK, D
+     - Q
+     - ``ff (IQ, IQN)``, clocked_on !CLK, next_state D, Q = IQ
+     - tt, ff, ss
+   * - DHLx1, ICGx2, SDFHx2, DFFASRHQNx1
      - 
      - 
      - 
      - 
      - not built yet
 
+The clock edge of a flop is read from its description (``clock_edge``, rise or fall) and sets both the clock's idle level in every deck (low before a rising edge, high before a falling one) and the edge that is measured. A description whose ``clocked_on`` or delay ``timing_type`` names the other edge is refused when it is read, so the decks and the views cannot disagree. With the edge swapped in the decks, DFFLQx4's delay run finds no output edge and stops with an error.
+
 The kit has no cell named ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the kit's only rising-edge flop with asynchronous set and reset, stands in its place.
 
 Corners and conventions
 -----------------------
 
-Corners, units, thresholds and table templates are read at run time from the header of the flow's sequential RVT Liberty file of each corner (``$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{TT,FF,SS}_nldm_220123.lib``). A header that lacks a unit, a threshold, the operating conditions or one of the two 7x7 templates stops the run with an error that names the file and the missing item. The load index and ``max_capacitance`` of each cell come from that cell's own tables in the same file, because the kit scales the load index with drive strength. Only the indices are read. The kit's ``normalized_driver_waveform`` is not written, so OpenSTA and signoff take inputs as straight ramps, which is what the decks apply.
+Corners, units, thresholds and table templates are read at run time from the header of the flow's sequential RVT Liberty file of each corner (``$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{TT,FF,SS}_nldm_220123.lib``). A header that lacks a unit, a threshold, the operating conditions or one of the three templates (``delay_template_7x7``, ``constraint_template_7x7`` and ``mpw_constraint_template_7x7``) stops the run with an error that names the file and the missing item. The load index and ``max_capacitance`` of each cell come from that cell's own tables in the same file, because the kit scales the load index with drive strength (0.72 to 46.08 fF for DFFHQNx1, 2.88 to 184.32 fF for DFFLQx4). Only the indices are read. The kit's ``normalized_driver_waveform`` is not written, so OpenSTA and signoff take inputs as straight ramps, which is what the decks apply.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +96,7 @@ Delays are measured from the edge's own time, because ngspice prints measurement
 Settled start
 ~~~~~~~~~~~~~
 
-A flop has two stable states, and the operating point of the extracted netlist does not converge from ngspice's own starting guess. Every measured run therefore starts from a held state. For each stored value and data level it needs, a worker makes one state run. The state run starts with ``uic``, stores the value with one clock cycle of 5 ps edges, sets the data input and holds it for 200 ps. The cell's nodes that lie within 1% of a rail at its end are read from ngspice's raw file and written as ``.ic`` lines into every measured deck that starts from that state. The measured deck runs without ``uic``, so ngspice computes a DC operating point with those nodes held, releases them at time zero and starts the transient from the settled cell, with the clock idle and the data at its level. Nodes between the rails are left free, so the operating point finds their leakage balance. With ``.nodeset`` in place of ``.ic``, gmin stepping lost the state of the settled setup reference of D falling at ff.
+A flop has two stable states, and the operating point of the extracted netlist does not converge from ngspice's own starting guess. Every measured run therefore starts from a held state. For each stored value and data level it needs, a worker makes one state run. The state run starts with ``uic``, stores the value with one clock cycle of 5 ps edges, sets the data input and holds it for 200 ps. The cell's nodes that lie within 1% of a rail at its end are read from ngspice's raw file and written as ``.ic`` lines into every measured deck that starts from that state. The measured deck runs without ``uic``, so ngspice computes a DC operating point with those nodes held, releases them at time zero and starts the transient from the settled cell, with the clock idle and the data at its level. A pulse-width probe whose pulse opens the master needs the clock held at its active level instead, so its state run leaves out the conditioning cycle's second edge. Nodes between the rails are left free, so the operating point finds their leakage balance. With ``.nodeset`` in place of ``.ic``, gmin stepping lost the state of the settled setup reference of D falling at ff.
 
 The settled start is needed because of floating nodes. In DFFHQNx1 the node N_M16_d between the two PMOS devices of the master keeper floats while CLK is low. A data edge lifts it above VDD through the gate capacitance of its upper device (0.728 V with VDD at 0.63 V at ss) and it then leaks down by subthreshold conduction, so the clock-to-QN delay falls with the logarithm of the time since the data edge. Runs from ``uic`` with D rising a given time before a 5 ps clock edge, 0.72 fF on QN and a 1 ps maximum step, gave these delays:
 
@@ -130,7 +138,7 @@ Measurements
 Clock-to-output tables
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each table point is two transients, one for each value captured. Each starts from the settled state that stores the other value with the data input already at the new one, and a single active clock edge switches the output. Together they give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The time allowed after the edge is 60 ps plus the ramp plus 25 ps per fF of load at the x1 load scale. When the output has not reached both slew thresholds, or was not within 1% of its rail before the edge, the window is doubled, at most twice, and the point then fails with an error. An output still 2% short of its rail at 46 fF once read ``cell_fall`` 4.9 ps low.
+Each table point is two transients, one for each value captured. Each starts from the settled state that stores the other value with the data input already at the new one, and a single active clock edge switches the output. Together they give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The time allowed after the edge is 60 ps plus the ramp plus 25 ps per fF of load, scaled by 46.08 fF over the cell's largest load index (6.25 ps per fF for DFFLQx4). When the output has not reached both slew thresholds inside the window, or was not within 1% of its rail before the edge, the window is doubled, at most twice, and the point then fails with an error. The level before the edge comes from the operating point, so the 1% rule holds there at every load, while the window may end before the output is within 1% of its final rail (98% for DFFLQx4 at 5 ps and 184.32 fF at ss, where a window four times as long moves no value). An output still 2% short of its rail at 46 fF once read ``cell_fall`` 4.9 ps low.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -152,7 +160,7 @@ A constraint is found by bisection on the offset between the 50% crossings of th
    * - pushout
      - it passes capture and its delay from the clock's 50% crossing is at most (1 + p) times the reference delay, p = 0.10 unless ``--pushout`` sets it
 
-The reference delay of a setup table is taken in one run from the settled state with the data already at the captured value, which is the limit of a far offset. The reference of a hold table is taken at a far hold offset. That offset starts at the sum of both transitions plus 100 ps and is doubled until the delay moves by less than 0.05 ps, at most four times. Either reference run must itself pass capture. Because a setup probe moves the data inside its run, its delay at ss never comes closer than about 0.7% to the settled reference, so a pushout fraction below about 0.02 cannot be met there and the search stops with an error. The far offset of a setup table (the sum of both transitions plus 100 ps) is still the passing end with which the first point of a table starts.
+Until a table point has its reference delay, the observe time assumes a delay of 30 ps plus half the related transition, and a probe that does not capture is run again with that window doubled, at most twice, because DFFLQx4 at ss switches after 124 ps at a 5 ps clock. The reference delay of a setup table is taken in one run from the settled state with the data already at the captured value, which is the limit of a far offset. The reference of a hold table is taken at a far hold offset. That offset starts at the sum of both transitions plus 100 ps and is doubled until the delay moves by less than 0.05 ps, at most four times. Either reference run must itself pass capture. Because a setup probe moves the data inside its run, its delay at ss never comes closer than about 0.7% to the settled reference, so a pushout fraction below about 0.02 cannot be met there and the search stops with an error. The far offset of a setup table (the sum of both transitions plus 100 ps) is still the passing end with which the first point of a table starts.
 
 The capture bracket starts from the neighbouring point's result plus and minus 2 ps, extrapolated from two neighbours along the row (or down the first column) where there are two. The first point of a table starts from the far offset and from minus the sum of both transitions less 50 ps. An end that does not fail or pass as expected is moved outward by doubling its distance, at most six times. Bisection stops when the bracket is no wider than 0.1 ps, within 24 probes, and the passing end is reported. A passing probe below a failing one is an error.
 
@@ -160,10 +168,30 @@ The pushout search starts from the capture result. Its passing end is the lowest
 
 The first column of every table is searched first, one table per worker, and then every row of every table runs in parallel, each point starting from its neighbours along the row. The Liberty tables carry the pushout criterion unless ``--criterion capture`` is given. Both criteria stay in the stored results, and every table gets a plot in ``build/plots/CORNER/`` with one panel per point, showing every probe, the reference delay and the bound.
 
+Minimum pulse width
+~~~~~~~~~~~~~~~~~~~
+
+The clock's minimum pulse width is the least width, between the 50% crossings of its two edges, at which the flop still captures the new data and keeps it. D is held at the new value v from the operating point with the other value stored, so setup and hold are infinitely far. Each table is indexed by the clock's own transition (``mpw_constraint_template_7x7``), and both edges of the pulse are straight ramps of that transition. A width below the full ramp (the transition over 0.8) turns where the two ramps cross, so the pulse falls short of the rail and reaches 0.5 + 0.4 times the width over the transition of the supply. No floor is set at the transition, which the kit's own tables carry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Pulse
+     - Delay measured from
+   * - ``rise_constraint``
+     - high pulse of CLK
+     - its rising edge for DFFHQNx1, its falling edge for DFFLQx4
+   * - ``fall_constraint``
+     - low pulse of CLK
+     - its rising edge for DFFHQNx1, its falling edge for DFFLQx4
+
+A pulse at the clock's active level starts with the capturing edge from the idle state. The other pulse starts from the active level, held from the operating point, and ends with the capturing edge. The search and its criteria are those of a setup table, with the width in place of the offset. The reference delay is the plain clock-to-output delay of one capturing edge from the settled state, the limit of an infinitely wide pulse, and the capture bracket of a table's first point runs from 1 ps to the transition plus 100 ps. A search whose 1 ps probe already captures stops with an error. A pulse that ends with the capturing edge reaches the output sooner from a narrow pulse than from the settled state (99.03 ps at an 86 ps width against a 131.36 ps reference for DFFLQx4's high pulse at 320 ps), so pushout rarely binds in those tables. Each value of D gets its own timing group with ``when`` (``D`` or ``!D``) and ``sdf_cond`` (``D`` or ``~D``), as in the kit, rather than the slower of the two without ``when``. The pulse tables load the output with the first load index, and each table runs as one line of seven points, each started from the one before.
+
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables and the delay tables. Its first line says that intime7 generated it and gives the command. The committed DFFHQNx1 libraries were written by ``intime7 characterise --cell DFFHQNx1 --corner CORNER --build build/release`` at tt, ff and ss.
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed DFFHQNx1 libraries were written by ``intime7 characterise --cell DFFHQNx1 --corner CORNER --build build/release`` at tt, ff and ss.
 
 Own checks
 ----------
@@ -177,15 +205,19 @@ Own checks
      - Bound
    * - constraints at unseen points
      - ``intime7 unseen``
-     - for each constraint table, a direct search at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation
+     - for each constraint table, a direct search at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions)
      - 2 ps, worst point
    * - stored unseen points
      - ``intime7 unseen --report``
-     - every committed constraint table must have its rows in ``reports/unseen_points.csv``, and each stored direct value is compared with the committed table interpolated at its slews
+     - every committed constraint and pulse-width table must have its rows in ``reports/unseen_points.csv``, and each stored direct value is compared with the committed table interpolated at its slews
      - 2 ps, every row
    * - second simulation of hold
      - ``tests/test_hold_sweep.py``
      - the hold of D rising of DFFHQNx1 at tt, 5 ps on both pins and 0.72 fF, from a deck template and driver of its own (``tests/cases/hold_sweep.sp``) that share no code with ``intime7/measure``; the offset is swept in 0.25 ps steps from -8 to +6 ps with the storage loop held through the operating point by four nodes named from the netlist, and the lowest offset that captures and meets the 10% pushout bound against its own far run is compared with the committed table at (5, 5); the comparison is ``intime7/validate/hold_sweep.py``
+     - 0.5 ps
+   * - second simulation of pulse width
+     - ``tests/test_pulse_sweep.py``
+     - the high and the low pulse of CLK with D at 1 of DFFHQNx1 at tt, 5 ps transition and 0.72 fF, from a deck template and driver of its own (``tests/cases/pulse_sweep.sp``) that share no code with ``intime7/measure``; the width is swept in 0.25 ps steps across the boundary with the storage loop held through the operating point by the same four hand-named nodes, taken from conditioning runs that leave CLK low or high, and the lowest width that captures and meets the 10% pushout bound against its own reference run (a 300 ps pulse) is compared with the committed table at 5 ps
      - 0.5 ps
    * - pushout reference
      - ``intime7 check-pushout``
@@ -217,4 +249,4 @@ These rules come from the review cases in ``design_review.rst`` and bind the par
 Cost
 ----
 
-``make bench`` prints, for the DFFHQNx1 sample at tt, the ngspice runs per constraint value under each criterion, the CPU time of whole setup searches at 5, 40 and 320 ps (reference probes included), the peak memory of one ngspice run and the stage times of the last ``.ci/run`` in the tree. The figures of a recorded run are in ``reports/bench.rst``.
+``make bench`` prints, for the DFFHQNx1 sample at tt, the ngspice runs per setup and hold value under each criterion (pulse widths are not counted), the CPU time of whole setup searches at 5, 40 and 320 ps (reference probes included), the peak memory of one ngspice run and the stage times of the last ``.ci/run`` in the tree. The figures of a recorded run are in ``reports/bench.rst``.

@@ -38,3 +38,9 @@ def test_stage_times_are_listed_or_missing(tmp_path):
     assert ci_stages(tmp_path / "absent")[0].startswith("no CI stage times")
     (tmp_path / "stages.txt").write_text("sample: 1200 s, 3195 ngspice runs\n")
     assert ci_stages(tmp_path / "stages.txt") == ["  sample: 1200 s, 3195 ngspice runs"]
+
+
+def test_pulse_widths_are_not_counted_as_constraint_values(tmp_path):
+    point(tmp_path / "D_setup_rise", "0_0.json", ["reference"] + ["capture"] * 9 + ["pushout"] * 4)
+    point(tmp_path / "CLK_pulse_high_D1", "0_0.json", ["reference"] + ["capture"] * 30)
+    assert runs_per_value(tmp_path)["both"] == {"median": 14, "worst": 14, "points": 1}

@@ -12,6 +12,8 @@ SLEWS = (5.0, 40.0, 320.0)
 def runs_per_value(results):
     capture, pushout = [], []
     for path in sorted(Path(results).glob("*_*_*/*_*.json")):
+        if "_pulse_" in path.parent.name:
+            continue
         data = json.loads(path.read_text())
         stages = [probe["stage"] for probe in data["probes"]]
         capture.append(stages.count("reference") + stages.count("capture"))

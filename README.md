@@ -9,7 +9,7 @@ intime7 characterises the ASAP7 R-flavour sequential cells in ngspice and writes
 | `make library` | installs the package and characterises every described target cell at the three corners with the local cores |
 | `make test` | installs the package and runs the tests |
 
-`make library` builds what exists and prints which target cells have no description yet. The written Liberty goes to `liberty/CORNER/CELL.lib`, and the plots of every constraint search to `build/plots/`.
+`make library` builds what exists and prints which target cells have no description yet. The written Liberty goes to `liberty/CORNER/CELL.lib`, and the plots of every constraint and pulse-width search to `build/plots/`. A long command shows a progress bar on a terminal and otherwise prints one line as each table is finished, with the points done, the ngspice runs, the time taken and an estimate of the time left.
 
 ## Tools
 
@@ -32,7 +32,7 @@ The requested cells were checked against the kit netlist. The kit has no cell na
 | Requested | Kit cell | Status |
 |---|---|---|
 | DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt, ff and ss |
-| DFFLQx4 | DFFLQx4_ASAP7_75t_R | not built yet |
+| DFFLQx4 | DFFLQx4_ASAP7_75t_R | characterised at tt, ff and ss |
 | DHLx1 | DHLx1_ASAP7_75t_R | not built yet |
 | ICGx2 | ICGx2_ASAP7_75t_R | not built yet |
 | SDFHx2 | SDFHx2_ASAP7_75t_R | not built yet |
