@@ -93,6 +93,24 @@ def check_level(values, name, expected, setting, context, folder):
                               + ", ".join(f"{key} {value}" for key, value in context.items()) + f", run folder {folder}")
 
 
+def capture_measures(setting, output, edge, expected, pre, observe, stop):
+    return [level_measure("before", output, pre), level_measure("observed", output, observe),
+            f".meas tran highest max v({output}) from={observe:.4f}p to={stop:.4f}p",
+            f".meas tran lowest min v({output}) from={observe:.4f}p to={stop:.4f}p",
+            output_measures(setting, edge, output, expected == 1, pre, "")[0]]
+
+
+def judged_probe(runner, setting, deck, label, expected, before, context):
+    # capture: at its new rail at the observe time and within the band from there to the end of the run
+    values = runner.run(deck, label, optional=("delay",))
+    check_level(values, "before", before, setting, context, runner.folder)
+    target = expected * setting.vdd
+    band = RAIL_BAND * setting.vdd
+    captured = all(abs(values[name] - target) <= band for name in ("observed", "highest", "lowest"))
+    delay = values["delay"] * 1e12 if "delay" in values else None
+    return captured, delay
+
+
 def edge_deck(setting, slew, load, captured, context, held, scale=1):
     cell = setting.cell
     output = next(iter(cell.outputs))
@@ -189,10 +207,7 @@ def constraint_deck(setting, case, offset, reference_delay, context, held):
     pre = min(edge.start for edge in clock.edges + data.edges) - 1
     expected = cell.output_level(output, value)
     before = cell.output_level(output, 1 - value)
-    measures = [level_measure("before", output, pre), level_measure("observed", output, observe),
-                f".meas tran highest max v({output}) from={observe:.4f}p to={stop:.4f}p",
-                f".meas tran lowest min v({output}) from={observe:.4f}p to={stop:.4f}p",
-                output_measures(setting, edge, output, expected == 1, pre, "")[0]]
+    measures = capture_measures(setting, output, edge, expected, pre, observe, stop)
     deck = Deck(title=f"{cell.name} {case.kind} probe", cell=cell.name, ports=cell.ports,
                 signals={cell.clock: clock, cell.data: data}, loads={output: case.load}, stop=stop, measures=measures,
                 context=context, state=held)
@@ -209,13 +224,7 @@ def probe_constraint(runner, setting, case, offset, reference_delay, context):
     context = dict(context, offset="settled" if offset is None else f"{offset:.4f} ps")
     held = settled_state(runner, setting, 1 - case.captured, initial_data(case, offset), context)
     deck, edge, expected, before = constraint_deck(setting, case, offset, reference_delay, context, held)
-    values = runner.run(deck, "constraint", optional=("delay",))
-    check_level(values, "before", before, setting, context, runner.folder)
-    target = expected * setting.vdd
-    band = RAIL_BAND * setting.vdd
-    captured = all(abs(values[name] - target) <= band for name in ("observed", "highest", "lowest"))
-    delay = values["delay"] * 1e12 if "delay" in values else None
-    return captured, delay
+    return judged_probe(runner, setting, deck, "constraint", expected, before, context)
 
 
 @dataclass
@@ -252,10 +261,7 @@ def pulse_deck(setting, case, width, reference_delay, context, held):
     pre = LEAD - 1
     expected = cell.output_level(output, case.data)
     before = cell.output_level(output, 1 - case.data)
-    measures = [level_measure("before", output, pre), level_measure("observed", output, observe),
-                f".meas tran highest max v({output}) from={observe:.4f}p to={stop:.4f}p",
-                f".meas tran lowest min v({output}) from={observe:.4f}p to={stop:.4f}p",
-                output_measures(setting, edge, output, expected == 1, pre, "")[0]]
+    measures = capture_measures(setting, output, edge, expected, pre, observe, stop)
     level = "high" if case.high else "low"
     deck = Deck(title=f"{cell.name} {level} pulse of {cell.clock} with {cell.data} at {case.data}", cell=cell.name,
                 ports=cell.ports, signals={cell.clock: clock, cell.data: Signal(case.data)}, loads={output: case.load},
@@ -268,13 +274,7 @@ def probe_pulse(runner, setting, case, width, reference_delay, context):
     active = width is not None and not case.captures(setting)
     held = settled_state(runner, setting, 1 - case.data, case.data, context, active)
     deck, expected, before = pulse_deck(setting, case, width, reference_delay, context, held)
-    values = runner.run(deck, "pulse", optional=("delay",))
-    check_level(values, "before", before, setting, context, runner.folder)
-    target = expected * setting.vdd
-    band = RAIL_BAND * setting.vdd
-    captured = all(abs(values[name] - target) <= band for name in ("observed", "highest", "lowest"))
-    delay = values["delay"] * 1e12 if "delay" in values else None
-    return captured, delay
+    return judged_probe(runner, setting, deck, "pulse", expected, before, context)
 
 
 def capacitance_deck(setting, pin, slew, context, held):
