@@ -132,6 +132,8 @@ At ss the delay moves 0.065 to 0.104 ps at each doubling between 110 ps and 1.76
 
 A failed ngspice run, a missing measurement or a value that cannot be parsed raises an error that names the cell, corner, arc, slews, load and run folder. No default or neighbouring value replaces it. Every result is written as JSON under ``build/results/CELL/CORNER/`` as soon as it is measured, so an interrupted run resumes where it stopped.
 
+The long commands (``characterise``, ``library``, ``unseen`` and ``step-study``) report their progress with tqdm. On a terminal a bar shows the points done. Otherwise one line is printed as each table is finished, with the tables and points done, the ngspice runs, the elapsed time and an estimate of the time left from the mean time per point so far, so that CI's log gains one line a table. Points read back from stored results count as done with no runs, so the estimate of a resumed run is low until new points finish. ``check-pushout`` and the searches of ``bench`` print no progress.
+
 Measurements
 ------------
 
@@ -191,7 +193,7 @@ A pulse at the clock's active level starts with the capturing edge from the idle
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed DFFHQNx1 libraries were written by ``intime7 characterise --cell DFFHQNx1 --corner CORNER --build build/release`` at tt, ff and ss.
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1 and DFFLQx4 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release`` at tt, ff and ss.
 
 Own checks
 ----------
