@@ -7,8 +7,8 @@ from pathlib import Path
 from .. import cells, conventions, jobs
 from ..simulation import SimulationError
 from ..tables import Table, Vector
-from . import flop
 from ..progress import Progress
+from . import flop
 from .search import PointResult, Probe, SearchError, neighbour_start, search_point
 
 CAPACITANCE_SLEW = 20.0
@@ -146,9 +146,13 @@ def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.
 
     # setup is referred to the settled data, hold to a far hold side doubled as the search does
     settled = (lambda: run(None)) if table.kind == "setup" else None
+    return described(state, context, run, constrained + related, p=p, start=start, neighbour_pushout=neighbour_pushout,
+                     settled=settled)
+
+
+def described(state, context, run, slew_sum, **options):
     try:
-        return search_point(run, constrained + related, p=p, timing_edge=True, start=start, neighbour_pushout=neighbour_pushout,
-                            settled=settled)
+        return search_point(run, slew_sum, timing_edge=True, **options)
     except SearchError as error:
         raise SearchError(f"{error}: " + ", ".join(f"{k} {v}" for k, v in context.items()) + f", run folder {state.runner.folder}") from None
 
@@ -173,11 +177,8 @@ def pulse_runner(state, table, slew):
 def pulse_search(table, slew, start=None, neighbour_pushout=None, p=0.10):
     state = jobs.worker()
     run, context = pulse_runner(state, table, slew)
-    try:
-        return search_point(run, slew, p=p, timing_edge=True, start=start, neighbour_pushout=neighbour_pushout,
-                            settled=lambda: run(None), least=LEAST_WIDTH)
-    except SearchError as error:
-        raise SearchError(f"{error}: " + ", ".join(f"{k} {v}" for k, v in context.items()) + f", run folder {state.runner.folder}") from None
+    return described(state, context, run, slew, p=p, start=start, neighbour_pushout=neighbour_pushout,
+                     settled=lambda: run(None), least=LEAST_WIDTH)
 
 
 def constraint_point(folder, table, i, j, constrained, related, start, neighbour_pushout, p):
@@ -314,26 +315,18 @@ def delay_tables(result, slews):
 def constraint_table(result, name, criterion):
     index_1, index_2 = result.constraint_index
     points = result.constraints[name]
-    values = []
-    for i in range(len(index_1)):
-        row = []
-        for j in range(len(index_2)):
-            point = points[i, j]
-            value = point.pushout if criterion == "pushout" else point.capture
-            if value is None:
-                raise SearchError(f"{name} point {i},{j} has no {criterion} result")
-            row.append(value)
-        values.append(row)
+    values = [[chosen(points[i, j], f"{name} point {i},{j}", criterion) for j in range(len(index_2))] for i in range(len(index_1))]
     return Table(list(index_1), list(index_2), values)
 
 
 def pulse_vector(result, name, criterion):
     points = result.pulses[name]
-    values = []
-    for i in range(len(result.pulse_index)):
-        point = points[i, 0]
-        value = point.pushout if criterion == "pushout" else point.capture
-        if value is None:
-            raise SearchError(f"{name} point {i} has no {criterion} result")
-        values.append(value)
+    values = [chosen(points[i, 0], f"{name} point {i}", criterion) for i in range(len(result.pulse_index))]
     return Vector(list(result.pulse_index), values)
+
+
+def chosen(point, where, criterion):
+    value = point.pushout if criterion == "pushout" else point.capture
+    if value is None:
+        raise SearchError(f"{where} has no {criterion} result")
+    return value
