@@ -444,7 +444,7 @@ def test_least_width_must_fail_capture(width, fails):
     assert min(flop.offsets) == 1.0
 
 
-@pytest.mark.parametrize("start", [None, 1.5, 40.0, 33.0])
+@pytest.mark.parametrize("start", [None, 1.5, 40.0, 33.0, -10.0])
 def test_width_search_never_probes_below_the_least(start):
     flop = Flop(setup=35.9)
     result = search_point(flop, slew_sum=5.0, start=start, settled=settled_run(flop), least=1.0)

@@ -276,6 +276,7 @@ def capture_search(run, start, slew_sum, far_offset, least=None):
         middle, low, high = start, start - START_SPAN, start + START_SPAN
     if least is not None:
         middle, low = max(middle, least), max(low, least)
+        high = max(high, middle + START_SPAN)
     history.probe(low)
     history.probe(high)
 
