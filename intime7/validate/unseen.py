@@ -7,8 +7,8 @@ from pathlib import Path
 
 from .. import cells, jobs
 from ..conventions import ConventionsError
-from ..progress import Progress
 from ..measure.characterise import PulseTable, constraint_tables, pulse_search, pulse_tables, search
+from ..progress import Progress
 from ..simulation import SimulationError
 from ..tables import Table, Vector
 from ..views.liberty import find_cell, read_library
@@ -51,7 +51,7 @@ class ConstraintView:
     def name(self):
         if self.timing_type == PULSE:
             value = 0 if self.when.startswith("!") else 1
-            return f"{self.pin}_pulse_{'high' if self.constraint == 'rise_constraint' else 'low'}_{self.when.lstrip('!')}{value}"
+            return PulseTable(self.pin, self.when.lstrip("!"), self.constraint == "rise_constraint", value).name
         kind = TIMING_TYPE.match(self.timing_type)[1]
         return f"{self.pin}_{kind}_{CONSTRAINTS[self.constraint]}"
 
