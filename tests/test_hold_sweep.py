@@ -1,7 +1,4 @@
-import math
 import os
-import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,6 +8,7 @@ import pytest
 
 from intime7 import kit
 from intime7.validate.hold_sweep import HoldSweepError, capture_limit, compare, lowest_pass, table_value
+from sweep_runs import RunError, simulate_deck
 
 ROOT = Path(__file__).parents[1]
 DECK = ROOT / "tests" / "cases" / "hold_sweep.sp"
@@ -40,11 +38,8 @@ FAR = 500.0
 FAR_WINDOW = 80.0
 OFFSETS = [-8.0 + 0.25 * k for k in range(57)]
 WORKERS = min(4, len(os.sched_getaffinity(0)))
-TIMEOUT = 300
 
 MEASURES = ("before", "clock_cross", "data_cross", "delay", "observed", "highest", "lowest") + STORAGE
-FATAL = re.compile(r"^\s*(fatal|error(?!: measure))|timestep too small|simulation\(s\) aborted|no such command|"
-                   r"unable to open|could not find|undefined parameter|too (few|many) parameters|not a valid", re.I | re.M)
 
 
 # pure comparison
@@ -166,10 +161,6 @@ def test_missing_table_point_fails():
 
 # deck sweep
 
-class RunError(Exception):
-    pass
-
-
 def pwl(initial, edges):
     points, level = [(0.0, initial * VDD)], initial
     for middle, rising in edges:
@@ -204,44 +195,10 @@ def render(offset, reference, side, held=None):
         initial=initial, mode=mode, storage=storage)
 
 
-def read_measures(stdout, stderr, where):
-    values = {}
-    for line in stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
-        if match and match[1] in MEASURES:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise RunError(f"{where}: unparsed measurement line {line.strip()!r}") from None
-    failed = set(re.findall(r"^\s*\.meas\w*\s+tran\s+(\w+)\s.*failed!", stderr, re.M | re.I))
-    for name in MEASURES:
-        if name in values and name in failed:
-            raise RunError(f"{where}: {name} is given and reported failed")
-        if name not in values and name not in failed:
-            raise RunError(f"{where}: {name} is missing from the ngspice output")
-        if name in values and not math.isfinite(values[name]):
-            raise RunError(f"{where}: {name} is {values[name]}")
-    # only the delay may fail, because a probe that keeps QN low has no QN edge
-    for name in failed:
-        if name != "delay":
-            raise RunError(f"{where}: measurement {name} failed")
-    return values
-
-
 def simulate(folder, name, offset, reference, side=SETUP_SIDE, held=None):
     deck = folder / f"{name}.sp"
     deck.write_text(render(offset, reference, side, held))
-    where = f"run {deck}"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise RunError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{where}: ngspice did not finish in {TIMEOUT} s") from None
-    problems = FATAL.findall(done.stdout + "\n" + done.stderr)
-    if done.returncode != 0 or problems:
-        raise RunError(f"{where}: ngspice exit code {done.returncode}, {len(problems)} error lines\n{done.stderr[-2000:]}")
-    values = read_measures(done.stdout, done.stderr, where)
+    values, where = simulate_deck(folder, deck, MEASURES)
 
     if abs(values["before"]) > BAND * VDD:
         raise RunError(f"{where}: QN at {values['before']:.3f} V before the clock, conditioning did not store 1")

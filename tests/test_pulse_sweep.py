@@ -1,7 +1,4 @@
-import math
 import os
-import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +10,7 @@ from intime7 import kit
 from intime7.tables import Vector
 from intime7.validate.hold_sweep import capture_limit, compare
 from intime7.views.liberty import find_cell, read_library
+from sweep_runs import RunError, read_measures, simulate_deck
 
 ROOT = Path(__file__).parents[1]
 DECK = ROOT / "tests" / "cases" / "pulse_sweep.sp"
@@ -44,15 +42,8 @@ FAR = 300.0
 FAR_WINDOW = 80.0
 WIDTHS = {True: [30.0 + 0.25 * k for k in range(49)], False: [14.0 + 0.25 * k for k in range(45)]}
 WORKERS = min(3, len(os.sched_getaffinity(0)))
-TIMEOUT = 300
 
 MEASURES = ("before", "first_cross", "second_cross", "delay", "observed", "highest", "lowest") + STORAGE
-FATAL = re.compile(r"^\s*(fatal|error(?!: measure))|timestep too small|simulation\(s\) aborted|no such command|"
-                   r"unable to open|could not find|undefined parameter|too (few|many) parameters|not a valid", re.I | re.M)
-
-
-class RunError(Exception):
-    pass
 
 
 class TableError(Exception):
@@ -113,44 +104,10 @@ def render(name, clock, data, before, observe, stop, storage_at, held=None):
         mode="" if held else "uic", storage=storage)
 
 
-def read_measures(stdout, stderr, where):
-    values = {}
-    for line in stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
-        if match and match[1] in MEASURES:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise RunError(f"{where}: unparsed measurement line {line.strip()!r}") from None
-    failed = set(re.findall(r"^\s*\.meas\w*\s+tran\s+(\w+)\s.*failed!", stderr, re.M | re.I))
-    for name in MEASURES:
-        if name in values and name in failed:
-            raise RunError(f"{where}: {name} is given and reported failed")
-        if name not in values and name not in failed:
-            raise RunError(f"{where}: {name} is missing from the ngspice output")
-        if name in values and not math.isfinite(values[name]):
-            raise RunError(f"{where}: {name} is {values[name]}")
-    # only the delay may fail, because a pulse that leaves QN at its old rail has no QN edge
-    for name in failed:
-        if name != "delay":
-            raise RunError(f"{where}: measurement {name} failed")
-    return values
-
-
 def run(folder, name, text, crossings):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    where = f"run {deck}"
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise RunError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{where}: ngspice did not finish in {TIMEOUT} s") from None
-    problems = FATAL.findall(done.stdout + "\n" + done.stderr)
-    if done.returncode != 0 or problems:
-        raise RunError(f"{where}: ngspice exit code {done.returncode}, {len(problems)} error lines\n{done.stderr[-2000:]}")
-    values = read_measures(done.stdout, done.stderr, where)
+    values, where = simulate_deck(folder, deck, MEASURES)
 
     found = (values["first_cross"] * 1e12, values["second_cross"] * 1e12)
     if any(abs(moment - expected) > 0.01 for moment, expected in zip(found, crossings)):
@@ -248,7 +205,7 @@ GOOD = "\n".join(["  Measurements for Transient Analysis", "", "before          
 
 
 def test_measurements_are_read():
-    values = read_measures(GOOD, "", "run good")
+    values = read_measures(GOOD, "", "run good", MEASURES)
     assert values["delay"] == pytest.approx(1.923407e-11)
     assert values["n_m9_g"] == pytest.approx(0.69998)
     assert len(values) == len(MEASURES)
@@ -262,13 +219,13 @@ def test_measurements_are_read():
 def test_garbled_measurement_line_fails(line, garbled):
     assert line in GOOD
     with pytest.raises(RunError, match="unparsed|is nan"):
-        read_measures(GOOD.replace(line, garbled), "", "run garbled")
+        read_measures(GOOD.replace(line, garbled), "", "run garbled", MEASURES)
 
 
 def test_missing_measurement_fails():
     text = "\n".join(line for line in GOOD.splitlines() if not line.startswith("n_m10_g"))
     with pytest.raises(RunError, match="n_m10_g is missing"):
-        read_measures(text, "", "run short")
+        read_measures(text, "", "run short", MEASURES)
 
 
 def test_only_the_delay_may_fail():
@@ -276,11 +233,11 @@ def test_only_the_delay_may_fail():
     failed = ".meas tran delay trig v(clk) val=0.35 rise=1 td=15.875p targ v(qn) val=0.35 fall=1 td=15.875p failed!"
     lost = ".meas tran second_cross when v(clk)=0.35 cross=2 td=15.875p failed!"
     assert "delay" not in read_measures("\n".join(line for line in GOOD.splitlines() if not line.startswith("delay")),
-                                        failed, "run uncaptured")
+                                        failed, "run uncaptured", MEASURES)
     with pytest.raises(RunError, match="second_cross failed"):
-        read_measures(without, failed + "\n" + lost, "run lost edge")
+        read_measures(without, failed + "\n" + lost, "run lost edge", MEASURES)
     with pytest.raises(RunError, match="given and reported failed"):
-        read_measures(GOOD, failed, "run both")
+        read_measures(GOOD, failed, "run both", MEASURES)
 
 
 LIBRARY = """library (pulse_case) {

@@ -1,0 +1,50 @@
+import math
+import re
+import subprocess
+
+TIMEOUT = 300
+FATAL = re.compile(r"^\s*(fatal|error(?!: measure))|timestep too small|simulation\(s\) aborted|no such command|"
+                   r"unable to open|could not find|undefined parameter|too (few|many) parameters|not a valid", re.I | re.M)
+
+
+class RunError(Exception):
+    pass
+
+
+def read_measures(stdout, stderr, where, names):
+    values = {}
+    for line in stdout.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(\S+)", line)
+        if match and match[1] in names:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise RunError(f"{where}: unparsed measurement line {line.strip()!r}") from None
+    failed = set(re.findall(r"^\s*\.meas\w*\s+tran\s+(\w+)\s.*failed!", stderr, re.M | re.I))
+    for name in names:
+        if name in values and name in failed:
+            raise RunError(f"{where}: {name} is given and reported failed")
+        if name not in values and name not in failed:
+            raise RunError(f"{where}: {name} is missing from the ngspice output")
+        if name in values and not math.isfinite(values[name]):
+            raise RunError(f"{where}: {name} is {values[name]}")
+
+    # only the delay may fail, because a probe that leaves QN at its old rail has no QN edge
+    for name in failed:
+        if name != "delay":
+            raise RunError(f"{where}: measurement {name} failed")
+    return values
+
+
+def simulate_deck(folder, deck, names):
+    where = f"run {deck}"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise RunError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{where}: ngspice did not finish in {TIMEOUT} s") from None
+    problems = FATAL.findall(done.stdout + "\n" + done.stderr)
+    if done.returncode != 0 or problems:
+        raise RunError(f"{where}: ngspice exit code {done.returncode}, {len(problems)} error lines\n{done.stderr[-2000:]}")
+    return read_measures(done.stdout, done.stderr, where, names), where
