@@ -54,3 +54,25 @@ def test_plot_garbled_point(tmp_path):
     results[(0, 1)] = results[(0, 1)].to_dict()
     with pytest.raises(TypeError, match="not a PointResult"):
         plot_table(tmp_path / "garbled.png", "setup_rising", INDEX_1, INDEX_2, results)
+
+
+def widths():
+    return {(i, 0): search_point(flop(30.0 + 0.2 * first), first, least=1.0) for i, first in enumerate(INDEX_1)}
+
+
+def test_one_axis_plot_writes_png(tmp_path):
+    path = tmp_path / "pulse.png"
+    plot_table(path, "DFFHQNx1 high pulse of CLK", INDEX_1, None, widths(), axis="width")
+    assert path.read_bytes().startswith(b"\x89PNG")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda results: results.pop((1, 0)), r"no result for point \(1, 0\)"),
+    (lambda results: results.__setitem__((0, 1), results[(0, 0)]), r"outside its 2 by 1 table"),
+])
+def test_one_axis_plot_with_a_missing_or_extra_point_fails(tmp_path, change, message):
+    results = widths()
+    change(results)
+    with pytest.raises(ValueError, match=message):
+        plot_table(tmp_path / "pulse.png", "high pulse", INDEX_1, None, results, axis="width")
+    assert not (tmp_path / "pulse.png").exists()

@@ -142,6 +142,10 @@ def plan():
     return planned
 
 
+def scale_table(job):
+    return f"step scale {job.scale:g}"
+
+
 def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_study", log=print, corner="tt", stream=None):
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
@@ -160,7 +164,7 @@ def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_s
     # searches are the long jobs, so they go to the workers first
     sizes = {}
     for job in planned:
-        sizes[f"step scale {job.scale:g}"] = sizes.get(f"step scale {job.scale:g}", 0) + 1
+        sizes[scale_table(job)] = sizes.get(scale_table(job), 0) + 1
     with ProcessPoolExecutor(max_workers=workers, initializer=start_worker,
                              initargs=(str(Path(build) / corner / "runs"), rule, width, corner)) as pool, \
             Progress(f"step study {CELL} {corner}", sizes, stream=stream) as progress:
@@ -171,9 +175,9 @@ def study(rule=None, width=WIDTH, workers=WORKERS, build=Path("build") / "step_s
             except Exception as error:
                 for name in job.names:
                     rows[job.point, name].errors.append(f"scale {job.scale:g}: {error}")
-                progress.advance(f"step scale {job.scale:g}", 1, 0)
+                progress.advance(scale_table(job), 1, 0)
                 continue
-            progress.advance(f"step scale {job.scale:g}", 1, count)
+            progress.advance(scale_table(job), 1, count)
             runs[job.scale] = runs.get(job.scale, 0) + count
             for name, key in job.names.items():
                 row = rows[job.point, name]
