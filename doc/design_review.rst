@@ -239,3 +239,45 @@ DFFLQx4 and the clock's minimum pulse width changed the architecture in three pl
      - ``doc/manual.rst`` (minimum pulse width).
 
 The reviewer worked these cases without finding a fault. The state, delay, setup, hold and pulse decks of DFFLQx4 drive the falling edge, a description that changes only ``clock_edge`` is refused, and one that is swapped throughout stops every measurement with an error. At 184.32 fF at tt and ss, halving the step moved no delay by more than 0.015 ps and doubling or quadrupling the window moved none. In all 16 pulse cases at tt (both cells, four tables, 5 and 320 ps) and five at ss, the cell fails 0.1 ps below the table value and works at it, works at 2 ps above and fails capture at 70%, every sampled width below fails and every one above passes up to 600 ps. Halving the step moved two widths by 0.051 ps and left the others unchanged. A run 3 ns longer changed no pass or fail at the boundary of DFFHQNx1's high pulse, and a 84.115 ps triangle at 320 ps peaks at 0.605 of VDD with its 50% crossings 84.116 ps apart. Decks started from ``uic`` with a real clock history agreed with the pulse widths within 0.1 ps in five cases, among them both states with the clock held at its active level, and within 0.1 to 0.3 ps for DFFHQNx1's high pulse at 5 ps (36.0 to 36.2 ps against 35.887 ps), which fits the settled start. The kit's pulse tables of the two cells differ, and at 5 ps ours lie within 3 ps of them at tt (DFFLQx4 20.449 and 48.938 ps with D at 1 against 21.97 and 46.65 ps).
+
+Review of the latch
+-------------------
+
+DHLx1 is the first cell that is not a flop. Its description names an enable in place of a capturing edge, its setup and hold are timed against the edge that closes it, one of its delay arcs starts at D, and its hold times no output edge. One reviewer, given the requirements and the plan of the change, worked cases through it with about 420 short ngspice runs of the kit latch, most of them at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The plan checked the open phase only on the first reference that had settled. At ss with 5 ps on both pins the D-to-Q delay is 33.26 ps at the far offsets of 110 and 220 ps, so a reference settled on the first doubling would have been refused at 110 ps, although Q had settled 44.6 ps after D. At 320/320 ps the ss delay is 84.1 ps, not the 50 ps of the planned test, and the check passes with 3.7 ps to spare.
+     - medium
+     - The far offset doubles until the delay has settled and the reference lies inside the open phase, within the same four doublings. Every searched reference is the last doubled one, so the ss 5/5 reference is taken at 220 ps.
+     - ``tests/test_latch.py`` (the open-phase limit just either side for four slew pairs, doubling that continues past a settled delay, a reference that never reaches the open phase, and the 320/320 ps reference at tt in ngspice).
+   * - 2
+     - A rule that the output must be at the function's rail before every edge would refuse a transparent latch. At ss, 5/5 ps, the setup of D falling at a 40 ps offset has Q at 0.413 V when CLK starts to fall, while the function gives 0 V, and the capture boundary lies near 19 ps.
+     - high
+     - None in the code. The rail check of a latch probe is made once, 1 ps before the first edge of the probe, and never at the closing edge. The plan now says so. The ss setup of D falling at 5/5 ps reads 19.707 ps under capture.
+     - ``tests/test_latch.py`` (the hold deck's measures start before its first edge), and the probes at the grid's corners before the runs.
+   * - 3
+     - D's capacitance was to be measured with the latch closed. At ss that gives 0.408 and 0.395 fF against 0.515 and 0.500 fF with the latch open, where the pass gate adds the inner node. The kit's value of 0.520 fF is the open one.
+     - medium
+     - D of a latch is measured in both phases and the larger value of each edge is written. CLK's capacitance does not depend on the phase.
+     - ``tests/test_latch.py`` (the larger value in both orders, and an open latch that loads D more than 1.1 times a closed one at tt in ngspice).
+   * - 4
+     - A phase check with fixed levels passes a swapped description (``clock_edge`` fall with ``enable`` !CLK), which is consistent in itself and so is not refused when it is read.
+     - medium
+     - None in the code. The phase check builds its events from the description's idle and active levels and predicts Q from them, so the swapped description expects Q to hold when D first rises while the kit cell passes it.
+     - ``tests/test_latch.py`` (the swapped description of ``tests/cases/DHLx1_enable_low.toml`` fails after the first phase in ngspice).
+   * - 5
+     - At ss and 320 ps the pulse width of CLK high with D at 1 is 119.5 ps. That pulse is a triangle that peaks at 65% of VDD, and the kit lists 321 ps. Over the table the difference from the kit is within 6% up to 40 ps and grows to -27%, -48% and -63% at 80, 160 and 320 ps.
+     - low
+     - None. The latch follows the rule of the flops' pulse widths, which sets no floor at the transition. Whether a floor is wanted is asked in the closing note of the issue.
+     - ``doc/manual.rst`` (minimum pulse width).
+
+The reviewer worked these cases without finding a fault. No late change of Q was missed in a hold window: Q left the band at most 43 ps after the later edge against windows of 166 and 420 ps, within 1e-4 ps of the boundary. The operating point with CLK high is unique, because the clocked feedback inverter is off, at tt and ss. With CLK low and all the rail nodes of a state run held, it converged. Timing at ff, the pulse width with D at 0, hold decks at very negative offsets and the checks were not worked.

@@ -29,14 +29,22 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - Q
      - ``ff (IQ, IQN)``, clocked_on !CLK, next_state D, Q = IQ
      - tt, ff, ss
-   * - DHLx1, ICGx2, SDFHx2, DFFASRHQNx1
+   * - DHLx1_ASAP7_75t_R
+     - latch, open while CLK is high
+     - CLK, D
+     - Q
+     - ``latch (IQ, IQN)``, enable CLK, data_in D, Q = IQ
+     - tt, ff, ss
+   * - ICGx2, SDFHx2, DFFASRHQNx1
      - 
      - 
      - 
      - 
      - not built yet
 
-The clock edge of a flop is read from its description (``clock_edge``, rise or fall) and sets both the clock's idle level in every deck (low before a rising edge, high before a falling one) and the edge that is measured. A description whose ``clocked_on`` or delay ``timing_type`` names the other edge is refused when it is read, so the decks and the views cannot disagree. With the edge swapped in the decks, DFFLQx4's delay run finds no output edge and stops with an error.
+The clock edge is read from the description (``clock_edge``, rise or fall). It is the edge from the clock's idle level to its active level, at which a flop captures and a latch opens, and it sets the clock's idle level in every deck (low before a rising edge, high before a falling one). A flop's constraints are timed against that edge and a latch's against the other one, at which it closes. A description whose ``clocked_on`` (flop), ``enable`` (latch) or clock delay ``timing_type`` names the other edge is refused when it is read, so the decks and the views cannot disagree. With the edge swapped in the decks, DFFLQx4's delay run finds no output edge and stops with an error.
+
+A latch description that is swapped throughout (``clock_edge`` fall with ``enable`` !CLK) is consistent and cannot be refused when it is read. Every latch characterisation therefore starts with a phase check of two runs, one for each stored value. With 5 ps edges, one event in each phase of twice the delay window, D moves while the latch is closed, CLK opens it, D moves twice, CLK closes it and D moves once more. Q is read at the end of each phase and must lie within 10% of the rail that the description predicts. The kit latch passes. The swapped description stops after the first phase, where Q follows D although the description holds the latch closed.
 
 The kit has no cell named ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the kit's only rising-edge flop with asynchronous set and reset, stands in its place.
 
@@ -137,15 +145,33 @@ The long commands (``characterise``, ``library``, ``unseen`` and ``step-study``)
 Measurements
 ------------
 
-Clock-to-output tables
-~~~~~~~~~~~~~~~~~~~~~~
+Delay tables
+~~~~~~~~~~~~
 
-Each table point is two transients, one for each value captured. Each starts from the settled state that stores the other value with the data input already at the new one, and a single active clock edge switches the output. Together they give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The time allowed after the edge is 60 ps plus the ramp plus 25 ps per fF of load, scaled by 46.08 fF over the cell's largest load index (6.25 ps per fF for DFFLQx4). When the output has not reached both slew thresholds inside the window, or was not within 1% of its rail before the edge, the window is doubled, at most twice, and the point then fails with an error. The level before the edge comes from the operating point, so the 1% rule holds there at every load, while the window may end before the output is within 1% of its final rail (98% for DFFLQx4 at 5 ps and 184.32 fF at ss, where a window four times as long moves no value). An output still 2% short of its rail at 46 fF once read ``cell_fall`` 4.9 ps low.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Liberty timing_type
+   * - DFFHQNx1
+     - CLK to QN
+     - rising_edge
+   * - DFFLQx4
+     - CLK to Q
+     - falling_edge
+   * - DHLx1
+     - CLK to Q, and D to Q while CLK is high
+     - rising_edge, and combinational with positive_unate
+
+Each point of a clock arc is two transients, one for each value captured. Each starts from the settled state that stores the other value with the data input already at the new one, and a single active clock edge switches the output. For the latch that edge opens it. Together they give ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` at the point's input transition and load. The time allowed after the edge is 60 ps plus the ramp plus 25 ps per fF of load, scaled by 46.08 fF over the cell's largest load index (6.25 ps per fF for DFFLQx4). When the output has not reached both slew thresholds inside the window, or was not within 1% of its rail before the edge, the window is doubled, at most twice, and the point then fails with an error. The level before the edge comes from the operating point, so the 1% rule holds there at every load, while the window may end before the output is within 1% of its final rail (98% for DFFLQx4 at 5 ps and 184.32 fF at ss, where a window four times as long moves no value). An output still 2% short of its rail at 46 fF once read ``cell_fall`` 4.9 ps low.
+
+A point of the latch's D-to-Q arc is also two transients. Each starts from the operating point with CLK held high, so the latch has been open long enough for Q to follow D and settle, and D then moves once. The delay runs from D's 50% crossing to Q's, and the windows and their doubling are those of the clock arc.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
 
-Each input is ramped up and down in 20 ps with the cell in a state in which the pin changes no output (for the clock, the data equals the stored value). The charge drawn from the ideal source over each ramp, divided by VDD, gives ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean.
+Each input is ramped up and down in 20 ps with the cell in a state in which the pin changes no output (for the clock, the data equals the stored value). The charge drawn from the ideal source over each ramp, divided by VDD, gives ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean. D of a latch is measured in both phases, and the larger value of each edge is written, because the open latch loads D with its inner node as well (0.505 against 0.405 fF on the rising ramp at ss). In the open phase Q follows D, and the charge that Q's edge couples back into D is counted.
 
 Constraint searches
 ~~~~~~~~~~~~~~~~~~~
@@ -170,6 +196,31 @@ The pushout search starts from the capture result. Its passing end is the lowest
 
 The first column of every table is searched first, one table per worker, and then every row of every table runs in parallel, each point starting from its neighbours along the row. The Liberty tables carry the pushout criterion unless ``--criterion capture`` is given. Both criteria stay in the stored results, and every table gets a plot in ``build/plots/CORNER/`` with one panel per point, showing every probe, the reference delay and the bound.
 
+Latch constraints
+~~~~~~~~~~~~~~~~~
+
+The latch's setup and hold are timed against CLK falling (``setup_falling`` and ``hold_falling``), the edge that closes it. Every probe starts from the operating point with CLK high, so the latch is settled open and Q equals D. Q is checked against that level 1 ps before the first edge of the probe and not again at the closing edge, where a late D edge is still on its way through the latch. The bracket, bisection and limits are those of the flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Probe
+     - Passes when
+     - Reference
+   * - setup
+     - D starts at the value opposite to v and moves to v at the offset before CLK's 50% crossing
+     - capture: Q at v at the observe time and to the end of the run; pushout: also a delay from D's 50% crossing to Q's of at most (1 + p) times the reference
+     - the same probe at the far offset, doubled until the delay moves by less than 0.05 ps and lies inside the open phase, at most four times
+   * - hold
+     - D starts at v and moves away from it at the offset after CLK's 50% crossing
+     - no change: Q stays within 10% of v's rail from 1 ps before the first edge to the end of the run
+     - none; the window comes from the open-phase delay of the same D edge
+
+A setup reference lies inside the open phase when D's ramp has ended and four reference delays have passed before CLK's ramp starts, that is when the offset is at least half of each ramp plus four reference delays. A settled delay that fails this goes on doubling. With 320 ps on both pins and D crossing 100 ps ahead of the clock, D's ramp starts at -300 ps and CLK's at -200 ps, and the probe is refused as a reference. At tt it still captures with a delay of 59.70 ps against the reference of 59.74 ps, which is settled at 1480 ps.
+
+A hold probe times no output edge, so its window comes from one open-phase D-to-Q run of the D edge that the latch must not pass, at the probe's D transition and load. A worker keeps that delay for each edge and transition. The observe time is four such delays after the later edge and the run ends a further such delay, at least 20 ps, later. The one no-change value is written to the Liberty tables under either criterion, so a hold table has no separate pushout value.
+
 Minimum pulse width
 ~~~~~~~~~~~~~~~~~~~
 
@@ -190,10 +241,12 @@ The clock's minimum pulse width is the least width, between the 50% crossings of
 
 A pulse at the clock's active level starts with the capturing edge from the idle state. The other pulse starts from the active level, held from the operating point, and ends with the capturing edge. The search and its criteria are those of a setup table, with the width in place of the offset. The reference delay is the plain clock-to-output delay of one capturing edge from the settled state, the limit of an infinitely wide pulse, and the capture bracket of a table's first point runs from 1 ps to the transition plus 100 ps. A search whose 1 ps probe already captures stops with an error. A pulse that ends with the capturing edge reaches the output sooner from a narrow pulse than from the settled state (99.03 ps at an 86 ps width against a 131.36 ps reference for DFFLQx4's high pulse at 320 ps), so pushout rarely binds in those tables. Each value of D gets its own timing group with ``when`` (``D`` or ``!D``) and ``sdf_cond`` (``D`` or ``~D``), as in the kit, rather than the slower of the two without ``when``. The pulse tables load the output with the first load index, and each table runs as one line of seven points, each started from the one before.
 
+The latch has the high pulse of CLK only (``levels`` in its description), since a high pulse opens it and its falling edge stores D, while a low pulse limits nothing. Its probes are those of a flop's high pulse on a rising edge, with the delay measured from the opening edge and the reference taken from a lone opening edge.
+
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1 and DFFLQx4 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release`` at tt, ff and ss.
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release`` at tt, ff and ss.
 
 Own checks
 ----------
@@ -209,10 +262,14 @@ Own checks
      - ``intime7 unseen``
      - for each constraint table, a direct search at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions)
      - 2 ps, worst point
+   * - combinational delays at unseen points
+     - ``intime7 unseen``
+     - for ``cell_rise`` and ``cell_fall`` of each combinational arc (the latch's D to Q), a direct delay run at (7.5 ps, 1.08 fF), (7.5 ps, 4.32 fF), (56 ps, 17.28 fF) and (226 ps, 34.56 fF) against bilinear interpolation, one run pair for both tables
+     - 5% of the delay or 2 ps, whichever is larger, as signoff's arcs check
    * - stored unseen points
      - ``intime7 unseen --report``
-     - every committed constraint and pulse-width table must have its rows in ``reports/unseen_points.csv``, and each stored direct value is compared with the committed table interpolated at its slews
-     - 2 ps, every row
+     - every committed constraint, pulse-width and combinational delay table must have its rows in ``reports/unseen_points.csv`` (``index_1`` and ``index_2`` hold the table's own index values, transitions in ps and loads in fF), and each stored direct value is compared with the committed table interpolated at that point
+     - as above, every row
    * - second simulation of hold
      - ``tests/test_hold_sweep.py``
      - the hold of D rising of DFFHQNx1 at tt, 5 ps on both pins and 0.72 fF, from a deck template and driver of its own (``tests/cases/hold_sweep.sp``) that share no code with ``intime7/measure``; the offset is swept in 0.25 ps steps from -8 to +6 ps with the storage loop held through the operating point by four nodes named from the netlist, and the lowest offset that captures and meets the 10% pushout bound against its own far run is compared with the committed table at (5, 5); the comparison is ``intime7/validate/hold_sweep.py``
@@ -220,6 +277,10 @@ Own checks
    * - second simulation of pulse width
      - ``tests/test_pulse_sweep.py``
      - the high and the low pulse of CLK with D at 1 of DFFHQNx1 at tt, 5 ps transition and 0.72 fF, from a deck template and driver of its own (``tests/cases/pulse_sweep.sp``) that share no code with ``intime7/measure``; the width is swept in 0.25 ps steps across the boundary with the storage loop held through the operating point by the same four hand-named nodes, taken from conditioning runs that leave CLK low or high, and the lowest width that captures and meets the 10% pushout bound against its own reference run (a 300 ps pulse) is compared with the committed table at 5 ps
+     - 0.5 ps
+   * - second simulation of latch setup
+     - ``tests/test_latch_sweep.py``
+     - the setup of D rising of DHLx1 against CLK falling at tt, 20 ps on both pins and 0.72 fF, from a deck template and driver of its own (``tests/cases/latch_setup_sweep.sp``) that share no code with ``intime7/measure``; each run starts from ngspice's own operating point with CLK high and D low, D rises at 400 ps and CLK falls at the offset after it, swept in 0.25 ps steps from -4 to +2 ps, and the lowest offset that captures and whose D-to-Q delay meets the 10% pushout bound against its own run with D 1000 ps ahead is compared with the committed table at (20, 20). Started from ``uic`` instead, the deck's reference read 0.5 ps fast, because a floating node of the latch had not settled by 400 ps.
      - 0.5 ps
    * - pushout reference
      - ``intime7 check-pushout``
@@ -241,8 +302,6 @@ These rules come from the review cases in ``design_review.rst`` and bind the par
 
    * - Part
      - Rule
-   * - DHLx1 setup reference
-     - The whole D ramp lies inside the fully open phase, with CLK at its rail, and the high time is doubled until the reference delay moves by less than 0.05 ps, at most four times, as the far offset of a flop is.
    * - Verilog model
      - ``$setuphold`` and ``$recrem`` carry delayed reference and data signals, and the behaviour is driven by the delayed signals, so negative limits capture the right data. The Icarus playback applies the same delays in its testbench and includes probes beyond each negative limit.
    * - Table refinement

@@ -21,6 +21,7 @@ class Worker:
         self.load_index = conventions.load_index(self.cell.name, corner)
         self.setting = Setting(self.cell, self.conventions.nom_voltage, self.load_index[-1])
         self.runner = Runner(Path(root) / f"worker-{os.getpid()}", self.conventions, kit.rewrite(self.cell.name), step_scale)
+        self.windows = {}
 
 
 def start_worker(root, corner, short, step_scale=1.0):

@@ -43,13 +43,13 @@ def cell_view(result, criterion="pushout"):
     for (pin, _), group in pulses.items():
         next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
 
-    slews = result.conventions.templates["delay_template_7x7"].indices[0][:len({key[0] for key in result.delays})]
+    slews = result.conventions.templates["delay_template_7x7"].indices[0][:len({key[0] for key in result.delays[cell.clock]})]
     for output in cell.outputs:
         timing = []
         for arc in cell.delays:
             if arc["output"] == output:
                 timing.append({"related_pin": arc["related"], "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
-                               "template": "delay_template_7x7", "tables": delay_tables(result, slews)})
+                               "template": "delay_template_7x7", "tables": delay_tables(result, slews, arc["related"])})
         pins.append({"name": output, "direction": "output", "function": liberty["functions"][output],
                      "max_capacitance": result.load_index[-1], "timing": timing})
 

@@ -14,7 +14,7 @@ TABLES = ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall")
 PULSES = ("CLK_pulse_high_D1", "CLK_pulse_low_D1", "CLK_pulse_high_D0", "CLK_pulse_low_D0")
 POLL = 0.2
 POLLS = 900
-RUN_COUNT = re.compile(r"(\d+) ngspice runs \(delay (\d+), capacitance (\d+), constraint (\d+), pulse (\d+)\)")
+RUN_COUNT = re.compile(r"(\d+) ngspice runs \(phase (\d+), delay (\d+), capacitance (\d+), constraint (\d+), pulse (\d+)\)")
 GARBLED = '{"capture": 1.5, "pushout'
 
 
@@ -131,8 +131,8 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
     assert len([relative for relative in after if relative.parts[0] in PULSES]) == len(PULSES) * 2
     counts = RUN_COUNT.search(output)
     assert counts, f"no run count in the output: {output}"
-    total, delay, capacitance, constraint, pulse = (int(value) for value in counts.groups())
-    assert total == delay + capacitance + constraint + pulse
+    total, phase, delay, capacitance, constraint, pulse = (int(value) for value in counts.groups())
+    assert phase == 0 and total == delay + capacitance + constraint + pulse
     clean = sum(runs_of(relative, path) for relative, path in after.items())
     saved = sum(runs_of(relative, results / relative) for relative in snapshot)
     assert saved > 0

@@ -497,3 +497,64 @@ def test_command_needs_a_cell_or_a_report(capsys):
                                  csv=None, workers=None, build="build", library="liberty")
     assert unseen.main(options) == 1
     assert "needs --cell, --liberty" in capsys.readouterr().out
+
+
+# delay tables from a data pin
+
+LOADS = [0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08]
+DHL = "DHLx1_ASAP7_75t_R"
+
+
+def delay_point(error, direct=100.0, table="D_to_Q_cell_rise"):
+    return Point(DHL, "tt", table, "combinational", "cell_rise", "delay", 56.0, 17.28, direct, direct - error, 2)
+
+
+@pytest.mark.parametrize("direct, bound", [(100.0, 5.0), (20.0, 2.0), (40.0, 2.0), (41.0, 2.05)])
+def test_delay_bound_is_five_percent_or_two_ps(direct, bound):
+    for sign in (1, -1):
+        assert unseen.within(delay_point(sign * bound, direct))
+        assert not unseen.within(delay_point(sign * (bound + 0.01), direct))
+
+
+def test_worst_is_the_point_nearest_its_own_bound_in_both_orders():
+    constraint, delay = point(1.9), delay_point(4.0)
+    assert unseen.worst([constraint, delay]) is constraint
+    assert unseen.worst([delay, constraint]) is constraint
+    delay = delay_point(4.95)
+    assert unseen.worst([constraint, delay]) is delay
+    assert unseen.worst([delay, constraint]) is delay
+    text, passed = unseen.summary([constraint, delay_point(5.01)], [], "unseen points", "points")
+    assert not passed and "bound 5 ps" in text and "(56 ps, 17.28 fF)" in text
+
+
+def test_four_delay_points_off_the_kit_grid():
+    table = Table(SLEWS, LOADS, [[10.0 + x + 5 * y for y in LOADS] for x in SLEWS])
+    points = unseen.unseen_points(table, "delay", unseen.DELAY_POINTS)
+    assert points == [(7.5, 1.08), (7.5, 4.32), (56.0, 17.28), (226.0, 34.56)]
+    # the first interval of both axes and the last interval of both axes are sampled
+    assert SLEWS[0] < points[0][0] < SLEWS[1] and LOADS[0] < points[0][1] < LOADS[1]
+    assert SLEWS[-2] < points[-1][0] < SLEWS[-1] and LOADS[-2] < points[-1][1] < LOADS[-1]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("combinational,cell_rise,delay", "combinational,rise_constraint,delay", "is not one of cell_rise, cell_fall"),
+    ("combinational,cell_rise,delay", "combinational,cell_rise,slew", "criterion 'slew'"),
+])
+def test_garbled_delay_row_fails(tmp_path, old, new, message):
+    good = (f"{','.join(unseen.COLUMNS)}\n{DHL},tt,D_to_Q_cell_rise,combinational,cell_rise,delay,56,17.28,"
+            "100.0000,99.0000,1.0000,2\n")
+    assert unseen.read_rows(_write(tmp_path / "good.csv", good))[0].bound == 5.0
+    assert old in good
+    with pytest.raises(UnseenError, match=message):
+        unseen.read_rows(_write(tmp_path / "bad.csv", good.replace(old, new)))
+
+
+def test_constraint_row_with_a_delay_group_fails(tmp_path):
+    text = (CASES / "unseen_good.csv").read_text().replace("setup_rising,rise_constraint,pushout", "setup_rising,cell_rise,pushout", 1)
+    with pytest.raises(UnseenError, match="is not one of rise_constraint, fall_constraint"):
+        unseen.read_rows(_write(tmp_path / "bad.csv", text))
+
+
+def _write(path, text):
+    path.write_text(text)
+    return path

@@ -8,7 +8,7 @@ from .. import cells, conventions, jobs
 from ..simulation import SimulationError
 from ..tables import Table, Vector
 from ..progress import Progress
-from . import flop
+from . import flop, latch
 from .search import PointResult, Probe, SearchError, neighbour_start, search_point
 
 CAPACITANCE_SLEW = 20.0
@@ -32,7 +32,7 @@ class ConstraintTable:
         return "rise_constraint" if self.rising else "fall_constraint"
 
     def timing_type(self, cell):
-        return f"{self.kind}_{'rising' if cell.clock_edge == 'rise' else 'falling'}"
+        return f"{self.kind}_{'rising' if cell.constraint_edge == 'rise' else 'falling'}"
 
 
 def constraint_tables(cell):
@@ -65,8 +65,13 @@ class PulseTable:
 
 
 def pulse_tables(cell):
-    return [PulseTable(entry["pin"], entry["when"], high, value)
-            for entry in cell.pulses for value in (1, 0) for high in (True, False)]
+    return [PulseTable(entry["pin"], entry["when"], level == "high", value)
+            for entry in cell.pulses for value in (1, 0) for level in entry["levels"]]
+
+
+def delay_name(cell, arc):
+    # the clock's arc keeps the folder name of the flops' stored results
+    return "delay" if arc["related"] == cell.clock else f"delay_{arc['related']}"
 
 
 def write_json(path, data):
@@ -85,16 +90,29 @@ def read_json(path):
 
 # worker tasks
 
-def delay_point(folder, slew, load):
+def delay_point(folder, slew, load, related=None):
     path = Path(folder) / f"{slew:g}_{load:g}.json"
     if path.exists():
         return read_json(path), 0
     state = jobs.worker()
     before = state.runner.runs
-    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "CLK to output", "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
-    values = flop.measure_delay(state.runner, state.setting, slew, load, context)
+    related = related or state.cell.clock
+    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{related} to output", "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
+    if related == state.cell.clock:
+        values = flop.measure_delay(state.runner, state.setting, slew, load, context)
+    else:
+        values = latch.measure_data_delay(state.runner, state.setting, slew, load, context)
     write_json(path, values)
     return values, state.runner.runs - before
+
+
+def phase_check():
+    state = jobs.worker()
+    before = state.runner.runs
+    if state.cell.kind == "latch":
+        context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "phases"}
+        latch.check_phases(state.runner, state.setting, context)
+    return None, state.runner.runs - before
 
 
 def capacitance_pin(folder, pin):
@@ -105,6 +123,12 @@ def capacitance_pin(folder, pin):
     before = state.runner.runs
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{pin} capacitance", "slew": f"{CAPACITANCE_SLEW:g} ps"}
     values = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, context)
+
+    # an open latch loads D through its pass gate as well, by a quarter more at ss, so the larger of the two
+    # phases is written
+    if state.cell.kind == "latch" and pin == state.cell.data:
+        opened = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, dict(context, clock="active"), True)
+        values = {way: max(values[way], opened[way]) for way in values}
     write_json(path, values)
     return values, state.runner.runs - before
 
@@ -130,29 +154,54 @@ def probe_runner(state, table, constrained, related):
                "arc": f"{table.kind} {table.pin} {'rise' if table.rising else 'fall'} to {table.related}",
                "slews": f"{constrained:g}/{related:g} ps", "load": f"{load:g} fF"}
     reference = {}
+    measure = latch.probe_constraint if state.cell.kind == "latch" else flop.probe_constraint
+    if state.cell.kind == "latch" and table.kind == "hold":
+        reference["delay"] = hold_window(state, case, context)
 
     def run(offset):
         captured, delay = reference_window(reference, 30.0 + 0.5 * related,
-                                           lambda window: flop.probe_constraint(state.runner, state.setting, case, offset,
-                                                                                window, context))
+                                           lambda window: measure(state.runner, state.setting, case, offset, window, context))
         return Probe(math.inf if offset is None else offset, captured, delay, str(state.runner.folder))
 
-    return run, context
+    return run, context, case, reference
+
+
+def hold_window(state, case, context):
+    # a latch's hold times no output edge, so its window comes from the open-phase delay of the D edge that the
+    # latch must not pass, kept for each slew and load by the worker
+    key = (case.rising, case.constrained_slew, case.load)
+    if key not in state.windows:
+        result = latch.data_edge_run(state.runner, state.setting, case.constrained_slew, case.load, 1 - case.captured,
+                                     dict(context, window="open-phase delay"))
+        state.windows[key] = result["delay"]
+    return state.windows[key]
 
 
 def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.10):
     state = jobs.worker()
-    run, context = probe_runner(state, table, constrained, related)
+    run, context, case, reference = probe_runner(state, table, constrained, related)
+    slew_sum = constrained + related
 
-    # setup is referred to the settled data, hold to a far hold side doubled as the search does
+    # a latch's setup is referred to a D edge inside the open phase, its hold is a no-change search whose one value
+    # stands for both criteria
+    if state.cell.kind == "latch":
+        if table.kind == "setup":
+            return described(state, context, run, slew_sum, p=p, start=start, neighbour_pushout=neighbour_pushout,
+                             inside=lambda offset, delay: latch.open_phase(case, offset, delay))
+        result = described(state, context, run, slew_sum, p=p, start=start, timing_edge=False)
+        result.pushout, result.reference_delay = result.capture, reference["delay"]
+        return result
+
+    # a flop's setup is referred to the settled data, its hold to a far hold side doubled as the search does
     settled = (lambda: run(None)) if table.kind == "setup" else None
-    return described(state, context, run, constrained + related, p=p, start=start, neighbour_pushout=neighbour_pushout,
+    return described(state, context, run, slew_sum, p=p, start=start, neighbour_pushout=neighbour_pushout,
                      settled=settled)
 
 
 def described(state, context, run, slew_sum, **options):
+    options.setdefault("timing_edge", True)
     try:
-        return search_point(run, slew_sum, timing_edge=True, **options)
+        return search_point(run, slew_sum, **options)
     except SearchError as error:
         raise SearchError(f"{error}: " + ", ".join(f"{k} {v}" for k, v in context.items()) + f", run folder {state.runner.folder}") from None
 
@@ -223,13 +272,12 @@ class Characterisation:
     pulse_index: list = field(default_factory=list)
 
 
-def tracked(job, progress, table):
+def tracked(job, progress, table, line=True):
     # a point job gives one value, a line job a mapping of its points
     def done(future):
         if not future.cancelled() and future.exception() is None:
             result, runs = future.result()
-            points = len(result) if table not in ("delay", "capacitance") else 1
-            progress.advance(table, points, runs)
+            progress.advance(table, len(result) if line else 1, runs)
 
     job.add_done_callback(done)
     return job
@@ -246,21 +294,24 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
         slews, load_index, pulse_index = slews[:size], load_index[:size], pulse_index[:size]
         constraint_index = [index[:size] for index in constraint_index]
     results = Path(build) / "results" / cell.name / corner
-    runs = {"delay": 0, "capacitance": 0, "constraint": 0, "pulse": 0}
+    runs = {"phase": 0, "delay": 0, "capacitance": 0, "constraint": 0, "pulse": 0}
 
     tables = constraint_tables(cell)
     pulses = pulse_tables(cell)
     rows, columns = len(constraint_index[0]), len(constraint_index[1])
-    sizes = {"delay": len(slews) * len(load_index), "capacitance": len(cell.inputs)}
+    arcs = {delay_name(cell, arc): arc["related"] for arc in cell.delays}
+    sizes = {name: len(slews) * len(load_index) for name in arcs}
+    sizes["capacitance"] = len(cell.inputs)
     sizes.update({table.name: rows * columns for table in tables})
     sizes.update({table.name: len(pulse_index) for table in pulses})
 
     with jobs.pool(Path(build) / "runs" / cell.name / corner, corner, short, workers) as pool, \
             Progress(f"{cell.name} {corner}", sizes, stream=stream) as progress:
-        capacitance_jobs = {pin: tracked(pool.submit(capacitance_pin, results / "capacitance", pin), progress, "capacitance")
+        _, runs["phase"] = pool.submit(phase_check).result()
+        capacitance_jobs = {pin: tracked(pool.submit(capacitance_pin, results / "capacitance", pin), progress, "capacitance", False)
                             for pin in cell.inputs}
-        delay_jobs = {(i, j): tracked(pool.submit(delay_point, results / "delay", slew, load), progress, "delay")
-                      for i, slew in enumerate(slews) for j, load in enumerate(load_index)}
+        delay_jobs = {(name, i, j): tracked(pool.submit(delay_point, results / name, slew, load, related), progress, name, False)
+                      for name, related in arcs.items() for i, slew in enumerate(slews) for j, load in enumerate(load_index)}
 
         # a pulse table is one line of points, each started from the one before
         pulse_jobs = {table.name: tracked(pool.submit(constraint_line, results / table.name, table,
@@ -296,19 +347,20 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
         for pin, job in capacitance_jobs.items():
             capacitance[pin], count = job.result()
             runs["capacitance"] += count
-        delays = {}
-        for key, job in delay_jobs.items():
-            delays[key], count = job.result()
+        delays = {arcs[name]: {} for name in arcs}
+        for (name, i, j), job in delay_jobs.items():
+            delays[arcs[name]][i, j], count = job.result()
             runs["delay"] += count
 
     return Characterisation(cell, conv, load_index, delays, capacitance, constraints,
                             (list(constraint_index[0]), list(constraint_index[1])), runs, pulse_results, list(pulse_index))
 
 
-def delay_tables(result, slews):
+def delay_tables(result, slews, related=None):
     names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    points = result.delays[related or result.cell.clock]
     rows, columns = len(slews), len(result.load_index)
-    return {name: Table(list(slews), list(result.load_index), [[result.delays[i, j][name] for j in range(columns)] for i in range(rows)])
+    return {name: Table(list(slews), list(result.load_index), [[points[i, j][name] for j in range(columns)] for i in range(rows)])
             for name in names}
 
 

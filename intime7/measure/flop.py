@@ -277,11 +277,11 @@ def probe_pulse(runner, setting, case, width, reference_delay, context):
     return judged_probe(runner, setting, deck, "pulse", expected, before, context)
 
 
-def capacitance_deck(setting, pin, slew, context, held):
+def capacitance_deck(setting, pin, slew, context, held, active=False):
     cell = setting.cell
     output = next(iter(cell.outputs))
     ramp = slew / RAMP_SPAN
-    signals = {cell.clock: Signal(setting.idle()), cell.data: Signal(0)}
+    signals = {cell.clock: Signal(1 - setting.idle() if active else setting.idle()), cell.data: Signal(0)}
     rise = LEAD + ramp / 2
     fall = rise + ramp + 60
     signal = signals[pin]
@@ -299,10 +299,10 @@ def capacitance_deck(setting, pin, slew, context, held):
     return deck
 
 
-def measure_capacitance(runner, setting, pin, slew, context):
-    held = settled_state(runner, setting, 0, 0, context)
-    deck = capacitance_deck(setting, pin, slew, context, held)
-    values = runner.run(deck, f"capacitance_{pin}")
+def measure_capacitance(runner, setting, pin, slew, context, active=False):
+    held = settled_state(runner, setting, 0, 0, context, active)
+    deck = capacitance_deck(setting, pin, slew, context, held, active)
+    values = runner.run(deck, f"capacitance_{pin}{'_active' if active else ''}")
     output = next(iter(setting.cell.outputs))
     level = setting.cell.output_level(output, 0)
     check_level(values, "before", level, setting, context, runner.folder)

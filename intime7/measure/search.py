@@ -233,7 +233,7 @@ def _reference_delay(probe, timing_edge):
     return probe.delay
 
 
-def reference(run, slew_sum, timing_edge=True, settled=None):
+def reference(run, slew_sum, timing_edge=True, settled=None, inside=None):
     if not isinstance(slew_sum, (int, float)) or not math.isfinite(slew_sum) or slew_sum < 0:
         raise SearchError(f"slew sum {slew_sum!r} is not a finite non-negative number")
     prober = _prober(run)
@@ -254,14 +254,18 @@ def reference(run, slew_sum, timing_edge=True, settled=None):
     if not timing_edge:
         return offset, None, probes
 
+    # a latch's reference must also lie inside the open phase, so a settled delay that does not goes on doubling
     for _ in range(MAX_DOUBLINGS):
         offset *= 2
         probes.append(prober(offset))
         moved = _reference_delay(probes[-1], timing_edge)
-        if abs(moved - delay) < SETTLE:
+        if abs(moved - delay) < SETTLE and (inside is None or inside(offset, moved)):
             return offset, moved, probes
         delay = moved
 
+    if abs(probes[-1].delay - probes[-2].delay) < SETTLE:
+        raise SearchError(f"reference at {offset:.6g} ps with a delay of {delay:.6g} ps does not lie inside the open phase "
+                          f"after {MAX_DOUBLINGS} doublings ({probes[-1].folder})")
     raise SearchError(
         f"reference delay still moves by {abs(probes[-1].delay - probes[-2].delay):.4g} ps "
         f"after {MAX_DOUBLINGS} doublings to {offset:.6g} ps"
@@ -343,11 +347,12 @@ def pushout_search(run, capture_probes, capture_result, reference_delay, p, neig
     return result, history.probes[first:]
 
 
-def search_point(run, slew_sum, p=0.10, timing_edge=True, start=None, neighbour_pushout=None, settled=None, least=None):
+def search_point(run, slew_sum, p=0.10, timing_edge=True, start=None, neighbour_pushout=None, settled=None, least=None,
+                 inside=None):
     prober = _Prober(run)
 
     prober.stage = "reference"
-    far_offset, reference_delay, _ = reference(prober, slew_sum, timing_edge, settled)
+    far_offset, reference_delay, _ = reference(prober, slew_sum, timing_edge, settled, inside)
 
     prober.stage = "capture"
     capture, capture_probes = capture_search(prober, start, slew_sum, far_offset, least)

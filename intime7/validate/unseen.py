@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .. import cells, jobs
 from ..conventions import ConventionsError
+from ..measure import latch
 from ..measure.characterise import PulseTable, constraint_tables, pulse_search, pulse_tables, search
 from ..progress import Progress
 from ..simulation import SimulationError
@@ -24,7 +25,16 @@ CRITERIA = ("pushout", "capture")
 CONSTRAINTS = {"rise_constraint": "rise", "fall_constraint": "fall"}
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 PULSE_VARIABLES = ("constrained_pin_transition", None)
-COLUMNS = ["cell", "corner", "table", "timing_type", "constraint", "criterion", "constrained_ps", "related_ps",
+# a delay table from a data pin is judged by the arcs bound of the specification, 5% of the delay or 2 ps,
+# whichever is larger, at points of input transition (ps) and load (fF)
+COMBINATIONAL = "combinational"
+DELAY = "delay"
+DELAY_GROUPS = ("cell_rise", "cell_fall")
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+DELAY_POINTS = ((7.5, 1.08), (7.5, 4.32), (56.0, 17.28), (226.0, 34.56))
+DELAY_PCT = 5.0
+DELAY_PS = 2.0
+COLUMNS = ["cell", "corner", "table", "timing_type", "constraint", "criterion", "index_1", "index_2",
            "direct_ps", "interpolated_ps", "error_ps", "runs"]
 TIMING_TYPE = re.compile(r"^([a-z_]+)_(rising|falling)$")
 
@@ -49,6 +59,8 @@ class ConstraintView:
 
     @property
     def name(self):
+        if self.timing_type == COMBINATIONAL:
+            return DelayTable(self.pin, self.related, self.constraint).name
         if self.timing_type == PULSE:
             value = 0 if self.when.startswith("!") else 1
             return PulseTable(self.pin, self.when.lstrip("!"), self.constraint == "rise_constraint", value).name
@@ -58,6 +70,22 @@ class ConstraintView:
     @property
     def where(self):
         return f"{self.cell} {self.corner} {self.name}"
+
+
+@dataclass
+class DelayTable:
+    output: str
+    related: str
+    group: str
+
+    @property
+    def name(self):
+        return f"{self.related}_to_{self.output}_{self.group}"
+
+
+def delay_tables(cell):
+    return [DelayTable(arc["output"], arc["related"], group)
+            for arc in cell.delays if arc["timing_type"] == COMBINATIONAL for group in DELAY_GROUPS]
 
 
 @dataclass
@@ -78,17 +106,25 @@ class Point:
     def error(self):
         return self.direct - self.interpolated
 
+    @property
+    def bound(self):
+        if self.criterion == DELAY:
+            return max(DELAY_PS, DELAY_PCT / 100 * abs(self.direct))
+        return BOUND
+
     def row(self):
         return {
             "cell": self.cell, "corner": self.corner, "table": self.table, "timing_type": self.timing_type,
             "constraint": self.constraint, "criterion": self.criterion,
-            "constrained_ps": f"{self.constrained:g}", "related_ps": f"{self.related:g}",
+            "index_1": f"{self.constrained:g}", "index_2": f"{self.related:g}",
             "direct_ps": f"{self.direct:.4f}", "interpolated_ps": f"{self.interpolated:.4f}",
             "error_ps": f"{self.error:.4f}", "runs": str(self.runs),
         }
 
     def label(self, full=False):
         name = f"{self.cell} {self.corner} {self.table}" if full else self.table
+        if self.criterion == DELAY:
+            return f"{name} ({self.constrained:g} ps, {self.related:g} fF)"
         return f"{name} ({self.constrained:g}, {self.related:g}) ps"
 
     def line(self, full=False):
@@ -98,7 +134,7 @@ class Point:
 
 # points and judgement
 
-def unseen_points(table, where="table"):
+def unseen_points(table, where="table", points=POINTS):
     if isinstance(table, Vector):
         found = [point for point in PULSE_POINTS if table.index_1[0] <= point[0] <= table.index_1[-1]]
         if any(point[0] in table.index_1 for point in found):
@@ -107,7 +143,7 @@ def unseen_points(table, where="table"):
             raise UnseenError(f"{where}: no unseen point lies inside {table.index_1[0]:g} to {table.index_1[-1]:g} ps")
         return found
     found = []
-    for constrained, related in POINTS:
+    for constrained, related in points:
         inside = (table.index_1[0] <= constrained <= table.index_1[-1]
                   and table.index_2[0] <= related <= table.index_2[-1])
         if not inside:
@@ -122,23 +158,24 @@ def unseen_points(table, where="table"):
 
 
 def worst(points):
+    # the worst point is the one nearest its own bound, which for constraints is the largest error
     if not points:
         raise UnseenError("no point to judge")
-    return max(points, key=lambda point: abs(point.error))
+    return max(points, key=lambda point: abs(point.error) / point.bound)
 
 
-def within(point, bound=BOUND):
-    return abs(point.error) <= bound
+def within(point):
+    return abs(point.error) <= point.bound
 
 
-def summary(points, problems, label, what, bound=BOUND, full=False):
+def summary(points, problems, label, what, full=False):
     errors = f", {len(problems)} errors" if problems else ""
     if not points:
-        return f"{label}: no {what} judged{errors}, bound {bound:g} ps: FAIL", False
+        return f"{label}: no {what} judged{errors}, bound {BOUND:g} ps: FAIL", False
     point = worst(points)
-    passed = within(point, bound) and not problems
+    passed = within(point) and not problems
     text = (f"{label}: worst error {point.error:.3f} ps at {point.label(full)} over {len(points)} {what}{errors}, "
-            f"bound {bound:g} ps: {'PASS' if passed else 'FAIL'}")
+            f"bound {point.bound:.3g} ps: {'PASS' if passed else 'FAIL'}")
     return text, passed
 
 
@@ -150,6 +187,11 @@ def template_variables(library, name, where):
         raise UnseenError(f"{where}: template {name} is defined {len(templates)} times")
     attributes = templates[0].attributes
     return tuple(attributes.get(f"variable_{k}") for k in (1, 2))
+
+
+def view_points(view):
+    points = DELAY_POINTS if view.timing_type == COMBINATIONAL else POINTS
+    return unseen_points(view.table, view.where, points)
 
 
 def interpolated(view, point):
@@ -189,11 +231,19 @@ def constraint_views(path, cell_name, corner):
     for pin in cell.find("pin"):
         for timing in pin.find("timing"):
             for group in timing.groups:
-                if group.kind not in CONSTRAINTS:
-                    continue
                 timing_type = str(timing.attributes.get("timing_type", ""))
+                delay = timing_type == COMBINATIONAL and group.kind in DELAY_GROUPS
+                if group.kind not in CONSTRAINTS and not delay:
+                    continue
                 where = f"{path} line {group.line}: {group.kind} of pin {', '.join(pin.names)} {timing_type}"
-                if len(pin.names) == 1 and timing_type == PULSE:
+                if delay:
+                    if len(pin.names) != 1 or not isinstance(group.table, Table):
+                        raise UnseenError(f"{where} is not a two-axis table of one pin")
+                    if not group.names or template_variables(library, group.names[0], where) != DELAY_VARIABLES:
+                        raise UnseenError(f"{where} does not use a template of {' by '.join(DELAY_VARIABLES)}")
+                    view = ConstraintView(cell_name, corner, pin.names[0], str(timing.attributes.get("related_pin", "")),
+                                          timing_type, group.kind, group.table)
+                elif len(pin.names) == 1 and timing_type == PULSE:
                     view = pulse_view(library, pin, timing, group, cell_name, corner, where)
                 else:
                     if len(pin.names) != 1 or not TIMING_TYPE.match(timing_type):
@@ -215,10 +265,12 @@ def matched_tables(cell, corner, liberty):
     pairs, problems = [], []
     expectations = [(table, (table.related, table.timing_type(cell), table.group)) for table in constraint_tables(cell)]
     expectations += [(table, (table.pin, PULSE, table.group)) for table in pulse_tables(cell)]
+    expectations += [(table, (table.related, COMBINATIONAL, table.group)) for table in delay_tables(cell)]
     for table, expected in expectations:
         view = views.pop(table.name, None)
         if view is None:
-            problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {table.pin}, {expected[1]} to {expected[0]})")
+            problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {getattr(table, 'pin', getattr(table, 'output', ''))}, "
+                            f"{expected[1]} to {expected[0]})")
         elif (view.related, view.timing_type, view.constraint) != expected:
             problems.append(f"{liberty}: table {table.name} is {view.constraint} {view.timing_type} to {view.related}, "
                             f"the cell describes {expected[2]} {expected[1]} to {expected[0]}")
@@ -243,6 +295,20 @@ def direct_point(table, constrained, related, p):
     return result, state.runner.runs - before
 
 
+def direct_delay(slew, load):
+    state = jobs.worker()
+    before = state.runner.runs
+    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{state.cell.data} to output",
+               "slew": f"{slew:g} ps", "load": f"{load:g} fF", "point": "unseen"}
+    values = latch.measure_data_delay(state.runner, state.setting, slew, load, context)
+    return values, state.runner.runs - before
+
+
+def judged_delay(view, slew, load, values, runs):
+    return Point(view.cell, view.corner, view.name, view.timing_type, view.constraint, DELAY, slew, load,
+                 values[view.constraint], interpolated(view, (slew, load)), runs)
+
+
 def judged_point(view, constrained, related, result, runs, criterion):
     value = result.pushout if criterion == "pushout" else result.capture
     if value is None or not math.isfinite(value):
@@ -260,7 +326,7 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
     plan, problems = [], []
     for table, view in pairs:
         try:
-            plan.extend((table, view, point) for point in unseen_points(view.table, view.where))
+            plan.extend((table, view, point) for point in view_points(view))
         except UnseenError as error:
             problems.append(str(error))
     if not plan:
@@ -272,13 +338,22 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
         sizes[view.name] = sizes.get(view.name, 0) + 1
     with jobs.pool(Path(build) / "runs" / cell.name / corner / "unseen", corner, short, workers) as pool, \
             Progress(f"{cell.name} {corner} unseen points", sizes, stream=stream) as progress:
-        submitted = [(view, point, pool.submit(direct_point, table, *point, p)) for table, view, point in plan]
+        # one direct delay run gives both edges, so the rise and fall tables share it
+        delays = {point: pool.submit(direct_delay, *point) for table, view, point in plan if isinstance(table, DelayTable)}
+        submitted = [(view, point, delays[point] if isinstance(table, DelayTable) else pool.submit(direct_point, table, *point, p))
+                     for table, view, point in plan]
+        shared = set()
         for view, (constrained, related), job in submitted:
             # any failure of one search is kept as an error of the check, and the other searches still report
             runs = 0
             try:
                 result, runs = job.result()
-                points.append(judged_point(view, constrained, related, result, runs, criterion))
+                if view.timing_type == COMBINATIONAL:
+                    runs = 0 if (constrained, related) in shared else runs
+                    shared.add((constrained, related))
+                    points.append(judged_delay(view, constrained, related, result, runs))
+                else:
+                    points.append(judged_point(view, constrained, related, result, runs, criterion))
             except Exception as error:
                 problems.append(f"{view.where} ({constrained:g}, {related:g}) ps: {type(error).__name__}: {error}")
             progress.advance(view.name, 1, runs)
@@ -303,16 +378,17 @@ def parse_row(row, where):
     for column in COLUMNS[:6]:
         if not row[column].strip():
             raise UnseenError(f"{where}: {column} is empty")
-    if row["criterion"] not in CRITERIA:
-        raise UnseenError(f"{where}: criterion {row['criterion']!r} is not one of {', '.join(CRITERIA)}")
-    if row["constraint"] not in CONSTRAINTS:
-        raise UnseenError(f"{where}: constraint {row['constraint']!r} is not one of {', '.join(CONSTRAINTS)}")
+    if row["criterion"] not in CRITERIA + (DELAY,):
+        raise UnseenError(f"{where}: criterion {row['criterion']!r} is not one of {', '.join(CRITERIA + (DELAY,))}")
+    groups = DELAY_GROUPS if row["criterion"] == DELAY else tuple(CONSTRAINTS)
+    if row["constraint"] not in groups:
+        raise UnseenError(f"{where}: constraint {row['constraint']!r} is not one of {', '.join(groups)}")
     values = {column: number(row[column], column, where) for column in COLUMNS[6:11]}
     if not re.fullmatch(r"[0-9]+", row["runs"]):
         raise UnseenError(f"{where}: runs is {row['runs']!r}, not a count")
 
     point = Point(row["cell"], row["corner"], row["table"], row["timing_type"], row["constraint"], row["criterion"],
-                  values["constrained_ps"], values["related_ps"], values["direct_ps"], values["interpolated_ps"],
+                  values["index_1"], values["index_2"], values["direct_ps"], values["interpolated_ps"],
                   int(row["runs"]))
     if abs(point.error - values["error_ps"]) > STORED_SLACK:
         raise UnseenError(f"{where}: error_ps {values['error_ps']:g} is not direct_ps minus interpolated_ps")
@@ -360,7 +436,7 @@ def check_report(report, folder, criterion="pushout"):
             key = (view.cell, view.corner, name)
             views[key] = view
             try:
-                expected[key] = unseen_points(view.table, view.where)
+                expected[key] = view_points(view)
             except UnseenError as error:
                 problems.append(str(error))
 
@@ -375,7 +451,7 @@ def check_report(report, folder, criterion="pushout"):
         if (row.timing_type, row.constraint) != (view.timing_type, view.constraint):
             problems.append(f"row {row.label(True)} names {row.constraint} {row.timing_type}, "
                             f"the committed table is {view.constraint} {view.timing_type}")
-        if row.criterion != criterion:
+        if row.criterion != (DELAY if view.timing_type == COMBINATIONAL else criterion):
             problems.append(f"row {row.label(True)} was searched under {row.criterion}, the library carries {criterion}")
         if point not in expected.get(key, []):
             problems.append(f"stale row {row.label(True)}: not one of the table's unseen points")
@@ -430,6 +506,6 @@ def main(options, log=print):
             log(f"error: {error}")
             problems.append(str(error))
 
-    text, passed = summary(points, problems, label, what, BOUND, full)
+    text, passed = summary(points, problems, label, what, full)
     log(text)
     return 0 if passed else 1

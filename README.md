@@ -33,7 +33,7 @@ The requested cells were checked against the kit netlist. The kit has no cell na
 |---|---|---|
 | DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt, ff and ss |
 | DFFLQx4 | DFFLQx4_ASAP7_75t_R | characterised at tt, ff and ss |
-| DHLx1 | DHLx1_ASAP7_75t_R | not built yet |
+| DHLx1 | DHLx1_ASAP7_75t_R | characterised at tt, ff and ss |
 | ICGx2 | ICGx2_ASAP7_75t_R | not built yet |
 | SDFHx2 | SDFHx2_ASAP7_75t_R | not built yet |
 | ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | not built yet |
