@@ -243,7 +243,7 @@ The reviewer worked these cases without finding a fault. The state, delay, setup
 Review of the latch
 -------------------
 
-DHLx1 is the first cell that is not a flop. Its description names an enable in place of a capturing edge, its setup and hold are timed against the edge that closes it, one of its delay arcs starts at D, and its hold times no output edge. One reviewer, given the requirements and the plan of the change, worked cases through it with about 420 short ngspice runs of the kit latch, most of them at ss.
+DHLx1 is the first cell that is not a flop. Its description names an enable in place of a capturing edge, its setup and hold are timed against the edge that closes it, one of its delay arcs starts at D, and its hold times no output edge. One reviewer, given the requirements and a description of the change, worked cases through it with about 420 short ngspice runs of the kit latch, most of them at ss.
 
 .. list-table::
    :header-rows: 1
@@ -255,17 +255,17 @@ DHLx1 is the first cell that is not a flop. Its description names an enable in p
      - Fix
      - Covered by
    * - 1
-     - The plan checked the open phase only on the first reference that had settled. At ss with 5 ps on both pins the D-to-Q delay is 33.26 ps at the far offsets of 110 and 220 ps, so a reference settled on the first doubling would have been refused at 110 ps, although Q had settled 44.6 ps after D. At 320/320 ps the ss delay is 84.1 ps, not the 50 ps of the planned test, and the check passes with 3.7 ps to spare.
+     - The description checked the open phase only on the first reference that had settled. At ss with 5 ps on both pins the D-to-Q delay is 33.26 ps at the far offsets of 110 and 220 ps, so a reference settled on the first doubling would have been refused at 110 ps, although Q had settled 44.6 ps after D. At 320/320 ps the ss delay is 84.1 ps, not the 50 ps of the planned test, and the check passes with 3.7 ps to spare.
      - medium
      - The far offset doubles until the delay has settled and the reference lies inside the open phase, within the same four doublings. Every searched reference is the last doubled one, so the ss 5/5 reference is taken at 220 ps.
      - ``tests/test_latch.py`` (the open-phase limit just either side for four slew pairs, doubling that continues past a settled delay, a reference that never reaches the open phase, and the 320/320 ps reference at tt in ngspice).
    * - 2
      - A rule that the output must be at the function's rail before every edge would refuse a transparent latch. At ss, 5/5 ps, the setup of D falling at a 40 ps offset has Q at 0.413 V when CLK starts to fall, while the function gives 0 V, and the capture boundary lies near 19 ps.
      - high
-     - None in the code. The rail check of a latch probe is made once, 1 ps before the first edge of the probe, and never at the closing edge. The plan now says so. The ss setup of D falling at 5/5 ps reads 19.707 ps under capture.
+     - None in the code. The rail check of a latch probe is made once, 1 ps before the first edge of the probe, and never at the closing edge. The manual now says so. The ss setup of D falling at 5/5 ps reads 19.707 ps under capture.
      - ``tests/test_latch.py`` (the hold deck's measures start before its first edge), and the probes at the grid's corners before the runs.
    * - 3
-     - D's capacitance was to be measured with the latch closed. At ss that gives 0.408 and 0.395 fF against 0.515 and 0.500 fF with the latch open, where the pass gate adds the inner node. The kit's value of 0.520 fF is the open one.
+     - D's capacitance was to be measured with the latch closed, as the flops' D is measured with the clock idle. At ss that gives 0.408 and 0.395 fF against 0.515 and 0.500 fF with the latch open, where the pass gate adds the inner node. The kit's value of 0.520 fF is the open one.
      - medium
      - D of a latch is measured in both phases and the larger value of each edge is written. CLK's capacitance does not depend on the phase.
      - ``tests/test_latch.py`` (the larger value in both orders, and an open latch that loads D more than 1.1 times a closed one at tt in ngspice).

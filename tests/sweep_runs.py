@@ -1,8 +1,19 @@
 import math
 import re
 import subprocess
+from pathlib import Path
 
+from intime7 import kit
+
+ROOT = Path(__file__).parents[1]
 TIMEOUT = 300
+# every sweep runs at tt on the first load index and judges as the tables do
+VDD = 0.70
+TEMPERATURE = 25
+LOAD = 0.72
+BAND = 0.1
+P = 0.10
+TOLERANCE = 0.5
 FATAL = re.compile(r"^\s*(fatal|error(?!: measure))|timestep too small|simulation\(s\) aborted|no such command|"
                    r"unable to open|could not find|undefined parameter|too (few|many) parameters|not a valid", re.I | re.M)
 
@@ -48,3 +59,8 @@ def simulate_deck(folder, deck, names):
     if done.returncode != 0 or problems:
         raise RunError(f"{where}: ngspice exit code {done.returncode}, {len(problems)} error lines\n{done.stderr[-2000:]}")
     return read_measures(done.stdout, done.stderr, where, names), where
+
+
+def prepare(folder, cell):
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
+    (folder / "cell.sp").write_text(kit.rewrite(cell))

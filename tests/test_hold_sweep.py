@@ -8,23 +8,16 @@ import pytest
 
 from intime7 import kit
 from intime7.validate.hold_sweep import HoldSweepError, capture_limit, compare, lowest_pass, table_value
-from sweep_runs import RunError, simulate_deck
+from sweep_runs import BAND, LOAD, P, ROOT, RunError, TEMPERATURE, TOLERANCE, VDD, prepare, simulate_deck
 
-ROOT = Path(__file__).parents[1]
 DECK = ROOT / "tests" / "cases" / "hold_sweep.sp"
 LIBERTY = ROOT / "liberty" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib"
 CELL = "DFFHQNx1_ASAP7_75t_R"
 HOLD = ("D", "CLK", "hold_rising", "")
 
-VDD = 0.70
-TEMPERATURE = 25
 SLEW = 5.0
 RAMP = SLEW / 0.8
-LOAD = 0.72
 STEP = 1.0
-BAND = 0.1
-P = 0.10
-TOLERANCE = 0.5
 
 CONDITION_RISE = 20.0
 CONDITION_FALL = 60.0
@@ -223,8 +216,7 @@ def simulate(folder, name, offset, reference, side=SETUP_SIDE, held=None):
 ])
 def test_committed_hold_matches_deck_sweep(tmp_path, side):
     committed = table_value(LIBERTY, CELL, HOLD, "rise_constraint", SLEW, SLEW)
-    (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
-    (tmp_path / "cell.sp").write_text(kit.rewrite(CELL))
+    prepare(tmp_path, CELL)
     started = time.monotonic()
 
     # the conditioning run stores 1 with D at 0 and gives the loop nodes that the operating-point case holds

@@ -8,23 +8,16 @@ import pytest
 
 from intime7 import kit
 from intime7.validate.hold_sweep import capture_limit, compare, table_value
-from sweep_runs import RunError, simulate_deck
+from sweep_runs import BAND, LOAD, P, ROOT, RunError, TEMPERATURE, TOLERANCE, VDD, prepare, simulate_deck
 
-ROOT = Path(__file__).parents[1]
 DECK = ROOT / "tests" / "cases" / "latch_setup_sweep.sp"
 LIBERTY = ROOT / "liberty" / "tt" / "DHLx1_ASAP7_75t_R.lib"
 CELL = "DHLx1_ASAP7_75t_R"
 SETUP = ("D", "CLK", "setup_falling", "")
 
-VDD = 0.70
-TEMPERATURE = 25
 SLEW = 20.0
 RAMP = SLEW / 0.8
-LOAD = 0.72
 STEP = 0.5
-BAND = 0.1
-P = 0.10
-TOLERANCE = 0.5
 
 # the run starts from the operating point with the latch open and D low; a start from uic left a floating node
 # unsettled and read the reference 0.5 ps fast
@@ -78,8 +71,7 @@ def test_ramp_crosses_half_at_its_middle():
 
 def test_committed_setup_matches_deck_sweep(tmp_path):
     committed = table_value(LIBERTY, CELL, SETUP, "rise_constraint", SLEW, SLEW)
-    (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
-    (tmp_path / "cell.sp").write_text(kit.rewrite(CELL))
+    prepare(tmp_path, CELL)
     started = time.monotonic()
 
     # the reference is D's edge far ahead of the closing edge, with the latch open throughout

@@ -10,22 +10,15 @@ from intime7 import kit
 from intime7.tables import Vector
 from intime7.validate.hold_sweep import capture_limit, compare
 from intime7.views.liberty import find_cell, read_library
-from sweep_runs import RunError, read_measures, simulate_deck
+from sweep_runs import BAND, LOAD, P, ROOT, RunError, TEMPERATURE, TOLERANCE, VDD, prepare, read_measures, simulate_deck
 
-ROOT = Path(__file__).parents[1]
 DECK = ROOT / "tests" / "cases" / "pulse_sweep.sp"
 LIBERTY = ROOT / "liberty" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib"
 CELL = "DFFHQNx1_ASAP7_75t_R"
 
-VDD = 0.70
-TEMPERATURE = 25
 SLEW = 5.0
 RAMP = SLEW / 0.8
-LOAD = 0.72
 STEP = 0.5
-BAND = 0.1
-P = 0.10
-TOLERANCE = 0.5
 DATA = 1
 
 FIRST = 20.0
@@ -283,8 +276,7 @@ def test_library_without_pulse_groups_fails(tmp_path):
 @pytest.mark.parametrize("high", [pytest.param(True, id="high pulse"), pytest.param(False, id="low pulse")])
 def test_committed_pulse_width_matches_deck_sweep(tmp_path, high):
     committed = table_value(LIBERTY, high)
-    (tmp_path / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
-    (tmp_path / "cell.sp").write_text(kit.rewrite(CELL))
+    prepare(tmp_path, CELL)
     started = time.monotonic()
 
     # the reference is one capturing edge from the idle operating point, and a low pulse starts from its own

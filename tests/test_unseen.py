@@ -558,3 +558,20 @@ def test_constraint_row_with_a_delay_group_fails(tmp_path):
 def _write(path, text):
     path.write_text(text)
     return path
+
+
+def test_committed_latch_has_every_table_matched():
+    path = Path(__file__).parents[1] / "liberty" / "tt" / f"{DHL}.lib"
+    pairs = unseen.matched_tables(cells.load("DHLx1"), "tt", path)
+    assert sorted(view.name for _, view in pairs) == sorted([
+        "D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall", "CLK_pulse_high_D1", "CLK_pulse_high_D0",
+        "D_to_Q_cell_rise", "D_to_Q_cell_fall"])
+    assert [unseen.view_points(view) for _, view in pairs if view.timing_type == "combinational"] == [list(unseen.DELAY_POINTS)] * 2
+
+
+def test_latch_library_without_its_data_arc_fails(tmp_path):
+    text = (Path(__file__).parents[1] / "liberty" / "tt" / f"{DHL}.lib").read_text()
+    path = tmp_path / f"{DHL}.lib"
+    path.write_text(text.replace("timing_type : combinational;", "timing_type : rising_edge;"))
+    with pytest.raises(UnseenError, match="no table D_to_Q_cell_rise"):
+        unseen.matched_tables(cells.load("DHLx1"), "tt", path)

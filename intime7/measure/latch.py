@@ -6,45 +6,43 @@ from .flop import (FAST, LEAD, RAIL_BAND, SETTLED_BAND, WINDOW_RETRIES, capture_
 PHASE_EVENTS = (("data", 1), ("clock", 1), ("data", 0), ("data", 1), ("clock", 0), ("data", 0))
 
 
-def expected_phases(setting, stored):
-    # a latch passes D while CLK is at its active level and holds otherwise
-    active = 1 - setting.idle()
-    clock, data, state = setting.idle(), stored, stored
-    levels = []
+def phase_steps(setting, stored):
+    # each event as the level that it sets, with D mirrored when 1 is stored
     for pin, value in PHASE_EVENTS:
         if pin == "clock":
-            clock = active if value else setting.idle()
+            yield pin, (1 - setting.idle()) if value else setting.idle()
         else:
-            data = value if stored == 0 else 1 - value
-        if clock == active:
-            state = data
-        levels.append(state)
-    return levels
+            yield pin, value if stored == 0 else 1 - value
+
+
+def expected_phases(setting, stored):
+    # a latch passes D while CLK is at its active level and holds otherwise
+    levels = {"clock": setting.idle(), "data": stored}
+    state, expected = stored, []
+    for pin, level in phase_steps(setting, stored):
+        levels[pin] = level
+        if levels["clock"] != setting.idle():
+            state = levels["data"]
+        expected.append(state)
+    return expected
 
 
 def phase_deck(setting, stored, phase, context, held):
     cell = setting.cell
     output = next(iter(cell.outputs))
-    idle = setting.idle()
-    clock, data = Signal(idle), Signal(stored)
-    levels = {"clock": idle, "data": stored}
+    signals = {"clock": Signal(setting.idle()), "data": Signal(stored)}
+    levels = {"clock": setting.idle(), "data": stored}
     measures = [level_measure("before", output, LEAD - 1)]
     time = LEAD
-    for number, (pin, value) in enumerate(PHASE_EVENTS):
-        if pin == "clock":
-            target = (1 - idle) if value else idle
-            signal = clock
-        else:
-            target = value if stored == 0 else 1 - value
-            signal = data
-        if target != levels[pin]:
-            signal.edges.append(Edge(time + FAST / RAMP_SPAN / 2, bool(target), FAST))
-            levels[pin] = target
+    for number, (pin, level) in enumerate(phase_steps(setting, stored)):
+        if level != levels[pin]:
+            signals[pin].edges.append(Edge(time + FAST / RAMP_SPAN / 2, bool(level), FAST))
+            levels[pin] = level
         time += phase
         measures.append(level_measure(f"phase{number}", output, time - 1))
     deck = Deck(title=f"{cell.name} phases from {stored} stored", cell=cell.name, ports=cell.ports,
-                signals={cell.clock: clock, cell.data: data}, loads={output: 0.0}, stop=time, measures=measures,
-                context=context, state=held)
+                signals={cell.clock: signals["clock"], cell.data: signals["data"]}, loads={output: 0.0}, stop=time,
+                measures=measures, context=context, state=held)
     return deck
 
 

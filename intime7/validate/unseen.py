@@ -74,13 +74,13 @@ class ConstraintView:
 
 @dataclass
 class DelayTable:
-    output: str
+    pin: str
     related: str
     group: str
 
     @property
     def name(self):
-        return f"{self.related}_to_{self.output}_{self.group}"
+        return f"{self.related}_to_{self.pin}_{self.group}"
 
 
 def delay_tables(cell):
@@ -269,8 +269,7 @@ def matched_tables(cell, corner, liberty):
     for table, expected in expectations:
         view = views.pop(table.name, None)
         if view is None:
-            problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {getattr(table, 'pin', getattr(table, 'output', ''))}, "
-                            f"{expected[1]} to {expected[0]})")
+            problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {table.pin}, {expected[1]} to {expected[0]})")
         elif (view.related, view.timing_type, view.constraint) != expected:
             problems.append(f"{liberty}: table {table.name} is {view.constraint} {view.timing_type} to {view.related}, "
                             f"the cell describes {expected[2]} {expected[1]} to {expected[0]}")
