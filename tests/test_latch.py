@@ -248,3 +248,33 @@ def test_open_latch_loads_data_more_than_a_closed_one(worker_tt):
     opened = flop.measure_capacitance(state.runner, state.setting, "D", 20.0, {"case": "open"}, True)
     assert all(opened[way] > 1.1 * closed[way] for way in ("rise", "fall")), (closed, opened)
     assert all(math.isfinite(value) and 0.2 < value < 1.0 for value in list(closed.values()) + list(opened.values()))
+
+
+class PhaseRunner:
+    folder = "fake"
+
+    def __init__(self, vdd, shift):
+        self.vdd, self.shift = vdd, shift
+
+    def state(self, key, deck):
+        return {}, {"v(q)": key[0] * self.vdd}
+
+    def run(self, deck, label, optional=()):
+        stored = int(label[-1])
+        levels = latch.expected_phases(setting_for(), stored)
+        values = {"before": stored * self.vdd}
+        for number, level in enumerate(levels):
+            values[f"phase{number}"] = level * self.vdd + (self.shift if number == 3 else 0.0)
+        return values
+
+
+@pytest.mark.parametrize("shift, passes", [(-0.07 + 1e-4, True), (-0.07 - 1e-4, False)])
+def test_phase_band_just_either_side(shift, passes):
+    # the shift moves Q after the fourth phase, where the run from 0 stored has Q high
+    setting = setting_for()
+    runner = PhaseRunner(setting.vdd, shift)
+    if passes:
+        latch.check_phases(runner, setting, {})
+    else:
+        with pytest.raises(SimulationError, match="after phase 4 \\(D step\\) Q is at 0.630 V, expected 0.70 V"):
+            latch.check_phases(runner, setting, {})
