@@ -46,10 +46,6 @@ class Cell:
         # a flop is timed against the edge that captures, a latch against the edge that closes it
         return self.clock_edge if self.kind == "flop" else OTHER_EDGE[self.clock_edge]
 
-    @property
-    def clock_delays(self):
-        return [arc for arc in self.delays if arc["related"] == self.clock]
-
 
 def load(short, folder=CELLS):
     path = Path(folder) / f"{short}.toml"

@@ -94,10 +94,13 @@ def check_level(values, name, expected, setting, context, folder):
 
 
 def capture_measures(setting, output, edge, expected, pre, observe, stop):
-    return [level_measure("before", output, pre), level_measure("observed", output, observe),
-            f".meas tran highest max v({output}) from={observe:.4f}p to={stop:.4f}p",
-            f".meas tran lowest min v({output}) from={observe:.4f}p to={stop:.4f}p",
-            output_measures(setting, edge, output, expected == 1, pre, "")[0]]
+    # an edge of None times no output edge, as in a no-change probe
+    measures = [level_measure("before", output, pre), level_measure("observed", output, observe),
+                f".meas tran highest max v({output}) from={observe:.4f}p to={stop:.4f}p",
+                f".meas tran lowest min v({output}) from={observe:.4f}p to={stop:.4f}p"]
+    if edge is not None:
+        measures.append(output_measures(setting, edge, output, expected == 1, pre, "")[0])
+    return measures
 
 
 def judged_probe(runner, setting, deck, label, expected, before, context):
@@ -127,16 +130,26 @@ def edge_deck(setting, slew, load, captured, context, held, scale=1):
     return deck, level
 
 
-def edge_run(runner, setting, slew, load, captured, context, scale):
-    held = settled_state(runner, setting, 1 - captured, captured, context)
-    deck, level = edge_deck(setting, slew, load, captured, context, held, scale)
+def judged_edge(runner, setting, deck, level, label, context):
     # the edge may fall outside a short window, so only its measures may be missing
     names = [measure.split()[2] for measure in deck.measures]
-    values = runner.run(deck, f"delay_{captured}", optional=[name for name in names if name != "before"])
+    values = runner.run(deck, label, optional=[name for name in names if name != "before"])
     check_level(values, "before", 1 - level, setting, context, runner.folder)
     if not (settled(values, "before", 1 - level, setting, SETTLED_BAND) and all(name in values for name in names)):
         return None, values
     return {"delay": values["delay"] * 1e12, "transition": values["slew"] * 1e12, "level": level}, values
+
+
+def edge_tables(edges):
+    rise, fall = edges[1], edges[0]
+    return {"cell_rise": rise["delay"], "rise_transition": rise["transition"],
+            "cell_fall": fall["delay"], "fall_transition": fall["transition"]}
+
+
+def edge_run(runner, setting, slew, load, captured, context, scale):
+    held = settled_state(runner, setting, 1 - captured, captured, context)
+    deck, level = edge_deck(setting, slew, load, captured, context, held, scale)
+    return judged_edge(runner, setting, deck, level, f"delay_{captured}", context)
 
 
 def delay_run(runner, setting, slew, load, context, scale):
@@ -146,9 +159,7 @@ def delay_run(runner, setting, slew, load, context, scale):
         if result is None:
             return None, values
         edges[result["level"]] = result
-    rise, fall = edges[1], edges[0]
-    return {"cell_rise": rise["delay"], "rise_transition": rise["transition"],
-            "cell_fall": fall["delay"], "fall_transition": fall["transition"]}, values
+    return edge_tables(edges), values
 
 
 def measure_delay(runner, setting, slew, load, context):

@@ -1,6 +1,6 @@
 from ..simulation import RAMP_SPAN, Deck, Edge, Signal, SimulationError
-from .flop import (FAST, LEAD, RAIL_BAND, SETTLED_BAND, WINDOW_RETRIES, capture_measures, check_level, judged_probe,
-                   level_measure, output_measures, settled, settled_state)
+from .flop import (FAST, LEAD, RAIL_BAND, WINDOW_RETRIES, capture_measures, check_level, edge_tables, judged_edge,
+                   judged_probe, level_measure, output_measures, settled, settled_state)
 
 # the phase check steps D and CLK through both phases, one event each phase
 PHASE_EVENTS = (("data", 1), ("clock", 1), ("data", 0), ("data", 1), ("clock", 0), ("data", 0))
@@ -87,11 +87,9 @@ def data_edge_run(runner, setting, slew, load, captured, context):
     held = settled_state(runner, setting, 1 - captured, 1 - captured, context, active=True)
     for attempt in range(WINDOW_RETRIES + 1):
         deck, level = data_edge_deck(setting, slew, load, captured, context, held, 2 ** attempt)
-        names = [measure.split()[2] for measure in deck.measures]
-        values = runner.run(deck, f"data_delay_{captured}", optional=[name for name in names if name != "before"])
-        check_level(values, "before", 1 - level, setting, context, runner.folder)
-        if settled(values, "before", 1 - level, setting, SETTLED_BAND) and all(name in values for name in names):
-            return {"delay": values["delay"] * 1e12, "transition": values["slew"] * 1e12, "level": level}
+        result, values = judged_edge(runner, setting, deck, level, f"data_delay_{captured}", context)
+        if result is not None:
+            return result
     found = ", ".join(f"{name} {value:.4g}" for name, value in values.items())
     raise SimulationError(f"{setting.cell.data} to output edge missing or not settled with windows of {2 ** attempt} times "
                           f"the estimate ({found}): " + ", ".join(f"{key} {item}" for key, item in context.items())
@@ -103,9 +101,7 @@ def measure_data_delay(runner, setting, slew, load, context):
     for captured in (1, 0):
         result = data_edge_run(runner, setting, slew, load, captured, context)
         edges[result["level"]] = result
-    rise, fall = edges[1], edges[0]
-    return {"cell_rise": rise["delay"], "rise_transition": rise["transition"],
-            "cell_fall": fall["delay"], "fall_transition": fall["transition"]}
+    return edge_tables(edges)
 
 
 def constraint_deck(setting, case, offset, reference_delay, context, held):
@@ -136,7 +132,7 @@ def constraint_deck(setting, case, offset, reference_delay, context, held):
     else:
         # no change: the whole run from before the first edge lies within the band
         before = expected
-        measures = capture_measures(setting, output, closing, expected, pre, pre, stop)[:4]
+        measures = capture_measures(setting, output, None, expected, pre, pre, stop)
     deck = Deck(title=f"{cell.name} {case.kind} probe against the closing edge", cell=cell.name, ports=cell.ports,
                 signals={cell.clock: clock, cell.data: data}, loads={output: case.load}, stop=stop, measures=measures,
                 context=context, state=held)

@@ -236,22 +236,16 @@ def constraint_views(path, cell_name, corner):
                 if group.kind not in CONSTRAINTS and not delay:
                     continue
                 where = f"{path} line {group.line}: {group.kind} of pin {', '.join(pin.names)} {timing_type}"
-                if delay:
-                    if len(pin.names) != 1 or not isinstance(group.table, Table):
-                        raise UnseenError(f"{where} is not a two-axis table of one pin")
-                    if not group.names or template_variables(library, group.names[0], where) != DELAY_VARIABLES:
-                        raise UnseenError(f"{where} does not use a template of {' by '.join(DELAY_VARIABLES)}")
-                    view = ConstraintView(cell_name, corner, pin.names[0], str(timing.attributes.get("related_pin", "")),
-                                          timing_type, group.kind, group.table)
-                elif len(pin.names) == 1 and timing_type == PULSE:
+                if len(pin.names) == 1 and timing_type == PULSE:
                     view = pulse_view(library, pin, timing, group, cell_name, corner, where)
                 else:
-                    if len(pin.names) != 1 or not TIMING_TYPE.match(timing_type):
+                    if len(pin.names) != 1 or not (delay or TIMING_TYPE.match(timing_type)):
                         raise UnseenError(f"{where} is not a constraint of one pin at a clock edge")
                     if not isinstance(group.table, Table):
                         raise UnseenError(f"{where} is not a two-axis table")
-                    if not group.names or template_variables(library, group.names[0], where) != VARIABLES:
-                        raise UnseenError(f"{where} does not use a template of {' by '.join(VARIABLES)}")
+                    variables = DELAY_VARIABLES if delay else VARIABLES
+                    if not group.names or template_variables(library, group.names[0], where) != variables:
+                        raise UnseenError(f"{where} does not use a template of {' by '.join(variables)}")
                     view = ConstraintView(cell_name, corner, pin.names[0], str(timing.attributes.get("related_pin", "")),
                                           timing_type, group.kind, group.table)
                 if view.name in views:
