@@ -169,10 +169,14 @@ def measure_delay(runner, setting, slew, load, context):
         result, values = delay_run(runner, setting, slew, load, context, scale)
         if result is not None:
             return result
+    raise window_error(values, scale, context, runner.folder)
+
+
+def window_error(values, scale, context, folder):
     found = ", ".join(f"{name} {value:.4g}" for name, value in values.items())
-    raise SimulationError(f"output not within {SETTLED_BAND:.0%} of its rail before an edge, or an edge missing, with windows of "
-                          f"{scale} times the estimate ({found}): " + ", ".join(f"{key} {value}" for key, value in context.items())
-                          + f", run folder {runner.folder}")
+    return SimulationError(f"output not within {SETTLED_BAND:.0%} of its rail before an edge, or an edge missing, with windows of "
+                           f"{scale} times the estimate ({found}): " + ", ".join(f"{key} {value}" for key, value in context.items())
+                           + f", run folder {folder}")
 
 
 @dataclass

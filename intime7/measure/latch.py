@@ -1,6 +1,6 @@
 from ..simulation import RAMP_SPAN, Deck, Edge, Signal, SimulationError
 from .flop import (FAST, LEAD, RAIL_BAND, WINDOW_RETRIES, capture_measures, check_level, edge_tables, judged_edge,
-                   judged_probe, level_measure, output_measures, settled, settled_state)
+                   judged_probe, level_measure, output_measures, settled, settled_state, window_error)
 
 # the phase check steps D and CLK through both phases, one event each phase
 PHASE_EVENTS = (("data", 1), ("clock", 1), ("data", 0), ("data", 1), ("clock", 0), ("data", 0))
@@ -90,10 +90,7 @@ def data_edge_run(runner, setting, slew, load, captured, context):
         result, values = judged_edge(runner, setting, deck, level, f"data_delay_{captured}", context)
         if result is not None:
             return result
-    found = ", ".join(f"{name} {value:.4g}" for name, value in values.items())
-    raise SimulationError(f"{setting.cell.data} to output edge missing or not settled with windows of {2 ** attempt} times "
-                          f"the estimate ({found}): " + ", ".join(f"{key} {item}" for key, item in context.items())
-                          + f", run folder {runner.folder}")
+    raise window_error(values, 2 ** attempt, context, runner.folder)
 
 
 def measure_data_delay(runner, setting, slew, load, context):
