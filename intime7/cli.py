@@ -47,6 +47,7 @@ def command_line(arguments):
 def characterise(options, arguments):
     preflight([options.corner], area=True)
     from . import library
+    from .measure import history
     from .measure.characterise import characterise as run
 
     started = time.time()
@@ -57,9 +58,10 @@ def characterise(options, arguments):
     total = sum(result.runs.values())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    states_cpu, states = history.state_cost(Path(options.build) / "results" / result.cell.name / options.corner / "states")
     print(f"{result.cell.name} {options.corner}: wrote {path} and {len(plots)} plots; "
           f"{total} ngspice runs ({', '.join(f'{k} {v}' for k, v in result.runs.items())}) in {time.time() - started:.0f} s, "
-          f"{cpu:.0f} CPU s in the workers")
+          f"{cpu:.0f} CPU s in the workers, of which {states_cpu:.0f} s in the {states} history runs of the active start")
 
 
 def build_library(options, arguments):
@@ -111,6 +113,14 @@ def unseen(options, arguments):
     if not options.report:
         preflight([options.corner] if options.corner else [])
     return check(options)
+
+
+def history_study(options, arguments):
+    from .validate import histories
+
+    if not options.report:
+        preflight([options.corner] if options.corner else [])
+    return histories.main(options)
 
 
 def step_study(options, arguments):
@@ -183,6 +193,19 @@ def main(argv=None):
     points.add_argument("--report", help="judge a stored report against --library without simulation")
     points.add_argument("--library", default="liberty")
     points.set_defaults(handler=unseen)
+
+    past = commands.add_parser("history", help="hold the worse of the two starts to the worst value over longer histories")
+    past.add_argument("--cell")
+    past.add_argument("--corner", choices=CORNERS)
+    past.add_argument("--table", action="append", help="a table name (repeatable); every constraint and pulse table by default")
+    past.add_argument("--point", type=float, nargs=2, metavar=("INDEX_1", "INDEX_2"),
+                      help="transitions in ps (default 56 and 113 ps, and 226 ps for pulse tables)")
+    past.add_argument("--criterion", default="pushout", choices=["pushout", "capture"])
+    past.add_argument("--csv")
+    past.add_argument("--workers", type=int)
+    past.add_argument("--build", default="build/history")
+    past.add_argument("--report", help="judge a stored study without simulation")
+    past.set_defaults(handler=history_study)
 
     study = commands.add_parser("step-study", help="hold the maximum time step rule to runs at half the step")
     study.add_argument("--fraction", type=float, help="maximum step as a fraction of the slowest ramp (default from the product rule)")

@@ -15,23 +15,26 @@ class WorkerError(Exception):
 
 
 class Worker:
-    def __init__(self, root, corner, short, step_scale=1.0):
+    def __init__(self, root, corner, short, step_scale=1.0, states=None):
         self.conventions = conventions.corner(corner)
         self.cell = cells.load(short)
         self.load_index = conventions.load_index(self.cell.name, corner)
         self.setting = Setting(self.cell, self.conventions.nom_voltage, self.load_index[-1])
-        self.runner = Runner(Path(root) / f"worker-{os.getpid()}", self.conventions, kit.rewrite(self.cell.name), step_scale)
+        # history states are shared by every worker of a pool, and kept with the results when a folder is given
+        states = Path(states) if states is not None else Path(root) / "states"
+        self.runner = Runner(Path(root) / f"worker-{os.getpid()}", self.conventions, kit.rewrite(self.cell.name), step_scale,
+                             states)
         self.windows = {}
 
 
-def start_worker(root, corner, short, step_scale=1.0):
+def start_worker(root, corner, short, step_scale=1.0, states=None):
     global _worker, _failure
     _worker, _failure = None, None
 
     # an error raised in a pool initializer breaks the pool and each child prints its own traceback, so the
     # error is kept here and raised by the first job instead, which carries it back to the parent
     try:
-        _worker = Worker(root, corner, short, step_scale)
+        _worker = Worker(root, corner, short, step_scale, states)
     except Exception as error:
         _failure = f"worker for {short} at {corner} could not start: {type(error).__name__}: {error}"
 
@@ -48,6 +51,6 @@ def core_count():
     return len(os.sched_getaffinity(0))
 
 
-def pool(root, corner, short, workers=None, step_scale=1.0):
+def pool(root, corner, short, workers=None, step_scale=1.0, states=None):
     return ProcessPoolExecutor(max_workers=workers or core_count(), initializer=start_worker,
-                               initargs=(str(root), corner, short, step_scale))
+                               initargs=(str(root), corner, short, step_scale, None if states is None else str(states)))

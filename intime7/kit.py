@@ -151,6 +151,27 @@ def rewrite(cell, path=None):
     return "\n".join(out) + "\n"
 
 
+def cell_nodes(cell, instance="xcell", path=None):
+    # every node inside the cell as ngspice names it under the instance, nested PM_ nodes included
+    subcircuits = {clean_name(item.name): item for item in cut(cell, path)}
+    found = set()
+
+    def walk(subcircuit, prefix):
+        ports = {port.lower() for port in subcircuit.ports}
+        for line in subcircuit.lines:
+            words = [word for word in line.split() if not word.startswith("$")]
+            kind = words[0][0].lower()
+            if kind == "x":
+                nodes = words[1:-1]
+                walk(subcircuits[clean_name(words[-1])], f"{prefix}.{clean_name(words[0]).lower()}")
+            else:
+                nodes = words[1:5] if kind == "m" else words[1:3]
+            found.update(f"{prefix}.{node.lower()}" for node in nodes if node.lower() not in ports)
+
+    walk(subcircuits[clean_name(cell)], instance)
+    return found
+
+
 def flatten(cell, path=None):
     # write_path_spice reads the last token of each instance line as its subcircuit, so the PM_ calls are inlined
     library = kit_subcircuits(path)

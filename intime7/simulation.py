@@ -1,5 +1,6 @@
 import math
 import re
+import resource
 import shutil
 import struct
 import subprocess
@@ -24,6 +25,8 @@ RAMP_SPAN = 0.8
 RAIL_FRACTION = 0.01
 # a state run keeps only its last picoseconds in the raw file
 STATE_KEEP = 2.0
+# a run whose raw file ends earlier than this before its stop time has stopped early
+STOP_SLACK = 0.01
 
 
 class SimulationError(Exception):
@@ -121,6 +124,9 @@ class Deck:
     # a deck that measures an output transition steps at the floor, because at the first load index the output
     # edge lasts 13 to 20 ps whatever the input ramp, and a 1.56 ps step moved it 0.138 ps on halving at ff
     transition: bool = False
+    # history runs set their own coarse step, and one that starts from given node voltages sets uic as well
+    max_step: float | None = None
+    uic: bool = False
 
 
 def describe(context):
@@ -128,23 +134,31 @@ def describe(context):
 
 
 class Runner:
-    def __init__(self, folder, conventions, netlist_text, step_scale=1.0):
+    def __init__(self, folder, conventions, netlist_text, step_scale=1.0, states=None):
         self.step_scale = step_scale
         self.states = {}
         self.folder = Path(folder)
+        # full-node states of a history are shared by the workers of one cell and corner through this folder
+        self.history_folder = Path(states) if states is not None else self.folder / "states"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.conventions = conventions
         (self.folder / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
         self.netlist = self.folder / "cell.sp"
         self.netlist.write_text(netlist_text)
         self.runs = 0
+        self.cpu = 0.0
 
     def render(self, deck, name, keep=None):
         vdd = self.conventions.nom_voltage
         sources = [f"v{pin} {pin} 0 pwl({signal.pwl(vdd)})" for pin, signal in deck.signals.items()]
         loads = [f"cload_{pin} {pin} 0 {value:.6g}f" for pin, value in deck.loads.items()]
         slews = [edge.slew for signal in deck.signals.values() for edge in signal.edges]
-        step = max_step(max(slews), min(slews))
+        if deck.max_step is not None:
+            step = deck.max_step
+        elif not slews:
+            raise SimulationError(f"a deck with no input edge needs its own time step: {describe(deck.context)}")
+        else:
+            step = max_step(max(slews), min(slews))
         if deck.transition:
             step = min(step, STEP_FLOOR)
         step *= self.step_scale
@@ -157,7 +171,7 @@ class Runner:
             temperature=self.conventions.nom_temperature, options=OPTIONS, vdd=vdd, sources="\n".join(sources),
             instance=f"xcell {' '.join(deck.ports)} {deck.cell}", loads="\n".join(loads), initial="\n".join(initial),
             step=f"{step:.4g}p", stop=f"{deck.stop:.4f}p", start=f"{start:.4f}p", max_step=f"{step:.4g}p",
-            uic="" if deck.state else "uic", measures="\n".join(deck.measures))
+            uic="uic" if deck.uic or not deck.state else "", measures="\n".join(deck.measures))
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         return path
@@ -166,12 +180,16 @@ class Runner:
         path = self.render(deck, name, None if raw is None else STATE_KEEP)
         self.runs += 1
         command = ["ngspice", "-b", path.name] if raw is None else ["ngspice", "-b", "-r", raw, path.name]
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True, timeout=600)
         except FileNotFoundError:
             raise SimulationError("ngspice is not on PATH; intime7 needs it") from None
         except subprocess.TimeoutExpired:
             raise SimulationError(f"ngspice did not finish in 600 s: {describe(deck.context)}, run folder {self.folder}") from None
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         values, failed = parse(done.stdout, done.stderr)
         problems = fatal_lines(done.stdout + "\n" + done.stderr)
         if done.returncode != 0 or problems:
@@ -186,16 +204,54 @@ class Runner:
     def state(self, key, deck):
         if key in self.states:
             return self.states[key]
-        # ngspice takes no .meas in a batch run that writes a raw file, so the state is read from the raw file alone
-        if deck.measures:
-            raise SimulationError(f"a state run reads its raw file and takes no measurement: {describe(deck.context)}")
         name = f"state_{len(self.states)}"
-        self.run(deck, name, raw=f"{name}.raw")
-        where = f"{describe(deck.context)}, run folder {self.folder}"
-        voltages = read_raw(self.folder / f"{name}.raw", where)
+        voltages, where = self.snapshot(deck, name)
         held = rail_nodes(voltages, self.conventions.nom_voltage, where)
         self.states[key] = (held, voltages)
         return held, voltages
+
+    def snapshot(self, deck, name):
+        # ngspice takes no .meas in a batch run that writes a raw file, so a state is read from the raw file alone
+        if deck.measures:
+            raise SimulationError(f"a state run reads its raw file and takes no measurement: {describe(deck.context)}")
+        self.run(deck, name, raw=f"{name}.raw")
+        where = f"{describe(deck.context)}, run folder {self.folder}"
+        voltages = read_raw(self.folder / f"{name}.raw", where)
+        check_stop(voltages, deck.stop, where)
+        return voltages, where
+
+
+def check_stop(voltages, stop, where):
+    # a run cut short leaves a raw file whose last point is not the state that was asked for
+    reached = voltages.get("time", math.nan) * 1e12
+    if not reached >= stop - STOP_SLACK:
+        raise SimulationError(f"state run stopped at {reached:.4f} ps of {stop:.4f} ps: {where}")
+
+
+def cell_voltages(voltages, outputs):
+    # every node of the cell instance and its outputs, which a history carries into the next run whole
+    found = {}
+    for name, volts in voltages.items():
+        match = re.fullmatch(r"v\((xcell\.[^#()]+)\)", name)
+        if match:
+            found[match[1]] = volts
+    for output in outputs:
+        name = f"v({output.lower()})"
+        if name in voltages:
+            found[output.lower()] = voltages[name]
+    return found
+
+
+def check_nodes(nodes, expected, where):
+    missing = sorted(expected - set(nodes))
+    extra = sorted(set(nodes) - expected)
+    if missing or extra:
+        shown = ", ".join(missing[:4] + extra[:4])
+        raise SimulationError(f"state {where} does not hold every node of the cell: {len(missing)} missing and "
+                              f"{len(extra)} unknown of {len(expected)} ({shown})")
+    for node, volts in nodes.items():
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+            raise SimulationError(f"state {where} holds {volts!r} at node {node}")
 
 
 def read_raw(path, where):

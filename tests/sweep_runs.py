@@ -1,5 +1,6 @@
 import math
 import re
+import struct
 import subprocess
 from pathlib import Path
 
@@ -47,10 +48,10 @@ def read_measures(stdout, stderr, where, names):
     return values
 
 
-def simulate_deck(folder, deck, names):
+def run_ngspice(folder, deck, options=()):
     where = f"run {deck}"
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+        done = subprocess.run(["ngspice", "-b", *options, deck.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
     except FileNotFoundError:
         raise RunError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
@@ -58,7 +59,47 @@ def simulate_deck(folder, deck, names):
     problems = FATAL.findall(done.stdout + "\n" + done.stderr)
     if done.returncode != 0 or problems:
         raise RunError(f"{where}: ngspice exit code {done.returncode}, {len(problems)} error lines\n{done.stderr[-2000:]}")
+    return done, where
+
+
+def simulate_deck(folder, deck, names):
+    done, where = run_ngspice(folder, deck)
     return read_measures(done.stdout, done.stderr, where, names), where
+
+
+def last_point(raw, where):
+    # binary raw file of one real transient plot, of which only the final time point is wanted
+    header, marker, body = raw.partition(b"\nBinary:\n")
+    if not marker:
+        raise RunError(f"{where}: raw file has no binary section")
+    lines = header.decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:]]
+    except (KeyError, ValueError, IndexError):
+        raise RunError(f"{where}: raw file header is garbled") from None
+    if "real" not in fields.get("Flags", "") or len(names) != count or points < 1 or len(body) != 8 * count * points:
+        raise RunError(f"{where}: raw file holds {len(names)} of {count} names and {len(body)} bytes for {points} points")
+    values = struct.unpack(f"<{count}d", body[-8 * count:])
+    if not all(math.isfinite(value) for value in values):
+        raise RunError(f"{where}: raw file ends on a value that is not a number")
+    return dict(zip((name.lower() for name in names), values))
+
+
+def snapshot_deck(folder, deck, stop):
+    # ngspice evaluates no .meas in a batch run that writes a raw file, so such a deck carries none
+    raw = deck.with_suffix(".raw")
+    _, where = run_ngspice(folder, deck, ["-r", raw.name])
+    try:
+        data = (folder / raw).read_bytes()
+    except OSError as error:
+        raise RunError(f"{where}: raw file cannot be read ({error})") from None
+    values = last_point(data, where)
+    reached = values.get("time", math.nan) * 1e12
+    if not reached >= stop - 0.01:
+        raise RunError(f"{where}: run stopped at {reached:.4f} ps of {stop:.4f} ps")
+    return values, where
 
 
 def prepare(folder, cell):

@@ -52,7 +52,7 @@ def test_window_retries_end_in_an_error(tmp_path, monkeypatch):
 
 def test_missing_level_before_the_edge_fails(tmp_path, monkeypatch):
     runner, setting = setup_for("tt", tmp_path)
-    flop.settled_state(runner, setting, 0, 1, {})
+    flop.start_state(runner, setting, 0, 1, {})
     real = runner.run
 
     def without_level(deck, name="probe", optional=(), raw=None):

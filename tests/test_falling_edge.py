@@ -75,7 +75,7 @@ def test_falling_edge_decks_drive_the_falling_edge():
     state = flop.state_deck(flop_setting, 0, 1, {})
     initial, edges = clock_of(state, cell)
     assert (initial, [rising for _, rising in edges]) == (1, [False, True])
-    state = flop.state_deck(flop_setting, 0, 1, {}, active=True)
+    state = flop.state_deck(flop_setting, 0, 1, {}, clock_active=True)
     assert clock_of(state, cell)[0] == 1 and [rising for _, rising in clock_of(state, cell)[1]] == [False]
 
 

@@ -224,15 +224,16 @@ def test_hold_window_is_measured_once_per_edge_and_slew(monkeypatch):
 
 # capacitance
 
+@pytest.mark.parametrize("short", ["DHLx1", "DFFHQNx1", "DFFLQx4"])
 @pytest.mark.parametrize("closed, opened", [
     ({"rise": 0.40, "fall": 0.52}, {"rise": 0.51, "fall": 0.49}),
     ({"rise": 0.51, "fall": 0.49}, {"rise": 0.40, "fall": 0.52}),
 ])
-def test_latch_data_capacitance_is_the_larger_phase(tmp_path, monkeypatch, closed, opened):
-    def fake(runner, setting, pin, slew, context, active=False):
-        return dict(opened if active else closed)
+def test_data_capacitance_is_the_larger_phase(tmp_path, monkeypatch, closed, opened, short):
+    def fake(runner, setting, pin, slew, context, clock_active=False):
+        return dict(opened if clock_active else closed)
 
-    state = type("State", (), {"cell": cells.load("DHLx1"), "runner": type("R", (), {"runs": 0})(), "setting": None,
+    state = type("State", (), {"cell": cells.load(short), "runner": type("R", (), {"runs": 0})(), "setting": None,
                                "conventions": conventions.corner("tt")})()
     monkeypatch.setattr(jobs, "worker", lambda: state)
     monkeypatch.setattr(flop, "measure_capacitance", fake)

@@ -18,12 +18,13 @@ def flop(setup, timing_edge=True):
 
 
 def table(timing_edge=True):
+    # the active start's boundary lies half a picosecond later
     results = {}
     for i, first in enumerate(INDEX_1):
         for j, second in enumerate(INDEX_2):
-            results[(i, j)] = search_point(
-                flop(10.0 + 0.2 * first - 0.1 * second, timing_edge), first + second, timing_edge=timing_edge
-            )
+            boundary = 10.0 + 0.2 * first - 0.1 * second
+            results[(i, j)] = {start: search_point(flop(boundary + shift, timing_edge), first + second, timing_edge=timing_edge)
+                               for start, shift in (("settled", 0.0), ("active", 0.5))}
     return results
 
 
@@ -51,13 +52,17 @@ def test_plot_missing_point(tmp_path):
 
 def test_plot_garbled_point(tmp_path):
     results = table()
-    results[(0, 1)] = results[(0, 1)].to_dict()
+    results[(0, 1)] = {"settled": results[(0, 1)]["settled"].to_dict(), "active": results[(0, 1)]["active"]}
+    with pytest.raises(TypeError, match="not a PointResult"):
+        plot_table(tmp_path / "garbled.png", "setup_rising", INDEX_1, INDEX_2, results)
+    results[(0, 1)] = {"settled": results[(0, 0)]["settled"], "warm": results[(0, 0)]["active"]}
     with pytest.raises(TypeError, match="not a PointResult"):
         plot_table(tmp_path / "garbled.png", "setup_rising", INDEX_1, INDEX_2, results)
 
 
 def widths():
-    return {(i, 0): search_point(flop(30.0 + 0.2 * first), first, least=1.0) for i, first in enumerate(INDEX_1)}
+    return {(i, 0): {start: search_point(flop(30.0 + 0.2 * first + shift), first, least=1.0)
+                     for start, shift in (("settled", 0.0), ("active", -0.3))} for i, first in enumerate(INDEX_1)}
 
 
 def test_one_axis_plot_writes_png(tmp_path):

@@ -14,7 +14,8 @@ TABLES = ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall")
 PULSES = ("CLK_pulse_high_D1", "CLK_pulse_low_D1", "CLK_pulse_high_D0", "CLK_pulse_low_D0")
 POLL = 0.2
 POLLS = 900
-RUN_COUNT = re.compile(r"(\d+) ngspice runs \(phase (\d+), delay (\d+), capacitance (\d+), constraint (\d+), pulse (\d+)\)")
+RUN_COUNT = re.compile(r"(\d+) ngspice runs \(phase (\d+), states (\d+), delay (\d+), capacitance (\d+), constraint (\d+), "
+                       r"pulse (\d+)\)")
 GARBLED = '{"capture": 1.5, "pushout'
 
 
@@ -58,9 +59,12 @@ def stored(results):
 
 def runs_of(relative, path):
     if relative.parts[0] in TABLES + PULSES:
-        return len(json.loads(path.read_text())["probes"])
-    # a delay point is one run for each value captured
-    return 2 if relative.parts[0] == "delay" else 1
+        return sum(len(result["probes"]) for result in json.loads(path.read_text()).values())
+    # a delay point is one run for each value captured and start, D's capacitance one for each clock phase, and a
+    # history state one run
+    if relative.parts[0] == "delay":
+        return 4
+    return 2 if relative.parts == ("capacitance", "D.json") else 1
 
 
 def state_runs(folders):
@@ -108,7 +112,7 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
     second = subprocess.Popen(command(build), cwd=tmp_path, start_new_session=True, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True)
     try:
-        output, _ = second.communicate(timeout=300)
+        output, _ = second.communicate(timeout=900)
     finally:
         stop_group(second)
     assert second.returncode == 0, output
@@ -122,7 +126,7 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
         assert (path.stat().st_ino, path.stat().st_mtime_ns) == (inode, modified), f"{relative} was written again"
     assert kept_part.read_text() == GARBLED
     assert not missing_part.exists()
-    assert PointResult.from_dict(json.loads(missing.read_text())).capture is not None
+    assert PointResult.from_dict(json.loads(missing.read_text())["active"]).capture is not None
 
     # every point is stored and only the missing ones were simulated
     assert len([relative for relative in after if relative.parts[0] in TABLES]) == len(TABLES) * 4
@@ -131,8 +135,8 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
     assert len([relative for relative in after if relative.parts[0] in PULSES]) == len(PULSES) * 2
     counts = RUN_COUNT.search(output)
     assert counts, f"no run count in the output: {output}"
-    total, phase, delay, capacitance, constraint, pulse = (int(value) for value in counts.groups())
-    assert phase == 0 and total == delay + capacitance + constraint + pulse
+    total, phase, states, delay, capacitance, constraint, pulse = (int(value) for value in counts.groups())
+    assert phase == 0 and total == states + delay + capacitance + constraint + pulse
     clean = sum(runs_of(relative, path) for relative, path in after.items())
     saved = sum(runs_of(relative, results / relative) for relative in snapshot)
     assert saved > 0

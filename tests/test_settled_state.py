@@ -109,8 +109,8 @@ def test_every_state_holds_at_ff(tmp_path):
 
 def test_state_of_the_other_value_fails(tmp_path, monkeypatch):
     runner, setting = setup_for("tt", tmp_path)
-    other = flop.settled_state(runner, setting, 1, 1, {})
-    monkeypatch.setattr(flop, "settled_state", lambda *arguments: other)
+    other = flop.start_state(runner, setting, 1, 1, {})
+    monkeypatch.setattr(flop, "start_state", lambda *arguments, **options: other)
     case = flop.ConstraintCase("setup", True, 5.0, 5.0, 0.72)
     with pytest.raises(SimulationError, match="before the measured event"):
         flop.probe_constraint(runner, setting, case, None, 40.0, {"case": "swapped state"})

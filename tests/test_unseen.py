@@ -207,10 +207,12 @@ def test_summary_fails_with_an_error_or_no_point():
 def test_direct_value_follows_the_criterion(tmp_path):
     views = unseen.constraint_views(library(tmp_path), DFF, "tt")
     view = views["D_setup_rise"]
-    result = PointResult(capture=9.0, pushout=13.0, reference_delay=30.0, far_offset=500.0, p=0.1)
-    pushout = unseen.judged_point(view, 56.0, 113.0, result, 17, "pushout")
-    capture = unseen.judged_point(view, 56.0, 113.0, result, 17, "capture")
-    assert pushout.direct == 13.0 and capture.direct == 9.0
+    settled = PointResult(capture=9.0, pushout=13.0, reference_delay=30.0, far_offset=500.0, p=0.1)
+    active = PointResult(capture=9.5, pushout=12.0, reference_delay=31.0, far_offset=500.0, p=0.1)
+    for result in ({"settled": settled, "active": active}, {"settled": active, "active": settled}):
+        pushout = unseen.judged_point(view, 56.0, 113.0, result, 17, "pushout")
+        capture = unseen.judged_point(view, 56.0, 113.0, result, 17, "capture")
+        assert pushout.direct == 13.0 and capture.direct == 9.5
     assert pushout.interpolated == pytest.approx(15.6928, abs=1e-9)
     assert pushout.error == pytest.approx(13.0 - 15.6928, abs=1e-9)
     assert (pushout.table, pushout.timing_type, pushout.constraint, pushout.runs) == ("D_setup_rise", "setup_rising", "rise_constraint", 17)
@@ -219,8 +221,11 @@ def test_direct_value_follows_the_criterion(tmp_path):
 def test_missing_pushout_result_is_an_error(tmp_path):
     view = unseen.constraint_views(library(tmp_path), DFF, "tt")["D_hold_fall"]
     result = PointResult(capture=-3.0, pushout=None, reference_delay=None, far_offset=500.0, p=0.1)
+    other = PointResult(capture=-3.0, pushout=-2.0, reference_delay=40.0, far_offset=500.0, p=0.1)
     with pytest.raises(UnseenError, match="no pushout result"):
-        unseen.judged_point(view, 7.5, 30.0, result, 12, "pushout")
+        unseen.judged_point(view, 7.5, 30.0, {"settled": other, "active": result}, 12, "pushout")
+    with pytest.raises(UnseenError, match="exactly the starts"):
+        unseen.judged_point(view, 7.5, 30.0, {"settled": other}, 12, "pushout")
 
 
 # liberty tables against the cell
@@ -260,7 +265,8 @@ def test_pulse_point_is_interpolated_on_its_own_axis(tmp_path):
     views = unseen.constraint_views(library(tmp_path, flop(widths_of=(1, 0))), DFF, "tt")
     view = views["CLK_pulse_low_D0"]
     assert (view.timing_type, view.constraint, view.when, view.related) == ("min_pulse_width", "fall_constraint", "!D", "CLK")
-    result = PointResult(capture=80.0, pushout=87.5, reference_delay=60.0, far_offset=326.0, p=0.1)
+    result = {"settled": PointResult(capture=80.0, pushout=87.5, reference_delay=60.0, far_offset=326.0, p=0.1),
+              "active": PointResult(capture=80.0, pushout=87.0, reference_delay=60.5, far_offset=326.0, p=0.1)}
     judged = unseen.judged_point(view, 226.0, 226.0, result, 19, "pushout")
     # 30 + 0.25 * 226 by hand
     assert judged.interpolated == pytest.approx(86.5, abs=1e-9)

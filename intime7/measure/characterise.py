@@ -8,7 +8,8 @@ from .. import cells, conventions, jobs
 from ..simulation import SimulationError
 from ..tables import Table, Vector
 from ..progress import Progress
-from . import flop, latch
+from . import flop, history, latch
+from .flop import SETTLED, STARTS
 from .search import PointResult, Probe, SearchError, neighbour_start, search_point
 
 CAPACITANCE_SLEW = 20.0
@@ -98,10 +99,8 @@ def delay_point(folder, slew, load, related=None):
     before = state.runner.runs
     related = related or state.cell.clock
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{related} to output", "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
-    if related == state.cell.clock:
-        values = flop.measure_delay(state.runner, state.setting, slew, load, context)
-    else:
-        values = latch.measure_data_delay(state.runner, state.setting, slew, load, context)
+    measure = flop.measure_delay if related == state.cell.clock else latch.measure_data_delay
+    values = {start: measure(state.runner, state.setting, slew, load, context, start=start) for start in STARTS}
     write_json(path, values)
     return values, state.runner.runs - before
 
@@ -124,13 +123,17 @@ def capacitance_pin(folder, pin):
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{pin} capacitance", "slew": f"{CAPACITANCE_SLEW:g} ps"}
     values = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, context)
 
-    # an open latch loads D through its pass gate as well, by a quarter more at ss, so the larger of the two
-    # phases is written
-    if state.cell.kind == "latch" and pin == state.cell.data:
-        opened = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, dict(context, clock="active"), True)
-        values = {way: max(values[way], opened[way]) for way in values}
+    # D is measured in both clock phases and the larger is written, because an open latch loads D through its
+    # pass gate as well, by a quarter more at ss
+    if pin == state.cell.data:
+        other = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, dict(context, clock="active"), True)
+        values = larger_edges(values, other)
     write_json(path, values)
     return values, state.runner.runs - before
+
+
+def larger_edges(first, second):
+    return {way: max(first[way], second[way]) for way in first}
 
 
 def reference_window(reference, guess, probe):
@@ -147,12 +150,12 @@ def reference_window(reference, guess, probe):
     return captured, delay
 
 
-def probe_runner(state, table, constrained, related):
+def probe_runner(state, table, constrained, related, start=SETTLED):
     load = state.load_index[0]
     case = flop.ConstraintCase(table.kind, table.rising, constrained, related, load)
     context = {"cell": state.cell.name, "corner": state.conventions.corner,
                "arc": f"{table.kind} {table.pin} {'rise' if table.rising else 'fall'} to {table.related}",
-               "slews": f"{constrained:g}/{related:g} ps", "load": f"{load:g} fF"}
+               "slews": f"{constrained:g}/{related:g} ps", "load": f"{load:g} fF", "start": start_name(start)}
     reference = {}
     measure = latch.probe_constraint if state.cell.kind == "latch" else flop.probe_constraint
     if state.cell.kind == "latch" and table.kind == "hold":
@@ -160,7 +163,7 @@ def probe_runner(state, table, constrained, related):
 
     def run(offset):
         captured, delay = reference_window(reference, 30.0 + 0.5 * related,
-                                           lambda window: measure(state.runner, state.setting, case, offset, window, context))
+                                           lambda window: measure(state.runner, state.setting, case, offset, window, context, start))
         return Probe(math.inf if offset is None else offset, captured, delay, str(state.runner.folder))
 
     return run, context, case, reference
@@ -177,9 +180,14 @@ def hold_window(state, case, context):
     return state.windows[key]
 
 
-def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.10):
+def start_name(start):
+    return start if isinstance(start, str) else start.name
+
+
+def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.10, origin=SETTLED):
+    # start and neighbour_pushout seed the bracket; origin is the state that every probe starts from
     state = jobs.worker()
-    run, context, case, reference = probe_runner(state, table, constrained, related)
+    run, context, case, reference = probe_runner(state, table, constrained, related, origin)
     slew_sum = constrained + related
 
     # a latch's setup is referred to a D edge inside the open phase, its hold is a no-change search whose one value
@@ -206,50 +214,71 @@ def described(state, context, run, slew_sum, **options):
         raise SearchError(f"{error}: " + ", ".join(f"{k} {v}" for k, v in context.items()) + f", run folder {state.runner.folder}") from None
 
 
-def pulse_runner(state, table, slew):
+def pulse_runner(state, table, slew, origin=SETTLED):
     load = state.load_index[0]
     case = flop.PulseCase(table.high, table.value, slew, load)
     context = {"cell": state.cell.name, "corner": state.conventions.corner,
                "arc": f"{'high' if table.high else 'low'} pulse of {table.pin} with {table.data} at {table.value}",
-               "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
+               "slew": f"{slew:g} ps", "load": f"{load:g} fF", "start": start_name(origin)}
     reference = {}
 
     def run(width):
         captured, delay = reference_window(reference, 30.0 + 0.5 * slew,
                                            lambda window: flop.probe_pulse(state.runner, state.setting, case, width, window,
-                                                                           context))
+                                                                           context, origin))
         return Probe(math.inf if width is None else width, captured, delay, str(state.runner.folder))
 
     return run, context
 
 
-def pulse_search(table, slew, start=None, neighbour_pushout=None, p=0.10):
+def pulse_search(table, slew, start=None, neighbour_pushout=None, p=0.10, origin=SETTLED):
     state = jobs.worker()
-    run, context = pulse_runner(state, table, slew)
+    run, context = pulse_runner(state, table, slew, origin)
     return described(state, context, run, slew, p=p, start=start, neighbour_pushout=neighbour_pushout,
                      settled=lambda: run(None), least=LEAST_WIDTH)
+
+
+def both_starts(table, constrained, related, start, neighbour_pushout, p, origins=STARTS):
+    # the first start is seeded from the neighbours, every later one from the first start's own result
+    def one(origin, seed, neighbour):
+        if isinstance(table, PulseTable):
+            return pulse_search(table, constrained, seed, neighbour, p, origin)
+        return search(table, constrained, related, seed, neighbour, p, origin)
+
+    first = one(origins[0], start, neighbour_pushout)
+    results = {start_name(origins[0]): first}
+    for origin in origins[1:]:
+        results[start_name(origin)] = one(origin, first.capture, first.pushout)
+    return results
+
+
+def starts_to_dict(results):
+    return {start: result.to_dict() for start, result in results.items()}
+
+
+def starts_from_dict(data, where):
+    if not isinstance(data, dict) or sorted(data) != sorted(STARTS):
+        raise SearchError(f"stored result {where} does not hold exactly the starts {', '.join(STARTS)}")
+    return {start: PointResult.from_dict(data[start]) for start in STARTS}
 
 
 def constraint_point(folder, table, i, j, constrained, related, start, neighbour_pushout, p):
     path = Path(folder) / f"{i}_{j}.json"
     if path.exists():
-        return PointResult.from_dict(read_json(path)), 0
+        return starts_from_dict(read_json(path), path), 0
     state = jobs.worker()
     before = state.runner.runs
-    if isinstance(table, PulseTable):
-        result = pulse_search(table, constrained, start, neighbour_pushout, p)
-    else:
-        result = search(table, constrained, related, start, neighbour_pushout, p)
-    write_json(path, result.to_dict())
-    return result, state.runner.runs - before
+    results = both_starts(table, constrained, related, start, neighbour_pushout, p)
+    write_json(path, starts_to_dict(results))
+    return results, state.runner.runs - before
 
 
 def constraint_line(folder, table, points, index_1, index_2, known, p):
     done = dict(known)
     runs = 0
     for i, j in points:
-        captures = {key: result.capture for key, result in done.items()}
-        pushouts = {key: result.pushout for key, result in done.items() if result.pushout is not None}
+        captures = {key: result[SETTLED].capture for key, result in done.items()}
+        pushouts = {key: result[SETTLED].pushout for key, result in done.items() if result[SETTLED].pushout is not None}
         start = neighbour_start(captures, i, j)
         neighbour = neighbour_start(pushouts, i, j)
         result, count = constraint_point(folder, table, i, j, index_1[i], index_2[j], start, neighbour, p)
@@ -270,6 +299,34 @@ class Characterisation:
     runs: dict
     pulses: dict = field(default_factory=dict)
     pulse_index: list = field(default_factory=list)
+
+
+def start_states(cell):
+    # (stored, data, clock) of every state that the cell's active start needs, for each stored value
+    idle = 0 if cell.clock_edge == "rise" else 1
+    if cell.kind == "latch":
+        shapes = [(0, 1 - idle), (1, idle)]
+    else:
+        shapes = [(0, idle), (1, idle), (1, 1 - idle)]
+    return {stored: [(stored, stored if same == 0 else 1 - stored, clock) for same, clock in shapes] for stored in (0, 1)}
+
+
+def make_states(stored, keys, origin=history.ACTIVE):
+    state = jobs.worker()
+    before = state.runner.runs
+    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "start states"}
+    for _, data_level, clock in keys:
+        history.history_state(state.runner, state.setting, origin, stored, data_level, clock, context)
+    return stored, state.runner.runs - before
+
+
+def prepare_states(pool, cell, origins=(history.ACTIVE,)):
+    # made once per cell, corner and state before the searches, one job for each stored value and history
+    runs = 0
+    jobs_ = [pool.submit(make_states, stored, keys, origin) for origin in origins for stored, keys in start_states(cell).items()]
+    for job in jobs_:
+        runs += job.result()[1]
+    return runs
 
 
 def tracked(job, progress, table, line=True):
@@ -294,7 +351,7 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
         slews, load_index, pulse_index = slews[:size], load_index[:size], pulse_index[:size]
         constraint_index = [index[:size] for index in constraint_index]
     results = Path(build) / "results" / cell.name / corner
-    runs = {"phase": 0, "delay": 0, "capacitance": 0, "constraint": 0, "pulse": 0}
+    runs = {"phase": 0, "states": 0, "delay": 0, "capacitance": 0, "constraint": 0, "pulse": 0}
 
     tables = constraint_tables(cell)
     pulses = pulse_tables(cell)
@@ -305,9 +362,10 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
     sizes.update({table.name: rows * columns for table in tables})
     sizes.update({table.name: len(pulse_index) for table in pulses})
 
-    with jobs.pool(Path(build) / "runs" / cell.name / corner, corner, short, workers) as pool, \
+    with jobs.pool(Path(build) / "runs" / cell.name / corner, corner, short, workers, states=results / "states") as pool, \
             Progress(f"{cell.name} {corner}", sizes, stream=stream) as progress:
         _, runs["phase"] = pool.submit(phase_check).result()
+        runs["states"] = prepare_states(pool, cell)
         capacitance_jobs = {pin: tracked(pool.submit(capacitance_pin, results / "capacitance", pin), progress, "capacitance", False)
                             for pin in cell.inputs}
         delay_jobs = {(name, i, j): tracked(pool.submit(delay_point, results / name, slew, load, related), progress, name, False)
@@ -360,8 +418,19 @@ def delay_tables(result, slews, related=None):
     names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     points = result.delays[related or result.cell.clock]
     rows, columns = len(slews), len(result.load_index)
-    return {name: Table(list(slews), list(result.load_index), [[points[i, j][name] for j in range(columns)] for i in range(rows)])
+    return {name: Table(list(slews), list(result.load_index),
+                        [[larger(points[i, j], name, f"{name} point {i},{j}") for j in range(columns)] for i in range(rows)])
             for name in names}
+
+
+def larger(starts, name, where):
+    # the worse of the starts is the larger value, for delays, transitions, constraints and pulse widths alike
+    if not isinstance(starts, dict) or sorted(starts) != sorted(STARTS):
+        raise SearchError(f"{where} does not hold exactly the starts {', '.join(STARTS)}")
+    values = [starts[start][name] if isinstance(starts[start], dict) else getattr(starts[start], name) for start in STARTS]
+    if any(value is None for value in values):
+        raise SearchError(f"{where} has no {name} result from every start")
+    return max(values)
 
 
 def constraint_table(result, name, criterion):
@@ -378,7 +447,4 @@ def pulse_vector(result, name, criterion):
 
 
 def chosen(point, where, criterion):
-    value = point.pushout if criterion == "pushout" else point.capture
-    if value is None:
-        raise SearchError(f"{where} has no {criterion} result")
-    return value
+    return larger(point, "pushout" if criterion == "pushout" else "capture", where)

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from ..simulation import RAMP_SPAN, Deck, Edge, Signal, SimulationError
+from .history import ACTIVE, History, history_state
 
 FAST = 5.0
 CONDITION_EDGE = 20.0
@@ -20,6 +21,9 @@ REFERENCE_LOAD_SPAN = 46.08
 STATE_HOLD = 200.0
 # the first measured edge starts this long after the operating point
 LEAD = 10.0
+# every table value is measured from both starts and the larger is written
+SETTLED = "settled"
+STARTS = (SETTLED, "active")
 
 
 @dataclass
@@ -35,34 +39,48 @@ class Setting:
         return 0 if self.cell.clock_edge == "rise" else 1
 
 
-def state_deck(setting, stored, data_level, context, active=False):
+def state_deck(setting, stored, data_level, context, clock_active=False):
     cell = setting.cell
     idle = setting.idle()
     edges = [Edge(CONDITION_EDGE, idle == 0, FAST)]
-    if not active:
+    if not clock_active:
         edges.append(Edge(CONDITION_EDGE + CONDITION_WIDTH, idle == 1, FAST))
     clock = Signal(idle, edges)
     data = Signal(stored)
     change = CONDITION_EDGE + CONDITION_WIDTH + 20
     if data_level != stored:
         data.edges.append(Edge(change, bool(data_level), FAST))
-    level = "active" if active else "idle"
+    level = "active" if clock_active else "idle"
     return Deck(title=f"{cell.name} state {stored} with {cell.data} at {data_level} and {cell.clock} {level}", cell=cell.name,
                 ports=cell.ports, signals={cell.clock: clock, cell.data: data}, loads={}, stop=change + STATE_HOLD, measures=[],
                 context=context)
 
 
-def settled_state(runner, setting, stored, data_level, context, active=False):
-    # every measured run starts from the DC operating point, because a floating stack node of the keeper
-    # (N_M16_d of DFFHQNx1) decays by leakage for about 50 ns at ss after a data edge, and a reference with a
-    # data edge 1.76 ns away still moved 0.1 ps a doubling; the state run only picks which of the two stable
-    # states the operating point holds, with the clock idle or, for a pulse that opens the master, active
-    deck = state_deck(setting, stored, data_level, context, active)
-    key = (stored, data_level) if not active else (stored, data_level, "active")
-    held, voltages = runner.state(key, deck)
+def history_of(start):
+    if start == STARTS[1]:
+        return ACTIVE
+    if isinstance(start, History):
+        return start
+    raise SimulationError(f"start {start!r} is neither {' nor '.join(STARTS)} nor a history")
+
+
+def start_state(runner, setting, stored, data_level, context, clock_active=False, start=SETTLED):
+    # settled: the state run picks which of the two stable states the operating point holds, and the floating
+    # stack nodes find their leakage balance there, the limit of a cell idle for milliseconds (N_M16_d of
+    # DFFHQNx1 decays for about 50 ns at ss after a data edge); any other start carries every node of the cell
+    # out of its history, the clock running for the active start
     output = next(iter(setting.cell.outputs))
-    values = {"stored": voltages.get(f"v({output.lower()})", math.nan)}
-    check_level(values, "stored", setting.cell.output_level(output, stored), setting, context, runner.folder)
+    clock = 1 - setting.idle() if clock_active else setting.idle()
+    context = dict(context, start=start if isinstance(start, str) else start.name)
+    if start == SETTLED:
+        deck = state_deck(setting, stored, data_level, context, clock_active)
+        key = (stored, data_level) if not clock_active else (stored, data_level, "active")
+        held, voltages = runner.state(key, deck)
+        level = voltages.get(f"v({output.lower()})", math.nan)
+    else:
+        held = history_state(runner, setting, history_of(start), stored, data_level, clock, context)
+        level = held[output.lower()]
+    check_level({"stored": level}, "stored", setting.cell.output_level(output, stored), setting, context, runner.folder)
     return held
 
 
@@ -146,27 +164,27 @@ def edge_tables(edges):
             "cell_fall": fall["delay"], "fall_transition": fall["transition"]}
 
 
-def edge_run(runner, setting, slew, load, captured, context, scale):
-    held = settled_state(runner, setting, 1 - captured, captured, context)
+def edge_run(runner, setting, slew, load, captured, context, scale, start=SETTLED):
+    held = start_state(runner, setting, 1 - captured, captured, context, start=start)
     deck, level = edge_deck(setting, slew, load, captured, context, held, scale)
     return judged_edge(runner, setting, deck, level, f"delay_{captured}", context)
 
 
-def delay_run(runner, setting, slew, load, context, scale):
+def delay_run(runner, setting, slew, load, context, scale, start=SETTLED):
     edges = {}
     for captured in (1, 0):
-        result, values = edge_run(runner, setting, slew, load, captured, context, scale)
+        result, values = edge_run(runner, setting, slew, load, captured, context, scale, start)
         if result is None:
             return None, values
         edges[result["level"]] = result
     return edge_tables(edges), values
 
 
-def measure_delay(runner, setting, slew, load, context):
+def measure_delay(runner, setting, slew, load, context, start=SETTLED):
     # the windows double, at most twice, when the output has not settled or an edge fell outside the run
     for attempt in range(WINDOW_RETRIES + 1):
         scale = 2 ** attempt
-        result, values = delay_run(runner, setting, slew, load, context, scale)
+        result, values = delay_run(runner, setting, slew, load, context, scale, start)
         if result is not None:
             return result
     raise window_error(values, scale, context, runner.folder)
@@ -235,9 +253,9 @@ def initial_data(case, offset):
     return 1 - case.captured
 
 
-def probe_constraint(runner, setting, case, offset, reference_delay, context):
-    context = dict(context, offset="settled" if offset is None else f"{offset:.4f} ps")
-    held = settled_state(runner, setting, 1 - case.captured, initial_data(case, offset), context)
+def probe_constraint(runner, setting, case, offset, reference_delay, context, start=SETTLED):
+    context = dict(context, offset="reference" if offset is None else f"{offset:.4f} ps")
+    held = start_state(runner, setting, 1 - case.captured, initial_data(case, offset), context, start=start)
     deck, edge, expected, before = constraint_deck(setting, case, offset, reference_delay, context, held)
     return judged_probe(runner, setting, deck, "constraint", expected, before, context)
 
@@ -284,19 +302,19 @@ def pulse_deck(setting, case, width, reference_delay, context, held):
     return deck, expected, before
 
 
-def probe_pulse(runner, setting, case, width, reference_delay, context):
-    context = dict(context, width="settled" if width is None else f"{width:.4f} ps")
-    active = width is not None and not case.captures(setting)
-    held = settled_state(runner, setting, 1 - case.data, case.data, context, active)
+def probe_pulse(runner, setting, case, width, reference_delay, context, start=SETTLED):
+    context = dict(context, width="reference" if width is None else f"{width:.4f} ps")
+    clock_active = width is not None and not case.captures(setting)
+    held = start_state(runner, setting, 1 - case.data, case.data, context, clock_active, start)
     deck, expected, before = pulse_deck(setting, case, width, reference_delay, context, held)
     return judged_probe(runner, setting, deck, "pulse", expected, before, context)
 
 
-def capacitance_deck(setting, pin, slew, context, held, active=False):
+def capacitance_deck(setting, pin, slew, context, held, clock_active=False):
     cell = setting.cell
     output = next(iter(cell.outputs))
     ramp = slew / RAMP_SPAN
-    signals = {cell.clock: Signal(1 - setting.idle() if active else setting.idle()), cell.data: Signal(0)}
+    signals = {cell.clock: Signal(1 - setting.idle() if clock_active else setting.idle()), cell.data: Signal(0)}
     rise = LEAD + ramp / 2
     fall = rise + ramp + 60
     signal = signals[pin]
@@ -314,10 +332,10 @@ def capacitance_deck(setting, pin, slew, context, held, active=False):
     return deck
 
 
-def measure_capacitance(runner, setting, pin, slew, context, active=False):
-    held = settled_state(runner, setting, 0, 0, context, active)
-    deck = capacitance_deck(setting, pin, slew, context, held, active)
-    values = runner.run(deck, f"capacitance_{pin}{'_active' if active else ''}")
+def measure_capacitance(runner, setting, pin, slew, context, clock_active=False):
+    held = start_state(runner, setting, 0, 0, context, clock_active)
+    deck = capacitance_deck(setting, pin, slew, context, held, clock_active)
+    values = runner.run(deck, f"capacitance_{pin}{'_active' if clock_active else ''}")
     output = next(iter(setting.cell.outputs))
     level = setting.cell.output_level(output, 0)
     check_level(values, "before", level, setting, context, runner.folder)

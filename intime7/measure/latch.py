@@ -1,6 +1,6 @@
 from ..simulation import RAMP_SPAN, Deck, Edge, Signal, SimulationError
 from .flop import (FAST, LEAD, RAIL_BAND, WINDOW_RETRIES, capture_measures, check_level, edge_tables, judged_edge,
-                   judged_probe, level_measure, output_measures, settled, settled_state, window_error)
+                   judged_probe, level_measure, output_measures, settled, start_state, window_error, SETTLED)
 
 # the phase check steps D and CLK through both phases, one event each phase
 PHASE_EVENTS = (("data", 1), ("clock", 1), ("data", 0), ("data", 1), ("clock", 0), ("data", 0))
@@ -53,7 +53,7 @@ def check_phases(runner, setting, context):
     phase = 2 * setting.settle(FAST, 0.0)
     for stored in (0, 1):
         where = dict(context, stored=stored)
-        held = settled_state(runner, setting, stored, stored, where)
+        held = start_state(runner, setting, stored, stored, where)
         values = runner.run(phase_deck(setting, stored, phase, where, held), f"phases_{stored}")
         check_level(values, "before", cell.output_level(output, stored), setting, where, runner.folder)
         for number, (level, (pin, value)) in enumerate(zip(expected_phases(setting, stored), PHASE_EVENTS)):
@@ -82,9 +82,9 @@ def data_edge_deck(setting, slew, load, captured, context, held, scale=1):
     return deck, level
 
 
-def data_edge_run(runner, setting, slew, load, captured, context):
+def data_edge_run(runner, setting, slew, load, captured, context, start=SETTLED):
     # the window doubles, at most twice, when the output has not settled or its edge fell outside the run
-    held = settled_state(runner, setting, 1 - captured, 1 - captured, context, active=True)
+    held = start_state(runner, setting, 1 - captured, 1 - captured, context, True, start)
     for attempt in range(WINDOW_RETRIES + 1):
         deck, level = data_edge_deck(setting, slew, load, captured, context, held, 2 ** attempt)
         result, values = judged_edge(runner, setting, deck, level, f"data_delay_{captured}", context)
@@ -93,10 +93,10 @@ def data_edge_run(runner, setting, slew, load, captured, context):
     raise window_error(values, 2 ** attempt, context, runner.folder)
 
 
-def measure_data_delay(runner, setting, slew, load, context):
+def measure_data_delay(runner, setting, slew, load, context, start=SETTLED):
     edges = {}
     for captured in (1, 0):
-        result = data_edge_run(runner, setting, slew, load, captured, context)
+        result = data_edge_run(runner, setting, slew, load, captured, context, start)
         edges[result["level"]] = result
     return edge_tables(edges)
 
@@ -142,10 +142,10 @@ def open_phase(case, offset, delay):
     return offset >= data_ramp / 2 + clock_ramp / 2 + 4 * delay
 
 
-def probe_constraint(runner, setting, case, offset, reference_delay, context):
+def probe_constraint(runner, setting, case, offset, reference_delay, context, start=SETTLED):
     context = dict(context, offset=f"{offset:.4f} ps")
-    start = 1 - case.captured if case.kind == "setup" else case.captured
-    held = settled_state(runner, setting, start, start, context, active=True)
+    stored = 1 - case.captured if case.kind == "setup" else case.captured
+    held = start_state(runner, setting, stored, stored, context, True, start)
     deck, expected, before = constraint_deck(setting, case, offset, reference_delay, context, held)
     captured, delay = judged_probe(runner, setting, deck, "constraint", expected, before, context)
     return captured, (delay if case.kind == "setup" else None)

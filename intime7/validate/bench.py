@@ -5,17 +5,20 @@ from pathlib import Path
 
 from .. import cells, jobs
 from ..measure import characterise
+from ..measure.flop import STARTS
 
 SLEWS = (5.0, 40.0, 320.0)
 
 
-def runs_per_value(results):
+def runs_per_value(results, start=None):
+    # runs of one start, or of every start together when none is named
     capture, pushout = [], []
     for path in sorted(Path(results).glob("*_*_*/*_*.json")):
         if "_pulse_" in path.parent.name:
             continue
         data = json.loads(path.read_text())
-        stages = [probe["stage"] for probe in data["probes"]]
+        starts = [start] if start else list(data)
+        stages = [probe["stage"] for name in starts for probe in data[name]["probes"]]
         capture.append(stages.count("reference") + stages.count("capture"))
         pushout.append(stages.count("pushout"))
     if not capture:
@@ -29,13 +32,13 @@ def timed_search(table, slew):
     state = jobs.worker()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     runs = state.runner.runs
-    characterise.search(table, slew, slew)
+    characterise.both_starts(table, slew, slew, None, None, 0.10)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return slew, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, state.runner.runs - runs, after.ru_maxrss / 1024
 
 
 def whole_searches(folder, short="DFFHQNx1", corner="tt", workers=None):
-    # whole searches, so the long far-offset reference probes count at their real share
+    # whole searches from both starts, so the reference probes and the state runs count at their real share
     table = next(table for table in characterise.constraint_tables(cells.load(short)) if table.name == "D_setup_rise")
     with jobs.pool(folder, corner, short, workers or len(SLEWS)) as pool:
         timed = [job.result() for job in [pool.submit(timed_search, table, slew) for slew in SLEWS]]
@@ -50,11 +53,13 @@ def ci_stages(path):
 
 
 def report(results, folder, workers=None, stages="build/ci_stages.txt"):
-    counts = runs_per_value(results)
     figures, peak = whole_searches(folder, workers=workers)
-    lines = ["ngspice runs per constraint value (capture counts its reference runs):"]
-    for name, entry in counts.items():
-        lines.append(f"  {name:<8} median {entry['median']:g}, worst {entry['worst']}, over {entry['points']} values")
+    lines = []
+    for start in (*STARTS, None):
+        counts = runs_per_value(results, start)
+        lines.append(f"ngspice runs per constraint value, {start or 'both starts'} (capture counts its reference runs):")
+        for name, entry in counts.items():
+            lines.append(f"  {name:<8} median {entry['median']:g}, worst {entry['worst']}, over {entry['points']} values")
     lines.append("whole setup searches of D rising at equal D and CLK slews, reference probes included:")
     for slew, entry in figures.items():
         lines.append(f"  {slew:>5g} ps  {entry['runs']} runs, {entry['cpu_s']:.1f} s CPU, {entry['per_run_s']:.2f} s CPU per run")

@@ -5,6 +5,9 @@ from ..tables import Table
 from ..views.liberty import cell_tables, read_library
 
 
+STARTS = ("settled", "active")
+
+
 class HoldSweepError(Exception):
     pass
 
@@ -85,8 +88,7 @@ def pushout_limit(points, reference, p):
     return lowest_pass(points, f"capture with a delay within {bound:.3f} ps", lambda captured, delay: captured and delay <= bound)
 
 
-def compare(points, reference, p, table, tolerance):
-    limit = pushout_limit(points, reference, p)
+def table_faults(limit, table, tolerance):
     table = finite(table, "table value")
     tolerance = finite(tolerance, "tolerance")
     if tolerance < 0:
@@ -96,4 +98,42 @@ def compare(points, reference, p, table, tolerance):
     if abs(table - limit) > tolerance:
         faults.append(f"the table holds {table:.3f} ps and the sweep passes from {limit:.3f} ps, "
                       f"{table - limit:+.3f} ps apart where {tolerance:g} ps is allowed")
-    return limit, faults
+    return faults
+
+
+def compare(points, reference, p, table, tolerance):
+    limit = pushout_limit(points, reference, p)
+    return limit, table_faults(limit, table, tolerance)
+
+
+def start_entries(found, what):
+    if not isinstance(found, dict):
+        raise HoldSweepError(f"{what} {found!r} is not a mapping of start to value")
+    missing = [start for start in STARTS if start not in found]
+    unknown = sorted(repr(start) for start in found if start not in STARTS)
+    if missing or unknown:
+        raise HoldSweepError(f"{what} must hold exactly the starts {', '.join(STARTS)}: "
+                             f"{', '.join(missing) or 'none'} missing and {', '.join(unknown) or 'none'} unknown")
+    return [(start, found[start]) for start in STARTS]
+
+
+def larger_start(limits):
+    # a table value is the larger of the two starts, and a tie goes to the settled start
+    values = [(start, finite(value, f"limit of the {start} start")) for start, value in start_entries(limits, "start limits")]
+    return max(values, key=lambda entry: entry[1])
+
+
+def compare_starts(sweeps, p, table, tolerance):
+    # each start is judged against the reference delay of its own start
+    limits = {}
+    for start, sweep in start_entries(sweeps, "start sweeps"):
+        try:
+            points, reference = sweep
+        except (TypeError, ValueError):
+            raise HoldSweepError(f"sweep of the {start} start is not (probes, reference delay)") from None
+        try:
+            limits[start] = pushout_limit(points, reference, p)
+        except HoldSweepError as error:
+            raise HoldSweepError(f"{start} start: {error}") from None
+    start, limit = larger_start(limits)
+    return limits, start, table_faults(limit, table, tolerance)

@@ -8,7 +8,8 @@ from pathlib import Path
 from .. import cells, jobs
 from ..conventions import ConventionsError
 from ..measure import latch
-from ..measure.characterise import PulseTable, constraint_tables, pulse_search, pulse_tables, search
+from ..measure.characterise import PulseTable, both_starts, constraint_tables, larger, prepare_states, pulse_tables
+from ..measure.flop import STARTS
 from ..progress import Progress
 from ..simulation import SimulationError
 from ..tables import Table, Vector
@@ -279,13 +280,11 @@ def matched_tables(cell, corner, liberty):
 # direct searches
 
 def direct_point(table, constrained, related, p):
+    # both starts, as the tables are measured
     state = jobs.worker()
     before = state.runner.runs
-    if isinstance(table, PulseTable):
-        result = pulse_search(table, constrained, None, None, p)
-    else:
-        result = search(table, constrained, related, None, None, p)
-    return result, state.runner.runs - before
+    results = both_starts(table, constrained, related, None, None, p)
+    return results, state.runner.runs - before
 
 
 def direct_delay(slew, load):
@@ -293,18 +292,21 @@ def direct_delay(slew, load):
     before = state.runner.runs
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{state.cell.data} to output",
                "slew": f"{slew:g} ps", "load": f"{load:g} fF", "point": "unseen"}
-    values = latch.measure_data_delay(state.runner, state.setting, slew, load, context)
+    values = {start: latch.measure_data_delay(state.runner, state.setting, slew, load, context, start) for start in STARTS}
     return values, state.runner.runs - before
 
 
 def judged_delay(view, slew, load, values, runs):
     return Point(view.cell, view.corner, view.name, view.timing_type, view.constraint, DELAY, slew, load,
-                 values[view.constraint], interpolated(view, (slew, load)), runs)
+                 larger(values, view.constraint, view.where), interpolated(view, (slew, load)), runs)
 
 
-def judged_point(view, constrained, related, result, runs, criterion):
-    value = result.pushout if criterion == "pushout" else result.capture
-    if value is None or not math.isfinite(value):
+def judged_point(view, constrained, related, results, runs, criterion):
+    try:
+        value = larger(results, "pushout" if criterion == "pushout" else "capture", view.where)
+    except Exception as error:
+        raise UnseenError(f"{view.where} ({constrained:g}, {related:g}) ps: {error}") from None
+    if not math.isfinite(value):
         raise UnseenError(f"{view.where} ({constrained:g}, {related:g}) ps: the direct search gave no {criterion} result")
     return Point(view.cell, view.corner, view.name, view.timing_type, view.constraint, criterion, constrained, related,
                  value, interpolated(view, (constrained, related)), runs)
@@ -329,8 +331,10 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
     sizes = {}
     for _, view, _ in plan:
         sizes[view.name] = sizes.get(view.name, 0) + 1
-    with jobs.pool(Path(build) / "runs" / cell.name / corner / "unseen", corner, short, workers) as pool, \
+    root = Path(build) / "runs" / cell.name / corner / "unseen"
+    with jobs.pool(root, corner, short, workers, states=root / "states") as pool, \
             Progress(f"{cell.name} {corner} unseen points", sizes, stream=stream) as progress:
+        prepare_states(pool, cell)
         # one direct delay run gives both edges, so the rise and fall tables share it
         delays = {point: pool.submit(direct_delay, *point) for table, view, point in plan if isinstance(table, DelayTable)}
         submitted = [(view, point, delays[point] if isinstance(table, DelayTable) else pool.submit(direct_point, table, *point, p))

@@ -8,37 +8,43 @@ FIGURE_SIZE = (14, 14)
 DPI = 60
 WINDOW = 4.0
 DELAY_SPAN = 3.0
+# one style for each start: captured marker, failed marker, line style of its limits
+STYLES = {"settled": ("o", "x", "-"), "active": ("s", "+", "--")}
 
 
 def _clamped(value, low, high):
     return min(max(value, low), high)
 
 
-def _panel(axes, result):
+def _panel(axes, starts):
     # the panel shows the limits closely, and probes outside it are drawn on its edge as triangles
-    limits = [result.capture] + ([result.pushout] if result.pushout is not None else [])
+    results = list(starts.values())
+    limits = [value for result in results for value in (result.capture, result.pushout) if value is not None]
     left, right = min(limits) - WINDOW, max(limits) + WINDOW
-    if result.reference_delay is not None:
-        bottom = (1 - result.p) * result.reference_delay
-        top = (1 + DELAY_SPAN * result.p) * result.reference_delay
+    references = [result.reference_delay for result in results if result.reference_delay is not None]
+    if references:
+        bottom = (1 - results[0].p) * min(references)
+        top = (1 + DELAY_SPAN * results[0].p) * max(references)
     else:
         bottom, top = 0.0, 1.0
     axes.set_xlim(left, right)
     axes.set_ylim(bottom, top)
 
-    for captured, marker, colour in ((True, "o", "tab:blue"), (False, "x", "tab:red")):
-        for probe in (item.probe for item in result.probes if item.probe.captured == captured):
-            level = probe.delay if probe.delay is not None else bottom
-            x, y = _clamped(probe.offset, left, right), _clamped(level, bottom, top)
-            shape = marker if (x, y) == (probe.offset, level) else ("<" if probe.offset < left else ">" if probe.offset > right else "^")
-            axes.plot([x], [y], shape, color=colour, markersize=3, clip_on=False)
+    for start, result in starts.items():
+        hit, miss, line = STYLES[start]
+        for captured, marker, colour in ((True, hit, "tab:blue"), (False, miss, "tab:red")):
+            for probe in (item.probe for item in result.probes if item.probe.captured == captured):
+                level = probe.delay if probe.delay is not None else bottom
+                x, y = _clamped(probe.offset, left, right), _clamped(level, bottom, top)
+                shape = marker if (x, y) == (probe.offset, level) else ("<" if probe.offset < left else ">" if probe.offset > right else "^")
+                axes.plot([x], [y], shape, color=colour, markersize=3, clip_on=False, fillstyle="none" if start != "settled" else "full")
 
-    if result.reference_delay is not None:
-        axes.axhline(result.reference_delay, color="grey", linestyle="--", linewidth=0.8)
-        axes.axhline((1 + result.p) * result.reference_delay, color="tab:orange", linestyle=":", linewidth=0.8)
-    axes.axvline(result.capture, color="tab:green", linewidth=0.8)
-    if result.pushout is not None:
-        axes.axvline(result.pushout, color="tab:purple", linewidth=0.8)
+        if result.reference_delay is not None:
+            axes.axhline(result.reference_delay, color="grey", linestyle=line, linewidth=0.8)
+            axes.axhline((1 + result.p) * result.reference_delay, color="tab:orange", linestyle=line, linewidth=0.8)
+        axes.axvline(result.capture, color="tab:green", linestyle=line, linewidth=0.8)
+        if result.pushout is not None:
+            axes.axvline(result.pushout, color="tab:purple", linestyle=line, linewidth=0.8)
     axes.tick_params(labelsize=6)
 
 
@@ -49,8 +55,11 @@ def plot_table(path, title, index_1, index_2, results, axis="offset"):
         for j in range(len(columns)):
             if (i, j) not in results:
                 raise ValueError(f"{title} has no result for point ({i}, {j})")
-            if not isinstance(results[(i, j)], PointResult):
-                raise TypeError(f"{title} point ({i}, {j}) holds {type(results[(i, j)]).__name__}, not a PointResult")
+            starts = results[(i, j)]
+            if not isinstance(starts, dict) or not starts or set(starts) - set(STYLES) or \
+                    not all(isinstance(result, PointResult) for result in starts.values()):
+                raise TypeError(f"{title} point ({i}, {j}) holds {starts!r:.80}, not a PointResult for each of "
+                                f"{', '.join(STYLES)}")
     extra = set(results) - {(i, j) for i in range(len(index_1)) for j in range(len(columns))}
     if extra:
         raise ValueError(f"{title} has results outside its {len(index_1)} by {len(columns)} table: {sorted(extra)}")
@@ -72,15 +81,18 @@ def plot_table(path, title, index_1, index_2, results, axis="offset"):
 
     # legend
     handles = [
-        Line2D([], [], marker="o", color="tab:blue", linestyle="", label="captured"),
-        Line2D([], [], marker="x", color="tab:red", linestyle="", label="not captured"),
-        Line2D([], [], color="grey", linestyle="--", label="reference delay"),
-        Line2D([], [], color="tab:orange", linestyle=":", label="pushout bound"),
+        Line2D([], [], marker="o", color="tab:blue", linestyle="", label="captured, settled"),
+        Line2D([], [], marker="x", color="tab:red", linestyle="", label="not captured, settled"),
+        Line2D([], [], marker="s", color="tab:blue", fillstyle="none", linestyle="", label="captured, active"),
+        Line2D([], [], marker="+", color="tab:red", linestyle="", label="not captured, active"),
+        Line2D([], [], color="grey", label="reference delay"),
+        Line2D([], [], color="tab:orange", label="pushout bound"),
         Line2D([], [], color="tab:green", label="capture"),
         Line2D([], [], color="tab:purple", label="pushout"),
+        Line2D([], [], color="black", linestyle="--", label="active start"),
         Line2D([], [], marker=">", color="grey", linestyle="", label="probe beyond the panel"),
     ]
-    figure.legend(handles=handles, loc="lower center", ncol=len(handles), fontsize=9)
+    figure.legend(handles=handles, loc="lower center", ncol=5, fontsize=9)
     figure.suptitle(f"{title}  ({axis} ps against delay ps)", fontsize=11)
     if index_2 is None:
         figure.subplots_adjust(left=0.04, right=0.98, bottom=0.2, top=0.82, wspace=0.3)

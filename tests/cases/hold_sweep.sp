@@ -13,14 +13,6 @@ xflop VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R
 cload QN 0 ${load}f
 ${initial}
 
-.tran ${step}p ${stop}p 0 ${step}p ${mode}
-
-.meas tran before find v(qn) at=${before}p
-.meas tran clock_cross when v(clk)=${half} rise=1 td=${before}p
-.meas tran data_cross when v(d)=${half} rise=1 td=${settled}p
-.meas tran delay trig v(clk) val=${half} rise=1 td=${before}p targ v(qn) val=${half} rise=1 td=${before}p
-.meas tran observed find v(qn) at=${observe}p
-.meas tran highest max v(qn) from=${observe}p to=${stop}p
-.meas tran lowest min v(qn) from=${observe}p to=${stop}p
-${storage}
+.tran ${step}p ${stop}p ${start}p ${step}p ${mode}
+${measures}
 .end
