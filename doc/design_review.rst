@@ -281,3 +281,50 @@ DHLx1 is the first cell that is not a flop. Its description names an enable in p
      - ``doc/manual.rst`` (minimum pulse width).
 
 The reviewer worked these cases without finding a fault. No late change of Q was missed in a hold window: Q left the band at most 43 ps after the later edge against windows of 166 and 420 ps, within 1e-4 ps of the boundary. The operating point with CLK high is unique, because the clocked feedback inverter is off, at tt and ss. With CLK low and all the rail nodes of a state run held, it converged. Timing at ff, the pulse width with D at 0, hold decks at very negative offsets and the checks were not worked.
+
+Review of the two starts
+------------------------
+
+Every table value is now measured from two starts, settled and active, and the larger is written. The active start carries every node of the cell out of 64 running cycles of a 310 ps clock. One fresh reviewer, given the requirements, the rule and the changed code, worked cases through the history decks and ``start_state`` with short ngspice runs before the long runs. Its copy of the code was taken before the own checks were changed, so row 1 describes that copy. Rows 5 and 6 come from the second simulation of hold and from the first trial runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The checks that hold the tables to direct runs searched from the settled start only. DFFHQNx1 at ss, setup of D falling at (56, 113) ps: -19.856 ps settled and -15.982 ps active, so the unseen check would have read about 4.5 ps against the larger table. At tt the hold of D rising at (5, 5) ps is -4.561 ps settled and -4.045 ps active, 0.516 ps above the settled sweep of the second simulation.
+     - high
+     - The direct searches of ``intime7 unseen``, both sweeps of ``intime7 check-pushout`` and the second simulation of hold take both starts and compare the larger with the table.
+     - ``tests/test_unseen.py`` and ``tests/test_pushout.py`` (the larger start in both orders), ``tests/test_hold_sweep.py`` (both starts from a deck and driver of its own), and the unseen rows of the rebuilt libraries.
+   * - 2
+     - After 64 cycles the state still depends on the voltages that ``uic`` starts from. DFFHQNx1 at tt, setup of D falling at (250, 100) ps: 11.918 ps from 0 V and 12.030 ps from VDD.
+     - medium
+     - None in the method. The count is stated and the test reports the difference.
+     - ``tests/test_starts.py`` (a strict expected failure, 0.104 ps against 0.05 ps) and ``miss:history:uic_start_vdd``.
+   * - 3
+     - The active hold depends on how long ago D moved. DFFHQNx1 at tt, hold of D rising at (5, 5) ps: -3.945, -4.014 and -4.045 ps with D moved 100, 150 and 300 ps before the probe, and -4.561 ps after 100 ns idle. Eight cycles and 64 toggling cycles give -4.082 ps, so the clock's history adds little there.
+     - medium
+     - None. The data moves 300 ps before the probe, a stated condition. A data age within one period reads up to 0.10 ps larger.
+     - ``miss:review:hold_data_age``.
+   * - 4
+     - Toggling data repeated a level where two chained segments met (1, 1, 0, 1 over the first cycles of a 64-cycle history).
+     - low
+     - Toggling histories run unbroken from ``uic``. Held data still chains its segments, which agreed with one unbroken 64-cycle run within 0.12 mV at tt and 0.48 mV at ss.
+     - ``tests/test_starts.py`` (toggling data alternates and stores the value on the last cycle).
+   * - 5
+     - Found by the second simulation of hold. A stored history state was reused by name, so a changed period, step or model card would have carried an old state into a resumed build.
+     - medium
+     - Each state file keeps a hash of the deck that made it, and a state made by another deck stops the run.
+     - ``tests/test_starts.py`` (a state of another deck is not reused).
+   * - 6
+     - Found in the first trials. A finish run with a 5 ps data edge stopped with "timestep too small" at a 10 ps maximum step, and a 64-cycle run with toggling data did the same.
+     - high
+     - History runs step at a quarter of their edges' ramp, 1.5625 ps, the cap that every measured deck has. A 3 ps step moved no node by more than 0.6 mV over 64 toggling cycles.
+     - Every history run of the rebuilt libraries and of the history study.
+
+The reviewer worked these cases without finding a fault. Nodes released from a carried state follow an unbroken continuation of the finish run within 1.7 uV after 50 ps at tt and ss. At ss for DFFLQx4 the data moves 20 ps after the capturing edge with the clock held at its active level, and the stored output was right for both values. The active reference delay of the setup of D falling at (250, 100) ps at tt is 71.318 ps, 0.04 ps from the value after 100 ns idle. At the setup of D rising at (20, 20) ps at tt, probes from both starts agree within 0.002 ps from 40 to 2560 ps, and only the reference differs (52.687 against 52.285 ps), so the settled value is the larger there. The search seeded at plus and minus 2 ps found active values up to 3.9 ps away by widening its bracket. Both starts were worked on DHLx1 at ss and ff, DFFLQx4 at ss and ff, both pulse kinds, and DFFHQNx1's delays at the four corners of the grid at tt, where the two starts differ by at most 0.43 ps in delay and 0.09 ps in transition. The 1024-cycle histories, idle times past 100 ns, the whole history study, rebuilt libraries and signoff were not run by the reviewer.

@@ -138,6 +138,51 @@ The settled start is needed because of floating nodes. In DFFHQNx1 the node N_M1
 
 At ss the delay moves 0.065 to 0.104 ps at each doubling between 110 ps and 1.76 ns and settles near 50 ns, where N_M16_d reaches 0.600 V. At tt it moves 0.03 to 0.04 ps at each doubling out to 451 ns, which is under the 0.05 ps rule of the far offset although the whole drift is 0.43 ps. A far offset that doubles from 110 ps therefore either fails (ss) or settles on a value that is not the limit (tt). The settled start is that limit, and ``tests/test_settled_state.py`` holds it to a run from ``uic`` with D moved 28 ns ahead of the clock at ss. The same drift moved ``cell_fall`` by 0.067 ps at ss when the delay windows were doubled, while the second edge of a delay point still followed a data change inside the run.
 
+Active start
+~~~~~~~~~~~~
+
+The settled start is the limit of a cell that has been idle for milliseconds. A cell in a running design is clocked every cycle, and its floating nodes never reach their leakage balance. Every table value is therefore measured from two starts, settled and active, and the larger value is written. This holds for every constraint, pulse width, delay and transition. Pin capacitances are measured from the settled start only.
+
+The active start carries every node of the cell as ``.ic`` out of a history run, the floating nodes included (the 396 nodes inside a DFFHQNx1 instance and its output). The history starts from ``uic`` with every node at 0 V and clocks the cell for 64 cycles with the data held at the value to be stored, so the last active edge stores it. A finish run then moves the clock to the probe's starting level and the data to its starting level, and holds both for 300 ps. The probe starts from the operating point with all of those nodes held, and releases them at time zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - clock period
+     - 310 ps, with 5 ps edges
+     - the period of the flow's ASAP7 example design
+   * - cycles
+     - 64 (19.8 ns)
+     - each cycle pumps the floating node of DFFHQNx1's master keeper further down, by 14 to 18 mV for each doubling of the count, so no count within reach repeats the state
+   * - cycle phases
+     - data edge at 0.1, active clock edge at 0.35 and inactive edge at 0.85 of the period
+     - the data moves 77.5 ps before the active edge and 232.5 ps after the one before
+   * - finish
+     - clock edge 20 ps after the last cycle, data edge 20 ps later, then 300 ps held
+     - the probe starts 300 ps after the last input move
+   * - maximum step
+     - 1.5625 ps
+     - a quarter of the 5 ps edges' ramp, the cap that every measured deck has; a 10 ps step stopped a run with "timestep too small" after a data edge
+
+The 64 cycles run as three chained segments of 1, 7 and 56 cycles, each started from every node that the one before left, so the history study can branch off after 1 and 8 cycles. The chained run agreed with one unbroken 64-cycle run within 0.12 mV at tt and 0.48 mV at ss. Each state is kept as JSON in ``build/results/CELL/CORNER/states/`` with the CPU time of its run and a hash of the deck that made it, so a resumed build never reuses a state of another deck. The states are made once for each cell and corner, one job for each stored value, before the searches start. A state that does not hold every node of the cell, by the node list of the kit netlist, stops the run with an error that names the missing nodes, and so does a history run whose raw file ends before its stop time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell kind
+     - Starting states of the active start (stored value, data, clock)
+   * - flop
+     - the stored value with the data at it and the clock idle; the stored value with the data at the other value and the clock idle, or held at its active level (a pulse that ends with the capturing edge)
+   * - latch
+     - the stored value with the data at it and the clock open; the stored value with the data at the other value and the clock closed
+
+Each start has its own reference delay: a lone clock edge from its own state for setup and pulse tables, and the far hold offset doubled from its own state for hold. The settled search is seeded from the neighbouring points as described below, and the active search from the same point's settled result, the capture bracket at plus and minus 2 ps and the settled pushout result as its neighbour. Both results are kept in the stored results and drawn in the plots, the active probes with open markers and its limits dashed.
+
+Two conditions of the active start are stated rather than swept, and both stand on ``signoff/pending``. After 64 cycles the state still depends on the voltages that ``uic`` starts from (``tests/test_starts.py``). The hold of a running cell depends on how long ago the data moved. The history study in ``history.rst`` holds the worse of the two starts to idle times from 0.3 ns to 100 us, to the settled start and to 1 to 1024 running cycles with the data held or toggling.
+
 A failed ngspice run, a missing measurement or a value that cannot be parsed raises an error that names the cell, corner, arc, slews, load and run folder. No default or neighbouring value replaces it. Every result is written as JSON under ``build/results/CELL/CORNER/`` as soon as it is measured, so an interrupted run resumes where it stopped.
 
 The long commands (``characterise``, ``library``, ``unseen`` and ``step-study``) report their progress with tqdm. On a terminal a bar shows the points done. Otherwise one line is printed as each table is finished, with the tables and points done, the ngspice runs, the elapsed time and an estimate of the time left from the mean time per point so far, so that CI's log gains one line a table. Points read back from stored results count as done with no runs, so the estimate of a resumed run is low until new points finish. ``check-pushout`` and the searches of ``bench`` print no progress.
@@ -171,7 +216,7 @@ A point of the latch's D-to-Q arc is also two transients. Each starts from the o
 Pin capacitance
 ~~~~~~~~~~~~~~~
 
-Each input is ramped up and down in 20 ps with the cell in a state in which the pin changes no output (for the clock, the data equals the stored value). The charge drawn from the ideal source over each ramp, divided by VDD, gives ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean. D of a latch is measured in both phases, and the larger value of each edge is written, because the open latch loads D with its inner node as well (0.505 against 0.405 fF on the rising ramp at ss). In the open phase Q follows D, and the charge that Q's edge couples back into D is counted.
+Each input is ramped up and down in 20 ps with the cell in a state in which the pin changes no output (for the clock, the data equals the stored value). The charge drawn from the ideal source over each ramp, divided by VDD, gives ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean. D is measured in both clock phases, and the larger value of each edge is written, because the open latch loads D with its inner node as well (0.505 against 0.405 fF on the rising ramp at ss). In the latch's open phase Q follows D, and the charge that Q's edge couples back into D is counted.
 
 Constraint searches
 ~~~~~~~~~~~~~~~~~~~
@@ -194,7 +239,7 @@ The capture bracket starts from the neighbouring point's result plus and minus 2
 
 The pushout search starts from the capture result. Its passing end is the lowest capture probe that met the pushout bound, else the neighbouring point's pushout result, else the capture result plus 1, 2, 4 ps and so on, doubling up to 64 ps. It never bisects from the far offset. Steps beyond 8 ps are needed because the pushout result of the hold of D falling lies 8.65 ps above its capture result at 160 ps on D and 20 ps on the clock, and 11.19 ps above it at 320 ps and 20 ps.
 
-The first column of every table is searched first, one table per worker, and then every row of every table runs in parallel, each point starting from its neighbours along the row. The Liberty tables carry the pushout criterion unless ``--criterion capture`` is given. Both criteria stay in the stored results, and every table gets a plot in ``build/plots/CORNER/`` with one panel per point, showing every probe, the reference delay and the bound.
+The first column of every table is searched first, one table per worker, and then every row of every table runs in parallel, each point starting from its neighbours along the row. Each point is searched from the settled start and then from the active start. The Liberty tables carry the larger of the two under the pushout criterion unless ``--criterion capture`` is given. Both criteria and both starts stay in the stored results, and every table gets a plot in ``build/plots/CORNER/`` with one panel per point, showing every probe, the reference delays and the bounds.
 
 Latch constraints
 ~~~~~~~~~~~~~~~~~
@@ -260,11 +305,11 @@ Own checks
      - Bound
    * - constraints at unseen points
      - ``intime7 unseen``
-     - for each constraint table, a direct search at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions)
+     - for each constraint table, a direct search from both starts, the larger taken, at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions)
      - 2 ps, worst point
    * - combinational delays at unseen points
      - ``intime7 unseen``
-     - for ``cell_rise`` and ``cell_fall`` of each combinational arc (the latch's D to Q), a direct delay run at (7.5 ps, 1.08 fF), (7.5 ps, 4.32 fF), (56 ps, 17.28 fF) and (226 ps, 34.56 fF) against bilinear interpolation, one run pair for both tables
+     - for ``cell_rise`` and ``cell_fall`` of each combinational arc (the latch's D to Q), a direct delay run from both starts, the larger taken, at (7.5 ps, 1.08 fF), (7.5 ps, 4.32 fF), (56 ps, 17.28 fF) and (226 ps, 34.56 fF) against bilinear interpolation, one run pair for both tables
      - 5% of the delay or 2 ps, whichever is larger, as signoff's arcs check
    * - stored unseen points
      - ``intime7 unseen --report``
@@ -272,7 +317,7 @@ Own checks
      - as above, every row
    * - second simulation of hold
      - ``tests/test_hold_sweep.py``
-     - the hold of D rising of DFFHQNx1 at tt, 5 ps on both pins and 0.72 fF, from a deck template and driver of its own (``tests/cases/hold_sweep.sp``) that share no code with ``intime7/measure``; the offset is swept in 0.25 ps steps from -8 to +6 ps with the storage loop held through the operating point by four nodes named from the netlist, and the lowest offset that captures and meets the 10% pushout bound against its own far run is compared with the committed table at (5, 5); the comparison is ``intime7/validate/hold_sweep.py``
+     - the hold of D rising of DFFHQNx1 at tt, 5 ps on both pins and 0.72 fF, from a deck template and driver of its own (``tests/cases/hold_sweep.sp``) that share no code with ``intime7/measure`` or ``intime7/simulation.py``; the offset is swept in 0.25 ps steps from -8 to +6 ps from two starts of its own, the storage loop held through the operating point by four nodes named from the netlist, and every node carried out of one unbroken history of 64 cycles at 310 ps with D then moved and held 300 ps; each start's lowest offset that captures and meets the 10% pushout bound against its own far run is found, and the larger is compared with the committed table at (5, 5); the comparison is ``intime7/validate/hold_sweep.py``
      - 0.5 ps
    * - second simulation of pulse width
      - ``tests/test_pulse_sweep.py``
@@ -284,8 +329,12 @@ Own checks
      - 0.5 ps
    * - pushout reference
      - ``intime7 check-pushout``
-     - the product search at one DFFHQNx1 setup point at tt (20 ps on both pins) against a sweep of 0.1 ps steps over 1 ps either side of the committed value, judged with a reference delay from a settled run that the check makes itself, apart from the search's code
-     - search and committed value within 0.12 ps of the sweep's lowest passing offset
+     - the product search from both starts at one DFFHQNx1 setup point at tt (20 ps on both pins) against a sweep of 0.1 ps steps over 1 ps either side of the committed value for each start, each judged with a reference delay from a run from its own start that the check makes itself, apart from the search's code
+     - each start's search within 0.12 ps of its sweep's lowest passing offset (or below the sweep where every swept offset passes), and the committed value within 0.12 ps of the larger limit
+   * - history study
+     - ``intime7 history``
+     - at (56, 113) ps of every constraint table and 226 ps of every pulse table, the search repeated from 16 histories (idle times of 0.3, 1, 10 and 100 ns and 1, 10 and 100 us after one cycle, and 1, 8, 64, 256 and 1024 running cycles with the data held or toggling) besides the settled start, each seeded from the settled result; results in ``history.rst``
+     - the worse of the two starts within 0.1 ps of the worst history; a table that misses stands on ``signoff/pending``
 
 Sign-off
 --------

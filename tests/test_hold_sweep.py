@@ -2,7 +2,6 @@ import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 from string import Template
 
 import pytest

@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 import pytest
 
 from intime7 import cells, conventions, jobs, kit
-from intime7.measure import characterise, flop, history
+from intime7.measure import characterise, history
 from intime7.measure.flop import SETTLED, STARTS, Setting
 from intime7.measure.search import PointResult, SearchError
 from intime7.simulation import Runner, SimulationError, check_nodes, check_stop, read_raw

@@ -1,10 +1,8 @@
-import csv
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import cells, jobs
+from .. import cells, jobs, reports
 from ..measure import history
 from ..measure.characterise import (PulseTable, both_starts, constraint_tables, make_states, pulse_search, pulse_tables, search,
                                     start_name, start_states)
@@ -188,49 +186,24 @@ def verdicts(rows, criterion="pushout"):
 # report file
 
 def write_csv(path, rows):
-    path = Path(path)
     fresh = {(row.cell, row.corner, row.table) for row in rows}
-    kept = [row for row in read_rows(path) if (row.cell, row.corner, row.table) not in fresh] if path.exists() else []
-    path.parent.mkdir(parents=True, exist_ok=True)
-    part = path.with_suffix(".part")
-    with part.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(row.row() for row in kept + list(rows))
-    os.replace(part, path)
-    return path
+    kept = [row for row in read_rows(path) if (row.cell, row.corner, row.table) not in fresh] if Path(path).exists() else []
+    return reports.write(path, COLUMNS, [row.row() for row in kept + list(rows)])
 
 
-def number(text, column, where):
-    try:
-        found = float(text)
-    except (TypeError, ValueError):
-        raise HistoryError(f"{where}: {column} is {text!r}, not a number") from None
-    if not math.isfinite(found):
-        raise HistoryError(f"{where}: {column} is {text!r}")
-    return found
+def parse_row(row, where):
+    if None in row or any(item is None or item == "" for item in row.values()):
+        raise HistoryError(f"{where}: row does not have the {len(COLUMNS)} fields of the header")
+    if not row["runs"].isdigit():
+        raise HistoryError(f"{where}: runs is {row['runs']!r}, not a count")
+    numbers = {column: reports.number(row[column], column, where, HistoryError)
+               for column in ("index_1", "index_2", "capture_ps", "pushout_ps")}
+    return Row(row["cell"], row["corner"], row["table"], numbers["index_1"], numbers["index_2"], row["history"],
+               numbers["capture_ps"], numbers["pushout_ps"], int(row["runs"]))
 
 
 def read_rows(path):
-    path = Path(path)
-    if not path.is_file():
-        raise HistoryError(f"{path}: no such report")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != COLUMNS:
-            raise HistoryError(f"{path}: header is {reader.fieldnames}, expected {','.join(COLUMNS)}")
-        rows = []
-        for row in reader:
-            where = f"{path} line {reader.line_num}"
-            if None in row or any(item is None or item == "" for item in row.values()):
-                raise HistoryError(f"{where}: row does not have the {len(COLUMNS)} fields of the header")
-            if not row["runs"].isdigit():
-                raise HistoryError(f"{where}: runs is {row['runs']!r}, not a count")
-            rows.append(Row(row["cell"], row["corner"], row["table"], number(row["index_1"], "index_1", where),
-                            number(row["index_2"], "index_2", where), row["history"],
-                            number(row["capture_ps"], "capture_ps", where), number(row["pushout_ps"], "pushout_ps", where),
-                            int(row["runs"])))
-    return rows
+    return reports.read(path, COLUMNS, parse_row, HistoryError)
 
 
 def main(options, log=print):

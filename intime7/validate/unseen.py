@@ -1,11 +1,9 @@
-import csv
 import math
-import os
 import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .. import cells, jobs
+from .. import cells, jobs, reports
 from ..conventions import ConventionsError
 from ..measure import latch
 from ..measure.characterise import PulseTable, both_starts, constraint_tables, larger, prepare_states, pulse_tables
@@ -360,13 +358,7 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
 # report file
 
 def number(text, column, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise UnseenError(f"{where}: {column} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise UnseenError(f"{where}: {column} is {text!r}")
-    return value
+    return reports.number(text, column, where, UnseenError)
 
 
 def parse_row(row, where):
@@ -393,31 +385,14 @@ def parse_row(row, where):
 
 
 def read_rows(path):
-    path = Path(path)
-    if not path.is_file():
-        raise UnseenError(f"{path}: no such report")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != COLUMNS:
-            raise UnseenError(f"{path}: header is {reader.fieldnames}, expected {','.join(COLUMNS)}")
-        return [parse_row(row, f"{path} line {reader.line_num}") for row in reader]
+    return reports.read(path, COLUMNS, parse_row, UnseenError)
 
 
 def write_csv(path, points):
-    path = Path(path)
-
     # rows of other cells and corners in an existing report are kept
     fresh = {(point.cell, point.corner) for point in points}
-    kept = [row for row in read_rows(path) if (row.cell, row.corner) not in fresh] if path.exists() else []
-
-    path.parent.mkdir(parents=True, exist_ok=True)
-    part = path.with_suffix(".part")
-    with part.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(point.row() for point in kept + list(points))
-    os.replace(part, path)
-    return path
+    kept = [row for row in read_rows(path) if (row.cell, row.corner) not in fresh] if Path(path).exists() else []
+    return reports.write(path, COLUMNS, [point.row() for point in kept + list(points)])
 
 
 def check_report(report, folder, criterion="pushout"):
