@@ -94,6 +94,17 @@ def test_toggling_data_stores_the_value_on_the_last_cycle(stored):
     assert history.data_levels(stored, "held", 3) == [stored] * 3
 
 
+@pytest.mark.parametrize("cycles", history.COUNTS)
+def test_segments_end_at_every_shorter_count_and_keep_toggling_even(cycles):
+    held, toggling = history.segment_ends("held", cycles), history.segment_ends("toggling", cycles)
+    assert held[-1] == toggling[-1] == cycles
+    assert {count for count in history.COUNTS if count <= cycles} <= set(held)
+    for ends in (held, toggling):
+        lengths = [second - first for first, second in zip([0] + ends, ends)]
+        assert max(lengths) <= history.SEGMENT
+    assert all((second - first) % 2 == 0 for first, second in zip(toggling, toggling[1:]))
+
+
 @pytest.mark.parametrize("short", ["DFFHQNx1", "DFFLQx4"])
 def test_running_deck_clocks_every_cycle_and_ends_idle(short):
     setting = setting_for(short)

@@ -29,6 +29,9 @@ IDLE_STEPS = 200
 
 # chain of running segments and of idle times; a history ends at one of their totals
 COUNTS = (1, 8, 64, 256, 1024)
+# a longer history runs in segments of this many cycles, an even count, so that toggling data still alternates
+# where two segments meet; a 1024-cycle run in one piece passed ngspice's 600 s limit on a loaded machine
+SEGMENT = 128
 IDLES = (HOLD, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 MODES = ("held", "toggling")
 INITIALS = ("zero", "vdd")
@@ -162,13 +165,18 @@ def stored_or_run(runner, setting, name, make, context):
     return nodes
 
 
+def segment_ends(mode, cycles):
+    # held data chains through every shorter count, so that the study branches off it; toggling data runs from
+    # uic for each count, because segments of odd length would meet with the data repeated
+    ends = set(range(SEGMENT, cycles + 1, SEGMENT)) | {cycles}
+    if mode == "held":
+        ends |= {count for count in COUNTS if count < cycles}
+    return sorted(ends)
+
+
 def running_state(runner, setting, stored, mode, cycles, initial, context):
-    # held data chains its segments; toggling data runs unbroken, because two segments that each end storing the
-    # value would meet with the data repeated
     nodes, done = None, 0
-    for count in COUNTS if mode == "held" else [cycles]:
-        if count > cycles:
-            break
+    for count in segment_ends(mode, cycles):
         name = f"running_{mode}_{initial}_{count}_{stored}"
         segment = count - done
         nodes = stored_or_run(runner, setting, name, lambda nodes=nodes, segment=segment:
