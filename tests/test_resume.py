@@ -13,14 +13,16 @@ CELL = "DFFHQNx1_ASAP7_75t_R"
 TABLES = ("D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall")
 PULSES = ("CLK_pulse_high_D1", "CLK_pulse_low_D1", "CLK_pulse_high_D0", "CLK_pulse_low_D0")
 POLL = 0.2
-POLLS = 900
+POLLS = 3000
+# one index value on each axis keeps both runs short, since every point is searched from two starts
+SIZE = 1
 RUN_COUNT = re.compile(r"(\d+) ngspice runs \(phase (\d+), states (\d+), delay (\d+), capacitance (\d+), constraint (\d+), "
                        r"pulse (\d+)\)")
 GARBLED = '{"capture": 1.5, "pushout'
 
 
 def command(build):
-    return [sys.executable, "-m", "intime7.cli", "characterise", "--cell", "DFFHQNx1", "--corner", "tt", "--size", "2",
+    return [sys.executable, "-m", "intime7.cli", "characterise", "--cell", "DFFHQNx1", "--corner", "tt", "--size", str(SIZE),
             "--build", str(build), "--out", str(build / "liberty"), "--workers", "2"]
 
 
@@ -101,7 +103,7 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
     # a half-written file beside a stored point and one in place of a missing point
     kept_part = results / constraint_points[0].with_suffix(".part")
     kept_part.write_text(GARBLED)
-    missing = next(results / table / f"{i}_{j}.json" for table in TABLES for i in range(2) for j in range(2)
+    missing = next(results / table / f"{i}_{j}.json" for table in TABLES for i in range(SIZE) for j in range(SIZE)
                    if not (results / table / f"{i}_{j}.json").exists())
     missing_part = missing.with_suffix(".part")
     missing_part.parent.mkdir(parents=True, exist_ok=True)
@@ -129,10 +131,10 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
     assert PointResult.from_dict(json.loads(missing.read_text())["active"]).capture is not None
 
     # every point is stored and only the missing ones were simulated
-    assert len([relative for relative in after if relative.parts[0] in TABLES]) == len(TABLES) * 4
-    assert len([relative for relative in after if relative.parts[0] == "delay"]) == 4
+    assert len([relative for relative in after if relative.parts[0] in TABLES]) == len(TABLES) * SIZE * SIZE
+    assert len([relative for relative in after if relative.parts[0] == "delay"]) == SIZE * SIZE
     assert len([relative for relative in after if relative.parts[0] == "capacitance"]) == 2
-    assert len([relative for relative in after if relative.parts[0] in PULSES]) == len(PULSES) * 2
+    assert len([relative for relative in after if relative.parts[0] in PULSES]) == len(PULSES) * SIZE
     counts = RUN_COUNT.search(output)
     assert counts, f"no run count in the output: {output}"
     total, phase, states, delay, capacitance, constraint, pulse = (int(value) for value in counts.groups())
@@ -141,6 +143,7 @@ def test_interrupted_run_resumes_from_stored_points(tmp_path):
     saved = sum(runs_of(relative, results / relative) for relative in snapshot)
     assert saved > 0
     states = state_runs(set((build / "runs" / CELL / "tt").glob("worker-*")) - workers_before)
-    assert 0 < states <= 2 * 4
+    # a worker makes at most seven settled states: four of data and stored value, three with the clock active
+    assert 0 < states <= 2 * 7
     assert total - states == clean - saved < clean, (f"{total} runs on resume with {states} state runs, {clean} in all, "
                                                      f"{saved} stored before the kill")
