@@ -164,7 +164,7 @@ The hold decks and the ss corner changed the architecture in four places. Every 
      - DFFHQNx1 at tt, hold of D rising at 5/5 ps. The hold deck set D to the captured value 13 ps before the clock, inside the setup side's own pushout zone. The capture boundary moved from +4 ps to -4 ps as that time grew to 60 ps, and the tables read 4.05 ps at (5, 5) and 4.85 ps at (10, 5) while the rest of the table fell with D's transition. The unseen-point check shared the deck and agreed.
      - high
      - A hold probe starts from the settled state with D already at the captured value and moves it once, at the offset. The table now reads -4.561, -5.795 and -7.920 ps at (5, 5), (10, 5) and (20, 5).
-     - ``tests/test_hold_sweep.py``, a deck and driver written apart from ``intime7/measure``, which holds the storage loop by hand-named nodes and sweeps the offset in 0.25 ps steps. It passes from -4.50 ps against the table's -4.561 ps.
+     - ``tests/test_hold_sweep.py``, a deck and driver written apart from ``intime7/measure``, which holds the storage loop by hand-named nodes and sweeps the offset in 0.25 ps steps. It passed from -4.50 ps against the settled table's -4.561 ps, and now sweeps both starts.
    * - 2
      - At ss the setup reference of D rising at 5/5 ps moved 0.065 to 0.104 ps at each doubling up to 1.76 ns, so every such point stopped with an error, and ``cell_fall`` at 5 ps and 0.72 fF moved 0.067 ps when the delay windows doubled. The node N_M16_d of the master keeper is lifted to 0.728 V by a data edge (VDD 0.63 V) and leaks to 0.600 V over about 50 ns. At tt the same drift is 0.03 to 0.04 ps a doubling, under the rule, and 0.43 ps in all.
      - high
@@ -184,7 +184,7 @@ The hold decks and the ss corner changed the architecture in four places. Every 
      - The second simulation as first specified sets D 200 ps ahead of the clock. There the hold of D rising at 5/5 ps passes from -4.00 ps, 0.56 ps above the settled table, because the same leakage drift moves the hold boundary with the setup side (capture from -4.50 ps at 200 ps, -4.75 ps at 1.6 ns and -5.00 ps from the operating point).
      - medium
      - None. The table's setup side is the settled limit, and the case stays in as written.
-     - The 200 ps case of ``tests/test_hold_sweep.py``, a strict expected failure, and ``miss:hold_sweep:setup_side_200ps``.
+     - The 200 ps case of ``tests/test_hold_sweep.py``. With the two starts of the review of the two starts below, the table at (5, 5) reads -4.045 ps from the active start, and the 200 ps case passes.
    * - 6
      - Found by signoff's fault check and by the reviewer. The pushout-reference check took its own reference from a run with D 1000 ps ahead of the clock, 52.650 ps against the search's settled 52.285 ps for the setup of D rising at 20/20 ps at tt. Near the pushout bound of a setup table the delay moves only about 0.2 ps per ps of offset, so the sweep passed from 10.224 ps against the search's 10.400 ps and the clean copy failed the 0.12 ps tolerance.
      - high
@@ -194,7 +194,7 @@ The hold decks and the ss corner changed the architecture in four places. Every 
      - Reviewer. The hold tables take the setup side at the settled limit, but in a design D reaches the captured value at most one clock period ahead. Hold of D falling at 5/5 ps at tt is 7.539 ps settled, 8.418 ps with D set 1 ns ahead and 8.564 ps with the clock running at 1 ns and 450 ps of setup side, and 12.227, 12.910 and 13.203 ps at ss. Hold of D rising at 5/5 ps is -5.156 ps against -4.766 ps at tt. At 40/40 ps at tt the hold of D falling is 10.781 ps against 11.709 ps. The tables are 0.4 to 1.0 ps below a finite setup side, on the optimistic side for hold.
      - high
      - None in this change. The far, settled setup side is the definition that the hold rule asks for, and no finite setup side settles under its doubling rule, because the boundary follows the same logarithmic leakage drift. A stated finite setup side, such as one clock period, would also make each hold probe about three times as long. The choice is left open with its figures.
-     - ``miss:review:hold_setup_side``, and the 200 ps case of ``tests/test_hold_sweep.py``, a strict expected failure that shows the same shift on the hold of D rising.
+     - The active start of the review of the two starts below, whose data moves 300 ps ahead of the probe. Its capture results of the hold of D falling are 8.602 ps at 5/5 ps and 11.852 ps at 40/40 ps at tt, and 13.318 ps at 5/5 ps at ss, above each figure of this row, and the hold of D rising at 5/5 ps at tt reads -4.670 ps. The 200 ps case of ``tests/test_hold_sweep.py`` passes.
    * - 8
      - Reviewer. From 62.5 ps input slews up the step sat at the 1.5625 ps ceiling while the output edge at 0.72 fF lasts only 13 to 20 ps. Halving it moved ``fall_transition`` at 80 ps and 0.72 fF by 0.138 ps at ff and ``rise_transition`` at 320 ps and 0.72 fF by 0.130 ps, against the 0.05 ps bound. The study had no point that paired a slow input with a light load.
      - medium

@@ -350,12 +350,8 @@ def heading(where, committed, limit):
             f"difference {committed - limit:+.3f} ps")
 
 
-# the 200 ps setup side is the case first asked for; the hold boundary still moves with it because of the same
-# leakage drift that the settled start removes, so the case of the two starts is the one that gates
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss miss:hold_sweep:setup_side_200ps: with D set 200 ps ahead of the clock the sweep passes from "
-    "-4.00 ps, 0.56 ps above the table, whose setup side is the operating point (see also "
-    "miss:review:hold_setup_side)"))
+# the 200 ps setup side is the case first asked for; the hold boundary moves with it through the leakage drift
+# that the settled start removes, and the active start, with D moved 300 ps ahead, now covers it
 def test_setup_side_hold_matches_deck_sweep(tmp_path):
     committed = table_value(LIBERTY, CELL, HOLD, "rise_constraint", SLEW, SLEW)
     prepare(tmp_path, CELL)
