@@ -10,7 +10,7 @@ library: install
 	$(PYTHON) -m intime7.cli library $(if $(WORKERS),--workers $(WORKERS))
 
 test: install
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n 2
 
 sample: install
 	$(PYTHON) -m intime7.cli characterise --cell DFFHQNx1 --corner tt --build build/sample --out build/sample/liberty $(if $(WORKERS),--workers $(WORKERS))

@@ -71,6 +71,15 @@ def test_report_round_trip_and_garbled_rows(tmp_path):
         histories.read_rows(tmp_path / "absent.csv")
 
 
+def test_two_points_of_one_table_are_judged_apart():
+    found = rows({"settled": 8.66, "cycles64_held": 11.92}) + [
+        Row(CELL, "tt", "D_setup_fall", 250.0, 100.0, name, 0.0, value, 18)
+        for name, value in {"settled": 8.66, "cycles64_held": 11.92, "cycles1024_held": 12.17}.items()]
+    judged = {verdict.point: verdict for verdict in histories.verdicts(found)}
+    assert judged[(56.0, 113.0)].passed and not judged[(250.0, 100.0)].passed
+    assert "at (250, 100) ps" in judged[(250.0, 100.0)].line()
+
+
 def test_report_keeps_other_tables(tmp_path):
     path = histories.write_csv(tmp_path / "study.csv", rows({"settled": 8.66, "cycles64_held": 11.92}))
     histories.write_csv(path, rows({"settled": -4.5, "cycles64_held": -4.0}, table="D_hold_rise"))

@@ -139,6 +139,7 @@ class Verdict:
     cell: str
     corner: str
     table: str
+    point: tuple
     starts: float
     worst: float
     worst_history: str
@@ -153,7 +154,8 @@ class Verdict:
         return self.shortfall <= BOUND
 
     def line(self):
-        return (f"{self.cell} {self.corner} {self.table}: worse of the starts {self.starts:.3f} ps, worst of {self.rows} histories "
+        return (f"{self.cell} {self.corner} {self.table} at ({self.point[0]:g}, {self.point[1]:g}) ps: worse of the starts "
+                f"{self.starts:.3f} ps, worst of {self.rows} histories "
                 f"{self.worst:.3f} ps ({self.worst_history}), short by {self.shortfall:.3f} ps, bound {BOUND:g} ps: "
                 f"{'PASS' if self.passed else 'FAIL'}")
 
@@ -164,13 +166,13 @@ def verdicts(rows, criterion="pushout"):
         raise HistoryError(f"criterion {criterion} is not one of {', '.join(CRITERIA)}")
     tables = {}
     for row in rows:
-        tables.setdefault((row.cell, row.corner, row.table), {})
-        found = tables[row.cell, row.corner, row.table]
+        key = (row.cell, row.corner, row.table, (row.index_1, row.index_2))
+        found = tables.setdefault(key, {})
         if row.history in found:
             raise HistoryError(f"{row.cell} {row.corner} {row.table} holds history {row.history} twice")
         found[row.history] = row.pushout if criterion == "pushout" else row.capture
     judged = []
-    for (cell, corner, table), found in tables.items():
+    for (cell, corner, table, point), found in tables.items():
         missing = [name for name in (SETTLED, ACTIVE) if name not in found]
         if missing:
             raise HistoryError(f"{cell} {corner} {table} has no value from the {' and '.join(missing)} start")
@@ -179,15 +181,16 @@ def verdicts(rows, criterion="pushout"):
                 raise HistoryError(f"{cell} {corner} {table} history {name} holds {number!r}")
         starts = max(found[SETTLED], found[ACTIVE])
         worst_history = max(found, key=lambda name: found[name])
-        judged.append(Verdict(cell, corner, table, starts, found[worst_history], worst_history, len(found)))
+        judged.append(Verdict(cell, corner, table, point, starts, found[worst_history], worst_history, len(found)))
     return judged
 
 
 # report file
 
 def write_csv(path, rows):
-    fresh = {(row.cell, row.corner, row.table) for row in rows}
-    kept = [row for row in read_rows(path) if (row.cell, row.corner, row.table) not in fresh] if Path(path).exists() else []
+    fresh = {(row.cell, row.corner, row.table, row.index_1, row.index_2) for row in rows}
+    kept = [row for row in read_rows(path) if (row.cell, row.corner, row.table, row.index_1, row.index_2) not in fresh] \
+        if Path(path).exists() else []
     return reports.write(path, COLUMNS, [row.row() for row in kept + list(rows)])
 
 
