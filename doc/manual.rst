@@ -291,7 +291,7 @@ The latch has the high pulse of CLK only (``levels`` in its description), since 
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release`` at tt, ff and ss.
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts (``reports/README.rst``).
 
 Own checks
 ----------
@@ -359,4 +359,4 @@ These rules come from the review cases in ``design_review.rst`` and bind the par
 Cost
 ----
 
-``make bench`` prints, for the DFFHQNx1 sample at tt, the ngspice runs per setup and hold value under each criterion (pulse widths are not counted), the CPU time of whole setup searches at 5, 40 and 320 ps (reference probes included), the peak memory of one ngspice run and the stage times of the last ``.ci/run`` in the tree. The figures of a recorded run are in ``reports/bench.rst``.
+``make bench`` prints, for the DFFHQNx1 sample at tt, the ngspice runs per setup and hold value under each criterion for each start and for both together (pulse widths are not counted), the CPU time of whole setup searches from both starts at 5, 40 and 320 ps (reference probes included), the peak memory of one ngspice run and the stage times of the last ``.ci/run`` in the tree. The figures of a recorded run are in ``reports/bench.rst``.

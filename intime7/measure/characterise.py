@@ -308,7 +308,7 @@ def start_states(cell):
         shapes = [(0, 1 - idle), (1, idle)]
     else:
         shapes = [(0, idle), (1, idle), (1, 1 - idle)]
-    return {stored: [(stored, stored if same == 0 else 1 - stored, clock) for same, clock in shapes] for stored in (0, 1)}
+    return {stored: [(stored, 1 - stored if moved else stored, clock) for moved, clock in shapes] for stored in (0, 1)}
 
 
 def make_states(stored, keys, origin=history.ACTIVE):
@@ -322,11 +322,8 @@ def make_states(stored, keys, origin=history.ACTIVE):
 
 def prepare_states(pool, cell, origins=(history.ACTIVE,)):
     # made once per cell, corner and state before the searches, one job for each stored value and history
-    runs = 0
-    jobs_ = [pool.submit(make_states, stored, keys, origin) for origin in origins for stored, keys in start_states(cell).items()]
-    for job in jobs_:
-        runs += job.result()[1]
-    return runs
+    submitted = [pool.submit(make_states, stored, keys, origin) for origin in origins for stored, keys in start_states(cell).items()]
+    return sum(job.result()[1] for job in submitted)
 
 
 def tracked(job, progress, table, line=True):
