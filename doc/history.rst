@@ -219,4 +219,4 @@ Two patterns account for every miss. In the flops, the setup of the edge whose m
 Cost
 ----
 
-A study of one flop at one corner took 1,750 to 2,100 ngspice runs and one of the latch 1,390 to 1,460. The histories with the longest count are the dearest. A 128-cycle segment with 1.5625 ps steps takes 28 to 40 s of CPU, so the four 1024-cycle chains of a cell and corner take about 18 CPU minutes. The state runs of the active start in the library runs took 22 to 47 CPU seconds for each cell and corner, against 1,766 to 7,035 CPU seconds for the whole characterisation (``reports/README.rst``).
+A study of one flop at one corner took 1,750 to 2,100 ngspice runs and one of the latch 1,390 to 1,460. The histories with the longest count are the dearest. A 128-cycle segment with 1.5625 ps steps takes 28 to 40 s of CPU, so the four 1024-cycle chains of a cell and corner take about 18 CPU minutes. The history runs of the active start in the library runs took 20 to 47 CPU seconds for each cell and corner, against 1,766 to 8,005 CPU seconds for the whole characterisation.
