@@ -216,7 +216,7 @@ A point of the latch's D-to-Q arc is also two transients. Each starts from the o
 Pin capacitance
 ~~~~~~~~~~~~~~~
 
-Each input is ramped up and down in 20 ps with the cell in a state in which the pin changes no output (for the clock, the data equals the stored value). The charge drawn from the ideal source over each ramp, divided by VDD, gives ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean. D is measured in both clock phases, and the larger value of each edge is written, because the open latch loads D with its inner node as well (0.505 against 0.405 fF on the rising ramp at ss). In the latch's open phase Q follows D, and the charge that Q's edge couples back into D is counted.
+Each input is ramped up and down in 20 ps with the cell in a state in which the pin changes no output (for the clock, the data equals the stored value). The charge drawn from the ideal source over each ramp, divided by VDD, gives ``rise_capacitance`` and ``fall_capacitance``, and ``capacitance`` is their mean. D is measured in both clock phases, and the larger value of each edge is written, because the open latch loads D with its inner node as well (0.505 against 0.405 fF on the rising ramp at ss). For both flops the clock's idle phase, in which the master is open, gave the larger value at every corner, so their D capacitances did not change when the second phase was added. In the latch's open phase Q follows D, and the charge that Q's edge couples back into D is counted.
 
 Constraint searches
 ~~~~~~~~~~~~~~~~~~~

@@ -9,7 +9,7 @@ Every table value is measured from two starts and the larger is written: a settl
 | Command | What it does |
 |---|---|
 | `make library` | installs the package and characterises every described target cell at the three corners with the local cores |
-| `make test` | installs the package and runs the tests |
+| `make test` | installs the package and runs the tests on two pytest workers |
 
 `make library` builds what exists and prints which target cells have no description yet. The written Liberty goes to `liberty/CORNER/CELL.lib`, and the plots of every constraint and pulse-width search to `build/plots/`. A long command shows a progress bar on a terminal and otherwise prints one line as each table is finished, with the points done, the ngspice runs, the time taken and an estimate of the time left.
 
