@@ -214,7 +214,7 @@ The tables that miss:
      - -11.264
      - 0.250
 
-Two patterns account for every miss. In the flops, the setup of the edge whose master keeper node floats creeps with the cycle count (DFFHQNx1's setup of D falling, DFFLQx4's setup of D rising), as in the case above, so 256 or 1024 running cycles read 0.13 to 0.19 ps above 64. In the latch, the hold with toggling data stays at its value after one cycle for every count, while with the data held it falls towards the settled value, so the latch's hold after a data edge within the last cycle lies 0.19 to 0.38 ps above both starts. One pulse table misses by one bisection step, DFFHQNx1's low pulse with D at 0 at tt, whose worst history is 1 us of idle time. Every miss stands on ``signoff/pending`` as ``miss:history:CELL/CORNER/TABLE``.
+Two patterns account for nine of the ten misses. In each flop the setup of one data edge creeps with the cycle count (DFFHQNx1's setup of D falling, DFFLQx4's setup of D rising), as in the case above, so 256 or 1024 running cycles read 0.13 to 0.19 ps above 64. In the latch, the hold with toggling data stays at its value after one cycle for every count, while with the data held it falls towards the settled value, so the latch's hold after a data edge within the last cycle lies 0.19 to 0.38 ps above both starts. The tenth is a pulse table that misses by about one bisection step, DFFHQNx1's low pulse with D at 0 at tt, whose worst history is 1 us of idle time. Every miss stands on ``signoff/pending`` as ``miss:history:CELL/CORNER/TABLE``.
 
 Cost
 ----
