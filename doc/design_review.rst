@@ -328,3 +328,45 @@ Every table value is now measured from two starts, settled and active, and the l
      - Every history run of the rebuilt libraries and of the history study.
 
 The reviewer worked these cases without finding a fault. Nodes released from a carried state follow an unbroken continuation of the finish run within 1.7 uV after 50 ps at tt and ss. At ss for DFFLQx4 the data moves 20 ps after the capturing edge with the clock held at its active level, and the stored output was right for both values. The active reference delay of the setup of D falling at (250, 100) ps at tt is 71.318 ps, 0.04 ps from the value after 100 ns idle. At the setup of D rising at (20, 20) ps at tt, probes from both starts agree within 0.002 ps from 40 to 2560 ps, and only the reference differs (52.687 against 52.285 ps), so the settled value is the larger there. The search seeded at plus and minus 2 ps found active values up to 3.9 ps away by widening its bracket. Both starts were worked on DHLx1 at ss and ff, DFFLQx4 at ss and ff, both pulse kinds, and DFFHQNx1's delays at the four corners of the grid at tt, where the two starts differ by at most 0.43 ps in delay and 0.09 ps in transition. The 1024-cycle histories, idle times past 100 ns, the whole history study, rebuilt libraries and signoff were not run by the reviewer.
+
+Review of the asynchronous pins
+-------------------------------
+
+DFFASRHQNx1 brought pins that act without the clock, recovery and removal against the clock, asserting pulses and asynchronous delay arcs with side states. One fresh reviewer, given the requirements, the issue, the plan and a frozen copy of the changed code, worked cases with short ngspice runs at tt and ss before the long runs (13 searches and about 170 probes). Row 5 comes from the second simulation of recovery, whose own deck and sweep were written apart from ``intime7/measure``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The SETN asserting arc lacked the side state with RESETN low, where SETN falling moves QN from RESETN's value (high) to the value of both asserted (low). The table has no ``when``, so it claims that state too. In the runs it was faster than the slowest planned state (tt, 5 ps and 0.72 fF: 35.70 against 38.05 ps; ss, 320 ps: 120.68 against 126.93 ps).
+     - medium
+     - An asserting arc also takes every clock and data level with the other pin asserted, wherever both together store another value than the other pin alone. The SETN arc now has eight side states, the RESETN arcs four.
+     - ``tests/test_asynchronous.py`` (the side states of each arc, the slowest of eight in both orders).
+   * - 2
+     - Only the slowest side state is written, with no ``when``, so the early arrival of a preset or clear arc is overstated, by up to 14.5 ps for SETN falling at tt and 320 ps (83.29 ps with CLK low against 97.82 ps with CLK high).
+     - low
+     - None yet. OpenSTA leaves preset and clear arcs disabled unless ``sta_preset_clear_arcs_enabled`` is set, and the architecture allows either form. Tables for each side state with ``when`` are left for a later issue.
+     - Not covered.
+   * - 3
+     - The starts differ widely at slow asynchronous edges. RESETN at tt, 320 ps on RESETN and 5 ps on CLK: recovery capture -43.07 ps settled and -33.13 ps active, removal 56.15 ps settled and 39.03 ps active. A check that took one start could pass or fail on that alone, and the active search seeded at plus and minus 2 ps widened its bracket by 10 to 17 ps.
+     - medium
+     - The tables take the larger start, and so do the unseen points and the second simulation of recovery. The seed is kept, and its cost stands in the budget row.
+     - ``tests/test_recovery_sweep.py`` (both starts, the larger in both orders) and the unseen rows of DFFASRHQNx1.
+   * - 4
+     - Between the recovery and removal limits lies a band in which QN runts. RESETN at tt, 320/5 ps settled: captures stop at a release 43.07 ps after the clock, no change needs 56.15 ps, and at 44 ps QN dips to 0.471 of VDD. Removal's no-change criterion is a bound on any excursion beyond 10% of the swing.
+     - low
+     - None in the method. The manual states the criterion. Both checks leave the band out, so STA stays on the safe side.
+     - ``tests/test_asynchronous.py`` (recovery plus removal is not negative at any point of the written libraries).
+   * - 5
+     - Found by the second simulation. The settled recovery reference at tt, 20/20 ps, is 59.721 ps, while probes released long before the clock settle at 60.38 to 60.40 ps. The floating node N_M22_s sits at 0.684 V at the operating point, and the rising RESETN edge of a probe couples it up to 0.791 V. The active reference, after the release in its finish run, is 60.582 ps against 60.39 to 60.41 ps.
+     - low
+     - None. The reference is the lone clock edge of the architecture, and the larger start is written. With the probes' own far delay as reference, the active limit would move from -21.9 to -21.8 ps.
+     - ``tests/test_asynchronous.py`` (the ss case in which doubling never settles) and ``tests/test_recovery_sweep.py``.
+
+The reviewer found these sound. The decks of DFFHQNx1, DFFLQx4 and DHLx1 were rendered for 12 deck kinds at tt and ss from the committed code and the new code, and all 144 hashes were equal. Every search bracketed without a monotonicity error. At 5/320 and 5/5 ps the recovery capture and removal limits of RESETN meet within 0.2 ps (-71.68 against 71.88 ps). Just past the capture limit QN crosses once, and just short of it QN runts to 0.256 of VDD and the probe fails. At a 320 ps clock, runs extended to 6 ns showed no capture later than the judged stop of a removal probe. No asserting pulse forced QN and then let it return (CLK high, D high, 5 ps: 22.18 ps leaves QN unmoved, 22.30 ps moves it and it holds). Asserting the pins in either order gave the same settled delays of SETN's release. On a library of made-up numbers, OpenSTA reads SETN to QN falling, SETN to QN rising with condition ``!RESETN``, RESETN to QN rising, and recovery and removal against CLK rising with ``D*SETN`` and ``!D*RESETN``. The reviewer ran nothing at ff and no SETN recovery or removal. OpenSTA checks the minimum pulse width of the clock pin only, so the asynchronous pulse tables are held by the unseen points alone.

@@ -35,7 +35,13 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - Q
      - ``latch (IQ, IQN)``, enable CLK, data_in D, Q = IQ
      - tt, ff, ss
-   * - ICGx2, SDFHx2, DFFASRHQNx1
+   * - DFFASRHQNx1_ASAP7_75t_R
+     - rising-edge flop, asynchronous RESETN and SETN (active low)
+     - CLK, D, RESETN, SETN
+     - QN
+     - ``ff (IQ, IQN)``, clocked_on CLK, next_state D, clear !RESETN, preset !SETN, clear_preset_var1 H, clear_preset_var2 L, QN = IQN
+     - tt, ff, ss
+   * - ICGx2, SDFHx2
      - 
      - 
      - 
@@ -47,6 +53,8 @@ The clock edge is read from the description (``clock_edge``, rise or fall). It i
 A latch description that is swapped throughout (``clock_edge`` fall with ``enable`` !CLK) is consistent and cannot be refused when it is read. Every latch characterisation therefore starts with a phase check of two runs, one for each stored value. With 5 ps edges, one event in each phase of twice the delay window, D moves while the latch is closed, CLK opens it, D moves twice, CLK closes it and D moves once more. Q is read at the end of each phase and must lie within 10% of the rail that the description predicts. The kit latch passes. The swapped description stops after the first phase, where Q follows D although the description holds the latch closed.
 
 The kit has no cell named ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the kit's only rising-edge flop with asynchronous set and reset, stands in its place.
+
+A description may list asynchronous pins, each with its active level and the stored value that it forces. In DFFASRHQNx1, RESETN low stores 0 (QN high) and SETN low stores 1 (QN low), which Liberty writes as ``clear`` and ``preset``. With both low, QN was measured low at all three corners, so the stored variable is high (``clear_preset_var1`` H) and its complement low (``clear_preset_var2`` L). A description whose ``clear`` or ``preset`` does not name the pin that forces that value, whose two variables are not a value and its complement, or whose asynchronous arc has a ``timing_type`` or ``timing_sense`` that does not follow from the forced values, is refused when it is read. Every characterisation of such a cell starts with a function check of two runs, one for each stored value: with 5 ps edges, each pin is asserted alone, both together, and released in both orders, and QN must lie within 10% of the rail that the description predicts at the end of every phase. A description that claims QN high with both pins low (``tests/cases/DFFASRHQNx1_both_high.toml``) is consistent in itself and stops there. Every deck that does not drive an asynchronous pin holds it at its released level, and the decks of the other cells are unchanged.
 
 Corners and conventions
 -----------------------
@@ -293,6 +301,58 @@ Views
 
 ``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts (``reports/README.rst``).
 
+Asynchronous pins
+~~~~~~~~~~~~~~~~~
+
+A start state may end with moves of the asynchronous pins, applied one after another once the clock and the data are at their levels, 20 ps apart in the active start's finish run and in the settled state run alike. The output is checked against the value that the asserted pins force, or the stored value when none is asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Start
+     - Stimulus
+     - Expected output
+     - Written
+   * - ``preset`` RESETN to QN (negative_unate), ``cell_rise`` and ``rise_transition``
+     - 1 stored, SETN released
+     - RESETN falls
+     - QN rises
+     - the slowest of the four states of CLK and D, each the larger of its starts, with no ``when``
+   * - ``clear`` SETN to QN (positive_unate), ``cell_fall`` and ``fall_transition``
+     - 0 stored with RESETN released, or RESETN asserted
+     - SETN falls
+     - QN falls
+     - the slowest of eight states (CLK, D and RESETN), with no ``when``
+   * - ``preset`` SETN to QN (positive_unate), ``cell_rise`` and ``rise_transition``
+     - SETN then RESETN asserted, so QN is low
+     - SETN rises
+     - QN rises
+     - the slowest of the four states of CLK and D, with ``when`` !RESETN
+   * - ``recovery_rising`` of RESETN and SETN against CLK, ``rise_constraint``
+     - the value that the pin forces stored, the pin asserted, D at the other value
+     - the pin is released, and CLK rises at the offset after it
+     - the clock captures D
+     - capture and pushout; ``when`` D & SETN for RESETN and !D & RESETN for SETN
+   * - ``removal_rising`` of RESETN and SETN against CLK
+     - as recovery
+     - CLK rises, and the pin is released at the offset after it
+     - no change
+     - one value for both criteria, with the ``when`` of recovery
+   * - ``min_pulse_width`` of RESETN and SETN, ``fall_constraint``
+     - the other value stored, the other pin released
+     - the pin pulses low for the width
+     - QN moves to the forced value and keeps it
+     - capture and pushout, a table for each state of CLK and D with its ``when`` (for example CLK & !D & SETN)
+
+The offset of recovery is the clock's 50% crossing less the release's, and that of removal the release's less the clock's. Index_1 is the asynchronous pin's transition and index_2 the clock's. The recovery reference is one lone clock edge from a state in which the pin was asserted, then released and held, taken from each start. It is not a far release offset doubled, because at ss, 20/20 ps, RESETN's far offset doubled from 140 ps moved the delay by 0.116, 0.163 and 0.201 ps and never settled, while the lone edge gives 91.469 ps settled and 92.702 ps active (``tests/test_asynchronous.py``). A removal probe times no output edge, so its observe time comes from that start's recovery reference at the same clock transition and load. Its no-change criterion bounds any excursion of QN, from before the first edge to the end of the run, to 10% of the swing. Between the capture limit of recovery and the limit of removal lies a band in which QN runts, so the two are not mirror images where the release is slow (at tt, 320 ps on RESETN and 5 ps on CLK, captures stop at a release 43 ps after the clock and no change needs 56 ps). The limits are negative where the clock may precede the release, because RESETN reaches the master only through a keeper while CLK is high.
+
+An asserting pulse is a low pulse of the pin between two straight ramps of the index transition, from the state that stores the other value. Its reference delay is one lone asserting edge. The search and criteria are those of the clock's pulse widths.
+
+The delay states were chosen after reading the cell. Every clock and data level was measured, because CLK high is slower than CLK low by 4.6 ps for SETN at tt and 5 ps while D moves the delay by less than 1 ps. An asserting edge is also measured with the other pin already asserted wherever both together store a value other than the other pin alone, as SETN falling with RESETN low does. RESETN falling with SETN low, and RESETN rising with SETN low, move no output and have no arc.
+
+The non-sequential checks between SETN and RESETN (``non_seq_setup_rising`` and ``non_seq_hold_rising``) are not built. They stand on ``signoff/pending``.
+
 Own checks
 ----------
 
@@ -305,12 +365,16 @@ Own checks
      - Bound
    * - constraints at unseen points
      - ``intime7 unseen``
-     - for each constraint table, a direct search from both starts, the larger taken, at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions)
+     - for each constraint table (setup, hold, recovery and removal), a direct search from both starts, the larger taken, at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, the asserting pulses included, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions)
      - 2 ps, worst point
    * - combinational delays at unseen points
      - ``intime7 unseen``
      - for ``cell_rise`` and ``cell_fall`` of each combinational arc (the latch's D to Q), a direct delay run from both starts, the larger taken, at (7.5 ps, 1.08 fF), (7.5 ps, 4.32 fF), (56 ps, 17.28 fF) and (226 ps, 34.56 fF) against bilinear interpolation, one run pair for both tables
      - 5% of the delay or 2 ps, whichever is larger, as signoff's arcs check
+   * - asynchronous delays at unseen points
+     - ``intime7 unseen``
+     - for the ``cell_rise`` or ``cell_fall`` table of each preset and clear arc of DFFASRHQNx1, direct runs in every side state of the arc from both starts, the slowest taken, at the four delay points above
+     - as above
    * - stored unseen points
      - ``intime7 unseen --report``
      - every committed constraint, pulse-width and combinational delay table must have its rows in ``reports/unseen_points.csv`` (``index_1`` and ``index_2`` hold the table's own index values, transitions in ps and loads in fF), and each stored direct value is compared with the committed table interpolated at that point
@@ -326,6 +390,10 @@ Own checks
    * - second simulation of latch setup
      - ``tests/test_latch_sweep.py``
      - the setup of D rising of DHLx1 against CLK falling at tt, 20 ps on both pins and 0.72 fF, from a deck template and driver of its own (``tests/cases/latch_setup_sweep.sp``) that share no code with ``intime7/measure``; each run starts from ngspice's own operating point with CLK high and D low, D rises at 400 ps and CLK falls at the offset after it, swept in 0.25 ps steps from -4 to +2 ps, and the lowest offset that captures and whose D-to-Q delay meets the 10% pushout bound against its own run with D 1000 ps ahead is compared with the committed table at (20, 20). Started from ``uic`` instead, the deck's reference read 0.5 ps fast, because a floating node of the latch had not settled by 400 ps.
+     - 0.5 ps
+   * - second simulation of recovery
+     - ``tests/test_recovery_sweep.py``
+     - the recovery of RESETN against CLK rising of DFFASRHQNx1 at tt, 20 ps on both pins, D and SETN high and 0.72 fF, from a deck template and driver of its own (``tests/cases/recovery_sweep.sp``) that share no code with ``intime7/measure``; from each of two starts of its own (the storage loops held through the operating point, and every node carried out of 64 cycles at 310 ps storing 0 before D rises and RESETN is asserted) the offset is swept in 2 ps steps from -34 to -12 ps and then in 0.1 ps steps below the lowest pass, each start is judged against a lone clock edge from its own state with RESETN asserted, released and held, and the larger limit is compared with the committed table at (20, 20)
      - 0.5 ps
    * - pushout reference
      - ``intime7 check-pushout``

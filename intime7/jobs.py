@@ -23,7 +23,7 @@ class Worker:
         # history states are shared by every worker of a pool, and kept with the results when a folder is given
         states = Path(states) if states is not None else Path(root) / "states"
         self.runner = Runner(Path(root) / f"worker-{os.getpid()}", self.conventions, kit.rewrite(self.cell.name), step_scale,
-                             states)
+                             states, self.cell.released)
         self.windows = {}
 
 

@@ -1,7 +1,8 @@
 from pathlib import Path
 
 from . import kit
-from .measure.characterise import constraint_table, constraint_tables, delay_tables, pulse_tables, pulse_vector
+from .measure.characterise import (asynchronous_delay_tables, constraint_table, constraint_tables, delay_tables, pulse_tables,
+                                   pulse_vector, release_when, sdf_condition)
 from .views.liberty import write_library
 from .views.plots import plot_table
 
@@ -29,6 +30,8 @@ def cell_view(result, criterion="pushout"):
         timing_type = table.timing_type(cell)
         group = groups.setdefault((table.pin, timing_type, table.related), {
             "related_pin": table.related, "timing_type": timing_type, "template": "constraint_template_7x7", "tables": {}})
+        if table.when:
+            group.update(when=table.when, sdf_cond=table.sdf_cond)
         group["tables"][table.group] = constraint_table(result, table.name, criterion)
     for (pin, _, _), group in groups.items():
         next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
@@ -47,9 +50,18 @@ def cell_view(result, criterion="pushout"):
     for output in cell.outputs:
         timing = []
         for arc in cell.delays:
-            if arc["output"] == output:
-                timing.append({"related_pin": arc["related"], "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
-                               "template": "delay_template_7x7", "tables": delay_tables(result, slews, arc["related"])})
+            if arc["output"] != output:
+                continue
+            group = {"related_pin": arc["related"], "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
+                     "template": "delay_template_7x7"}
+            if "edge" not in arc:
+                group["tables"] = delay_tables(result, slews, arc["related"])
+            else:
+                group["tables"] = asynchronous_delay_tables(result, slews, arc)
+                when = release_when(cell, arc)
+                if when:
+                    group.update(when=when, sdf_cond=sdf_condition(when))
+            timing.append(group)
         pins.append({"name": output, "direction": "output", "function": liberty["functions"][output],
                      "max_capacitance": result.load_index[-1], "timing": timing})
 
@@ -70,13 +82,15 @@ def plot(result, folder, p):
     for table in constraint_tables(result.cell):
         path = Path(folder) / result.conventions.corner / f"{result.cell.name}_{table.name}.png"
         title = f"{result.cell.name} {result.conventions.corner} {table.kind} of {table.pin} {'rising' if table.rising else 'falling'} (p = {p:g})"
+        if table.when:
+            title += f" when {table.when}"
         path.parent.mkdir(parents=True, exist_ok=True)
         plot_table(path, title, index_1, index_2, result.constraints[table.name])
         paths.append(path)
     for table in pulse_tables(result.cell):
         path = Path(folder) / result.conventions.corner / f"{result.cell.name}_{table.name}.png"
         title = (f"{result.cell.name} {result.conventions.corner} {'high' if table.high else 'low'} pulse of {table.pin} "
-                 f"with {table.data} at {table.value} (p = {p:g})")
+                 f"when {table.when} (p = {p:g})")
         plot_table(path, title, result.pulse_index, None, result.pulses[table.name], axis="width")
         paths.append(path)
     return paths

@@ -134,8 +134,10 @@ def describe(context):
 
 
 class Runner:
-    def __init__(self, folder, conventions, netlist_text, step_scale=1.0, states=None):
+    def __init__(self, folder, conventions, netlist_text, step_scale=1.0, states=None, held=None):
         self.step_scale = step_scale
+        # pins that a deck leaves out sit at these levels, such as released asynchronous pins
+        self.held = dict(held or {})
         self.states = {}
         self.folder = Path(folder)
         # full-node states of a history are shared by the workers of one cell and corner through this folder
@@ -150,7 +152,9 @@ class Runner:
 
     def render(self, deck, name, keep=None):
         vdd = self.conventions.nom_voltage
-        sources = [f"v{pin} {pin} 0 pwl({signal.pwl(vdd)})" for pin, signal in deck.signals.items()]
+        signals = dict(deck.signals)
+        signals.update({pin: Signal(level) for pin, level in self.held.items() if pin not in signals})
+        sources = [f"v{pin} {pin} 0 pwl({signal.pwl(vdd)})" for pin, signal in signals.items()]
         loads = [f"cload_{pin} {pin} 0 {value:.6g}f" for pin, value in deck.loads.items()]
         slews = [edge.slew for signal in deck.signals.values() for edge in signal.edges]
         if deck.max_step is not None:

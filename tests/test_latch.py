@@ -230,7 +230,7 @@ def test_hold_window_is_measured_once_per_edge_and_slew(monkeypatch):
     ({"rise": 0.51, "fall": 0.49}, {"rise": 0.40, "fall": 0.52}),
 ])
 def test_data_capacitance_is_the_larger_phase(tmp_path, monkeypatch, closed, opened, short):
-    def fake(runner, setting, pin, slew, context, clock_active=False):
+    def fake(runner, setting, pin, slew, context, clock_active=False, stored=0):
         return dict(opened if clock_active else closed)
 
     state = type("State", (), {"cell": cells.load(short), "runner": type("R", (), {"runs": 0})(), "setting": None,

@@ -80,9 +80,11 @@ def test_second_start_is_seeded_from_the_first(monkeypatch):
 # states that each kind needs
 
 def test_start_states_follow_the_clock_level():
-    assert characterise.start_states(cells.load("DFFHQNx1")) == {0: [(0, 0, 0), (0, 1, 0), (0, 1, 1)], 1: [(1, 1, 0), (1, 0, 0), (1, 0, 1)]}
-    assert characterise.start_states(cells.load("DFFLQx4")) == {0: [(0, 0, 1), (0, 1, 1), (0, 1, 0)], 1: [(1, 1, 1), (1, 0, 1), (1, 0, 0)]}
-    assert characterise.start_states(cells.load("DHLx1")) == {0: [(0, 0, 1), (0, 1, 0)], 1: [(1, 1, 1), (1, 0, 0)]}
+    assert characterise.start_states(cells.load("DFFHQNx1")) == {0: [(0, 0, 0, ()), (0, 1, 0, ()), (0, 1, 1, ())],
+                                                                 1: [(1, 1, 0, ()), (1, 0, 0, ()), (1, 0, 1, ())]}
+    assert characterise.start_states(cells.load("DFFLQx4")) == {0: [(0, 0, 1, ()), (0, 1, 1, ()), (0, 1, 0, ())],
+                                                                1: [(1, 1, 1, ()), (1, 0, 1, ()), (1, 0, 0, ())]}
+    assert characterise.start_states(cells.load("DHLx1")) == {0: [(0, 0, 1, ()), (0, 1, 0, ())], 1: [(1, 1, 1, ()), (1, 0, 0, ())]}
 
 
 # history decks

@@ -5,8 +5,10 @@ from pathlib import Path
 import pytest
 
 from intime7 import cells, cli
+from intime7 import library as writer
 from intime7.conventions import Conventions
-from intime7.measure.search import PointResult
+from intime7.measure import asynchronous, characterise
+from intime7.measure.search import PointResult, SearchError
 from intime7.tables import Table, Template, Vector
 from intime7.validate import unseen
 from intime7.validate.unseen import Point, UnseenError
@@ -247,7 +249,7 @@ def test_missing_table_is_named(tmp_path):
 
 
 def test_extra_table_is_an_error(tmp_path):
-    with pytest.raises(UnseenError, match="D_recovery_rise is not in the description"):
+    with pytest.raises(UnseenError, match="rise_constraint of pin D recovery_rising to CLK is not in the description"):
         unseen.matched_tables(cells.load("DFFHQNx1"), "tt", library(tmp_path, flop(kinds=("setup", "hold", "recovery"),
                                                                                    widths_of=(1, 0))))
 
@@ -581,3 +583,193 @@ def test_latch_library_without_its_data_arc_fails(tmp_path):
     path.write_text(text.replace("timing_type : combinational;", "timing_type : rising_edge;"))
     with pytest.raises(UnseenError, match="no table D_to_Q_cell_rise"):
         unseen.matched_tables(cells.load("DHLx1"), "tt", path)
+
+
+# a cell with asynchronous pins
+
+ASR = "DFFASRHQNx1_ASAP7_75t_R"
+# the case's values and the report's direct values are made up, so the interpolation of the case decides every error
+ASR_CASE = CASES / "unseen_asynchronous.lib"
+ASR_REPORT = CASES / "unseen_asynchronous.csv"
+SIDES = [side.name for side in asynchronous.SIDES]
+ASR_TABLES = [
+    "D_setup_rise", "D_setup_fall", "D_hold_rise", "D_hold_fall",
+    "RESETN_recovery_rise", "RESETN_removal_rise", "SETN_recovery_rise", "SETN_removal_rise",
+    "CLK_pulse_high_D1", "CLK_pulse_low_D1", "CLK_pulse_high_D0", "CLK_pulse_low_D0",
+    "RESETN_pulse_CLK0_D0", "RESETN_pulse_CLK0_D1", "RESETN_pulse_CLK1_D0", "RESETN_pulse_CLK1_D1",
+    "SETN_pulse_CLK0_D0", "SETN_pulse_CLK0_D1", "SETN_pulse_CLK1_D0", "SETN_pulse_CLK1_D1",
+    "RESETN_assert_to_QN_cell_rise", "SETN_assert_to_QN_cell_fall", "SETN_release_to_QN_cell_rise",
+]
+
+
+def asynchronous_library(folder, text=None):
+    path = Path(folder) / "liberty" / "tt" / f"{ASR}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(ASR_CASE.read_text() if text is None else text)
+    return path
+
+
+def asynchronous_view(tmp_path, name):
+    return unseen.constraint_views(asynchronous_library(tmp_path), ASR, "tt")[name]
+
+
+def test_asynchronous_case_has_every_table_matched():
+    pairs = unseen.matched_tables(cells.load("DFFASRHQNx1"), "tt", ASR_CASE)
+    assert [table.name for table, _ in pairs] == ASR_TABLES
+    assert all(table.name == view.name for table, view in pairs)
+    views = {view.name: view for _, view in pairs}
+    assert (views["D_hold_fall"].when, views["SETN_removal_rise"].when) == ("RESETN & SETN", "!D & RESETN")
+    assert (views["CLK_pulse_low_D0"].when, views["RESETN_pulse_CLK1_D0"].when) == ("!D & RESETN & SETN", "CLK & !D & SETN")
+    delays = [views[name] for name in ASR_TABLES[-3:]]
+    assert [(view.related, view.timing_type, view.constraint, view.when) for view in delays] == [
+        ("RESETN", "preset", "cell_rise", None), ("SETN", "clear", "cell_fall", None), ("SETN", "preset", "cell_rise", "!RESETN")]
+    for name, view in views.items():
+        expected = unseen.DELAY_POINTS if view.delay else unseen.PULSE_POINTS if "_pulse_" in name else unseen.POINTS
+        assert unseen.view_points(view) == list(expected)
+
+
+def test_spacing_of_a_compound_when_does_not_matter(tmp_path):
+    text = ASR_CASE.read_text().replace('when : "D & SETN";', 'when : " D&SETN ";')
+    views = unseen.constraint_views(asynchronous_library(tmp_path, text), ASR, "tt")
+    assert views["RESETN_recovery_rise"].when == "D & SETN"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('when : "D & SETN";', 'when : "D & & SETN";', "when 'D & & SETN' is not a conjunction"),
+    ('when : "CLK & D & SETN";', 'when : "CLK & D | SETN";', "when 'CLK & D | SETN' is not a conjunction"),
+    ('when : "!RESETN";', 'when : "!SETN";', "cell_rise of pin QN preset to SETN when '!SETN' is not in the description"),
+    ('when : "CLK & D & RESETN";', 'when : "CLK & D";', "fall_constraint of pin SETN min_pulse_width to SETN when 'CLK & D' is not"),
+    ('when : "D & SETN";', 'when : "D & RESETN";', "rise_constraint of pin RESETN recovery_rising to CLK when 'D & RESETN' is not"),
+    ("timing_type : clear;", "timing_type : preset;", "cell_fall of pin QN preset to SETN is not in the description"),
+    ('when : "RESETN & SETN";\n', "", "rise_constraint of pin D setup_rising to CLK is not in the description"),
+    ('when : "!D & RESETN & SETN";', 'when : "D & RESETN & SETN";', "a second table named CLK_pulse_high_D1"),
+])
+def test_garbled_or_undescribed_group_fails(tmp_path, old, new, message):
+    text = ASR_CASE.read_text()
+    assert old in text
+    path = asynchronous_library(tmp_path, text.replace(old, new, 1))
+    with pytest.raises(UnseenError, match=message.replace("|", r"\|")):
+        unseen.matched_tables(cells.load("DFFASRHQNx1"), "tt", path)
+
+
+def test_missing_asynchronous_delay_table_is_named(tmp_path):
+    text = ASR_CASE.read_text()
+    assert text.count("cell_fall (delay_template_3x3)") == 2
+    path = asynchronous_library(tmp_path, text.replace("cell_fall (delay_template_3x3)", "fall_transition (delay_template_3x3)"))
+    with pytest.raises(UnseenError, match=r"no table SETN_assert_to_QN_cell_fall \(cell_fall of QN, clear to SETN\)"):
+        unseen.matched_tables(cells.load("DFFASRHQNx1"), "tt", path)
+
+
+def side_values(delays, transition=20.0):
+    return {side: {"settled": {"delay": delay, "transition": transition}, "active": {"delay": delay - 0.5, "transition": transition}}
+            for side, delay in delays.items()}
+
+
+def test_asynchronous_delay_takes_the_slowest_side(tmp_path):
+    view = asynchronous_view(tmp_path, "SETN_release_to_QN_cell_rise")
+    for slow, fast in (("CLK0_D1", "CLK1_D0"), ("CLK1_D0", "CLK0_D1")):
+        delays = {side: 86.0 for side in SIDES}
+        delays[slow], delays[fast] = 88.5, 84.0
+        judged = unseen.judged_delay(view, 56.0, 17.28, side_values(delays), 8)
+        assert judged.direct == 88.5
+        assert (judged.criterion, judged.timing_type, judged.constraint) == ("delay", "preset", "cell_rise")
+    # the larger start within a side counts, as in the table
+    values = side_values({side: 80.0 for side in SIDES})
+    values["CLK1_D1"]["active"]["delay"] = 90.25
+    assert unseen.judged_delay(view, 56.0, 17.28, values, 8).direct == 90.25
+    del values["CLK0_D0"]
+    with pytest.raises(SearchError, match="exactly the side states"):
+        unseen.judged_delay(view, 56.0, 17.28, values, 8)
+
+
+@pytest.mark.parametrize("point", [(226.0, 34.56), (7.5, 1.08)])
+def test_asynchronous_delay_bound_is_five_percent_or_two_ps(tmp_path, point):
+    view = asynchronous_view(tmp_path, "SETN_release_to_QN_cell_rise")
+    table = unseen.interpolated(view, point)
+
+    def judged(direct):
+        return unseen.judged_delay(view, *point, side_values({side: direct for side in SIDES}), 8)
+
+    # the bound is 5% of the direct value or 2 ps, whichever is larger, so it is met exactly at these limits
+    high, low = max(table + 2.0, table / 0.95), min(table - 2.0, table / 1.05)
+    for limit, outward in ((high, 0.01), (low, -0.01)):
+        assert unseen.within(judged(limit - outward))
+        assert not unseen.within(judged(limit + outward))
+    assert judged(high).bound == pytest.approx(2.0 if point == (7.5, 1.08) else 0.05 * high)
+
+
+def test_asynchronous_report_that_agrees_passes(tmp_path):
+    asynchronous_library(tmp_path)
+    points, problems = unseen.check_report(ASR_REPORT, tmp_path / "liberty")
+    assert problems == [] and len(points) == 56
+    assert sorted({point.table for point in points}) == sorted(ASR_TABLES)
+    worst = unseen.worst(points)
+    assert (worst.table, worst.constrained, worst.related) == ("SETN_release_to_QN_cell_rise", 226.0, 34.56)
+    assert worst.error == pytest.approx(8.6, abs=1e-4) and worst.bound == pytest.approx(9.7805, abs=1e-4)
+    assert unseen.summary(points, problems, "unseen report", "rows", full=True)[1] is True
+
+
+def test_asynchronous_report_beside_another_cell_passes(tmp_path):
+    asynchronous_library(tmp_path)
+    library(tmp_path)
+    report = unseen.write_csv(tmp_path / "report.csv", unseen.read_rows(CASES / "unseen_good.csv") + unseen.read_rows(ASR_REPORT))
+    points, problems = unseen.check_report(report, tmp_path / "liberty")
+    assert problems == [] and len(points) == 16 + 56
+
+
+def test_asynchronous_report_over_the_bound_or_short_of_a_row_fails(tmp_path):
+    asynchronous_library(tmp_path)
+    text = ASR_REPORT.read_text()
+    old = "SETN_release_to_QN_cell_rise,preset,cell_rise,delay,226,34.56,195.6107,187.0107,8.6000,8"
+    assert old in text
+    report = tmp_path / "over.csv"
+    report.write_text(text.replace(old, old.replace("195.6107", "197.1107").replace("8.6000", "10.1000")))
+    points, problems = unseen.check_report(report, tmp_path / "liberty")
+    assert problems == []
+    text_line, passed = unseen.summary(points, problems, "unseen report", "rows", full=True)
+    assert not passed and "SETN_release_to_QN_cell_rise (226 ps, 34.56 fF)" in text_line
+
+    pulse = next(line for line in text.splitlines() if line.startswith(f"{ASR},tt,SETN_pulse_CLK1_D0,"))
+    report.write_text(text.replace(pulse + "\n", ""))
+    points, problems = unseen.check_report(report, tmp_path / "liberty")
+    assert problems == [f"missing row: {ASR} tt SETN_pulse_CLK1_D0 (226, 226) ps"]
+
+
+def test_liberty_file_of_an_undescribed_cell_fails(tmp_path):
+    path = asynchronous_library(tmp_path)
+    path.rename(path.with_name("DFFXYZx1_ASAP7_75t_R.lib"))
+    with pytest.raises(UnseenError, match="0 cell descriptions name DFFXYZx1_ASAP7_75t_R"):
+        unseen.check_report(ASR_REPORT, tmp_path / "liberty")
+
+
+def starts(value):
+    return {start: {"pushout": value, "capture": value} for start in ("settled", "active")}
+
+
+def written_result():
+    # stored results made up at three points a side, as the library writer reads them
+    cell = cells.load("DFFASRHQNx1")
+    slews, loads = SLEWS[:3], LOADS[:3]
+    templates = dict(conventions().templates)
+    templates["delay_template_7x7"] = Template("delay_template_7x7", list(unseen.DELAY_VARIABLES), [SLEWS, LOADS])
+    grid = [(i, j) for i in range(3) for j in range(3)]
+    edges = {start: {"cell_rise": 30.0, "rise_transition": 10.0, "cell_fall": 28.0, "fall_transition": 9.0}
+             for start in ("settled", "active")}
+    delays = {"CLK": {key: edges for key in grid}}
+    for arc in cell.delays:
+        if "edge" in arc:
+            names = [side.name for side in asynchronous.arc_sides(cell, arc)]
+            delays[characterise.delay_name(cell, arc)] = {key: side_values({side: 25.0 + sum(key) for side in names}) for key in grid}
+    constraints = {table.name: {key: starts(5.0 + sum(key)) for key in grid} for table in characterise.constraint_tables(cell)}
+    pulses = {table.name: {(i, 0): starts(40.0 + i) for i in range(3)} for table in characterise.pulse_tables(cell)}
+    return characterise.Characterisation(cell, Conventions(**{**vars(conventions()), "templates": templates}), loads, delays,
+                                         {pin: {"rise": 0.5, "fall": 0.5} for pin in cell.inputs}, constraints, (slews, slews),
+                                         {}, pulses, slews)
+
+
+def test_view_written_by_the_library_writer_is_matched_in_full(tmp_path, monkeypatch):
+    monkeypatch.setattr(writer.kit, "cell_area", lambda name: 0.37908)
+    result = written_result()
+    path = writer.write(result, tmp_path / "liberty", "intime7 characterise --cell DFFASRHQNx1 --corner tt")
+    pairs = unseen.matched_tables(result.cell, "tt", path)
+    assert [view.name for _, view in pairs] == ASR_TABLES

@@ -8,11 +8,14 @@ from .. import cells, conventions, jobs
 from ..simulation import SimulationError
 from ..tables import Table, Vector
 from ..progress import Progress
-from . import flop, history, latch
+from . import asynchronous, flop, history, latch
 from .flop import SETTLED, STARTS
 from .search import PointResult, Probe, SearchError, neighbour_start, search_point
 
 CAPACITANCE_SLEW = 20.0
+RECOVERY_KINDS = ("recovery", "removal")
+# an asynchronous edge keeps its delay and transition under these names
+EDGE_VALUES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
 # the narrowest clock pulse a width search tries
 LEAST_WIDTH = 1.0
 
@@ -23,6 +26,7 @@ class ConstraintTable:
     related: str
     kind: str
     rising: bool
+    when: str | None = None
 
     @property
     def name(self):
@@ -36,9 +40,33 @@ class ConstraintTable:
         return f"{self.kind}_{'rising' if cell.constraint_edge == 'rise' else 'falling'}"
 
 
+    @property
+    def sdf_cond(self):
+        return sdf_condition(self.when)
+
+
+def sdf_condition(when):
+    return None if when is None else when.replace("!", "~")
+
+
 def constraint_tables(cell):
-    return [ConstraintTable(entry["pin"], entry["related"], kind, rising)
-            for entry in cell.constraints for kind in entry["kinds"] for rising in (True, False)]
+    # a cell with asynchronous pins is timed with them released, and each table says so in its when
+    clocked = cell.released_when or None
+    tables = [ConstraintTable(entry["pin"], entry["related"], kind, rising, clocked)
+              for entry in cell.constraints for kind in entry["kinds"] for rising in (True, False)]
+    return tables + recovery_tables(cell)
+
+
+def recovery_tables(cell):
+    # the release is a rising edge, with D opposite the forced value and the other pin released
+    tables = []
+    for entry in cell.recoveries:
+        pin = cell.asynchronous_pin(entry["pin"])
+        other = asynchronous.other_pin(cell, entry["pin"])
+        data = cell.data if pin["forces"] == 0 else f"!{cell.data}"
+        when = " & ".join([data] + cell.released_terms({other["pin"]: 1 - other["active"]}))
+        tables += [ConstraintTable(entry["pin"], entry["related"], kind, 1 - pin["active"] == 1, when) for kind in entry["kinds"]]
+    return tables
 
 
 @dataclass
@@ -47,6 +75,7 @@ class PulseTable:
     data: str
     high: bool
     value: int
+    released: str | None = None
 
     @property
     def name(self):
@@ -58,21 +87,63 @@ class PulseTable:
 
     @property
     def when(self):
-        return self.data if self.value else f"!{self.data}"
+        data = self.data if self.value else f"!{self.data}"
+        return data if self.released is None else f"{data} & {self.released}"
 
     @property
     def sdf_cond(self):
-        return self.data if self.value else f"~{self.data}"
+        return sdf_condition(self.when)
+
+
+@dataclass
+class AsynchronousPulseTable:
+    pin: str
+    side: object
+    released: str
+    clock: str = "CLK"
+    data: str = "D"
+
+    high = False
+
+    @property
+    def name(self):
+        return f"{self.pin}_pulse_{self.side.name}"
+
+    @property
+    def group(self):
+        return "fall_constraint"
+
+    @property
+    def when(self):
+        terms = [f"{'' if self.side.clock else '!'}{self.clock}", f"{'' if self.side.data else '!'}{self.data}"]
+        return " & ".join(terms + [self.released])
+
+    @property
+    def sdf_cond(self):
+        return sdf_condition(self.when)
 
 
 def pulse_tables(cell):
-    return [PulseTable(entry["pin"], entry["when"], level == "high", value)
-            for entry in cell.pulses for value in (1, 0) for level in entry["levels"]]
+    names = [entry["pin"] for entry in cell.asynchronous]
+    tables = []
+    for entry in cell.pulses:
+        if entry["pin"] in names:
+            other = asynchronous.other_pin(cell, entry["pin"])
+            released = cell.released_terms({other["pin"]: 1 - other["active"]})[0]
+            tables += [AsynchronousPulseTable(entry["pin"], side, released, cell.clock, cell.data) for side in asynchronous.SIDES]
+        else:
+            tables += [PulseTable(entry["pin"], entry["when"], level == "high", value, cell.released_when or None)
+                       for value in (1, 0) for level in entry["levels"]]
+    return tables
 
 
 def delay_name(cell, arc):
     # the clock's arc keeps the folder name of the flops' stored results
-    return "delay" if arc["related"] == cell.clock else f"delay_{arc['related']}"
+    if arc["related"] == cell.clock:
+        return "delay"
+    if "edge" in arc:
+        return f"delay_{arc['related']}_{arc['edge']}"
+    return f"delay_{arc['related']}"
 
 
 def write_json(path, data):
@@ -105,12 +176,32 @@ def delay_point(folder, slew, load, related=None):
     return values, state.runner.runs - before
 
 
+def asynchronous_delay_point(folder, slew, load, number):
+    # every side state from both starts; the table takes the slowest
+    path = Path(folder) / f"{slew:g}_{load:g}.json"
+    if path.exists():
+        return read_json(path), 0
+    state = jobs.worker()
+    before = state.runner.runs
+    arc = state.cell.delays[number]
+    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{arc['related']} {arc['edge']} to {arc['output']}",
+               "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
+    values = {side.name: {start: asynchronous.measure_asynchronous_delay(state.runner, state.setting, arc, slew, load, side, context, start)
+                          for start in STARTS}
+              for side in asynchronous.arc_sides(state.cell, arc)}
+    write_json(path, values)
+    return values, state.runner.runs - before
+
+
 def phase_check():
     state = jobs.worker()
     before = state.runner.runs
     if state.cell.kind == "latch":
         context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "phases"}
         latch.check_phases(state.runner, state.setting, context)
+    if state.cell.asynchronous:
+        context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "asynchronous function"}
+        asynchronous.check_function(state.runner, state.setting, context)
     return None, state.runner.runs - before
 
 
@@ -121,7 +212,9 @@ def capacitance_pin(folder, pin):
     state = jobs.worker()
     before = state.runner.runs
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{pin} capacitance", "slew": f"{CAPACITANCE_SLEW:g} ps"}
-    values = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, context)
+    # an asynchronous pin is pulsed over the value that it forces, so the output does not move
+    stored = state.cell.asynchronous_pin(pin)["forces"] if pin in state.cell.released else 0
+    values = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, context, stored=stored)
 
     # D is measured in both clock phases and the larger is written, because an open latch loads D through its
     # pass gate as well, by a quarter more at ss
@@ -152,14 +245,20 @@ def reference_window(reference, guess, probe):
 
 def probe_runner(state, table, constrained, related, start=SETTLED):
     load = state.load_index[0]
-    case = flop.ConstraintCase(table.kind, table.rising, constrained, related, load)
     context = {"cell": state.cell.name, "corner": state.conventions.corner,
                "arc": f"{table.kind} {table.pin} {'rise' if table.rising else 'fall'} to {table.related}",
                "slews": f"{constrained:g}/{related:g} ps", "load": f"{load:g} fF", "start": start_name(start)}
     reference = {}
-    measure = latch.probe_constraint if state.cell.kind == "latch" else flop.probe_constraint
-    if state.cell.kind == "latch" and table.kind == "hold":
-        reference["delay"] = hold_window(state, case, context)
+    if table.kind in RECOVERY_KINDS:
+        case = asynchronous.RecoveryCase(table.kind, table.pin, constrained, related, load)
+        measure = asynchronous.probe_recovery
+        if table.kind == "removal":
+            reference["delay"] = removal_window(state, case, context, start)
+    else:
+        case = flop.ConstraintCase(table.kind, table.rising, constrained, related, load)
+        measure = latch.probe_constraint if state.cell.kind == "latch" else flop.probe_constraint
+        if state.cell.kind == "latch" and table.kind == "hold":
+            reference["delay"] = hold_window(state, case, context)
 
     def run(offset):
         captured, delay = reference_window(reference, 30.0 + 0.5 * related,
@@ -167,6 +266,24 @@ def probe_runner(state, table, constrained, related, start=SETTLED):
         return Probe(math.inf if offset is None else offset, captured, delay, str(state.runner.folder))
 
     return run, context, case, reference
+
+
+def removal_window(state, case, context, start):
+    # a removal probe times no output edge, so its window is the recovery reference, the lone clock edge after
+    # the release, kept for each pin, slew, load and start by the worker
+    key = ("removal", case.pin, case.related_slew, case.load, start_name(start))
+    if key not in state.windows:
+        reference = asynchronous.RecoveryCase("recovery", case.pin, case.constrained_slew, case.related_slew, case.load)
+        where = dict(context, window="recovery reference")
+        found = {}
+        captured, delay = reference_window(found, 30.0 + 0.5 * case.related_slew,
+                                           lambda window: asynchronous.probe_recovery(state.runner, state.setting, reference, None,
+                                                                                      window, where, start))
+        if not captured or delay is None:
+            raise SearchError("the recovery reference does not capture, so removal has no window: "
+                              + ", ".join(f"{k} {v}" for k, v in where.items()) + f", run folder {state.runner.folder}")
+        state.windows[key] = delay
+    return state.windows[key]
 
 
 def hold_window(state, case, context):
@@ -191,17 +308,19 @@ def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.
     slew_sum = constrained + related
 
     # a latch's setup is referred to a D edge inside the open phase, its hold is a no-change search whose one value
-    # stands for both criteria
+    # stands for both criteria, and so is a flop's removal
     if state.cell.kind == "latch":
         if table.kind == "setup":
             return described(state, context, run, slew_sum, p=p, start=start, neighbour_pushout=neighbour_pushout,
                              inside=lambda offset, delay: latch.open_phase(case, offset, delay))
+    if (state.cell.kind == "latch" and table.kind == "hold") or table.kind == "removal":
         result = described(state, context, run, slew_sum, p=p, start=start, timing_edge=False)
         result.pushout, result.reference_delay = result.capture, reference["delay"]
         return result
 
-    # a flop's setup is referred to the settled data, its hold to a far hold side doubled as the search does
-    settled = (lambda: run(None)) if table.kind == "setup" else None
+    # a flop's setup and recovery are referred to a settled start with no constrained edge, its hold to a far hold
+    # side doubled as the search does
+    settled = (lambda: run(None)) if table.kind in ("setup", "recovery") else None
     return described(state, context, run, slew_sum, p=p, start=start, neighbour_pushout=neighbour_pushout,
                      settled=settled)
 
@@ -216,16 +335,21 @@ def described(state, context, run, slew_sum, **options):
 
 def pulse_runner(state, table, slew, origin=SETTLED):
     load = state.load_index[0]
-    case = flop.PulseCase(table.high, table.value, slew, load)
-    context = {"cell": state.cell.name, "corner": state.conventions.corner,
-               "arc": f"{'high' if table.high else 'low'} pulse of {table.pin} with {table.data} at {table.value}",
-               "slew": f"{slew:g} ps", "load": f"{load:g} fF", "start": start_name(origin)}
+    if isinstance(table, AsynchronousPulseTable):
+        case = asynchronous.AsynchronousPulseCase(table.pin, table.side, slew, load)
+        measure = asynchronous.probe_asynchronous_pulse
+        arc = f"pulse of {table.pin} with {table.side.name}"
+    else:
+        case = flop.PulseCase(table.high, table.value, slew, load)
+        measure = flop.probe_pulse
+        arc = f"{'high' if table.high else 'low'} pulse of {table.pin} with {table.data} at {table.value}"
+    context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": arc, "slew": f"{slew:g} ps",
+               "load": f"{load:g} fF", "start": start_name(origin)}
     reference = {}
 
     def run(width):
         captured, delay = reference_window(reference, 30.0 + 0.5 * slew,
-                                           lambda window: flop.probe_pulse(state.runner, state.setting, case, width, window,
-                                                                           context, origin))
+                                           lambda window: measure(state.runner, state.setting, case, width, window, context, origin))
         return Probe(math.inf if width is None else width, captured, delay, str(state.runner.folder))
 
     return run, context
@@ -241,7 +365,7 @@ def pulse_search(table, slew, start=None, neighbour_pushout=None, p=0.10, origin
 def both_starts(table, constrained, related, start, neighbour_pushout, p, origins=STARTS):
     # the first start is seeded from the neighbours, every later one from the first start's own result
     def one(origin, seed, neighbour):
-        if isinstance(table, PulseTable):
+        if isinstance(table, (PulseTable, AsynchronousPulseTable)):
             return pulse_search(table, constrained, seed, neighbour, p, origin)
         return search(table, constrained, related, seed, neighbour, p, origin)
 
@@ -302,21 +426,39 @@ class Characterisation:
 
 
 def start_states(cell):
-    # (stored, data, clock) of every state that the cell's active start needs, for each stored value
+    # (stored, data, clock, side moves) of every state that the cell's active start needs, for each stored value
     idle = 0 if cell.clock_edge == "rise" else 1
     if cell.kind == "latch":
         shapes = [(0, 1 - idle), (1, idle)]
     else:
         shapes = [(0, idle), (1, idle), (1, 1 - idle)]
-    return {stored: [(stored, 1 - stored if moved else stored, clock) for moved, clock in shapes] for stored in (0, 1)}
+    states = {stored: [(stored, 1 - stored if moved else stored, clock, ()) for moved, clock in shapes] for stored in (0, 1)}
+    if not cell.asynchronous:
+        return states
+
+    # asynchronous arcs and pulses in every side state, and recovery from the asserted and the released pin
+    for stored in (0, 1):
+        states[stored] += [(stored, stored, 1 - idle, ())]
+    for arc in cell.delays:
+        for side in asynchronous.arc_sides(cell, arc) if "edge" in arc else ():
+            stored, moves = asynchronous.arc_start(cell, arc, side)
+            if moves and (stored, side.data, side.clock, moves) not in states[stored]:
+                states[stored].append((stored, side.data, side.clock, moves))
+    for table in recovery_tables(cell):
+        case = asynchronous.RecoveryCase(table.kind, table.pin, 0.0, 0.0, 0.0)
+        for released in (False, True):
+            stored, data, moves = asynchronous.recovery_start(cell, case, released)
+            if (stored, data, idle, moves) not in states[stored]:
+                states[stored].append((stored, data, idle, moves))
+    return states
 
 
 def make_states(stored, keys, origin=history.ACTIVE):
     state = jobs.worker()
     before = state.runner.runs
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "start states"}
-    for _, data_level, clock in keys:
-        history.history_state(state.runner, state.setting, origin, stored, data_level, clock, context)
+    for _, data_level, clock, side in keys:
+        history.history_state(state.runner, state.setting, origin, stored, data_level, clock, context, side)
     return stored, state.runner.runs - before
 
 
@@ -353,8 +495,9 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
     tables = constraint_tables(cell)
     pulses = pulse_tables(cell)
     rows, columns = len(constraint_index[0]), len(constraint_index[1])
-    arcs = {delay_name(cell, arc): arc["related"] for arc in cell.delays}
-    sizes = {name: len(slews) * len(load_index) for name in arcs}
+    arcs = {delay_name(cell, arc): arc["related"] for arc in cell.delays if "edge" not in arc}
+    asynchronous_arcs = {delay_name(cell, arc): number for number, arc in enumerate(cell.delays) if "edge" in arc}
+    sizes = {name: len(slews) * len(load_index) for name in list(arcs) + list(asynchronous_arcs)}
     sizes["capacitance"] = len(cell.inputs)
     sizes.update({table.name: rows * columns for table in tables})
     sizes.update({table.name: len(pulse_index) for table in pulses})
@@ -367,6 +510,10 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
                             for pin in cell.inputs}
         delay_jobs = {(name, i, j): tracked(pool.submit(delay_point, results / name, slew, load, related), progress, name, False)
                       for name, related in arcs.items() for i, slew in enumerate(slews) for j, load in enumerate(load_index)}
+        delay_jobs.update({(name, i, j): tracked(pool.submit(asynchronous_delay_point, results / name, slew, load, number), progress,
+                                                 name, False)
+                           for name, number in asynchronous_arcs.items() for i, slew in enumerate(slews)
+                           for j, load in enumerate(load_index)})
 
         # a pulse table is one line of points, each started from the one before
         pulse_jobs = {table.name: tracked(pool.submit(constraint_line, results / table.name, table,
@@ -402,9 +549,12 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
         for pin, job in capacitance_jobs.items():
             capacitance[pin], count = job.result()
             runs["capacitance"] += count
-        delays = {arcs[name]: {} for name in arcs}
+        # the clock's and a latch's data arcs are kept by related pin, the asynchronous arcs by name
+        keys = dict(arcs)
+        keys.update({name: name for name in asynchronous_arcs})
+        delays = {keys[name]: {} for name in keys}
         for (name, i, j), job in delay_jobs.items():
-            delays[arcs[name]][i, j], count = job.result()
+            delays[keys[name]][i, j], count = job.result()
             runs["delay"] += count
 
     return Characterisation(cell, conv, load_index, delays, capacitance, constraints,
@@ -418,6 +568,40 @@ def delay_tables(result, slews, related=None):
     return {name: Table(list(slews), list(result.load_index),
                         [[larger(points[i, j], name, f"{name} point {i},{j}") for j in range(columns)] for i in range(rows)])
             for name in names}
+
+
+def asynchronous_delay_tables(result, slews, arc):
+    # the slowest side state at each point, each side state the larger of its starts; an asserting or releasing
+    # edge moves the output one way, so only that edge's two tables are written
+    cell = result.cell
+    points = result.delays[delay_name(cell, arc)]
+    names = asynchronous_groups(cell, arc)
+    rows, columns = len(slews), len(result.load_index)
+    return {name: Table(list(slews), list(result.load_index),
+                        [[slowest(points[i, j], name, f"{delay_name(cell, arc)} {name} point {i},{j}", asynchronous.arc_sides(cell, arc))
+                          for j in range(columns)]
+                         for i in range(rows)])
+            for name in names}
+
+
+def asynchronous_groups(cell, arc):
+    moved = cell.output_level(arc["output"], asynchronous.arc_after(cell, arc))
+    return ("cell_rise", "rise_transition") if moved == 1 else ("cell_fall", "fall_transition")
+
+
+def release_when(cell, arc):
+    # a releasing edge moves the output only while the other pin stays asserted, which its when says
+    if arc.get("edge") != "release":
+        return None
+    other = asynchronous.other_pin(cell, arc["related"])
+    return cell.released_terms({other["pin"]: other["active"]})[0]
+
+
+def slowest(sides, name, where, expected=asynchronous.SIDES):
+    wanted = [side.name for side in expected]
+    if not isinstance(sides, dict) or sorted(sides) != sorted(wanted):
+        raise SearchError(f"{where} does not hold exactly the side states {', '.join(wanted)}")
+    return max(larger(sides[side], EDGE_VALUES[name], f"{where} {side}") for side in wanted)
 
 
 def larger(starts, name, where):

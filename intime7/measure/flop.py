@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from ..simulation import RAMP_SPAN, Deck, Edge, Signal, SimulationError
-from .history import ACTIVE, History, history_state
+from .history import ACTIVE, History, history_state, side_levels, side_moves, side_title
 
 FAST = 5.0
 CONDITION_EDGE = 20.0
@@ -39,7 +39,7 @@ class Setting:
         return 0 if self.cell.clock_edge == "rise" else 1
 
 
-def state_deck(setting, stored, data_level, context, clock_active=False):
+def state_deck(setting, stored, data_level, context, clock_active=False, side=()):
     cell = setting.cell
     idle = setting.idle()
     edges = [Edge(CONDITION_EDGE, idle == 0, FAST)]
@@ -50,9 +50,14 @@ def state_deck(setting, stored, data_level, context, clock_active=False):
     change = CONDITION_EDGE + CONDITION_WIDTH + 20
     if data_level != stored:
         data.edges.append(Edge(change, bool(data_level), FAST))
+    signals = {cell.clock: clock, cell.data: data}
+    last = change
+    for moment, pin, level in side_moves(cell, side, change + CONDITION_EDGE, CONDITION_EDGE):
+        signals.setdefault(pin, Signal(cell.released[pin])).edges.append(Edge(moment, bool(level), FAST))
+        last = moment
     level = "active" if clock_active else "idle"
-    return Deck(title=f"{cell.name} state {stored} with {cell.data} at {data_level} and {cell.clock} {level}", cell=cell.name,
-                ports=cell.ports, signals={cell.clock: clock, cell.data: data}, loads={}, stop=change + STATE_HOLD, measures=[],
+    title = f"{cell.name} state {stored} with {cell.data} at {data_level} and {cell.clock} {level}" + side_title(side)
+    return Deck(title=title, cell=cell.name, ports=cell.ports, signals=signals, loads={}, stop=last + STATE_HOLD, measures=[],
                 context=context)
 
 
@@ -64,23 +69,28 @@ def history_of(start):
     raise SimulationError(f"start {start!r} is neither {' nor '.join(STARTS)} nor a history")
 
 
-def start_state(runner, setting, stored, data_level, context, clock_active=False, start=SETTLED):
+def start_state(runner, setting, stored, data_level, context, clock_active=False, start=SETTLED, side=()):
     # settled: the state run picks which of the two stable states the operating point holds, and the floating
     # stack nodes find their leakage balance there, the limit of a cell idle for milliseconds (N_M16_d of
     # DFFHQNx1 decays for about 50 ns at ss after a data edge); any other start carries every node of the cell
-    # out of its history, the clock running for the active start
+    # out of its history, the clock running for the active start; side moves the asynchronous pins in turn
+    # after the clock and data
+    side = tuple(side)
     output = next(iter(setting.cell.outputs))
     clock = 1 - setting.idle() if clock_active else setting.idle()
     context = dict(context, start=start if isinstance(start, str) else start.name)
+    if side:
+        context["side"] = side_title(side)[2:]
     if start == SETTLED:
-        deck = state_deck(setting, stored, data_level, context, clock_active)
+        deck = state_deck(setting, stored, data_level, context, clock_active, side)
         key = (stored, data_level) if not clock_active else (stored, data_level, "active")
-        held, voltages = runner.state(key, deck)
+        held, voltages = runner.state(key + side, deck)
         level = voltages.get(f"v({output.lower()})", math.nan)
     else:
-        held = history_state(runner, setting, history_of(start), stored, data_level, clock, context)
+        held = history_state(runner, setting, history_of(start), stored, data_level, clock, context, side)
         level = held[output.lower()]
-    check_level({"stored": level}, "stored", setting.cell.output_level(output, stored), setting, context, runner.folder)
+    final = setting.cell.forced(side_levels(setting.cell, side), stored)
+    check_level({"stored": level}, "stored", setting.cell.output_level(output, final), setting, context, runner.folder)
     return held
 
 
@@ -310,15 +320,16 @@ def probe_pulse(runner, setting, case, width, reference_delay, context, start=SE
     return judged_probe(runner, setting, deck, "pulse", expected, before, context)
 
 
-def capacitance_deck(setting, pin, slew, context, held, clock_active=False):
+def capacitance_deck(setting, pin, slew, context, held, clock_active=False, stored=0):
     cell = setting.cell
     output = next(iter(cell.outputs))
     ramp = slew / RAMP_SPAN
     signals = {cell.clock: Signal(1 - setting.idle() if clock_active else setting.idle()), cell.data: Signal(0)}
+    signals.update({name: Signal(level) for name, level in cell.released.items()})
     rise = LEAD + ramp / 2
     fall = rise + ramp + 60
     signal = signals[pin]
-    if pin == cell.clock and setting.idle() == 1:
+    if signal.initial == 1:
         rise, fall = fall, rise
     signal.edges.append(Edge(rise, True, slew))
     signal.edges.append(Edge(fall, False, slew))
@@ -327,17 +338,19 @@ def capacitance_deck(setting, pin, slew, context, held, clock_active=False):
     measures = [f".meas tran charge_{way} integ i(v{pin}) from={low:.4f}p to={high:.4f}p" for way, (low, high) in windows.items()]
     measures.append(level_measure("settled", output, stop - 1))
     measures.append(level_measure("before", output, LEAD - 1))
+    if not cell.released:
+        signals = {cell.clock: signals[cell.clock], cell.data: signals[cell.data]}
     deck = Deck(title=f"{cell.name} {pin} capacitance", cell=cell.name, ports=cell.ports, signals=signals, loads={output: 0.72},
                 stop=stop, measures=measures, context=context, state=held)
     return deck
 
 
-def measure_capacitance(runner, setting, pin, slew, context, clock_active=False):
-    held = start_state(runner, setting, 0, 0, context, clock_active)
-    deck = capacitance_deck(setting, pin, slew, context, held, clock_active)
+def measure_capacitance(runner, setting, pin, slew, context, clock_active=False, stored=0):
+    held = start_state(runner, setting, stored, 0, context, clock_active)
+    deck = capacitance_deck(setting, pin, slew, context, held, clock_active, stored)
     values = runner.run(deck, f"capacitance_{pin}{'_active' if clock_active else ''}")
     output = next(iter(setting.cell.outputs))
-    level = setting.cell.output_level(output, 0)
+    level = setting.cell.output_level(output, stored)
     check_level(values, "before", level, setting, context, runner.folder)
     check_level(values, "settled", level, setting, context, runner.folder)
     return {way: abs(values[f"charge_{way}"]) / setting.vdd * 1e15 for way in ("rise", "fall")}

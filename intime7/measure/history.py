@@ -90,8 +90,9 @@ def running_deck(setting, stored, mode, count, nodes, initial, context):
                 state=state, max_step=STEP, uic=uic)
 
 
-def finish_deck(setting, nodes, stored, data_level, clock_level, hold, context):
-    # the last cycle stored the value; the clock moves to its starting level, then the data
+def finish_deck(setting, nodes, stored, data_level, clock_level, hold, context, side=()):
+    # the last cycle stored the value; the clock moves to its starting level, then the data, then each
+    # asynchronous pin of the side in turn
     cell = setting.cell
     idle = setting.idle()
     clock = Signal(idle)
@@ -102,17 +103,44 @@ def finish_deck(setting, nodes, stored, data_level, clock_level, hold, context):
         moment += DATA_AFTER
     if data_level != stored:
         data.edges.append(Edge(moment, bool(data_level), EDGE))
-    last = max(clock.last_edge_end(), data.last_edge_end())
-    return Deck(title=f"{cell.name} inputs to their starting levels after storing {stored}", cell=cell.name, ports=cell.ports,
-                signals={cell.clock: clock, cell.data: data}, loads={}, stop=last + hold, measures=[], context=context,
-                state=nodes, max_step=STEP)
+        moment += DATA_AFTER
+    signals = {cell.clock: clock, cell.data: data}
+    for time, pin, level in side_moves(cell, side, moment, DATA_AFTER):
+        signals.setdefault(pin, Signal(cell.released[pin])).edges.append(Edge(time, bool(level), EDGE))
+    last = max(signal.last_edge_end() for signal in signals.values())
+    return Deck(title=f"{cell.name} inputs to their starting levels after storing {stored}" + side_title(side), cell=cell.name,
+                ports=cell.ports, signals=signals, loads={}, stop=last + hold, measures=[], context=context, state=nodes,
+                max_step=STEP)
 
 
-def idle_deck(setting, nodes, data_level, clock_level, span, context):
+def idle_deck(setting, nodes, data_level, clock_level, span, context, side=()):
     cell = setting.cell
-    return Deck(title=f"{cell.name} idle for {span:g} ps", cell=cell.name, ports=cell.ports,
-                signals={cell.clock: Signal(clock_level), cell.data: Signal(data_level)}, loads={}, stop=span, measures=[],
-                context=context, state=nodes, max_step=max(STEP, span / IDLE_STEPS))
+    signals = {cell.clock: Signal(clock_level), cell.data: Signal(data_level)}
+    signals.update({pin: Signal(level) for pin, level in side_levels(cell, side).items() if pin in dict(side)})
+    return Deck(title=f"{cell.name} idle for {span:g} ps", cell=cell.name, ports=cell.ports, signals=signals, loads={}, stop=span,
+                measures=[], context=context, state=nodes, max_step=max(STEP, span / IDLE_STEPS))
+
+
+def side_moves(cell, side, first, spacing):
+    # asynchronous pins move one after another once the clock and data are at their levels
+    levels = dict(cell.released)
+    moves = []
+    for number, (pin, level) in enumerate(side):
+        if pin not in levels or levels[pin] == level:
+            raise SimulationError(f"{cell.name}: side move {pin} to {level} is not a change of an asynchronous pin")
+        levels[pin] = level
+        moves.append((first + number * spacing, pin, level))
+    return moves
+
+
+def side_levels(cell, side):
+    levels = dict(cell.released)
+    levels.update(dict(side))
+    return levels
+
+
+def side_title(side):
+    return "".join(f", then {pin} to {level}" for pin, level in side)
 
 
 _NODES = {}
@@ -185,19 +213,21 @@ def running_state(runner, setting, stored, mode, cycles, initial, context):
     return nodes
 
 
-def history_state(runner, setting, history, stored, data_level, clock_level, context):
+def history_state(runner, setting, history, stored, data_level, clock_level, context, side=()):
+    side = tuple(side)
     context = dict(context, history=history.name)
     nodes = running_state(runner, setting, stored, history.data, history.cycles, history.initial, context)
     base = f"{history.data}_{history.initial}_{history.cycles}_{stored}{data_level}{clock_level}"
+    base += "".join(f"_{pin}{level}" for pin, level in side)
     nodes = stored_or_run(runner, setting, f"finish_{base}",
-                          lambda: finish_deck(setting, nodes, stored, data_level, clock_level, HOLD, context), context)
+                          lambda: finish_deck(setting, nodes, stored, data_level, clock_level, HOLD, context, side), context)
     done = HOLD
     for idle in IDLES[1:]:
         if idle > history.idle:
             break
         nodes = stored_or_run(runner, setting, f"idle_{base}_{idle:g}",
-                              lambda nodes=nodes, span=idle - done: idle_deck(setting, nodes, data_level, clock_level, span, context),
-                              context)
+                              lambda nodes=nodes, span=idle - done: idle_deck(setting, nodes, data_level, clock_level, span, context,
+                                                                              side), context)
         done = idle
     return nodes
 

@@ -14,7 +14,7 @@ def runs_per_value(results, start=None):
     # runs of one start, or of every start together when none is named
     capture, pushout = [], []
     for path in sorted(Path(results).glob("*_*_*/*_*.json")):
-        if "_pulse_" in path.parent.name:
+        if "_pulse_" in path.parent.name or path.parent.name.startswith("delay"):
             continue
         data = json.loads(path.read_text())
         starts = [start] if start else list(data)

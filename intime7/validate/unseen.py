@@ -5,8 +5,9 @@ from pathlib import Path
 
 from .. import cells, jobs, reports
 from ..conventions import ConventionsError
-from ..measure import latch
-from ..measure.characterise import PulseTable, both_starts, constraint_tables, larger, prepare_states, pulse_tables
+from ..measure import asynchronous, latch
+from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, larger, prepare_states, pulse_tables,
+                                    release_when, slowest)
 from ..measure.flop import STARTS
 from ..progress import Progress
 from ..simulation import SimulationError
@@ -21,12 +22,13 @@ POINTS = ((7.5, 7.5), (7.5, 30.0), (56.0, 113.0), (226.0, 260.0))
 PULSE_POINTS = ((226.0, 226.0),)
 PULSE = "min_pulse_width"
 CRITERIA = ("pushout", "capture")
-CONSTRAINTS = {"rise_constraint": "rise", "fall_constraint": "fall"}
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 PULSE_VARIABLES = ("constrained_pin_transition", None)
-# a delay table from a data pin is judged by the arcs bound of the specification, 5% of the delay or 2 ps,
-# whichever is larger, at points of input transition (ps) and load (fF)
+# a delay table from a latch's data pin or an asynchronous pin is judged by the arcs bound of the specification,
+# 5% of the delay or 2 ps, whichever is larger, at points of input transition (ps) and load (fF)
 COMBINATIONAL = "combinational"
+DELAY_TYPES = (COMBINATIONAL, *cells.ASYNCHRONOUS_TYPES)
 DELAY = "delay"
 DELAY_GROUPS = ("cell_rise", "cell_fall")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
@@ -36,6 +38,9 @@ DELAY_PS = 2.0
 COLUMNS = ["cell", "corner", "table", "timing_type", "constraint", "criterion", "index_1", "index_2",
            "direct_ps", "interpolated_ps", "error_ps", "runs"]
 TIMING_TYPE = re.compile(r"^([a-z_]+)_(rising|falling)$")
+# a when is a conjunction of pins and their negations
+TERM = r"!?[A-Za-z_]\w*"
+WHEN = re.compile(rf"{TERM}(\s*&\s*{TERM})*")
 
 # stored values carry four decimals, so a row's own error may differ from its difference by rounding only
 STORED_SLACK = 1e-3
@@ -49,6 +54,7 @@ class UnseenError(Exception):
 class ConstraintView:
     cell: str
     corner: str
+    name: str
     pin: str
     related: str
     timing_type: str
@@ -57,14 +63,8 @@ class ConstraintView:
     when: str | None = None
 
     @property
-    def name(self):
-        if self.timing_type == COMBINATIONAL:
-            return DelayTable(self.pin, self.related, self.constraint).name
-        if self.timing_type == PULSE:
-            value = 0 if self.when.startswith("!") else 1
-            return PulseTable(self.pin, self.when.lstrip("!"), self.constraint == "rise_constraint", value).name
-        kind = TIMING_TYPE.match(self.timing_type)[1]
-        return f"{self.pin}_{kind}_{CONSTRAINTS[self.constraint]}"
+    def delay(self):
+        return self.constraint in DELAY_GROUPS
 
     @property
     def where(self):
@@ -76,15 +76,57 @@ class DelayTable:
     pin: str
     related: str
     group: str
+    timing_type: str
+    number: int
+    edge: str | None = None
+    when: str | None = None
 
     @property
     def name(self):
-        return f"{self.related}_to_{self.pin}_{self.group}"
+        if self.edge is None:
+            return f"{self.related}_to_{self.pin}_{self.group}"
+        return f"{self.related}_{self.edge}_to_{self.pin}_{self.group}"
 
 
 def delay_tables(cell):
-    return [DelayTable(arc["output"], arc["related"], group)
-            for arc in cell.delays if arc["timing_type"] == COMBINATIONAL for group in DELAY_GROUPS]
+    # a combinational arc has both delay tables, an asynchronous arc the one of the edge that it moves
+    tables = []
+    for number, arc in enumerate(cell.delays):
+        if arc["timing_type"] == COMBINATIONAL:
+            tables += [DelayTable(arc["output"], arc["related"], group, COMBINATIONAL, number) for group in DELAY_GROUPS]
+        elif "edge" in arc:
+            tables.append(DelayTable(arc["output"], arc["related"], asynchronous_groups(cell, arc)[0], arc["timing_type"],
+                                     number, arc["edge"], release_when(cell, arc)))
+    return tables
+
+
+def described_tables(cell):
+    # each table of the description under the key that finds its Liberty group:
+    # pin, related pin, timing_type, table group and when
+    tables = [((table.pin, table.related, table.timing_type(cell), table.group, table.when), table)
+              for table in constraint_tables(cell)]
+    tables += [((table.pin, table.pin, PULSE, table.group, table.when), table) for table in pulse_tables(cell)]
+    tables += [((table.pin, table.related, table.timing_type, table.group, table.when), table) for table in delay_tables(cell)]
+    described = dict(tables)
+    if len(described) != len(tables) or len({table.name for _, table in tables}) != len(tables):
+        raise UnseenError(f"{cell.name}: two tables of the description share a key or a name")
+    return described
+
+
+def described_cell(name, folder=cells.CELLS):
+    # a description file carries the short name, which begins the cell's full name
+    found = []
+    for path in sorted(Path(folder).glob("*.toml")):
+        if name.startswith(f"{path.stem}_"):
+            try:
+                cell = cells.load(path.stem, folder)
+            except cells.CellError as error:
+                raise UnseenError(str(error)) from None
+            if cell.name == name:
+                found.append(cell)
+    if len(found) != 1:
+        raise UnseenError(f"{folder}: {len(found)} cell descriptions name {name}")
+    return found[0]
 
 
 @dataclass
@@ -189,7 +231,7 @@ def template_variables(library, name, where):
 
 
 def view_points(view):
-    points = DELAY_POINTS if view.timing_type == COMBINATIONAL else POINTS
+    points = DELAY_POINTS if view.delay else POINTS
     return unseen_points(view.table, view.where, points)
 
 
@@ -201,23 +243,40 @@ def interpolated(view, point):
     return bilinear(view.table, *point)
 
 
-def pulse_view(library, pin, timing, group, cell_name, corner, where):
-    when = str(timing.attributes.get("when", ""))
-    related = str(timing.attributes.get("related_pin", ""))
-    if not re.fullmatch(r"!?[A-Za-z_]\w*", when) or related != pin.names[0]:
-        raise UnseenError(f"{where} needs the pin itself as related_pin and one data pin or its negation as when, "
-                          f"has {related!r} and {when!r}")
+def condition(timing, where):
+    when = timing.attributes.get("when")
+    if when is None:
+        return None
+    when = str(when).strip()
+    if not WHEN.fullmatch(when):
+        raise UnseenError(f"{where}: when {when!r} is not a conjunction of pins and their negations")
+    return " & ".join(term.strip() for term in when.split("&"))
+
+
+def pulse_view(library, pin, related, when, group, where):
+    if related != pin.names[0] or when is None:
+        raise UnseenError(f"{where} needs the pin itself as related_pin and a when, has {related!r} and {when!r}")
     if not isinstance(group.table, Vector):
         raise UnseenError(f"{where} is not a one-axis table")
     if not group.names or template_variables(library, group.names[0], where) != PULSE_VARIABLES:
         raise UnseenError(f"{where} does not use a template of constrained_pin_transition alone")
-    return ConstraintView(cell_name, corner, pin.names[0], related, PULSE, group.kind, group.table, when)
 
 
-def constraint_views(path, cell_name, corner):
+def timed_view(library, pin, timing_type, group, delay, where):
+    if len(pin.names) != 1 or not (delay or TIMING_TYPE.match(timing_type)):
+        raise UnseenError(f"{where} is not a constraint of one pin at a clock edge")
+    if not isinstance(group.table, Table):
+        raise UnseenError(f"{where} is not a two-axis table")
+    variables = DELAY_VARIABLES if delay else VARIABLES
+    if not group.names or template_variables(library, group.names[0], where) != variables:
+        raise UnseenError(f"{where} does not use a template of {' by '.join(variables)}")
+
+
+def constraint_views(path, cell_name, corner, cell=None):
+    # every constraint and judged delay group is named by the table of the description that it matches
     try:
         library = read_library(path)
-        cell = find_cell(library, cell_name)
+        found = find_cell(library, cell_name)
     except ValueError as error:
         raise UnseenError(str(error)) from None
     if library.names != [f"{cell_name}_{corner}"]:
@@ -225,51 +284,47 @@ def constraint_views(path, cell_name, corner):
     unit = library.attributes.get("time_unit")
     if unit != "1ps":
         raise UnseenError(f"{path}: time_unit is {unit!r}, not 1ps")
+    described = described_tables(cell or described_cell(cell_name))
 
-    views = {}
-    for pin in cell.find("pin"):
+    views, problems = {}, []
+    for pin in found.find("pin"):
         for timing in pin.find("timing"):
+            timing_type = str(timing.attributes.get("timing_type", ""))
+            related = str(timing.attributes.get("related_pin", ""))
             for group in timing.groups:
-                timing_type = str(timing.attributes.get("timing_type", ""))
-                delay = timing_type == COMBINATIONAL and group.kind in DELAY_GROUPS
+                delay = timing_type in DELAY_TYPES and group.kind in DELAY_GROUPS
                 if group.kind not in CONSTRAINTS and not delay:
                     continue
                 where = f"{path} line {group.line}: {group.kind} of pin {', '.join(pin.names)} {timing_type}"
+                when = condition(timing, where)
                 if len(pin.names) == 1 and timing_type == PULSE:
-                    view = pulse_view(library, pin, timing, group, cell_name, corner, where)
+                    pulse_view(library, pin, related, when, group, where)
                 else:
-                    if len(pin.names) != 1 or not (delay or TIMING_TYPE.match(timing_type)):
-                        raise UnseenError(f"{where} is not a constraint of one pin at a clock edge")
-                    if not isinstance(group.table, Table):
-                        raise UnseenError(f"{where} is not a two-axis table")
-                    variables = DELAY_VARIABLES if delay else VARIABLES
-                    if not group.names or template_variables(library, group.names[0], where) != variables:
-                        raise UnseenError(f"{where} does not use a template of {' by '.join(variables)}")
-                    view = ConstraintView(cell_name, corner, pin.names[0], str(timing.attributes.get("related_pin", "")),
-                                          timing_type, group.kind, group.table)
-                if view.name in views:
-                    raise UnseenError(f"{where}: a second table named {view.name}")
-                views[view.name] = view
+                    timed_view(library, pin, timing_type, group, delay, where)
+
+                table = described.get((pin.names[0], related, timing_type, group.kind, when))
+                if table is None:
+                    condition_text = f" when {when!r}" if when else ""
+                    problems.append(f"{where} to {related}{condition_text} is not in the description of {cell_name}")
+                elif table.name in views:
+                    problems.append(f"{where}: a second table named {table.name}")
+                else:
+                    views[table.name] = ConstraintView(cell_name, corner, table.name, pin.names[0], related, timing_type,
+                                                       group.kind, group.table, when)
+    if problems:
+        raise UnseenError("; ".join(problems))
     return views
 
 
 def matched_tables(cell, corner, liberty):
-    views = constraint_views(liberty, cell.name, corner)
+    views = constraint_views(liberty, cell.name, corner, cell)
     pairs, problems = [], []
-    expectations = [(table, (table.related, table.timing_type(cell), table.group)) for table in constraint_tables(cell)]
-    expectations += [(table, (table.pin, PULSE, table.group)) for table in pulse_tables(cell)]
-    expectations += [(table, (table.related, COMBINATIONAL, table.group)) for table in delay_tables(cell)]
-    for table, expected in expectations:
-        view = views.pop(table.name, None)
+    for (_, related, timing_type, group, _), table in described_tables(cell).items():
+        view = views.get(table.name)
         if view is None:
-            problems.append(f"{liberty}: no table {table.name} ({expected[2]} of {table.pin}, {expected[1]} to {expected[0]})")
-        elif (view.related, view.timing_type, view.constraint) != expected:
-            problems.append(f"{liberty}: table {table.name} is {view.constraint} {view.timing_type} to {view.related}, "
-                            f"the cell describes {expected[2]} {expected[1]} to {expected[0]}")
+            problems.append(f"{liberty}: no table {table.name} ({group} of {table.pin}, {timing_type} to {related})")
         else:
             pairs.append((table, view))
-    for name in sorted(views):
-        problems.append(f"{liberty}: table {name} is not in the description of {cell.name}")
     if problems:
         raise UnseenError("; ".join(problems))
     return pairs
@@ -294,9 +349,29 @@ def direct_delay(slew, load):
     return values, state.runner.runs - before
 
 
-def judged_delay(view, slew, load, values, runs):
-    return Point(view.cell, view.corner, view.name, view.timing_type, view.constraint, DELAY, slew, load,
-                 larger(values, view.constraint, view.where), interpolated(view, (slew, load)), runs)
+def direct_asynchronous_delay(slew, load, number):
+    # every side state from both starts, as the tables are measured
+    state = jobs.worker()
+    before = state.runner.runs
+    arc = state.cell.delays[number]
+    context = {"cell": state.cell.name, "corner": state.conventions.corner,
+               "arc": f"{arc['related']} {arc['edge']} to {arc['output']}", "slew": f"{slew:g} ps", "load": f"{load:g} fF",
+               "point": "unseen"}
+    values = {side.name: {start: asynchronous.measure_asynchronous_delay(state.runner, state.setting, arc, slew, load, side,
+                                                                         context, start)
+                          for start in STARTS}
+              for side in asynchronous.SIDES}
+    return values, state.runner.runs - before
+
+
+def judged_delay(view, slew, load, values, runs, sides=asynchronous.SIDES):
+    # an asynchronous arc takes the slowest of its side states, each the larger of its starts
+    if view.timing_type == COMBINATIONAL:
+        value = larger(values, view.constraint, view.where)
+    else:
+        value = slowest(values, view.constraint, view.where, sides)
+    return Point(view.cell, view.corner, view.name, view.timing_type, view.constraint, DELAY, slew, load, value,
+                 interpolated(view, (slew, load)), runs)
 
 
 def judged_point(view, constrained, related, results, runs, criterion):
@@ -333,20 +408,27 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
     with jobs.pool(root, corner, short, workers, states=root / "states") as pool, \
             Progress(f"{cell.name} {corner} unseen points", sizes, stream=stream) as progress:
         prepare_states(pool, cell)
-        # one direct delay run gives both edges, so the rise and fall tables share it
-        delays = {point: pool.submit(direct_delay, *point) for table, view, point in plan if isinstance(table, DelayTable)}
-        submitted = [(view, point, delays[point] if isinstance(table, DelayTable) else pool.submit(direct_point, table, *point, p))
+        # one direct delay run gives both edges, so the rise and fall tables of an arc share it
+        delays = {}
+        for table, view, point in plan:
+            if isinstance(table, DelayTable) and (table.number, point) not in delays:
+                delays[table.number, point] = (pool.submit(direct_delay, *point) if table.edge is None else
+                                               pool.submit(direct_asynchronous_delay, *point, table.number))
+        submitted = [(table, view, point, delays[table.number, point] if isinstance(table, DelayTable) else
+                      pool.submit(direct_point, table, *point, p))
                      for table, view, point in plan]
         shared = set()
-        for view, (constrained, related), job in submitted:
+        for table, view, (constrained, related), job in submitted:
             # any failure of one search is kept as an error of the check, and the other searches still report
             runs = 0
             try:
                 result, runs = job.result()
-                if view.timing_type == COMBINATIONAL:
-                    runs = 0 if (constrained, related) in shared else runs
-                    shared.add((constrained, related))
-                    points.append(judged_delay(view, constrained, related, result, runs))
+                if view.delay:
+                    key = (table.number, constrained, related)
+                    runs = 0 if key in shared else runs
+                    shared.add(key)
+                    sides = asynchronous.arc_sides(cell, cell.delays[table.number]) if table.edge else ()
+                    points.append(judged_delay(view, constrained, related, result, runs, sides))
                 else:
                     points.append(judged_point(view, constrained, related, result, runs, criterion))
             except Exception as error:
@@ -369,7 +451,7 @@ def parse_row(row, where):
             raise UnseenError(f"{where}: {column} is empty")
     if row["criterion"] not in CRITERIA + (DELAY,):
         raise UnseenError(f"{where}: criterion {row['criterion']!r} is not one of {', '.join(CRITERIA + (DELAY,))}")
-    groups = DELAY_GROUPS if row["criterion"] == DELAY else tuple(CONSTRAINTS)
+    groups = DELAY_GROUPS if row["criterion"] == DELAY else CONSTRAINTS
     if row["constraint"] not in groups:
         raise UnseenError(f"{where}: constraint {row['constraint']!r} is not one of {', '.join(groups)}")
     values = {column: number(row[column], column, where) for column in COLUMNS[6:11]}
@@ -402,9 +484,11 @@ def check_report(report, folder, criterion="pushout"):
         raise UnseenError(f"{folder}: holds no Liberty file of the form CORNER/CELL.lib")
     rows = read_rows(report)
 
-    views, expected, problems = {}, {}, []
+    views, expected, problems, described = {}, {}, [], {}
     for path in files:
-        for name, view in constraint_views(path, path.stem, path.parent.name).items():
+        if path.stem not in described:
+            described[path.stem] = described_cell(path.stem)
+        for name, view in constraint_views(path, path.stem, path.parent.name, described[path.stem]).items():
             key = (view.cell, view.corner, name)
             views[key] = view
             try:
@@ -423,7 +507,7 @@ def check_report(report, folder, criterion="pushout"):
         if (row.timing_type, row.constraint) != (view.timing_type, view.constraint):
             problems.append(f"row {row.label(True)} names {row.constraint} {row.timing_type}, "
                             f"the committed table is {view.constraint} {view.timing_type}")
-        if row.criterion != (DELAY if view.timing_type == COMBINATIONAL else criterion):
+        if row.criterion != (DELAY if view.delay else criterion):
             problems.append(f"row {row.label(True)} was searched under {row.criterion}, the library carries {criterion}")
         if point not in expected.get(key, []):
             problems.append(f"stale row {row.label(True)}: not one of the table's unseen points")
