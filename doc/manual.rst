@@ -299,7 +299,7 @@ The latch has the high pulse of CLK only (``levels`` in its description), since 
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts (``reports/README.rst``).
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts, and those of DFFASRHQNx1 by the same command with ``--workers 3`` (``reports/README.rst``). A cell with asynchronous pins also carries ``clear``, ``preset`` and the two variables in its ``ff`` group, its recovery, removal and asserting pulse-width groups, and its preset and clear arcs.
 
 Asynchronous pins
 ~~~~~~~~~~~~~~~~~

@@ -341,3 +341,25 @@ def test_function_band_just_either_side(shift, passes):
     else:
         with pytest.raises(SimulationError, match="after RESETN moved to 1 \\(event 3\\) QN is at 0.070 V, expected 0.00 V"):
             asynchronous.check_function(ShiftedRunner(setting, shift), setting, {})
+
+
+@pytest.mark.parametrize("number, count", [(1, 4), (2, 8), (3, 4)])
+def test_direct_asynchronous_delay_runs_every_side_state_of_its_arc(monkeypatch, number, count):
+    from intime7 import jobs
+    from intime7.validate import unseen
+
+    cell = cells.load(SHORT)
+    state = type("State", (), {"cell": cell, "setting": None, "conventions": conventions.corner("tt"),
+                               "runner": type("R", (), {"runs": 0})()})()
+    seen = []
+
+    def fake(runner, setting, arc, slew, load, side, context, start):
+        seen.append((side.name, start))
+        return {"delay": 30.0 + len(seen), "transition": 10.0}
+
+    monkeypatch.setattr(jobs, "worker", lambda: state)
+    monkeypatch.setattr(asynchronous, "measure_asynchronous_delay", fake)
+    values, _ = unseen.direct_asynchronous_delay(56.0, 17.28, number)
+    sides = asynchronous.arc_sides(cell, cell.delays[number])
+    assert len(seen) == 2 * count and sorted(values) == sorted(side.name for side in sides)
+    assert characterise.slowest(values, "cell_rise", "case", sides) == 30.0 + 2 * count

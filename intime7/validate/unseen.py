@@ -360,7 +360,7 @@ def direct_asynchronous_delay(slew, load, number):
     values = {side.name: {start: asynchronous.measure_asynchronous_delay(state.runner, state.setting, arc, slew, load, side,
                                                                          context, start)
                           for start in STARTS}
-              for side in asynchronous.SIDES}
+              for side in asynchronous.arc_sides(state.cell, arc)}
     return values, state.runner.runs - before
 
 
