@@ -332,7 +332,7 @@ The reviewer worked these cases without finding a fault. Nodes released from a c
 Review of the asynchronous pins
 -------------------------------
 
-DFFASRHQNx1 brought pins that act without the clock, recovery and removal against the clock, asserting pulses and asynchronous delay arcs with side states. One fresh reviewer, given the requirements, the issue, the plan and a frozen copy of the changed code, worked cases with short ngspice runs at tt and ss before the long runs (13 searches and about 170 probes). Row 5 comes from the second simulation of recovery, whose own deck and sweep were written apart from ``intime7/measure``.
+DFFASRHQNx1 brought pins that act without the clock, recovery and removal against the clock, asserting pulses and asynchronous delay arcs with side states. One fresh reviewer, given the requirements, the issue, the written design of the change and a frozen copy of the changed code, worked cases with short ngspice runs at tt and ss before the long runs (13 searches and about 170 probes). Row 5 comes from the second simulation of recovery, whose own deck and sweep were written apart from ``intime7/measure``.
 
 .. list-table::
    :header-rows: 1

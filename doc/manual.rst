@@ -395,6 +395,10 @@ Own checks
      - ``tests/test_recovery_sweep.py``
      - the recovery of RESETN against CLK rising of DFFASRHQNx1 at tt, 20 ps on both pins, D and SETN high and 0.72 fF, from a deck template and driver of its own (``tests/cases/recovery_sweep.sp``) that share no code with ``intime7/measure``; from each of two starts of its own (the storage loops held through the operating point, and every node carried out of 64 cycles at 310 ps storing 0 before D rises and RESETN is asserted) the offset is swept in 2 ps steps from -34 to -12 ps and then in 0.1 ps steps below the lowest pass, each start is judged against a lone clock edge from its own state with RESETN asserted, released and held, and the larger limit is compared with the committed table at (20, 20)
      - 0.5 ps
+   * - second simulation of SETN's release
+     - ``tests/test_release_arc.py``
+     - signoff's arcs check finds no input sequence that shows the preset arc of SETN rising while RESETN is low, and does not simulate it; a deck of its own (``tests/cases/release_arc.sp``) starts from ngspice's operating point with both pins low, raises SETN in 20 ps with 2.88 fF on QN at tt for each level of CLK and D, and the slowest delay is compared with the committed ``cell_rise`` at (20 ps, 2.88 fF)
+     - 5% of the delay or 2 ps
    * - pushout reference
      - ``intime7 check-pushout``
      - the product search from both starts at one DFFHQNx1 setup point at tt (20 ps on both pins) against a sweep of 0.1 ps steps over 1 ps either side of the committed value for each start, each judged with a reference delay from a run from its own start that the check makes itself, apart from the search's code

@@ -40,6 +40,8 @@ class Cell:
     asynchronous: list = field(default_factory=list)
     recoveries: list = field(default_factory=list)
     both: int | None = None
+    # tables left out of the written library at a corner, each named on signoff/pending with its measured miss
+    omitted: dict = field(default_factory=dict)
 
     def output_level(self, output, state):
         expression = self.outputs[output]
@@ -97,7 +99,7 @@ def load(short, folder=CELLS):
                     clock=data["clock"], clock_edge=data["clock_edge"], data=data["data"], outputs=data["outputs"],
                     liberty=data["liberty"], delays=data.get("delay", []), constraints=data.get("constraint", []),
                     pulses=data.get("pulse", []), corners=data["corners"], asynchronous=data.get("asynchronous", []),
-                    recoveries=data.get("recovery", []))
+                    recoveries=data.get("recovery", []), omitted=data.get("omitted", {}))
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}") from None
     if cell.kind not in KINDS:
@@ -115,6 +117,10 @@ def load(short, folder=CELLS):
     if cell.kind == "latch" and cell.liberty.get("data_in") != cell.data:
         raise CellError(f"{path}: a latch needs data_in {cell.data!r}, the description has {cell.liberty.get('data_in')!r}")
     check_asynchronous(cell, path)
+    for corner, names in cell.omitted.items():
+        if corner not in cell.corners or not isinstance(names, list) or not names or len(set(names)) != len(names) \
+                or not all(isinstance(name, str) for name in names):
+            raise CellError(f"{path}: omitted tables at {corner} must be a list of distinct table names of a described corner")
     names = [entry["pin"] for entry in cell.asynchronous]
     for arc in cell.delays:
         if arc.get("related") in names:

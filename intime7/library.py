@@ -15,6 +15,10 @@ def cell_view(result, criterion="pushout"):
     cell = result.cell
     liberty = cell.liberty
     pins = []
+    omitted = set(cell.omitted.get(result.conventions.corner, []))
+    known = {table.name for table in constraint_tables(cell) + pulse_tables(cell)}
+    if omitted - known:
+        raise ValueError(f"{cell.name}: omitted tables {sorted(omitted - known)} are not constraint or pulse-width tables of the cell")
 
     for pin in cell.inputs:
         capacitance = result.capacitance[pin]
@@ -27,6 +31,8 @@ def cell_view(result, criterion="pushout"):
     # rise and fall constraint of one pin, kind and related pin share a timing group
     groups = {}
     for table in constraint_tables(cell):
+        if table.name in omitted:
+            continue
         timing_type = table.timing_type(cell)
         group = groups.setdefault((table.pin, timing_type, table.related), {
             "related_pin": table.related, "timing_type": timing_type, "template": "constraint_template_7x7", "tables": {}})
@@ -39,6 +45,8 @@ def cell_view(result, criterion="pushout"):
     # high and low pulse widths of one data value share a timing group
     pulses = {}
     for table in pulse_tables(cell):
+        if table.name in omitted:
+            continue
         group = pulses.setdefault((table.pin, table.when), {
             "related_pin": table.pin, "timing_type": "min_pulse_width", "when": table.when, "sdf_cond": table.sdf_cond,
             "template": "mpw_constraint_template_7x7", "tables": {}})

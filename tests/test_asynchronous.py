@@ -363,3 +363,45 @@ def test_direct_asynchronous_delay_runs_every_side_state_of_its_arc(monkeypatch,
     sides = asynchronous.arc_sides(cell, cell.delays[number])
     assert len(seen) == 2 * count and sorted(values) == sorted(side.name for side in sides)
     assert characterise.slowest(values, "cell_rise", "case", sides) == 30.0 + 2 * count
+
+
+def test_each_omitted_table_stands_on_the_pending_list():
+    from intime7 import pending
+
+    keys = {row.key for row in pending.read(ROOT / "signoff" / "pending") if row.key.startswith("miss:omitted:")}
+    described = set()
+    for path in sorted((ROOT / "cells").glob("*.toml")):
+        cell = cells.load(path.stem)
+        described |= {f"miss:omitted:{cell.name}/{corner}/{name}" for corner, names in cell.omitted.items() for name in names}
+    assert keys == described
+
+
+@pytest.mark.parametrize("omitted, message", [
+    ('[omitted]\nxx = ["SETN_pulse_CLK1_D0"]', "omitted tables at xx"),
+    ('[omitted]\nss = []', "omitted tables at ss"),
+    ('[omitted]\nss = ["SETN_pulse_CLK1_D0", "SETN_pulse_CLK1_D0"]', "omitted tables at ss"),
+])
+def test_garbled_omitted_list_is_refused(tmp_path, omitted, message):
+    text = DESCRIPTION.split("\n[omitted]")[0] + "\n" + omitted + "\n"
+    with pytest.raises(cells.CellError, match=message):
+        write_cell(tmp_path, text)
+
+
+def test_library_leaves_out_the_omitted_tables_and_refuses_unknown_names(monkeypatch):
+    from dataclasses import replace
+
+    from intime7 import library
+    from test_unseen import written_result
+
+    monkeypatch.setattr(library.kit, "cell_area", lambda name: 0.37908)
+    result = written_result()
+    result.cell = replace(result.cell, omitted={"tt": ["SETN_pulse_CLK1_D0", "RESETN_removal_rise"]})
+    view = library.cell_view(result)
+    timings = [(pin["name"], timing["related_pin"], timing["timing_type"], timing.get("when"))
+               for pin in view["pins"] for timing in pin["timing"]]
+    assert ("SETN", "SETN", "min_pulse_width", "CLK & !D & RESETN") not in timings
+    assert ("RESETN", "CLK", "removal_rising", "D & SETN") not in timings
+    assert ("SETN", "SETN", "min_pulse_width", "CLK & D & RESETN") in timings
+    result.cell = replace(result.cell, omitted={"tt": ["SETN_pulse_CLK2_D0"]})
+    with pytest.raises(ValueError, match="SETN_pulse_CLK2_D0"):
+        library.cell_view(result)

@@ -319,7 +319,10 @@ def constraint_views(path, cell_name, corner, cell=None):
 def matched_tables(cell, corner, liberty):
     views = constraint_views(liberty, cell.name, corner, cell)
     pairs, problems = [], []
+    omitted = set(cell.omitted.get(corner, []))
     for (_, related, timing_type, group, _), table in described_tables(cell).items():
+        if table.name in omitted:
+            continue
         view = views.get(table.name)
         if view is None:
             problems.append(f"{liberty}: no table {table.name} ({group} of {table.pin}, {timing_type} to {related})")
