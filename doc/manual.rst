@@ -351,6 +351,8 @@ An asserting pulse is a low pulse of the pin between two straight ramps of the i
 
 The delay states were chosen after reading the cell. Every clock and data level was measured, because CLK high is slower than CLK low by 4.6 ps for SETN at tt and 5 ps while D moves the delay by less than 1 ps. An asserting edge is also measured with the other pin already asserted wherever both together store a value other than the other pin alone, as SETN falling with RESETN low does. RESETN falling with SETN low, and RESETN rising with SETN low, move no output and have no arc.
 
+A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss six asserting pulse-width tables of DFFASRHQNx1 are left out this way, because between 160 and 320 ps the width bends and linear interpolation reads 2.04 to 2.36 ps low at 226 ps.
+
 The non-sequential checks between SETN and RESETN (``non_seq_setup_rising`` and ``non_seq_hold_rising``) are not built. They stand on ``signoff/pending``.
 
 Own checks
