@@ -1,9 +1,10 @@
+import dataclasses
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-KINDS = ("flop", "latch")
+KINDS = ("flop", "latch", "clock_gate")
 EDGES = {"rise": ("CLK", "rising_edge"), "fall": ("!CLK", "falling_edge")}
 OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 # the liberty key that names the clock's active level for each kind
@@ -14,6 +15,11 @@ FORCING_KEYS = {0: "clear", 1: "preset"}
 ASYNCHRONOUS_TYPES = ("preset", "clear")
 EDGE_KINDS = ("assert", "release")
 LIBERTY_LEVELS = {"L": 0, "H": 1}
+# a clock gate's latch is open while the clock is low, so the gate is Liberty's latch_posedge_precontrol
+GATE_TYPE = "latch_posedge_precontrol"
+GATE_FLAGS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin",
+              "output": "clock_gate_out_pin"}
+GATE_DELAYS = ("combinational", "combinational_fall")
 
 
 class CellError(Exception):
@@ -42,14 +48,39 @@ class Cell:
     both: int | None = None
     # tables left out of the written library at a corner, each named on signoff/pending with its measured miss
     omitted: dict = field(default_factory=dict)
+    # a clock gate's enable and test pin; the one that is not the data sits low
+    enables: list = field(default_factory=list)
+    others: dict = field(default_factory=dict)
 
-    def output_level(self, output, state):
+    def output_level(self, output, state, clock=None):
+        # a gated clock is high only while the clock is high and the latch holds 1
         expression = self.outputs[output]
         if expression == "state":
             return state
         if expression == "!state":
             return 1 - state
+        if expression == "clock & state":
+            if state == 0:
+                return 0
+            if clock is None:
+                raise CellError(f"{self.name}: output {output} needs the clock's level when 1 is stored")
+            return clock
         raise CellError(f"{self.name}: output {output} has an unknown expression {expression!r}")
+
+    @property
+    def held(self):
+        # pins that a deck leaves out: released asynchronous pins, and the enables of a clock gate other than the data
+        levels = dict(self.released)
+        levels.update({pin: self.others.get(pin, 0) for pin in self.enables if pin != self.data})
+        return levels
+
+    def view(self, pin, other=0):
+        # the clock gate timed through one enable, the other held at a level
+        if pin not in self.enables:
+            raise CellError(f"{self.name}: {pin} is not an enable of a clock gate")
+        if other not in (0, 1):
+            raise CellError(f"{self.name}: the other enable sits at 0 or 1, not {other!r}")
+        return dataclasses.replace(self, data=pin, others={name: other for name in self.enables if name != pin})
 
     @property
     def released(self):
@@ -82,8 +113,9 @@ class Cell:
 
     @property
     def constraint_edge(self):
-        # a flop is timed against the edge that captures, a latch against the edge that closes it
-        return self.clock_edge if self.kind == "flop" else OTHER_EDGE[self.clock_edge]
+        # a flop is timed against the edge that captures, a latch against the edge that closes it, and a clock gate
+        # against the edge that closes its latch and starts the gated pulse
+        return OTHER_EDGE[self.clock_edge] if self.kind == "latch" else self.clock_edge
 
 
 def load(short, folder=CELLS):
@@ -99,13 +131,21 @@ def load(short, folder=CELLS):
                     clock=data["clock"], clock_edge=data["clock_edge"], data=data["data"], outputs=data["outputs"],
                     liberty=data["liberty"], delays=data.get("delay", []), constraints=data.get("constraint", []),
                     pulses=data.get("pulse", []), corners=data["corners"], asynchronous=data.get("asynchronous", []),
-                    recoveries=data.get("recovery", []), omitted=data.get("omitted", {}))
+                    recoveries=data.get("recovery", []), omitted=data.get("omitted", {}), enables=data.get("enables", []))
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}") from None
     if cell.kind not in KINDS:
         raise CellError(f"{path}: kind {cell.kind} is not built yet (known: {', '.join(KINDS)})")
     if cell.clock_edge not in EDGES:
         raise CellError(f"{path}: clock_edge {cell.clock_edge!r} is not one of {', '.join(EDGES)}")
+
+    if cell.kind == "clock_gate":
+        check_gate(cell, path)
+        check_omitted(cell, path)
+        cell.inputs = [port for port in cell.ports if port not in cell.supplies and port not in cell.outputs]
+        return cell
+    if cell.enables:
+        raise CellError(f"{path}: enables belong to a clock gate")
 
     # the edge that the decks drive must be the one that the views name: a flop captures on it, a latch opens
     active, timing_type = EDGES[cell.clock_edge]
@@ -117,10 +157,7 @@ def load(short, folder=CELLS):
     if cell.kind == "latch" and cell.liberty.get("data_in") != cell.data:
         raise CellError(f"{path}: a latch needs data_in {cell.data!r}, the description has {cell.liberty.get('data_in')!r}")
     check_asynchronous(cell, path)
-    for corner, names in cell.omitted.items():
-        if corner not in cell.corners or not isinstance(names, list) or not names or len(set(names)) != len(names) \
-                or not all(isinstance(name, str) for name in names):
-            raise CellError(f"{path}: omitted tables at {corner} must be a list of distinct table names of a described corner")
+    check_omitted(cell, path)
     names = [entry["pin"] for entry in cell.asynchronous]
     for arc in cell.delays:
         if arc.get("related") in names:
@@ -143,6 +180,15 @@ def load(short, folder=CELLS):
             raise CellError(f"{path}: pulse levels {levels!r} are not a list of {' and '.join(PULSE_LEVELS)}")
     cell.inputs = [port for port in cell.ports if port not in cell.supplies and port not in cell.outputs]
     return cell
+
+
+def check_omitted(cell, path):
+    if not isinstance(cell.omitted, dict):
+        raise CellError(f"{path}: omitted is a table of corners")
+    for corner, names in cell.omitted.items():
+        if corner not in cell.corners or not isinstance(names, list) or not names or len(set(names)) != len(names) \
+                or not all(isinstance(name, str) for name in names):
+            raise CellError(f"{path}: omitted tables at {corner} must be a list of distinct table names of a described corner")
 
 
 def check_asynchronous(cell, path):
@@ -216,3 +262,100 @@ def asynchronous_move(cell, arc):
     if not others or cell.both == others[0]["forces"]:
         raise CellError(f"{cell.name}: the release of {entry['pin']} moves no output")
     return others[0]["forces"]
+
+
+def check_gate(cell, path):
+    # a latch open while the clock is low holds the enables' OR, and the output is the clock ANDed with it
+    liberty = cell.liberty
+    if cell.clock_edge != "rise" or liberty.get("clock_gating_integrated_cell") != GATE_TYPE:
+        raise CellError(f"{path}: a clock gate is built as {GATE_TYPE} on a rising clock_edge, the description has "
+                        f"{liberty.get('clock_gating_integrated_cell')!r} and {cell.clock_edge!r}")
+    if len(cell.enables) != 2 or len(set(cell.enables)) != 2 or cell.data != cell.enables[0] or \
+            any(pin not in cell.ports or pin == cell.clock for pin in cell.enables):
+        raise CellError(f"{path}: a clock gate needs two enables, the enable and the test pin, both ports, the first as data: "
+                        f"{cell.enables}, data {cell.data!r}")
+    if cell.asynchronous or cell.recoveries:
+        raise CellError(f"{path}: a clock gate has no asynchronous pins")
+    if len(cell.outputs) != 1 or list(cell.outputs.values()) != ["clock & state"]:
+        raise CellError(f"{path}: a clock gate has one output, the clock and the stored enable: {cell.outputs}")
+    output = next(iter(cell.outputs))
+    internal = liberty.get("internal")
+    wanted = {cell.clock: GATE_FLAGS["clock"], cell.enables[0]: GATE_FLAGS["enable"], cell.enables[1]: GATE_FLAGS["test"],
+              output: GATE_FLAGS["output"]}
+    if liberty.get("pins") != wanted:
+        raise CellError(f"{path}: a clock gate's pins are {wanted}, the description has {liberty.get('pins')}")
+    if liberty.get("functions") != {output: f"{cell.clock} & {internal}"}:
+        raise CellError(f"{path}: {output}'s state_function is {cell.clock} & {internal}, the description has {liberty.get('functions')}")
+    table = liberty.get("statetable", {})
+    if not isinstance(table, dict) or table.get("internal") != internal or \
+            table.get("inputs", "").split() != [cell.clock, *cell.enables]:
+        raise CellError(f"{path}: the statetable reads {cell.clock} and the enables into {internal}: {table}")
+    rows = statetable_rows(table, path)
+    # the latch holds while the clock is high and passes the OR of the enables while it is low, and no two rows
+    # that cover one input and state disagree
+    for clock in (0, 1):
+        for enable in (0, 1):
+            for test in (0, 1):
+                for stored in (0, 1):
+                    found = set(following_states(rows, (clock, enable, test), stored))
+                    if len(found) > 1:
+                        raise CellError(f"{path}: statetable rows give {internal} both {sorted(found)} after "
+                                        f"{cell.clock}={clock} {cell.enables[0]}={enable} {cell.enables[1]}={test} from {stored}")
+                    wanted = stored if clock else enable | test
+                    if next_state(rows, (clock, enable, test), stored, path) != wanted:
+                        raise CellError(f"{path}: the statetable gives {internal} "
+                                        f"{next_state(rows, (clock, enable, test), stored, path)} after "
+                                        f"{cell.clock}={clock} {cell.enables[0]}={enable} {cell.enables[1]}={test} from {stored}, "
+                                        f"a latch open while {cell.clock} is low gives {wanted}")
+    disabled = " & ".join(f"!{pin}" for pin in cell.enables)
+    for arc in cell.delays:
+        if arc.get("related") != cell.clock or arc.get("output") != output or arc.get("timing_type") not in GATE_DELAYS or \
+                arc.get("timing_sense") != "positive_unate":
+            raise CellError(f"{path}: a clock gate's arcs are positive_unate from {cell.clock} to {output}, "
+                            f"{' or '.join(GATE_DELAYS)}: {arc}")
+        # the plain arc holds the slowest of every state and has no when; the fall alone is measured after both
+        # enables fell while the clock was high
+        wanted = None if arc["timing_type"] == "combinational" else disabled
+        if arc.get("when") != wanted:
+            raise CellError(f"{path}: a clock gate's {arc['timing_type']} arc has when {wanted!r}, the description has "
+                            f"{arc.get('when')!r}")
+    for entry in cell.constraints:
+        if entry.get("pin") not in cell.enables or entry.get("related") != cell.clock or sorted(entry.get("kinds", [])) != ["hold", "setup"]:
+            raise CellError(f"{path}: a clock gate's checks are setup and hold of an enable against {cell.clock}: {entry}")
+    for entry in cell.pulses:
+        levels = entry.setdefault("levels", list(PULSE_LEVELS))
+        enabled = entry.get("when") in cell.enables and sorted(levels) == sorted(PULSE_LEVELS)
+        if entry.get("pin") != cell.clock or not (enabled or (entry.get("when") == disabled and levels == ["low"])):
+            raise CellError(f"{path}: a clock gate's pulse widths are of {cell.clock}, high and low with one enable high, or low "
+                            f"with {disabled}: {entry}")
+    whens = [entry["when"] for entry in cell.pulses]
+    if len(set(whens)) != len(whens):
+        raise CellError(f"{path}: two pulse entries of a clock gate share the when {whens}")
+
+
+def statetable_rows(table, path):
+    # each row reads inputs : present state : next state, in L, H and - (any), with N for no change
+    rows = []
+    for text in str(table.get("table", "")).split(","):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(table["inputs"].split()) or len(parts[1]) != 1 or len(parts[2]) != 1 or \
+                any(value not in ("L", "H", "-") for value in parts[0] + parts[1]) or parts[2][0] not in ("L", "H", "N"):
+            raise CellError(f"{path}: statetable row {text.strip()!r} is not inputs : state : next in L, H, - and N")
+        rows.append((parts[0], parts[1][0], parts[2][0]))
+    return rows
+
+
+def following_states(rows, inputs, stored):
+    # the next state of every row that covers the inputs and the present state
+    def fits(value, level):
+        return value == "-" or LIBERTY_LEVELS[value] == level
+
+    return [stored if following == "N" else LIBERTY_LEVELS[following] for values, present, following in rows
+            if all(fits(value, level) for value, level in zip(values, inputs)) and fits(present, stored)]
+
+
+def next_state(rows, inputs, stored, path):
+    found = following_states(rows, inputs, stored)
+    if not found:
+        raise CellError(f"{path}: no statetable row covers inputs {inputs} from {stored}")
+    return found[0]

@@ -22,9 +22,27 @@ class Worker:
         self.setting = Setting(self.cell, self.conventions.nom_voltage, self.load_index[-1])
         # history states are shared by every worker of a pool, and kept with the results when a folder is given
         states = Path(states) if states is not None else Path(root) / "states"
-        self.runner = Runner(Path(root) / f"worker-{os.getpid()}", self.conventions, kit.rewrite(self.cell.name), step_scale,
-                             states, self.cell.released)
+        self.folder = Path(root) / f"worker-{os.getpid()}"
+        self.states, self.step_scale = states, step_scale
+        self.runner = Runner(self.folder, self.conventions, kit.rewrite(self.cell.name), step_scale, states, self.cell.held)
         self.windows = {}
+        self.views = {(self.cell.data, 0): (self.setting, self.runner)} if self.cell.enables else {}
+
+    def view(self, pin, other=0):
+        # a clock gate timed through one enable with the other at a level: its own runner in a folder of this worker's
+        # folder, and its own history states, whose names do not say which enable was driven
+        if (pin, other) not in self.views:
+            cell = self.cell.view(pin, other)
+            name = f"{pin}{'' if other == 0 else f'_other{other}'}"
+            runner = Runner(self.folder / name, self.conventions, kit.rewrite(self.cell.name), self.step_scale, self.states / name,
+                            cell.held)
+            self.views[pin, other] = (Setting(cell, self.conventions.nom_voltage, self.load_index[-1]), runner)
+        return self.views[pin, other]
+
+    @property
+    def runs(self):
+        # the runs of every runner of the worker
+        return sum(runner.runs for _, runner in self.views.values()) if self.views else self.runner.runs
 
 
 def start_worker(root, corner, short, step_scale=1.0, states=None):

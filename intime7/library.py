@@ -1,8 +1,8 @@
 from pathlib import Path
 
 from . import kit
-from .measure.characterise import (asynchronous_delay_tables, constraint_table, constraint_tables, delay_tables, pulse_tables,
-                                   pulse_vector, release_when, sdf_condition)
+from .measure.characterise import (asynchronous_delay_tables, constraint_table, constraint_tables, delay_tables, gate_delay_tables,
+                                   pulse_tables, pulse_vector, release_when, sdf_condition)
 from .views.liberty import write_library
 from .views.plots import plot_table
 
@@ -26,6 +26,8 @@ def cell_view(result, criterion="pushout"):
                  "capacitance": (capacitance["rise"] + capacitance["fall"]) / 2, "timing": []}
         if pin == cell.clock:
             entry["clock"] = True
+        if pin in liberty.get("pins", {}):
+            entry[liberty["pins"][pin]] = True
         pins.append(entry)
 
     # rise and fall constraint of one pin, kind and related pin share a timing group
@@ -62,7 +64,11 @@ def cell_view(result, criterion="pushout"):
                 continue
             group = {"related_pin": arc["related"], "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
                      "template": "delay_template_7x7"}
-            if "edge" not in arc:
+            if cell.kind == "clock_gate":
+                group["tables"] = gate_delay_tables(result, slews, arc)
+                if arc.get("when"):
+                    group.update(when=arc["when"], sdf_cond=sdf_condition(arc["when"]))
+            elif "edge" not in arc:
                 group["tables"] = delay_tables(result, slews, arc["related"])
             else:
                 group["tables"] = asynchronous_delay_tables(result, slews, arc)
@@ -70,8 +76,20 @@ def cell_view(result, criterion="pushout"):
                 if when:
                     group.update(when=when, sdf_cond=sdf_condition(when))
             timing.append(group)
-        pins.append({"name": output, "direction": "output", "function": liberty["functions"][output],
-                     "max_capacitance": result.load_index[-1], "timing": timing})
+        entry = {"name": output, "direction": "output", "max_capacitance": result.load_index[-1], "timing": timing}
+        if cell.kind == "clock_gate":
+            entry.update({"state_function": liberty["functions"][output], liberty["pins"][output]: True})
+        else:
+            entry["function"] = liberty["functions"][output]
+        pins.append(entry)
+
+    if cell.kind == "clock_gate":
+        # the latch's node is an internal pin that the statetable sets and GCLK's state_function reads
+        table = liberty["statetable"]
+        pins.insert(0, {"name": liberty["internal"], "direction": "internal", "internal_node": liberty["internal"]})
+        return {"name": cell.name, "area": kit.cell_area(cell.name), "pg_pins": dict(cell.supplies),
+                "clock_gating_integrated_cell": liberty["clock_gating_integrated_cell"],
+                "statetable": {"inputs": table["inputs"], "internal": table["internal"], "table": table["table"]}, "pins": pins}
 
     sequential = {"group": liberty["group"], "variables": liberty["variables"]}
     sequential.update({key: liberty[key] for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",

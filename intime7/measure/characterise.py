@@ -8,11 +8,13 @@ from .. import cells, conventions, jobs
 from ..simulation import SimulationError
 from ..tables import Table, Vector
 from ..progress import Progress
-from . import asynchronous, flop, history, latch
+from . import asynchronous, flop, gate, history, latch
 from .flop import SETTLED, STARTS
 from .search import PointResult, Probe, SearchError, neighbour_start, search_point
 
 CAPACITANCE_SLEW = 20.0
+# the enable's transition in a clock gate's window reference, where the enable does not move
+FAST_EDGE = flop.FAST
 RECOVERY_KINDS = ("recovery", "removal")
 # an asynchronous edge keeps its delay and transition under these names
 EDGE_VALUES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
@@ -50,11 +52,16 @@ def sdf_condition(when):
 
 
 def constraint_tables(cell):
-    # a cell with asynchronous pins is timed with them released, and each table says so in its when
+    # a cell with asynchronous pins is timed with them released, and each table says so in its when; a clock gate's
+    # enable is timed with the other enable low
     clocked = cell.released_when or None
-    tables = [ConstraintTable(entry["pin"], entry["related"], kind, rising, clocked)
+    tables = [ConstraintTable(entry["pin"], entry["related"], kind, rising, gate_when(cell, entry["pin"]) or clocked)
               for entry in cell.constraints for kind in entry["kinds"] for rising in (True, False)]
     return tables + recovery_tables(cell)
+
+
+def gate_when(cell, pin):
+    return " & ".join(f"!{other}" for other in cell.enables if other != pin) or None
 
 
 def recovery_tables(cell):
@@ -131,6 +138,14 @@ def pulse_tables(cell):
             other = asynchronous.other_pin(cell, entry["pin"])
             released = cell.released_terms({other["pin"]: 1 - other["active"]})[0]
             tables += [AsynchronousPulseTable(entry["pin"], side, released, cell.clock, cell.data) for side in asynchronous.SIDES]
+        elif cell.kind == "clock_gate" and entry["when"] in cell.enables:
+            # the gate enabled through one enable, the other low
+            tables += [PulseTable(entry["pin"], entry["when"], level == "high", 1, gate_when(cell, entry["when"]))
+                       for level in entry["levels"]]
+        elif cell.kind == "clock_gate":
+            # both enables low, written as the data at 0 with the others low
+            tables += [PulseTable(entry["pin"], cell.data, level == "high", 0, gate_when(cell, cell.data))
+                       for level in entry["levels"]]
         else:
             tables += [PulseTable(entry["pin"], entry["when"], level == "high", value, cell.released_when or None)
                        for value in (1, 0) for level in entry["levels"]]
@@ -167,13 +182,36 @@ def delay_point(folder, slew, load, related=None):
     if path.exists():
         return read_json(path), 0
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     related = related or state.cell.clock
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{related} to output", "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
     measure = flop.measure_delay if related == state.cell.clock else latch.measure_data_delay
     values = {start: measure(state.runner, state.setting, slew, load, context, start=start) for start in STARTS}
     write_json(path, values)
-    return values, state.runner.runs - before
+    return values, state.runs - before
+
+
+def gate_delay_point(folder, slew, load):
+    # every side state of a clock gate from both starts, each through the view that drives its enable
+    path = Path(folder) / f"{slew:g}_{load:g}.json"
+    if path.exists():
+        return read_json(path), 0
+    state = jobs.worker()
+    before = state.runs
+    values = gate_delays(state, slew, load, {})
+    write_json(path, values)
+    return values, state.runs - before
+
+
+def gate_delays(state, slew, load, extra):
+    cell = state.cell
+    context = {"cell": cell.name, "corner": state.conventions.corner, "arc": f"{cell.clock} to {next(iter(cell.outputs))}",
+               "slew": f"{slew:g} ps", "load": f"{load:g} fF", **extra}
+    values = {}
+    for side in gate.sides(cell):
+        setting, runner = state.view(side.pin, side.other)
+        values[side.name(cell)] = {start: gate.measure_delay(runner, setting, side, slew, load, context, start) for start in STARTS}
+    return values
 
 
 def asynchronous_delay_point(folder, slew, load, number):
@@ -182,7 +220,7 @@ def asynchronous_delay_point(folder, slew, load, number):
     if path.exists():
         return read_json(path), 0
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     arc = state.cell.delays[number]
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{arc['related']} {arc['edge']} to {arc['output']}",
                "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
@@ -190,19 +228,22 @@ def asynchronous_delay_point(folder, slew, load, number):
                           for start in STARTS}
               for side in asynchronous.arc_sides(state.cell, arc)}
     write_json(path, values)
-    return values, state.runner.runs - before
+    return values, state.runs - before
 
 
 def phase_check():
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     if state.cell.kind == "latch":
         context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "phases"}
         latch.check_phases(state.runner, state.setting, context)
     if state.cell.asynchronous:
         context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "asynchronous function"}
         asynchronous.check_function(state.runner, state.setting, context)
-    return None, state.runner.runs - before
+    if state.cell.kind == "clock_gate":
+        context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "statetable"}
+        gate.check_function(state.runner, state.setting, context)
+    return None, state.runs - before
 
 
 def capacitance_pin(folder, pin):
@@ -210,19 +251,21 @@ def capacitance_pin(folder, pin):
     if path.exists():
         return read_json(path), 0
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{pin} capacitance", "slew": f"{CAPACITANCE_SLEW:g} ps"}
-    # an asynchronous pin is pulsed over the value that it forces, so the output does not move
+    # an asynchronous pin is pulsed over the value that it forces, so the output does not move; a clock gate's
+    # enable is pulsed through its own view, with the other enable and the latch low, and its clock with both low
     stored = state.cell.asynchronous_pin(pin)["forces"] if pin in state.cell.released else 0
-    values = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, context, stored=stored)
+    setting, runner = state.view(pin) if pin in state.cell.enables else (state.setting, state.runner)
+    values = flop.measure_capacitance(runner, setting, pin, CAPACITANCE_SLEW, context, stored=stored)
 
     # D is measured in both clock phases and the larger is written, because an open latch loads D through its
-    # pass gate as well, by a quarter more at ss
-    if pin == state.cell.data:
-        other = flop.measure_capacitance(state.runner, state.setting, pin, CAPACITANCE_SLEW, dict(context, clock="active"), True)
+    # pass gate as well, by a quarter more at ss; so are a clock gate's enables
+    if pin == state.cell.data or pin in state.cell.enables:
+        other = flop.measure_capacitance(runner, setting, pin, CAPACITANCE_SLEW, dict(context, clock="active"), True)
         values = larger_edges(values, other)
     write_json(path, values)
-    return values, state.runner.runs - before
+    return values, state.runs - before
 
 
 def larger_edges(first, second):
@@ -249,6 +292,18 @@ def probe_runner(state, table, constrained, related, start=SETTLED):
                "arc": f"{table.kind} {table.pin} {'rise' if table.rising else 'fall'} to {table.related}",
                "slews": f"{constrained:g}/{related:g} ps", "load": f"{load:g} fF", "start": start_name(start)}
     reference = {}
+    if state.cell.kind == "clock_gate":
+        setting, runner = state.view(table.pin)
+        case = gate.GateCase(table.kind, table.rising, constrained, related, load)
+        if not case.pulse:
+            reference["delay"] = gate_window(state, table.pin, related, load, context, start)
+
+        def run(offset):
+            captured, delay = reference_window(reference, 30.0 + 0.5 * related,
+                                               lambda window: gate.probe_constraint(runner, setting, case, offset, window, context, start))
+            return Probe(math.inf if offset is None else offset, captured, delay, str(runner.folder))
+
+        return run, context, case, reference
     if table.kind in RECOVERY_KINDS:
         case = asynchronous.RecoveryCase(table.kind, table.pin, constrained, related, load)
         measure = asynchronous.probe_recovery
@@ -286,6 +341,24 @@ def removal_window(state, case, context, start):
     return state.windows[key]
 
 
+def gate_window(state, pin, related, load, context, start):
+    # a clock gate's no-change probe times no output edge, so its window is the delay of a lone clock edge with
+    # the enable high, kept for each enable, clock transition, load and start by the worker
+    key = ("gate", pin, related, load, start_name(start))
+    if key not in state.windows:
+        setting, runner = state.view(pin)
+        reference = gate.GateCase("setup", True, FAST_EDGE, related, load)
+        where = dict(context, window="enabled clock edge")
+        found = {}
+        captured, delay = reference_window(found, 30.0 + 0.5 * related,
+                                           lambda window: gate.probe_constraint(runner, setting, reference, None, window, where, start))
+        if not captured or delay is None:
+            raise SearchError("the enabled clock edge gives no full pulse, so the no-change probe has no window: "
+                              + ", ".join(f"{k} {v}" for k, v in where.items()) + f", run folder {runner.folder}")
+        state.windows[key] = delay
+    return state.windows[key]
+
+
 def hold_window(state, case, context):
     # a latch's hold times no output edge, so its window comes from the open-phase delay of the D edge that the
     # latch must not pass, kept for each slew and load by the worker
@@ -313,13 +386,14 @@ def search(table, constrained, related, start=None, neighbour_pushout=None, p=0.
         if table.kind == "setup":
             return described(state, context, run, slew_sum, p=p, start=start, neighbour_pushout=neighbour_pushout,
                              inside=lambda offset, delay: latch.open_phase(case, offset, delay))
-    if (state.cell.kind == "latch" and table.kind == "hold") or table.kind == "removal":
+    no_change = state.cell.kind == "clock_gate" and not case.pulse
+    if (state.cell.kind == "latch" and table.kind == "hold") or table.kind == "removal" or no_change:
         result = described(state, context, run, slew_sum, p=p, start=start, timing_edge=False)
         result.pushout, result.reference_delay = result.capture, reference["delay"]
         return result
 
     # a flop's setup and recovery are referred to a settled start with no constrained edge, its hold to a far hold
-    # side doubled as the search does
+    # side doubled as the search does, and so are a clock gate's checks that expect a full pulse
     settled = (lambda: run(None)) if table.kind in ("setup", "recovery") else None
     return described(state, context, run, slew_sum, p=p, start=start, neighbour_pushout=neighbour_pushout,
                      settled=settled)
@@ -335,7 +409,14 @@ def described(state, context, run, slew_sum, **options):
 
 def pulse_runner(state, table, slew, origin=SETTLED):
     load = state.load_index[0]
-    if isinstance(table, AsynchronousPulseTable):
+    runner, setting = state.runner, state.setting
+    reference = {}
+    if state.cell.kind == "clock_gate":
+        setting, runner = state.view(table.data)
+        case = gate.GatePulseCase(table.high, slew, load, table.value == 1)
+        measure = gate.probe_pulse
+        arc = f"{'high' if table.high else 'low'} pulse of {table.pin} with {table.when}"
+    elif isinstance(table, AsynchronousPulseTable):
         case = asynchronous.AsynchronousPulseCase(table.pin, table.side, slew, load)
         measure = asynchronous.probe_asynchronous_pulse
         arc = f"pulse of {table.pin} with {table.side.name}"
@@ -345,19 +426,26 @@ def pulse_runner(state, table, slew, origin=SETTLED):
         arc = f"{'high' if table.high else 'low'} pulse of {table.pin} with {table.data} at {table.value}"
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": arc, "slew": f"{slew:g} ps",
                "load": f"{load:g} fF", "start": start_name(origin)}
-    reference = {}
+    if state.cell.kind == "clock_gate" and not case.enabled:
+        # no change after the pulse: the window is the enabled clock edge's delay
+        reference["delay"] = gate_window(state, table.data, slew, load, context, origin)
 
     def run(width):
         captured, delay = reference_window(reference, 30.0 + 0.5 * slew,
-                                           lambda window: measure(state.runner, state.setting, case, width, window, context, origin))
-        return Probe(math.inf if width is None else width, captured, delay, str(state.runner.folder))
+                                           lambda window: measure(runner, setting, case, width, window, context, origin))
+        return Probe(math.inf if width is None else width, captured, delay, str(runner.folder))
 
-    return run, context
+    return run, context, reference
 
 
 def pulse_search(table, slew, start=None, neighbour_pushout=None, p=0.10, origin=SETTLED):
     state = jobs.worker()
-    run, context = pulse_runner(state, table, slew, origin)
+    run, context, reference = pulse_runner(state, table, slew, origin)
+    if state.cell.kind == "clock_gate" and table.value == 0:
+        # a no-change search, whose one value stands for both criteria
+        result = described(state, context, run, slew, p=p, start=start, timing_edge=False, least=LEAST_WIDTH)
+        result.pushout, result.reference_delay = result.capture, reference["delay"]
+        return result
     return described(state, context, run, slew, p=p, start=start, neighbour_pushout=neighbour_pushout,
                      settled=lambda: run(None), least=LEAST_WIDTH)
 
@@ -391,10 +479,10 @@ def constraint_point(folder, table, i, j, constrained, related, start, neighbour
     if path.exists():
         return starts_from_dict(read_json(path), path), 0
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     results = both_starts(table, constrained, related, start, neighbour_pushout, p)
     write_json(path, starts_to_dict(results))
-    return results, state.runner.runs - before
+    return results, state.runs - before
 
 
 def constraint_line(folder, table, points, index_1, index_2, known, p):
@@ -453,18 +541,28 @@ def start_states(cell):
     return states
 
 
-def make_states(stored, keys, origin=history.ACTIVE):
+def make_states(stored, keys, origin=history.ACTIVE, view=None):
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "start states"}
+    setting, runner = (state.setting, state.runner) if view is None else state.view(*view)
     for _, data_level, clock, side in keys:
-        history.history_state(state.runner, state.setting, origin, stored, data_level, clock, context, side)
-    return stored, state.runner.runs - before
+        history.history_state(runner, setting, origin, stored, data_level, clock, context, side)
+    return stored, state.runs - before
 
 
 def prepare_states(pool, cell, origins=(history.ACTIVE,)):
-    # made once per cell, corner and state before the searches, one job for each stored value and history
-    submitted = [pool.submit(make_states, stored, keys, origin) for origin in origins for stored, keys in start_states(cell).items()]
+    # made once per cell, corner and state before the searches, one job for each stored value and history, and
+    # for a clock gate one for each view and stored value
+    if cell.kind == "clock_gate":
+        groups = {}
+        for pin, other, stored, data, clock in gate.start_states(cell):
+            groups.setdefault((pin, other, stored), []).append((stored, data, clock, ()))
+        submitted = [pool.submit(make_states, stored, keys, origin, (pin, other)) for origin in origins
+                     for (pin, other, stored), keys in groups.items()]
+    else:
+        submitted = [pool.submit(make_states, stored, keys, origin) for origin in origins
+                     for stored, keys in start_states(cell).items()]
     return sum(job.result()[1] for job in submitted)
 
 
@@ -495,6 +593,8 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
     tables = constraint_tables(cell)
     pulses = pulse_tables(cell)
     rows, columns = len(constraint_index[0]), len(constraint_index[1])
+    # a clock gate's arcs share one run of every side state at each point
+    gated = cell.kind == "clock_gate"
     arcs = {delay_name(cell, arc): arc["related"] for arc in cell.delays if "edge" not in arc}
     asynchronous_arcs = {delay_name(cell, arc): number for number, arc in enumerate(cell.delays) if "edge" in arc}
     sizes = {name: len(slews) * len(load_index) for name in list(arcs) + list(asynchronous_arcs)}
@@ -508,7 +608,8 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
         runs["states"] = prepare_states(pool, cell)
         capacitance_jobs = {pin: tracked(pool.submit(capacitance_pin, results / "capacitance", pin), progress, "capacitance", False)
                             for pin in cell.inputs}
-        delay_jobs = {(name, i, j): tracked(pool.submit(delay_point, results / name, slew, load, related), progress, name, False)
+        delay_jobs = {(name, i, j): tracked(pool.submit(gate_delay_point, results / name, slew, load) if gated else
+                                            pool.submit(delay_point, results / name, slew, load, related), progress, name, False)
                       for name, related in arcs.items() for i, slew in enumerate(slews) for j, load in enumerate(load_index)}
         delay_jobs.update({(name, i, j): tracked(pool.submit(asynchronous_delay_point, results / name, slew, load, number), progress,
                                                  name, False)
@@ -568,6 +669,31 @@ def delay_tables(result, slews, related=None):
     return {name: Table(list(slews), list(result.load_index),
                         [[larger(points[i, j], name, f"{name} point {i},{j}") for j in range(columns)] for i in range(rows)])
             for name in names}
+
+
+def gate_delay_tables(result, slews, arc):
+    # the slowest side state that moves the output at the edge and that the arc's when allows, each the larger of
+    # its starts
+    cell = result.cell
+    points = result.delays[cell.clock]
+    rows, columns = len(slews), len(result.load_index)
+    tables = {}
+    for way in gate.arc_edges(arc):
+        sides = gate.arc_sides(cell, arc, way)
+        for name in (f"cell_{way}", f"{way}_transition"):
+            tables[name] = Table(list(slews), list(result.load_index),
+                                 [[gate_slowest(points[i, j], name, f"{cell.clock} {name} point {i},{j}", sides, cell)
+                                   for j in range(columns)] for i in range(rows)])
+    return tables
+
+
+def gate_slowest(values, name, where, sides, cell):
+    wanted = [side.name(cell) for side in gate.sides(cell)]
+    if not isinstance(values, dict) or sorted(values) != sorted(wanted):
+        raise SearchError(f"{where} does not hold exactly the side states {', '.join(wanted)}")
+    if not sides:
+        raise SearchError(f"{where}: no side state moves the output")
+    return max(larger(values[side.name(cell)], name, f"{where} {side.name(cell)}") for side in sides)
 
 
 def asynchronous_delay_tables(result, slews, arc):

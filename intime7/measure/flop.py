@@ -90,7 +90,7 @@ def start_state(runner, setting, stored, data_level, context, clock_active=False
         held = history_state(runner, setting, history_of(start), stored, data_level, clock, context, side)
         level = held[output.lower()]
     final = setting.cell.forced(side_levels(setting.cell, side), stored)
-    check_level({"stored": level}, "stored", setting.cell.output_level(output, final), setting, context, runner.folder)
+    check_level({"stored": level}, "stored", setting.cell.output_level(output, final, clock), setting, context, runner.folder)
     return held
 
 

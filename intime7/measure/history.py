@@ -233,9 +233,10 @@ def history_state(runner, setting, history, stored, data_level, clock_level, con
 
 
 def state_cost(folder):
-    # CPU seconds and count of the history runs kept in a folder
+    # CPU seconds and count of the history runs kept in a folder and its subfolders, where a clock gate keeps the
+    # states of each enable's view
     total, count = 0.0, 0
-    for path in sorted(folder.glob("*.json")):
+    for path in sorted(folder.rglob("*.json")):
         value = json.loads(path.read_text()).get("cpu_s")
         if isinstance(value, (int, float)) and math.isfinite(value):
             total += value

@@ -5,9 +5,9 @@ from pathlib import Path
 
 from .. import cells, jobs, reports
 from ..conventions import ConventionsError
-from ..measure import asynchronous, latch
-from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, larger, prepare_states, pulse_tables,
-                                    release_when, slowest)
+from ..measure import asynchronous, gate, latch
+from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, gate_delays, gate_slowest, larger,
+                                    prepare_states, pulse_tables, release_when, slowest)
 from ..measure.flop import STARTS
 from ..progress import Progress
 from ..simulation import SimulationError
@@ -28,7 +28,9 @@ PULSE_VARIABLES = ("constrained_pin_transition", None)
 # a delay table from a latch's data pin or an asynchronous pin is judged by the arcs bound of the specification,
 # 5% of the delay or 2 ps, whichever is larger, at points of input transition (ps) and load (fF)
 COMBINATIONAL = "combinational"
-DELAY_TYPES = (COMBINATIONAL, *cells.ASYNCHRONOUS_TYPES)
+# a clock gate's fall after its enables fell while the clock was high
+COMBINATIONAL_FALL = "combinational_fall"
+DELAY_TYPES = (COMBINATIONAL, COMBINATIONAL_FALL, *cells.ASYNCHRONOUS_TYPES)
 DELAY = "delay"
 DELAY_GROUPS = ("cell_rise", "cell_fall")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
@@ -83,8 +85,10 @@ class DelayTable:
 
     @property
     def name(self):
-        if self.edge is None:
+        if self.edge is None and self.timing_type == COMBINATIONAL:
             return f"{self.related}_to_{self.pin}_{self.group}"
+        if self.edge is None:
+            return f"{self.related}_to_{self.pin}_{self.timing_type}"
         return f"{self.related}_{self.edge}_to_{self.pin}_{self.group}"
 
 
@@ -94,6 +98,8 @@ def delay_tables(cell):
     for number, arc in enumerate(cell.delays):
         if arc["timing_type"] == COMBINATIONAL:
             tables += [DelayTable(arc["output"], arc["related"], group, COMBINATIONAL, number) for group in DELAY_GROUPS]
+        elif arc["timing_type"] == COMBINATIONAL_FALL:
+            tables.append(DelayTable(arc["output"], arc["related"], "cell_fall", COMBINATIONAL_FALL, number, when=arc.get("when")))
         elif "edge" in arc:
             tables.append(DelayTable(arc["output"], arc["related"], asynchronous_groups(cell, arc)[0], arc["timing_type"],
                                      number, arc["edge"], release_when(cell, arc)))
@@ -338,24 +344,32 @@ def matched_tables(cell, corner, liberty):
 def direct_point(table, constrained, related, p):
     # both starts, as the tables are measured
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     results = both_starts(table, constrained, related, None, None, p)
-    return results, state.runner.runs - before
+    return results, state.runs - before
 
 
 def direct_delay(slew, load):
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{state.cell.data} to output",
                "slew": f"{slew:g} ps", "load": f"{load:g} fF", "point": "unseen"}
     values = {start: latch.measure_data_delay(state.runner, state.setting, slew, load, context, start) for start in STARTS}
-    return values, state.runner.runs - before
+    return values, state.runs - before
+
+
+def direct_gate_delay(slew, load):
+    # every side state of a clock gate from both starts, as the tables are measured
+    state = jobs.worker()
+    before = state.runs
+    values = gate_delays(state, slew, load, {"point": "unseen"})
+    return values, state.runs - before
 
 
 def direct_asynchronous_delay(slew, load, number):
     # every side state from both starts, as the tables are measured
     state = jobs.worker()
-    before = state.runner.runs
+    before = state.runs
     arc = state.cell.delays[number]
     context = {"cell": state.cell.name, "corner": state.conventions.corner,
                "arc": f"{arc['related']} {arc['edge']} to {arc['output']}", "slew": f"{slew:g} ps", "load": f"{load:g} fF",
@@ -364,12 +378,16 @@ def direct_asynchronous_delay(slew, load, number):
                                                                          context, start)
                           for start in STARTS}
               for side in asynchronous.arc_sides(state.cell, arc)}
-    return values, state.runner.runs - before
+    return values, state.runs - before
 
 
-def judged_delay(view, slew, load, values, runs, sides=asynchronous.SIDES):
-    # an asynchronous arc takes the slowest of its side states, each the larger of its starts
-    if view.timing_type == COMBINATIONAL:
+def judged_delay(view, slew, load, values, runs, sides=asynchronous.SIDES, cell=None, arc=None):
+    # an asynchronous arc takes the slowest of its side states, each the larger of its starts, and so does a
+    # clock gate's arc over the side states that move its output at that edge
+    if cell is not None and cell.kind == "clock_gate":
+        way = "rise" if view.constraint == "cell_rise" else "fall"
+        value = gate_slowest(values, view.constraint, view.where, gate.arc_sides(cell, arc, way), cell)
+    elif view.timing_type == COMBINATIONAL:
         value = larger(values, view.constraint, view.where)
     else:
         value = slowest(values, view.constraint, view.where, sides)
@@ -412,9 +430,14 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
             Progress(f"{cell.name} {corner} unseen points", sizes, stream=stream) as progress:
         prepare_states(pool, cell)
         # one direct delay run gives both edges, so the rise and fall tables of an arc share it
+        # and a clock gate's arcs share the run of every side state at a point
         delays = {}
+        gated = cell.kind == "clock_gate"
         for table, view, point in plan:
-            if isinstance(table, DelayTable) and (table.number, point) not in delays:
+            if isinstance(table, DelayTable) and gated:
+                shared_point = next((job for (_, other), job in delays.items() if other == point), None)
+                delays[table.number, point] = shared_point or pool.submit(direct_gate_delay, *point)
+            elif isinstance(table, DelayTable) and (table.number, point) not in delays:
                 delays[table.number, point] = (pool.submit(direct_delay, *point) if table.edge is None else
                                                pool.submit(direct_asynchronous_delay, *point, table.number))
         submitted = [(table, view, point, delays[table.number, point] if isinstance(table, DelayTable) else
@@ -427,11 +450,11 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
             try:
                 result, runs = job.result()
                 if view.delay:
-                    key = (table.number, constrained, related)
+                    key = (None if gated else table.number, constrained, related)
                     runs = 0 if key in shared else runs
                     shared.add(key)
                     sides = asynchronous.arc_sides(cell, cell.delays[table.number]) if table.edge else ()
-                    points.append(judged_delay(view, constrained, related, result, runs, sides))
+                    points.append(judged_delay(view, constrained, related, result, runs, sides, cell, cell.delays[table.number]))
                 else:
                     points.append(judged_point(view, constrained, related, result, runs, criterion))
             except Exception as error:
