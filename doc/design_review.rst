@@ -370,3 +370,75 @@ DFFASRHQNx1 brought pins that act without the clock, recovery and removal agains
      - ``tests/test_asynchronous.py`` (the ss case in which doubling never settles) and ``tests/test_recovery_sweep.py``.
 
 The reviewer found these sound. The decks of DFFHQNx1, DFFLQx4 and DHLx1 were rendered for 12 deck kinds at tt and ss from the committed code and the new code, and all 144 hashes were equal. Every search bracketed without a monotonicity error. At 5/320 and 5/5 ps the recovery capture and removal limits of RESETN meet within 0.2 ps (-71.68 against 71.88 ps). Just past the capture limit QN crosses once, and just short of it QN runts to 0.256 of VDD and the probe fails. At a 320 ps clock, runs extended to 6 ns showed no capture later than the judged stop of a removal probe. No asserting pulse forced QN and then let it return (CLK high, D high, 5 ps: 22.18 ps leaves QN unmoved, 22.30 ps moves it and it holds). Asserting the pins in either order gave the same settled delays of SETN's release. On a library of made-up numbers, OpenSTA reads SETN to QN falling, SETN to QN rising with condition ``!RESETN``, RESETN to QN rising, and recovery and removal against CLK rising with ``D*SETN`` and ``!D*RESETN``. The reviewer ran nothing at ff and no SETN recovery or removal. OpenSTA checks the minimum pulse width of the clock pin only, so the asynchronous pulse tables are held by the unseen points alone.
+
+Review of the clock gate
+------------------------
+
+ICGx2 brought the first output that is a gated clock, enable checks whose expected output is a full GCLK pulse or no change, views of the cell through each enable, and delay side states. One fresh reviewer, given the requirements, the issue, the written design of the change and a frozen copy of the changed code, worked cases with its own ngspice decks and with the frozen code at tt and ss before the long runs, with a ``--size 1`` run at tt and OpenSTA reading the written library. Row 11 comes from signoff's arcs check, run on a ``--size 1`` library of the same code before the review reported. Nothing was run at ff, and no SE table at slow points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The low pulse of CLK started with the latch already at ENA's level, so it only timed GCLK's dip and never asked the latch to take a new enable. At tt, 5 ps and 1.44 fF, ENA risen while CLK was high, a low pulse loses the next GCLK pulse at every width up to 21.5 ps; the drafted table gave 13.95 ps.
+     - high
+     - Fixed before the long runs, as row 11 found it too. A low pulse starts with CLK high, the latch at 0 and the enable risen after the clock, and passes when GCLK rises with CLK's closing edge and stays at the rail; its delay from that edge is held to the pushout bound. At tt, 5 ps: capture 21.62 ps, pushout 29.26 ps (settled 28.78).
+     - ``tests/test_gate.py`` (the low pulse's judge just either side of the band); signoff's arcs check of the committed libraries.
+   * - 2
+     - The drafted description left out the low pulse with both enables low, on the grounds that a disabled gate moves no output. After both enables fell while CLK was high, the latch still holds 1, and a CLK low pulse of 14 to 18 ps lets a full GCLK pulse through on the next high phase; staying within 10% of the low rail needs 22.6 ps at tt (32.8 ps at ss).
+     - medium
+     - A ``min_pulse_width`` ``fall_constraint`` with ``when`` !ENA & !SE, judged as no change from the start of CLK's closing edge over the next high phase (22.68 ps at tt, 5 ps, in the ``--size 1`` run). The pulses of the SE-enabled gate (``when`` SE & !ENA) were added too.
+     - ``tests/test_gate.py`` (the tables and their ``when``); the unseen point of ``CLK_pulse_low_ENA0``.
+   * - 3
+     - The second simulation has little margin against 0.5 ps if it reproduces one start, since the table keeps the larger: ENA setup rising at tt, 20/20 ps, gave 44.653 ps settled and 45.103 ps active.
+     - medium
+     - The second simulation runs both starts, its active start after 64 cycles of its own, and compares the larger with the table.
+     - ``tests/test_gate_setup_sweep.py``.
+   * - 4
+     - The no-change window ended with CLK's fall, about 86 ps after the edge at tt, 5/5 ps, so a latch that resolves late could pulse after it unseen: a setup probe of ENA falling at 32.97 ps gave a full pulse 86.7 ps after the clock with a 300 ps high phase.
+     - low
+     - CLK stays high at least 155 ps, half the histories' period, after its rising ramp in every enable probe. The ENA setup of a falling enable at tt, 5/5 ps, moved from 33.16 to 33.22 ps.
+     - ``tests/test_gate.py`` (the clock's high time at 5/5 and 320/320 ps).
+   * - 5
+     - The history CPU figure counted the states folder only, not the views' folders under it (32 s of 10 runs printed against 73.2 s of 24 runs).
+     - low
+     - ``history.state_cost`` reads every subfolder.
+     - ``tests/test_gate.py`` (a view's folder is counted).
+   * - 6
+     - The function check's moves never drove ENA rising while CLK was high with the latch at 0, nor opened the latch on both enables high from 0.
+     - low
+     - Four moves added (22 in all). Flipping any statetable row now changes the expected outputs.
+     - ``tests/test_gate.py`` (every row shows in the moves; a wrong expectation stops the check).
+   * - 7
+     - The description reader accepted a second statetable row that overlaps another with a different next state, a ``when`` that names CLK, and a ``combinational`` arc with a ``when``; the last two failed only when the library was written.
+     - low
+     - Overlapping rows with different next states are refused; the plain arc has no ``when`` and the fall-only arc has ``when`` !ENA & !SE, both checked when the description is read.
+     - ``tests/test_gate.py`` (garbled descriptions refused).
+   * - 8
+     - CLK's capacitance is measured with both enables low, the smallest state: 1.63 fF against 2.11 fF with ENA high and GCLK switching into 0.72 fF (the kit writes 2.19 fF).
+     - medium
+     - None. The issue asks for a state in which the pin moves no output, and with the gate enabled CLK moves GCLK. The manual states the state.
+     - signoff's capacitance check (within a factor of 1.35 of its own simulation).
+   * - 9
+     - The runt case named by the plan tested the pulse-width judge, not the enable checks' judge.
+     - low
+     - A second runt case: ENA rising 30.15 ps before CLK at tt, 5/5 ps, gives a GCLK peak between 10% and 90% of the rail, and the full-pulse judge fails it.
+     - ``tests/test_gate.py`` (both runt cases).
+   * - 10
+     - The pulse widths are judged at the first load index only: a 14.25 ps high pulse at tt gives a GCLK peak of 0.19 VDD at 11.52 fF and 0.03 VDD at 92.16 fF.
+     - low
+     - None; the pulse tables have one axis, the clock's transition, as for the flops. The manual states the load.
+     - Not covered.
+   * - 11
+     - Found by signoff's arcs check on the ``--size 1`` library: the drafted low-pulse table (13.95 ps at tt, 5 ps) failed, since signoff's cell still failed at 15.95 ps from ENA=1, SE=0, CLK=1 and GCLK=0, the state of row 1.
+     - high
+     - As row 1. The rerun passed (29.26 ps, works at 31.26 ps, disturbed at 20.48 ps).
+     - signoff's arcs check.
+
+The reviewer found these sound. All four ENA tables searched monotonically at tt 5/5 and 320/320 and ss 320/320 from the settled start (setup of a rising ENA 38.36, 131.74 and 168.75 ps), and its own deck gave 38.361 against the project's 38.364 ps at tt, 5/5. With the latch at 0 and ENA high, CLK's fall moves GCLK by at most 5.5 mV at tt, ff and ss, so the no-change window may run across it. Near both full-pulse limits GCLK never drops below 90% of the rail once it has reached it. All four delay side states ran from both starts at ss, 320 ps and 92.16 fF with no window retry, and its own runs at tt, 5 ps and 1.44 fF agreed with the project's within 0.005 ps. The views drive the levels that they name, each has its own runner, history folder and window key, and the deck fingerprints stop any mixing of states. The statetable and ``state_function`` match the kit's, and OpenSTA read the written library with no warning.

@@ -41,7 +41,13 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - QN
      - ``ff (IQ, IQN)``, clocked_on CLK, next_state D, clear !RESETN, preset !SETN, clear_preset_var1 H, clear_preset_var2 L, QN = IQN
      - tt, ff, ss
-   * - ICGx2, SDFHx2
+   * - ICGx2_ASAP7_75t_R
+     - clock gate: a latch open while CLK is low holds ENA or SE, and GCLK is CLK and the latch
+     - CLK, ENA, SE
+     - GCLK
+     - ``clock_gating_integrated_cell`` latch_posedge_precontrol, ``statetable ("CLK ENA SE", "IQ")``, GCLK ``state_function`` CLK & IQ
+     - tt, ff, ss
+   * - SDFHx2
      - 
      - 
      - 
@@ -55,6 +61,8 @@ A latch description that is swapped throughout (``clock_edge`` fall with ``enabl
 The kit has no cell named ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the kit's only rising-edge flop with asynchronous set and reset, stands in its place.
 
 A description may list asynchronous pins, each with its active level and the stored value that it forces. In DFFASRHQNx1, RESETN low stores 0 (QN high) and SETN low stores 1 (QN low), which Liberty writes as ``clear`` and ``preset``. With both low, QN was measured low at all three corners, so the stored variable is high (``clear_preset_var1`` H) and its complement low (``clear_preset_var2`` L). A description whose ``clear`` or ``preset`` does not name the pin that forces that value, whose two variables are not a value and its complement, or whose asynchronous arc has a ``timing_type`` or ``timing_sense`` that does not follow from the forced values, is refused when it is read. Every characterisation of such a cell starts with a function check of two runs, one for each stored value: with 5 ps edges, each pin is asserted alone, both together, and released in both orders, and QN must lie within 10% of the rail that the description predicts at the end of every phase. A description that claims QN high with both pins low (``tests/cases/DFFASRHQNx1_both_high.toml``) is consistent in itself and stops there. Every deck that does not drive an asynchronous pin holds it at its released level, and the decks of the other cells are unchanged.
+
+A clock gate's description names its two enables, ENA and then SE, with ENA as the data of the histories, and GCLK as ``clock & state``: high only while CLK is high and the latch holds 1. Its Liberty part gives ``clock_gating_integrated_cell`` latch_posedge_precontrol, the statetable, the internal pin IQ, GCLK's ``state_function`` and the four pin flags (``clock_gate_clock_pin`` on CLK, ``clock_gate_enable_pin`` on ENA, ``clock_gate_test_pin`` on SE, ``clock_gate_out_pin`` on GCLK). A description whose statetable is not a latch open while CLK is low passing ENA or SE, whose rows overlap with different next states, whose flags or ``state_function`` name other pins, or whose arcs, checks or pulses are not those below, is refused when it is read. Every characterisation of the gate starts with a function check of one run from a cleared latch through 22 moves of CLK, ENA and SE with 5 ps edges: every level of the enables with CLK low, each enable rising and falling while CLK is high, and the latch opening on both enables high from 0. GCLK is read at the end of each move against the statetable stepped move by move. Flipping the next state of any statetable row changes the expected outputs, so a netlist that differs from any row stops there.
 
 Corners and conventions
 -----------------------
@@ -296,10 +304,76 @@ A pulse at the clock's active level starts with the capturing edge from the idle
 
 The latch has the high pulse of CLK only (``levels`` in its description), since a high pulse opens it and its falling edge stores D, while a low pulse limits nothing. Its probes are those of a flop's high pulse on a rising edge, with the delay measured from the opening edge and the reference taken from a lone opening edge.
 
+Clock gate
+~~~~~~~~~~
+
+ICGx2 is timed through views of the cell: the gate driven through one enable with the other held at a level, low for every check and pulse, and high for one delay side state. Each view has its own runner in a folder of the worker's folder, its own held source on the other enable and its own history states, so the settled and active starts of the flops run on it unchanged, with the view's enable as the data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Start
+     - Stimulus
+     - Passes when
+     - Written
+   * - CLK to GCLK, ``combinational``, positive_unate
+     - CLK low with the latch at 1 (rise), or CLK high with the latch at 1 (fall)
+     - one CLK edge
+     - delay between 50% crossings, transition 10% to 90%
+     - ``cell_rise`` and ``rise_transition``: the slowest of ENA1_SE0, ENA0_SE1 and ENA1_SE1; ``cell_fall`` and ``fall_transition``: the slowest of those and ENA0_SE0; no ``when``
+   * - CLK to GCLK, ``combinational_fall``
+     - CLK high, the latch at 1, both enables fallen after the clock (ENA0_SE0)
+     - CLK falls
+     - as above
+     - ``cell_fall`` and ``fall_transition`` with ``when`` !ENA & !SE
+   * - ``setup_rising`` of a rising enable (``rise_constraint``)
+     - CLK low, the enable low
+     - the enable rises at the offset before CLK rises
+     - a full GCLK pulse; pushout from CLK's rising edge
+     - capture and pushout; ``when`` !SE for ENA, !ENA for SE
+   * - ``hold_rising`` of a falling enable (``fall_constraint``)
+     - CLK low, the enable high
+     - CLK rises, and the enable falls at the offset after it
+     - a full GCLK pulse; pushout from CLK's rising edge
+     - capture and pushout
+   * - ``setup_rising`` of a falling enable (``fall_constraint``)
+     - CLK low, the enable high
+     - the enable falls at the offset before CLK rises
+     - no change: GCLK within 10% of the low rail from before the first edge to the end
+     - one value for both criteria
+   * - ``hold_rising`` of a rising enable (``rise_constraint``)
+     - CLK low, the enable low
+     - CLK rises, and the enable rises at the offset after it
+     - no change
+     - one value for both criteria
+
+In every enable probe CLK falls again once GCLK has had four reference delays after the later input edge and a further reference delay, at least 20 ps, and never sooner than 155 ps (half the histories' period) after its rising ramp, so that a latch that resolves late still shows its pulse inside the run. A full pulse is GCLK within 10% of the high rail from the observe time until CLK's fall starts, and within 10% of the low rail from four reference delays after CLK's fall to the end. A runt, a GCLK peak between the two bands, fails capture: ENA rising 30.15 ps before CLK at tt, 5/5 ps, is such a case (``tests/test_gate.py``). The reference of the setup of a rising enable is a lone CLK edge with the enable high from the operating point, that of the hold of a falling enable the far offset, doubled as for the flops. A no-change probe times no output edge, so its window is the delay of a lone CLK edge with the enable high, which a worker keeps for each enable, transition, load and start. The four expected outputs follow from the gate's function and not from the table's name, the fault that the architecture's review found in its first plan.
+
+The pulse widths of CLK are indexed by its own transition, as for the flops, and load GCLK with the first load index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Start
+     - Passes when
+   * - ``rise_constraint``, ``when`` ENA & !SE and SE & !ENA
+     - CLK low with the enable high
+     - GCLK's peak reaches 90% of the rail and GCLK is back within 10% of the low rail from four reference delays after CLK's fall; delay from CLK's rising edge
+   * - ``fall_constraint``, ``when`` ENA & !SE and SE & !ENA
+     - CLK high with the latch at 0 and the enable risen after the clock, so GCLK is low
+     - the low phase loads the latch, and GCLK rises with CLK's closing edge and stays within 10% of the high rail; delay from that edge, held to the pushout bound
+   * - ``fall_constraint``, ``when`` !ENA & !SE
+     - CLK high with the latch at 1 and both enables fallen after the clock, so GCLK is high
+     - the low phase loads 0: GCLK within 10% of the low rail from the start of CLK's closing edge over the next 155 ps (no change, one value for both criteria)
+
+CLK's capacitance is measured with both enables low, where CLK moves no output; with ENA high GCLK switches, and charge over swing was 2.11 fF at tt against 1.63 fF. ENA and SE are each measured through their own view with the other enable low, with CLK low and with CLK high, and the larger is written.
+
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts, and those of DFFASRHQNx1 by the same command with ``--workers 3`` (``reports/README.rst``). A cell with asynchronous pins also carries ``clear``, ``preset`` and the two variables in its ``ff`` group, its recovery, removal and asserting pulse-width groups, and its preset and clear arcs.
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts, and those of DFFASRHQNx1 by the same command with ``--workers 3`` (``reports/README.rst``). A cell with asynchronous pins also carries ``clear``, ``preset`` and the two variables in its ``ff`` group, its recovery, removal and asserting pulse-width groups, and its preset and clear arcs. The clock gate has no ``ff`` or ``latch`` group: it carries ``clock_gating_integrated_cell``, the statetable, the internal pin IQ, GCLK's ``state_function`` and the pin flags, and its libraries were written by the same command with ``--workers 3``.
 
 Asynchronous pins
 ~~~~~~~~~~~~~~~~~
@@ -377,6 +451,10 @@ Own checks
      - ``intime7 unseen``
      - for the ``cell_rise`` or ``cell_fall`` table of each preset and clear arc of DFFASRHQNx1, direct runs in every side state of the arc from both starts, the slowest taken, at the four delay points above
      - as above
+   * - clock-gate delays at unseen points
+     - ``intime7 unseen``
+     - for ``cell_rise`` and ``cell_fall`` of ICGx2's plain CLK-to-GCLK arc and the ``cell_fall`` of its arc with ``when`` !ENA & !SE, direct runs in all four side states from both starts, the slowest of the arc's side states taken, at the four delay points above, one set of runs for the three tables
+     - as above
    * - stored unseen points
      - ``intime7 unseen --report``
      - every committed constraint, pulse-width and combinational delay table must have its rows in ``reports/unseen_points.csv`` (``index_1`` and ``index_2`` hold the table's own index values, transitions in ps and loads in fF), and each stored direct value is compared with the committed table interpolated at that point
@@ -395,7 +473,15 @@ Own checks
      - 0.5 ps
    * - second simulation of recovery
      - ``tests/test_recovery_sweep.py``
-     - the recovery of RESETN against CLK rising of DFFASRHQNx1 at tt, 20 ps on both pins, D and SETN high and 0.72 fF, from a deck template and driver of its own (``tests/cases/recovery_sweep.sp``) that share no code with ``intime7/measure``; from each of two starts of its own (the storage loops held through the operating point, and every node carried out of 64 cycles at 310 ps storing 0 before D rises and RESETN is asserted) the offset is swept in 2 ps steps from -34 to -12 ps and then in 0.1 ps steps below the lowest pass, each start is judged against a lone clock edge from its own state with RESETN asserted, released and held, and the larger limit is compared with the committed table at (20, 20)
+     - the recovery of RESETN against CLK rising of DFFASRHQNx1 at tt, 20 ps on both pins, D and SETN high and 0.72 fF, from a deck template and driver of its own (``tests/cases/recovery_sweep.sp``) that share no code with ``intime7/measure``; from each of two starts of its own (the storage loops held through the operating point, and every node carried out of 64 cycles at 310 ps storing 0 before D rises and RESETN is asserted) the offset is bisected on a 0.1 ps grid from a 0.8 ps bracket, widened up to three times when it misses, to the lowest pass, each start is judged against a lone clock edge from its own state with RESETN asserted, released and held, and the larger limit is compared with the committed table at (20, 20)
+     - 0.5 ps
+   * - second simulation of the clock gate's setup
+     - ``tests/test_gate_setup_sweep.py``
+     - the setup of ENA rising against CLK rising of ICGx2 at tt, 20 ps on both pins, SE low and 1.44 fF, from a deck template and driver of its own (``tests/cases/gate_setup_sweep.sp``) that share no code with ``intime7/measure`` or ``intime7/simulation.py``; from ngspice's operating point and from the node voltages after 64 cycles at 310 ps of its own, the offset is bisected to 0.1 ps for the lowest offset whose GCLK pulse is full and whose CLK-to-GCLK delay meets the 10% pushout bound against a lone CLK edge with ENA high, and the larger limit is compared with the committed table at (20, 20)
+     - 0.5 ps
+   * - second simulation of the clock gate's pulse width
+     - ``tests/test_gate_pulse_sweep.py``
+     - the high pulse of CLK of ICGx2 with ENA high and SE low at tt, 5 ps transition and 1.44 fF on GCLK, from a deck template and driver of its own (``tests/cases/gate_pulse_sweep.sp``) that share no code with ``intime7/measure`` or ``intime7/simulation.py``; from ngspice's operating point and from the node voltages after 64 cycles at 310 ps of its own, the width is bisected to 0.1 ps for the narrowest pulse whose GCLK pulse reaches 90% of the supply, falls back within 10% and whose CLK-to-GCLK delay meets the 10% pushout bound against a lone CLK edge with ENA high, and the larger limit is compared with the committed table at 5 ps; a pulse 0.3 ps narrower must leave a runt between the bands
      - 0.5 ps
    * - second simulation of SETN's release
      - ``tests/test_release_arc.py``

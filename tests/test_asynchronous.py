@@ -350,7 +350,7 @@ def test_direct_asynchronous_delay_runs_every_side_state_of_its_arc(monkeypatch,
 
     cell = cells.load(SHORT)
     state = type("State", (), {"cell": cell, "setting": None, "conventions": conventions.corner("tt"),
-                               "runner": type("R", (), {"runs": 0})()})()
+                               "runner": type("R", (), {"runs": 0})(), "runs": 0})()
     seen = []
 
     def fake(runner, setting, arc, slew, load, side, context, start):

@@ -287,3 +287,24 @@ def test_runt_from_a_late_enable_fails_capture(tmp_path):
     values = runner.run(deck, "enable_runt", optional=("delay",))
     assert 0.1 * VDD < values["peak"] < 0.9 * VDD
     assert gate.judge(values, setting, True)[0] is False
+
+
+def test_clock_stays_high_half_a_period_in_an_enable_probe():
+    # at 5/5 ps the observe time comes about 86 ps after the edge; the clock still stays high 155 ps after its ramp
+    cell = cells.load(SHORT)
+    setting = Setting(cell, VDD, 92.16)
+    case = gate.GateCase("setup", False, 5.0, 5.0, 1.44)
+    deck = gate.constraint_deck(setting, case, 33.0, 15.0, {}, {})
+    rise, fall = deck.signals["CLK"].edges
+    assert rise.rising and not fall.rising and fall.start - rise.end == pytest.approx(gate.HIGH_TIME)
+    slow = gate.constraint_deck(setting, gate.GateCase("setup", False, 320.0, 320.0, 1.44), 75.0, 47.5, {}, {})
+    rise, fall = slow.signals["CLK"].edges
+    assert fall.start - rise.end > gate.HIGH_TIME
+
+
+def test_history_cost_counts_the_views_folders(tmp_path):
+    from intime7.measure import history
+    (tmp_path / "SE").mkdir()
+    (tmp_path / "a.json").write_text('{"cpu_s": 1.5}')
+    (tmp_path / "SE" / "b.json").write_text('{"cpu_s": 2.0}')
+    assert history.state_cost(tmp_path) == (3.5, 2)

@@ -233,7 +233,7 @@ def test_data_capacitance_is_the_larger_phase(tmp_path, monkeypatch, closed, ope
     def fake(runner, setting, pin, slew, context, clock_active=False, stored=0):
         return dict(opened if clock_active else closed)
 
-    state = type("State", (), {"cell": cells.load(short), "runner": type("R", (), {"runs": 0})(), "setting": None,
+    state = type("State", (), {"cell": cells.load(short), "runner": type("R", (), {"runs": 0})(), "runs": 0, "setting": None,
                                "conventions": conventions.corner("tt")})()
     monkeypatch.setattr(jobs, "worker", lambda: state)
     monkeypatch.setattr(flop, "measure_capacitance", fake)

@@ -1,3 +1,5 @@
+import itertools
+import math
 import os
 import re
 import resource
@@ -27,10 +29,13 @@ RESET_AT = 100.0
 CLOCK_AT = 60.0
 # the reference run observes as if its delay were 80 ps and checks afterwards that it is no longer
 FAR_WINDOW = 80.0
-# the limits lie near -24 ps (settled) and -22 ps (active) at tt, and the sweep fails unless it brackets them
-COARSE = [-34.0 + 2.0 * k for k in range(12)]
-FINE = 0.1
-WORKERS = min(4, len(os.sched_getaffinity(0)))
+# the limits lie near -23.7 ps (settled) and -21.9 ps (active) at tt, so each start is bisected from a 0.8 ps bracket
+# around its own limit, and a bracket that misses is widened away from the boundary at most three times, to span
+# -35.2 to -12.0 ps (settled) and -33.6 to -10.4 ps (active)
+BRACKETS = {"settled": (-24.0, -23.2), "active": (-22.4, -21.6)}
+WIDENINGS = 3
+RESOLUTION = 0.1
+WORKERS = min(2, len(os.sched_getaffinity(0)))
 
 # state runs and histories use 5 ps edges
 STATE_SLEW = 5.0
@@ -68,47 +73,79 @@ class SweepError(Exception):
     pass
 
 
-# sweep grid
+# bisection
 
-def fine_offsets(coarse, reference):
-    # the fine grid fills the coarse interval below the lowest coarse pass
-    offsets = sorted(offset for offset, _, _ in coarse)
-    passing = pushout_limit(coarse, reference, P)
-    below = [offset for offset in offsets if offset < passing]
-    gap = passing - below[-1]
-    count = round(gap / FINE)
-    if abs(count * FINE - gap) > 1e-9:
-        raise SweepError(f"the coarse interval from {below[-1]:.3f} to {passing:.3f} ps is not a whole number of "
-                         f"{FINE:g} ps steps")
-    return [round(below[-1] + FINE * k, 6) for k in range(1, count)]
+def passes(point, reference):
+    _, captured, delay = point
+    return captured and delay is not None and delay <= (1 + P) * reference
+
+
+def bisect(probe, reference, low, high, widenings=WIDENINGS):
+    # probe(offsets) runs every offset and gives (offset, captured, delay) for each, in order
+    steps = (high - low) / RESOLUTION
+    if steps < 1 or abs(steps - 2 ** round(math.log2(steps))) > 1e-6:
+        raise SweepError(f"the bracket from {low:.3f} to {high:.3f} ps is not {RESOLUTION:g} ps times a power of two "
+                         f"wide, so halving does not end on the {RESOLUTION:g} ps grid")
+    points = {}
+
+    def run(*offsets):
+        for point in probe(offsets):
+            points[point[0]] = point
+        return [passes(points[offset], reference) for offset in offsets]
+
+    # the known end of a widened bracket is kept and the new end lies twice the old width beyond it
+    low_passes, high_passes = run(low, high)
+    for _ in range(widenings):
+        if low_passes and high_passes:
+            low, high = round(low - 2 * (high - low), 6), low
+            low_passes, = run(low)
+        elif not low_passes and not high_passes:
+            low, high = high, round(high + 2 * (high - low), 6)
+            high_passes, = run(high)
+    span = f"from {min(points):.3f} to {max(points):.3f} ps"
+    if low_passes and not high_passes:
+        raise SweepError(f"the probe at {high:.3f} ps fails above a pass at {low:.3f} ps")
+    if low_passes:
+        raise SweepError(f"every probe {span} passes after {widenings} widenings, so the bracket misses the boundary")
+    if not high_passes:
+        raise SweepError(f"no probe {span} passes after {widenings} widenings, so the bracket misses the boundary")
+
+    while high - low > RESOLUTION + 1e-9:
+        middle = round((low + high) / 2, 6)
+        if run(middle)[0]:
+            high = middle
+        else:
+            low = middle
+    return high, sorted(points.values())
 
 
 def resolved_limit(points, reference):
     limit = pushout_limit(points, reference, P)
     failing = [offset for offset, _, _ in points if offset < limit]
-    if limit - max(failing) > FINE + 1e-9:
+    if limit - max(failing) > RESOLUTION + 1e-9:
         raise SweepError(f"the highest failing probe at {max(failing):.3f} ps leaves the limit at {limit:.3f} ps "
-                         f"unresolved to {FINE:g} ps")
+                         f"unresolved to {RESOLUTION:g} ps")
     return limit
 
 
 # pure comparison
 
-def grid(limit):
-    below = max(offset for offset in COARSE if offset < limit)
-    return sorted(COARSE + [round(below + FINE * k, 6) for k in range(1, 20)])
+def recovery_model(limit, reference=60.0, captured_from=None):
+    # below the capture limit QN stays high, and between the two limits it falls late
+    captured_from = limit - 3.0 if captured_from is None else captured_from
+
+    def probe(offsets):
+        return [(offset, False, None) if offset < captured_from
+                else (offset, True, reference * (1.02 if offset >= limit else 1.25)) for offset in offsets]
+
+    return probe
 
 
 def recovery_sweep(limit, reference=60.0, captured_from=None, offsets=None):
-    # below the capture limit QN stays high, and between the two limits it falls late
-    captured_from = limit - 3.0 if captured_from is None else captured_from
-    points = []
-    for offset in grid(limit) if offsets is None else offsets:
-        if offset < captured_from:
-            points.append((offset, False, None))
-        else:
-            points.append((offset, True, reference * (1.02 if offset >= limit else 1.25)))
-    return points
+    # every 0.1 ps from 6 ps below the limit to 2 ps above it unless offsets are given
+    if offsets is None:
+        offsets = [round(limit + RESOLUTION * k, 6) for k in range(-60, 21)]
+    return recovery_model(limit, reference, captured_from)(offsets)
 
 
 def two_starts(settled, active, settled_reference=60.0, active_reference=60.0):
@@ -157,14 +194,24 @@ def test_capture_limit_lies_below_the_pushout_limit():
     assert resolved_limit(points, 60.0) == -22.3
 
 
-def test_fine_grid_fills_the_coarse_interval_below_the_pass():
-    fine = fine_offsets(recovery_sweep(-22.3, offsets=COARSE), 60.0)
-    assert fine == [round(-24.0 + FINE * k, 6) for k in range(1, 20)]
-    assert resolved_limit(recovery_sweep(-22.3, offsets=COARSE + fine), 60.0) == -22.3
+@pytest.mark.parametrize("start, limit, runs", [
+    ("settled", -23.7, 5), ("settled", -23.2, 5), ("settled", -24.0, 7), ("settled", -35.1, 11), ("active", -21.9, 5),
+    ("active", -21.5, 7), ("active", -10.4, 11),
+])
+def test_bisection_reports_the_passing_end(start, limit, runs):
+    passing, points = bisect(recovery_model(limit), 60.0, *BRACKETS[start])
+    assert passing == limit and len(points) == runs
+    assert resolved_limit(points, 60.0) == limit
+
+
+def test_bisections_of_both_starts_feed_the_comparison():
+    sweeps = {start: (bisect(recovery_model(limit, reference), reference, *BRACKETS[start])[1], reference)
+              for start, limit, reference in (("settled", -23.7, 59.7), ("active", -21.9, 60.6))}
+    assert compare_starts(sweeps, P, -21.9, TOLERANCE) == ({"settled": -23.7, "active": -21.9}, "active", [])
 
 
 @pytest.mark.parametrize("limit, offsets", [
-    (-22.0, COARSE),
+    (-22.0, [-34.0 + 2.0 * k for k in range(12)]),
     (-22.3, [-24.0, -23.0, -22.5, -22.3, -22.1, -22.0]),
 ])
 def test_limit_not_resolved_to_the_fine_step_fails(limit, offsets):
@@ -172,15 +219,27 @@ def test_limit_not_resolved_to_the_fine_step_fails(limit, offsets):
         resolved_limit(recovery_sweep(limit, offsets=offsets), 60.0)
 
 
-@pytest.mark.parametrize("limit, message", [(-60.0, "every probe"), (30.0, "no probe")])
-def test_coarse_sweep_that_misses_the_boundary_fails(limit, message):
-    with pytest.raises(HoldSweepError, match=message):
-        fine_offsets(recovery_sweep(limit, offsets=COARSE), 60.0)
+@pytest.mark.parametrize("start, limit, message", [
+    ("settled", -35.2, "every probe"), ("settled", -11.9, "no probe"), ("active", -33.6, "every probe"),
+    ("active", -10.3, "no probe"),
+])
+def test_bracket_that_misses_the_boundary_after_every_widening_fails(start, limit, message):
+    with pytest.raises(SweepError, match=message):
+        bisect(recovery_model(limit), 60.0, *BRACKETS[start])
 
 
-def test_coarse_interval_off_the_fine_grid_fails():
-    with pytest.raises(SweepError, match="whole number"):
-        fine_offsets(recovery_sweep(-22.0, offsets=[-24.05, -22.0, -20.0]), 60.0)
+@pytest.mark.parametrize("low, high", [(-24.0, -23.3), (-24.0, -23.95)])
+def test_bracket_off_the_resolution_fails(low, high):
+    with pytest.raises(SweepError, match="power of two"):
+        bisect(recovery_model(-23.7), 60.0, low, high)
+
+
+def test_bracket_that_fails_above_a_pass_fails():
+    def inverted(offsets):
+        return [(offset, True, 60.0 * (1.25 if offset > -23.7 else 1.02)) for offset in offsets]
+
+    with pytest.raises(SweepError, match="fails above a pass"):
+        bisect(inverted, 60.0, *BRACKETS["settled"])
 
 
 @pytest.mark.parametrize("active, message", [
@@ -374,15 +433,18 @@ def sweep_start(pool, folder, start):
     if reference > FAR_WINDOW:
         raise SweepError(f"{start} reference delay {reference:.3f} ps is over the {FAR_WINDOW:g} ps window of its own run")
 
-    coarse = [job.result() for job in [pool.submit(simulate, folder, f"{start}_coarse_{k:02d}", offset, reference, held)
-                                       for k, offset in enumerate(COARSE)]]
+    # the two ends of a bracket run side by side
+    names = (f"{start}_probe_{k:02d}" for k in itertools.count())
+
+    def probe(offsets):
+        jobs = [pool.submit(simulate, folder, next(names), offset, reference, held) for offset in offsets]
+        return [job.result() for job in jobs]
+
     try:
-        offsets = fine_offsets(coarse, reference)
-    except HoldSweepError as error:
-        raise SweepError(f"{start} start, coarse sweep: {error}") from None
-    fine = [job.result() for job in [pool.submit(simulate, folder, f"{start}_fine_{k:02d}", offset, reference, held)
-                                     for k, offset in enumerate(offsets)]]
-    return {"points": coarse + fine, "reference": reference, "runs": 3 + len(coarse) + len(fine), "states": states,
+        limit, points = bisect(probe, reference, *BRACKETS[start])
+    except SweepError as error:
+        raise SweepError(f"{start} start, bisection: {error}") from None
+    return {"limit": limit, "points": points, "reference": reference, "runs": 3 + len(points), "states": states,
             "cpu": cpu_seconds() - started}
 
 
@@ -396,11 +458,12 @@ def measure(folder):
 
 def describe(start, result):
     points, reference = result["points"], result["reference"]
-    captured = capture_limit(points)
-    missed = max(offset for offset, _, _ in points if offset < captured)
-    return (f"{start} start: reference delay {reference:.3f} ps, capture from {captured:.2f} ps (next probe below at "
-            f"{missed:.2f} ps), capture with pushout from {resolved_limit(points, reference):.2f} ps, {result['runs']} "
-            f"runs taking {result['cpu']:.1f} s of CPU time ({result['states']:.1f} s in the two state runs)")
+    limit = resolved_limit(points, reference)
+    failing = max(offset for offset, _, _ in points if offset < limit)
+    captured = min(offset for offset, hit, _ in points if hit)
+    return (f"{start} start: reference delay {reference:.3f} ps, capture with pushout from {limit:.2f} ps (next probe "
+            f"below at {failing:.2f} ps), lowest captured probe {captured:.2f} ps, {result['runs']} runs taking "
+            f"{result['cpu']:.1f} s of CPU time ({result['states']:.1f} s in the two state runs)")
 
 
 def test_committed_recovery_matches_two_start_ngspice_sweep(tmp_path):
@@ -422,3 +485,6 @@ def test_committed_recovery_matches_two_start_ngspice_sweep(tmp_path):
                 f"{committed - limits[larger]:+.3f} ps apart")
     print(summary)
     assert faults == [], summary + "\n" + "\n".join(faults)
+
+    # the comparison reads the lowest pass from the probes, which must be the end that each bisection reported
+    assert limits == {start: result["limit"] for start, result in results.items()}, summary
