@@ -442,3 +442,60 @@ ICGx2 brought the first output that is a gated clock, enable checks whose expect
      - signoff's arcs check.
 
 The reviewer found these sound. All four ENA tables searched monotonically at tt 5/5 and 320/320 and ss 320/320 from the settled start (setup of a rising ENA 38.36, 131.74 and 168.75 ps), and its own deck gave 38.361 against the project's 38.364 ps at tt, 5/5. With the latch at 0 and ENA high, CLK's fall moves GCLK by at most 5.5 mV at tt, ff and ss, so the no-change window may run across it. Near both full-pulse limits GCLK never drops below 90% of the rail once it has reached it. All four delay side states ran from both starts at ss, 320 ps and 92.16 fF with no window retry, and its own runs at tt, 5 ps and 1.44 fF agreed with the project's within 0.005 ps. The views drive the levels that they name, each has its own runner, history folder and window key, and the deck fingerprints stop any mixing of states. The statetable and ``state_function`` match the kit's, and OpenSTA read the written library with no warning.
+
+Review of the scan flop
+-----------------------
+
+SDFHx2 brought side states: each check is measured in views of the cell with every input but the clock and the timed pin held, one of them inverting, a group without ``when`` holding the worse side state, and pulse widths and delays taken over the states that store each value. One fresh reviewer, given the requirements and the written plan only, worked cases through it with its own ngspice decks at tt (20/20 ps, 5.76 fF, its own capture and pushout rules) and with OpenSTA 3.1.0 on a scalar Liberty file of its own, before any long run. Nothing was run at ff or ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OpenSTA matches an SDF entry without COND to every arc, the conditional ones included: a SETUPHOLD without COND written after the conditional entries of SE overwrote them after ``read_sdf`` (111 read 222), with no warning.
+     - high
+     - None yet; SDF is not written. When it is, the entry without COND comes first or is left out, and the ``read_sdf`` proof compares every conditional arc, with a case in the reversed order that must fail.
+     - Not built yet (``unbuilt:views:sdf``, ``unbuilt:check:read_sdf``).
+   * - 2
+     - With two ``min_pulse_width`` groups of CLK whose ``when`` differ, OpenSTA takes the group read last: a high width of 40 ps for one value and 25 ps for the other required 25 ps in that order and 40 ps in the other.
+     - high
+     - The scan flop's CLK also carries a ``min_pulse_width`` group without ``when``, written last, holding the wider of the two values at each point; an edge left out in either value is left out there too. The other flops write only their two ``when`` groups, as the kit does, and stand on the list.
+     - ``tests/test_scan.py`` (the group without ``when`` is last and holds the wider value, in either order); ``miss:review:pulse_width_last_group`` for DFFHQNx1, DFFLQx4 and DFFASRHQNx1.
+   * - 3
+     - The description judged each side state alone, never the list: an SE entry listing only D low and SI high was read, and its group without ``when`` would then hold 5.70 ps for the setup of SE falling where D high and SI low needs 34.69 ps.
+     - high
+     - Each pin's list must equal the side states in which ``next_state`` lets the pin select a change, and the clock sides must capture every level of the inputs exactly once; a list with a state missing, extra, repeated or at a level other than 0 or 1 is refused when it is read.
+     - ``tests/test_scan.py`` (a state left out of each pin's list, clock sides short or extra, repeated states, levels out of range).
+   * - 4
+     - The second simulation's point, SE rising with D low and SI high, is the side state that the inversion rule leaves alone, and no hold is simulated a second time: a swapped edge in D high, SI low exchanges 23.83 and 34.69 ps, and a swapped side state 13.91 and 23.83 ps.
+     - medium
+     - The issue names the point, and it is kept. The inverting side state was probed at the corners of the grid with the waveforms read (setup and hold of both SE edges at 5/5, 320/320, 5/320 and 320/5 ps, tt), and the function check drives every input level through a capturing edge. A second point in the inverting state is not written yet.
+     - ``tests/test_scan_setup_sweep.py`` (the issue's point); not covered for the inverting state.
+   * - 5
+     - ``sdf_cond`` ``D & ~SI`` is not a condition that the SDF grammar allows in a timing check, which takes one signal, its inversion or a comparison with a constant; OpenSTA accepts it as text. The kit declares named condition nets in its Verilog model and uses their names.
+     - low
+     - None yet; the Verilog model and SDF are not written. The same holds for the conditions already written for DFFASRHQNx1 and ICGx2.
+     - Not built yet (``unbuilt:views:verilog``, ``unbuilt:views:sdf``).
+   * - 6
+     - Seeding the second side state at plus and minus 2 ps from the first misses SE by 9.9 ps (setup rise), 29.0 ps (setup fall) and 35.0 ps (hold fall), and D by 0.4 and 4.1 ps, so a sample on D would understate the cost.
+     - low
+     - The runs per value are measured on SE's tables, the side states furthest apart.
+     - ``reports/bench.rst`` (the SDFHx2 sample).
+   * - 7
+     - The plan judged every unseen point by bilinear interpolation, but a pulse-width table has one axis.
+     - low
+     - Pulse widths are judged by linear interpolation, as for the other cells, and a table that misses is left out and listed, as the manual states.
+     - ``tests/test_unseen.py`` (linear interpolation in the last interval); ``tests/test_scan.py`` (the groups of each pulse).
+   * - 8
+     - No tests were named for the new picks: the largest side state, the slowest clock side, the widest pulse and the largest capacitance.
+     - low
+     - Each pick has a test with unequal values in both orders.
+     - ``tests/test_scan.py``.
+
+The reviewer found these sound. The inversion rule gives the right expected levels for setup and hold of both SE edges in the inverting state, and all eight SE searches converged with their references capturing. Each ``when`` names the state that it was measured in, and the pulse ``when`` equals the next state or its complement over all eight input levels. The group without ``when`` is the worse pick for setup and hold alike, negative values included. With D equal to SI, SE moved QN by at most 1 mV for offsets from -60 to 200 ps at 20 ps and -60 to 60 ps at 320 ps. The setup of SE falling in the inverting state went from fail to pass once between 34.5 and 36.0 ps in 1.5 ps steps, so a widened bracket finds the same edge. No view leaves an input undriven. The largest capacitance of each pin lies in its side states (SE 1.047, D 0.511, SI 0.548 fF), CLK's is 0.459 fF in all eight states, and the kit's load index, grid and table count agree. The reviewer noted that the R netlist of SDFHx2 carries extracted resistance and capacitance, which the brief says the kit's netlists lack.

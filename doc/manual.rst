@@ -47,11 +47,11 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - GCLK
      - ``clock_gating_integrated_cell`` latch_posedge_precontrol, ``statetable ("CLK ENA SE", "IQ")``, GCLK ``state_function`` CLK & IQ
      - tt, ff, ss
-   * - SDFHx2
-     - 
-     - 
-     - 
-     - 
+   * - SDFHx2_ASAP7_75t_R
+     - rising-edge scan flop: SI is stored while SE is high, D while it is low
+     - CLK, D, SE, SI
+     - QN
+     - ``ff (IQ, IQN)``, clocked_on CLK, next_state (SE & SI) | (!SE & D), QN = IQN
      - not built yet
 
 The clock edge is read from the description (``clock_edge``, rise or fall). It is the edge from the clock's idle level to its active level, at which a flop captures and a latch opens, and it sets the clock's idle level in every deck (low before a rising edge, high before a falling one). A flop's constraints are timed against that edge and a latch's against the other one, at which it closes. A description whose ``clocked_on`` (flop), ``enable`` (latch) or clock delay ``timing_type`` names the other edge is refused when it is read, so the decks and the views cannot disagree. With the edge swapped in the decks, DFFLQx4's delay run finds no output edge and stops with an error.
@@ -63,6 +63,8 @@ The kit has no cell named ASYNC_DFFHx1. DFFASRHQNx1_ASAP7_75t_R, the kit's only 
 A description may list asynchronous pins, each with its active level and the stored value that it forces. In DFFASRHQNx1, RESETN low stores 0 (QN high) and SETN low stores 1 (QN low), which Liberty writes as ``clear`` and ``preset``. With both low, QN was measured low at all three corners, so the stored variable is high (``clear_preset_var1`` H) and its complement low (``clear_preset_var2`` L). A description whose ``clear`` or ``preset`` does not name the pin that forces that value, whose two variables are not a value and its complement, or whose asynchronous arc has a ``timing_type`` or ``timing_sense`` that does not follow from the forced values, is refused when it is read. Every characterisation of such a cell starts with a function check of two runs, one for each stored value: with 5 ps edges, each pin is asserted alone, both together, and released in both orders, and QN must lie within 10% of the rail that the description predicts at the end of every phase. A description that claims QN high with both pins low (``tests/cases/DFFASRHQNx1_both_high.toml``) is consistent in itself and stops there. Every deck that does not drive an asynchronous pin holds it at its released level, and the decks of the other cells are unchanged.
 
 A clock gate's description names its two enables, ENA and then SE, with ENA as the data of the histories, and GCLK as ``clock & state``: high only while CLK is high and the latch holds 1. Its Liberty part gives ``clock_gating_integrated_cell`` latch_posedge_precontrol, the statetable, the internal pin IQ, GCLK's ``state_function`` and the four pin flags (``clock_gate_clock_pin`` on CLK, ``clock_gate_enable_pin`` on ENA, ``clock_gate_test_pin`` on SE, ``clock_gate_out_pin`` on GCLK). A description whose statetable is not a latch open while CLK is low passing ENA or SE, whose rows overlap with different next states, whose flags or ``state_function`` name other pins, or whose arcs, checks or pulses are not those below, is refused when it is read. Every characterisation of the gate starts with a function check of one run from a cleared latch through 22 moves of CLK, ENA and SE with 5 ps edges: every level of the enables with CLK low, each enable rising and falling while CLK is high, and the latch opening on both enables high from 0. GCLK is read at the end of each move against the statetable stepped move by move. Flipping the next state of any statetable row changes the expected outputs, so a netlist that differs from any row stops there.
+
+A scan flop's description gives each constraint entry its side states, the levels of every input but the clock and the timed pin, and lists ``clock_sides``, the states in which the clock's own arcs and pulse widths are measured, each storing through one pin (D with SE low and SI at either level, SI with SE high and D at either level). The first clock side also sets the levels at which SE and SI are held while D is the data of the histories and while CLK's capacitance is measured. The description is refused when it is read if ``next_state`` does not read every input but CLK, if a side state leaves an input unset or sets the timed pin, if a pin selects no change in one of its side states (SE with D equal to SI, or D with SE high), or if a clock side stores the complement of its pin. These rules pin the next state down to the mux, so a wrong ``next_state`` cannot be read, and every characterisation still starts with a function check of one run: every level of D, SE and SI is captured twice after a first edge that stores the complement of what it selects, 24 rising edges of CLK with 5 ps edges, and QN is read before each falling edge.
 
 Corners and conventions
 -----------------------
@@ -369,6 +371,33 @@ The pulse widths of CLK are indexed by its own transition, as for the flops, and
      - the low phase loads 0: GCLK within 10% of the low rail from the start of CLK's closing edge over the next 155 ps (no change, one value for both criteria)
 
 CLK's capacitance is measured with both enables low, where CLK moves no output; with ENA high GCLK switches, and charge over swing was 2.11 fF at tt against 1.63 fF. ENA and SE are each measured through their own view with the other enable low, with CLK low and with CLK high, and the larger is written.
+
+Scan flop
+~~~~~~~~~
+
+SDFHx2 is timed through side states, each a view of the cell as for the clock gate: the timed pin is the view's data, and every other input but CLK is held at the level that the side state gives. Each side state has its own runner, held sources and history states, so the flops' searches, starts and criteria run on it unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Side states
+     - Stored after the capturing edge
+   * - D
+     - SE low, SI high; SE low, SI low
+     - D
+   * - SI
+     - SE high, D high; SE high, D low
+     - SI
+   * - SE
+     - D low, SI high; D high, SI low
+     - SE with D low and SI high, the complement of SE with D high and SI low
+
+With D high and SI low, SE's rising edge stores 0 and QN rises. Such a side state is inverting, and its view reads QN as the level of SE rather than its complement, so a setup of SE rising expects QN to rise, its settled reference holds SE high from the operating point, and a hold of SE rising expects the value that SE low selected. Each side state gives a ``setup_rising`` and a ``hold_rising`` group with ``when`` and ``sdf_cond`` naming it (``D & !SI`` and ``D & ~SI``), each with ``rise_constraint`` for the pin's rising edge and ``fall_constraint`` for its falling edge. The kit also writes one group of each pin and kind without ``when``. That group holds the larger of the two side states at every point, which is the worse for setup and for hold alike, negative values included, and it loses an edge whose table is left out in either side state.
+
+At each point the first side state of a pin, kind and edge is seeded from its neighbouring points, and the second from the first side state's result at the same point, the capture bracket at plus and minus 2 ps, as the active start is seeded from the settled one. The two run in one line job, so a table pair costs one job a row.
+
+The clock's pulse widths are searched in each of the four clock sides for each value of the next state, and the wider is written in two groups whose ``when`` is the next state, ``(SE & SI) | (!SE & D)``, or its complement. The CLK-to-QN arc is measured in the four clock sides from both starts, and the slowest is written without ``when``. D, SE and SI are each measured in both of their side states, with CLK low and with CLK high, where no clock edge comes and QN does not move, and the largest is written.
 
 Views
 -----

@@ -1,7 +1,10 @@
 import dataclasses
+import itertools
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import boolean
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 KINDS = ("flop", "latch", "clock_gate")
@@ -20,6 +23,7 @@ GATE_TYPE = "latch_posedge_precontrol"
 GATE_FLAGS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin", "test": "clock_gate_test_pin",
               "output": "clock_gate_out_pin"}
 GATE_DELAYS = ("combinational", "combinational_fall")
+INVERTED = {"state": "!state", "!state": "state"}
 
 
 class CellError(Exception):
@@ -51,6 +55,8 @@ class Cell:
     # a clock gate's enable and test pin; the one that is not the data sits low
     enables: list = field(default_factory=list)
     others: dict = field(default_factory=dict)
+    # a scan flop's side states of the clock's own arcs and pulse widths, each storing through one pin
+    clock_sides: list = field(default_factory=list)
 
     def output_level(self, output, state, clock=None):
         # a gated clock is high only while the clock is high and the latch holds 1
@@ -69,10 +75,34 @@ class Cell:
 
     @property
     def held(self):
-        # pins that a deck leaves out: released asynchronous pins, and the enables of a clock gate other than the data
+        # pins that a deck leaves out: released asynchronous pins, the enables of a clock gate other than the data,
+        # and a scan flop's side inputs
         levels = dict(self.released)
         levels.update({pin: self.others.get(pin, 0) for pin in self.enables if pin != self.data})
+        if not self.enables:
+            levels.update(self.others)
         return levels
+
+    @property
+    def scan(self):
+        return any("sides" in entry for entry in self.constraints)
+
+    def stores(self, pin, levels):
+        # the value that a capturing edge stores for each level of the pin in a side state
+        return [boolean.evaluate(self.liberty["next_state"], {**levels, pin: level}) for level in (0, 1)]
+
+    def side_view(self, pin, levels):
+        # a scan flop timed through one pin with every other input but the clock held; where the pin stores its
+        # complement, the view's state is the pin's level, so the inverted output reads it directly
+        levels = dict(levels)
+        stored = self.stores(pin, levels)
+        if stored == [0, 1]:
+            outputs = dict(self.outputs)
+        elif stored == [1, 0]:
+            outputs = {name: INVERTED[expression] for name, expression in self.outputs.items()}
+        else:
+            raise CellError(f"{self.name}: {pin} stores {stored[0]} at both levels with {side_name(levels)}, so it selects no change")
+        return dataclasses.replace(self, data=pin, others=levels, outputs=outputs)
 
     def view(self, pin, other=0):
         # the clock gate timed through one enable, the other held at a level
@@ -131,7 +161,8 @@ def load(short, folder=CELLS):
                     clock=data["clock"], clock_edge=data["clock_edge"], data=data["data"], outputs=data["outputs"],
                     liberty=data["liberty"], delays=data.get("delay", []), constraints=data.get("constraint", []),
                     pulses=data.get("pulse", []), corners=data["corners"], asynchronous=data.get("asynchronous", []),
-                    recoveries=data.get("recovery", []), omitted=data.get("omitted", {}), enables=data.get("enables", []))
+                    recoveries=data.get("recovery", []), omitted=data.get("omitted", {}), enables=data.get("enables", []),
+                    clock_sides=data.get("clock_sides", []))
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}") from None
     if cell.kind not in KINDS:
@@ -158,6 +189,8 @@ def load(short, folder=CELLS):
         raise CellError(f"{path}: a latch needs data_in {cell.data!r}, the description has {cell.liberty.get('data_in')!r}")
     check_asynchronous(cell, path)
     check_omitted(cell, path)
+    if cell.scan or cell.clock_sides:
+        check_scan(cell, path)
     names = [entry["pin"] for entry in cell.asynchronous]
     for arc in cell.delays:
         if arc.get("related") in names:
@@ -172,7 +205,8 @@ def load(short, folder=CELLS):
     for entry in cell.pulses:
         if entry.get("pin") in names:
             continue
-        if entry.get("pin") != cell.clock or entry.get("when") != cell.data:
+        wanted = "next_state" if cell.scan else cell.data
+        if entry.get("pin") != cell.clock or entry.get("when") != wanted:
             raise CellError(f"{path}: a pulse width is measured on {cell.clock} for each value of {cell.data}, "
                             f"the description has {entry}")
         levels = entry.setdefault("levels", list(PULSE_LEVELS))
@@ -180,6 +214,95 @@ def load(short, folder=CELLS):
             raise CellError(f"{path}: pulse levels {levels!r} are not a list of {' and '.join(PULSE_LEVELS)}")
     cell.inputs = [port for port in cell.ports if port not in cell.supplies and port not in cell.outputs]
     return cell
+
+
+def side_name(levels):
+    return "_".join(f"{pin}{level}" for pin, level in levels.items())
+
+
+def side_when(levels):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in levels.items())
+
+
+def check_scan(cell, path):
+    # every side state sets each input but the clock and the timed pin, and the pin must select a change in it
+    if cell.kind != "flop" or cell.asynchronous or not cell.scan or not cell.clock_sides:
+        raise CellError(f"{path}: side states are built for a flop without asynchronous pins, on its constraints and its "
+                        f"clock_sides together")
+    try:
+        pins = boolean.names(cell.liberty.get("next_state", ""))
+        boolean.evaluate(cell.liberty.get("next_state", ""), {pin: 0 for pin in pins})
+    except boolean.ExpressionError as error:
+        raise CellError(f"{path}: next_state: {error}") from None
+    inputs = [port for port in cell.ports if port not in cell.supplies and port not in cell.outputs and port != cell.clock]
+    if sorted(pins) != sorted(inputs):
+        raise CellError(f"{path}: next_state {cell.liberty.get('next_state')!r} must read every input but {cell.clock}: {inputs}")
+
+    def check_side(pin, levels, where):
+        if not isinstance(levels, dict) or pin not in inputs or sorted(levels) != sorted(set(inputs) - {pin}) or \
+                any(level not in (0, 1) for level in levels.values()):
+            raise CellError(f"{path}: {where} must set every input but {cell.clock} and {pin} to 0 or 1: {levels}")
+        stored = cell.stores(pin, levels)
+        if stored[0] == stored[1]:
+            raise CellError(f"{path}: {where}: {pin} stores {stored[0]} at both levels with {side_name(levels)}, so it "
+                            f"selects no change")
+        return stored
+
+    for entry in cell.constraints:
+        sides = entry.get("sides")
+        if not isinstance(sides, list) or not sides or entry.get("related") != cell.clock:
+            raise CellError(f"{path}: each constraint of a scan flop lists its side states against {cell.clock}: {entry}")
+        names = [side_name(levels) for levels in sides]
+        if len(set(names)) != len(names):
+            raise CellError(f"{path}: the side states of {entry.get('pin')} repeat: {names}")
+        for levels in sides:
+            check_side(entry.get("pin"), levels, f"a side state of {entry.get('pin')}")
+        # a side state left out would let the check without when take the better of those listed
+        wanted = changing_sides(cell, entry["pin"], inputs)
+        if sorted(tuple(sorted(levels.items())) for levels in sides) != sorted(tuple(sorted(levels.items())) for levels in wanted):
+            raise CellError(f"{path}: {entry['pin']} selects a change in the side states "
+                            f"{[side_name(levels) for levels in wanted]}, the description lists {names}")
+    timed = [entry.get("pin") for entry in cell.constraints]
+    if sorted(timed) != sorted(inputs) or len(set(timed)) != len(timed):
+        raise CellError(f"{path}: a scan flop times each input but {cell.clock} once: {timed}")
+
+    # the clock's arcs and pulses are measured in states that store through one pin at its own level, for each
+    # value through each pin that can pass it
+    names = []
+    covered = []
+    for side in cell.clock_sides:
+        side = dict(side)
+        pin = side.pop("pin", None)
+        if check_side(pin, side, f"clock side {side}") != [0, 1]:
+            raise CellError(f"{path}: clock side {pin} with {side_name(side)} stores the complement of {pin}")
+        names.append(f"{pin}_{side_name(side)}")
+        covered += [tuple(sorted({**side, pin: level}.items())) for level in (0, 1)]
+    if len(set(names)) != len(names):
+        raise CellError(f"{path}: clock sides repeat: {names}")
+    # every level of the inputs is captured in exactly one clock side, so the slowest and widest take them all
+    if sorted(covered) != sorted(set(covered)) or len(covered) != 2 ** len(inputs):
+        raise CellError(f"{path}: the clock sides must capture every level of {', '.join(inputs)} exactly once: {names}")
+    for entry in cell.delays:
+        if entry.get("related") != cell.clock:
+            raise CellError(f"{path}: a scan flop's delay arcs are timed from {cell.clock}: {entry}")
+    if cell.others:
+        raise CellError(f"{path}: a scan flop's side levels come from its clock_sides")
+    first = dict(cell.clock_sides[0])
+    if first.pop("pin") != cell.data:
+        raise CellError(f"{path}: the first clock side stores through the data pin {cell.data}")
+    cell.others = first
+
+
+def changing_sides(cell, pin, inputs):
+    # every level of the other inputs at which the pin selects a change, named in the order of the inputs
+    others = [name for name in inputs if name != pin]
+    found = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, values))
+        stored = cell.stores(pin, levels)
+        if stored[0] != stored[1]:
+            found.append(levels)
+    return found
 
 
 def check_omitted(cell, path):

@@ -26,23 +26,37 @@ class Worker:
         self.states, self.step_scale = states, step_scale
         self.runner = Runner(self.folder, self.conventions, kit.rewrite(self.cell.name), step_scale, states, self.cell.held)
         self.windows = {}
-        self.views = {(self.cell.data, 0): (self.setting, self.runner)} if self.cell.enables else {}
+        self.views = {}
+        if self.cell.enables:
+            self.views[self.cell.data, 0] = (self.setting, self.runner)
+        elif self.cell.scan:
+            self.views[self.cell.data, view_key(self.cell.others)] = (self.setting, self.runner)
 
     def view(self, pin, other=0):
-        # a clock gate timed through one enable with the other at a level: its own runner in a folder of this worker's
-        # folder, and its own history states, whose names do not say which enable was driven
-        if (pin, other) not in self.views:
-            cell = self.cell.view(pin, other)
-            name = f"{pin}{'' if other == 0 else f'_other{other}'}"
+        # a clock gate timed through one enable with the other at a level, or a scan flop through one pin with the
+        # others at the levels of a side state: its own runner in a folder of this worker's folder, and its own
+        # history states, whose names do not say which pin was driven
+        key = (pin, view_key(other))
+        if key not in self.views:
+            if isinstance(other, dict):
+                cell = self.cell.side_view(pin, other)
+                name = f"{pin}_{cells.side_name(other)}"
+            else:
+                cell = self.cell.view(pin, other)
+                name = f"{pin}{'' if other == 0 else f'_other{other}'}"
             runner = Runner(self.folder / name, self.conventions, kit.rewrite(self.cell.name), self.step_scale, self.states / name,
                             cell.held)
-            self.views[pin, other] = (Setting(cell, self.conventions.nom_voltage, self.load_index[-1]), runner)
-        return self.views[pin, other]
+            self.views[key] = (Setting(cell, self.conventions.nom_voltage, self.load_index[-1]), runner)
+        return self.views[key]
 
     @property
     def runs(self):
         # the runs of every runner of the worker
         return sum(runner.runs for _, runner in self.views.values()) if self.views else self.runner.runs
+
+
+def view_key(other):
+    return tuple(sorted(other.items())) if isinstance(other, dict) else other
 
 
 def start_worker(root, corner, short, step_scale=1.0, states=None):

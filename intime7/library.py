@@ -2,7 +2,8 @@ from pathlib import Path
 
 from . import kit
 from .measure.characterise import (asynchronous_delay_tables, constraint_table, constraint_tables, delay_tables, gate_delay_tables,
-                                   pulse_tables, pulse_vector, release_when, sdf_condition)
+                                   pulse_tables, pulse_vector, release_when, scan_delay_tables, sdf_condition)
+from .tables import greater
 from .views.liberty import write_library
 from .views.plots import plot_table
 
@@ -30,31 +31,67 @@ def cell_view(result, criterion="pushout"):
             entry[liberty["pins"][pin]] = True
         pins.append(entry)
 
-    # rise and fall constraint of one pin, kind and related pin share a timing group
+    # rise and fall constraint of one pin, kind, related pin and side state share a timing group
     groups = {}
+    worst = {}
     for table in constraint_tables(cell):
+        timing_type = table.timing_type(cell)
+        if table.side is not None:
+            # the group without when holds the worse side state, and lacks an edge while any side state is left out
+            key = (table.pin, timing_type, table.related, None)
+            found = worst.setdefault(key, {})
+            if table.name in omitted or found.get(table.group, True) is None:
+                found[table.group] = None
+            else:
+                value = constraint_table(result, table.name, criterion)
+                found[table.group] = value if table.group not in found else greater(found[table.group], value)
         if table.name in omitted:
             continue
-        timing_type = table.timing_type(cell)
-        group = groups.setdefault((table.pin, timing_type, table.related), {
+        group = groups.setdefault((table.pin, timing_type, table.related, table.when), {
             "related_pin": table.related, "timing_type": timing_type, "template": "constraint_template_7x7", "tables": {}})
         if table.when:
             group.update(when=table.when, sdf_cond=table.sdf_cond)
         group["tables"][table.group] = constraint_table(result, table.name, criterion)
-    for (pin, _, _), group in groups.items():
+    for (pin, timing_type, related, _), tables in worst.items():
+        kept = {name: value for name, value in tables.items() if value is not None}
+        if kept:
+            groups[pin, timing_type, related, None] = {"related_pin": related, "timing_type": timing_type,
+                                                       "template": "constraint_template_7x7", "tables": kept}
+    for (pin, _, _, _), group in groups.items():
         next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
 
-    # high and low pulse widths of one data value share a timing group
+    # high and low pulse widths of one data value share a timing group, and a scan flop's clock sides of one value
+    # give the wider pulse
     pulses = {}
+    dropped = set()
     for table in pulse_tables(cell):
+        key = (table.pin, table.when)
         if table.name in omitted:
+            dropped.add(key + (table.group,))
             continue
-        group = pulses.setdefault((table.pin, table.when), {
+        group = pulses.setdefault(key, {
             "related_pin": table.pin, "timing_type": "min_pulse_width", "when": table.when, "sdf_cond": table.sdf_cond,
             "template": "mpw_constraint_template_7x7", "tables": {}})
-        group["tables"][table.group] = pulse_vector(result, table.name, criterion)
+        value = pulse_vector(result, table.name, criterion)
+        found = group["tables"].get(table.group)
+        group["tables"][table.group] = value if found is None else greater(found, value)
+    for key, group in pulses.items():
+        group["tables"] = {name: value for name, value in group["tables"].items() if key + (name,) not in dropped}
+    if cell.scan or cell.kind == "clock_gate":
+        # OpenSTA takes the last min_pulse_width group of a pin whatever its when, so a group without when holding
+        # the widest of the pin's groups comes last
+        widest = {}
+        for pin, when in list(pulses):
+            found = widest.setdefault(pin, {})
+            for name, value in pulses[pin, when]["tables"].items():
+                found[name] = value if name not in found else greater(found[name], value)
+        for pin, tables in widest.items():
+            kept = {name: value for name, value in tables.items() if not any(key[0] == pin and key[2] == name for key in dropped)}
+            pulses[pin, None] = {"related_pin": pin, "timing_type": "min_pulse_width", "template": "mpw_constraint_template_7x7",
+                                 "tables": kept}
     for (pin, _), group in pulses.items():
-        next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
+        if group["tables"]:
+            next(entry for entry in pins if entry["name"] == pin)["timing"].append(group)
 
     slews = result.conventions.templates["delay_template_7x7"].indices[0][:len({key[0] for key in result.delays[cell.clock]})]
     for output in cell.outputs:
@@ -68,6 +105,8 @@ def cell_view(result, criterion="pushout"):
                 group["tables"] = gate_delay_tables(result, slews, arc)
                 if arc.get("when"):
                     group.update(when=arc["when"], sdf_cond=sdf_condition(arc["when"]))
+            elif cell.scan:
+                group["tables"] = scan_delay_tables(result, slews)
             elif "edge" not in arc:
                 group["tables"] = delay_tables(result, slews, arc["related"])
             else:

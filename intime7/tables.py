@@ -22,6 +22,16 @@ class Vector:
             raise ValueError(f"table of {len(self.values)} values does not match an index of {len(self.index_1)}")
 
 
+def greater(first, second):
+    # the larger value at every point of two tables on one index
+    if type(first) is not type(second) or first.index_1 != second.index_1 or getattr(first, "index_2", None) != getattr(second, "index_2", None):
+        raise ValueError("tables on different indices cannot be compared point by point")
+    if isinstance(first, Vector):
+        return Vector(list(first.index_1), [max(a, b) for a, b in zip(first.values, second.values)])
+    return Table(list(first.index_1), list(first.index_2),
+                 [[max(a, b) for a, b in zip(row, other)] for row, other in zip(first.values, second.values)])
+
+
 @dataclass
 class Template:
     name: str

@@ -308,3 +308,48 @@ def test_history_cost_counts_the_views_folders(tmp_path):
     (tmp_path / "a.json").write_text('{"cpu_s": 1.5}')
     (tmp_path / "SE" / "b.json").write_text('{"cpu_s": 2.0}')
     assert history.state_cost(tmp_path) == (3.5, 2)
+
+
+# pulse groups as written
+
+def gate_result(pulse_value):
+    from intime7.measure.characterise import Characterisation
+    from intime7.measure.search import PointResult
+
+    cell = cells.load(SHORT)
+    conv = conventions.corner("tt")
+    index = [5.0, 20.0]
+
+    def point(value):
+        return PointResult(capture=value - 1.0, pushout=value, reference_delay=20.0, far_offset=300.0, p=0.1)
+
+    constraints = {table.name: {(i, j): {"settled": point(10.0), "active": point(10.0)} for i in range(2) for j in range(2)}
+                   for table in characterise.constraint_tables(cell)}
+    pulses = {table.name: {(i, 0): {"settled": point(pulse_value(table.name) + i), "active": point(pulse_value(table.name) + i)}
+                           for i in range(2)}
+              for table in characterise.pulse_tables(cell)}
+    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+    delays = {cell.clock: {(i, j): {side.name(cell): {start: {name: 15.0 for name in names} for start in ("settled", "active")}
+                                    for side in gate.sides(cell)}
+                           for i in range(2) for j in range(2)}}
+    capacitance = {pin: {"rise": 0.5, "fall": 0.5} for pin in cell.inputs}
+    return Characterisation(cell, conv, [1.44, 2.88], delays, capacitance, constraints, (index, index), {}, pulses, index)
+
+
+@pytest.mark.parametrize("wide", ["CLK_pulse_low_ENA0", "CLK_pulse_low_SE1"])
+def test_pulse_group_without_when_comes_last_with_the_widest(tmp_path, wide):
+    # OpenSTA takes the last min_pulse_width group of a pin, whatever its when
+    from intime7 import library as writer
+    from intime7.library import cell_view
+    from intime7.validate import unseen
+
+    result = gate_result(lambda name: 40.0 if name == wide else 30.0)
+    pin = next(entry for entry in cell_view(result)["pins"] if entry["name"] == "CLK")
+    groups = [group for group in pin["timing"] if group["timing_type"] == "min_pulse_width"]
+    assert [group.get("when") for group in groups] == ["ENA & !SE", "SE & !ENA", "!ENA & !SE", None]
+    assert groups[-1]["tables"]["fall_constraint"].values == [40.0, 41.0]
+    assert groups[-1]["tables"]["rise_constraint"].values == [30.0, 31.0]
+
+    path = writer.write(result, tmp_path, "intime7 characterise --cell ICGx2 --corner tt")
+    names = [table.name for table, _ in unseen.matched_tables(result.cell, "tt", path)]
+    assert "CLK_pulse_low" in names and "CLK_pulse_high" in names and len(names) == 8 + 5 + 2 + 3

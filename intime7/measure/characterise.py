@@ -8,7 +8,7 @@ from .. import cells, conventions, jobs
 from ..simulation import SimulationError
 from ..tables import Table, Vector
 from ..progress import Progress
-from . import asynchronous, flop, gate, history, latch
+from . import asynchronous, flop, gate, history, latch, scan
 from .flop import SETTLED, STARTS
 from .search import PointResult, Probe, SearchError, neighbour_start, search_point
 
@@ -29,9 +29,17 @@ class ConstraintTable:
     kind: str
     rising: bool
     when: str | None = None
+    # a scan flop's side state, the level of every input but the clock and the pin
+    side: dict | None = None
 
     @property
     def name(self):
+        name = f"{self.pin}_{self.kind}_{'rise' if self.rising else 'fall'}"
+        return name if self.side is None else f"{name}_{cells.side_name(self.side)}"
+
+    @property
+    def worst(self):
+        # the name of the table without when that takes the worse of a scan flop's side states
         return f"{self.pin}_{self.kind}_{'rise' if self.rising else 'fall'}"
 
     @property
@@ -55,9 +63,20 @@ def constraint_tables(cell):
     # a cell with asynchronous pins is timed with them released, and each table says so in its when; a clock gate's
     # enable is timed with the other enable low
     clocked = cell.released_when or None
+    if cell.scan:
+        return [ConstraintTable(entry["pin"], entry["related"], kind, rising, cells.side_when(side), dict(side))
+                for entry in cell.constraints for kind in entry["kinds"] for rising in (True, False) for side in entry["sides"]]
     tables = [ConstraintTable(entry["pin"], entry["related"], kind, rising, gate_when(cell, entry["pin"]) or clocked)
               for entry in cell.constraints for kind in entry["kinds"] for rising in (True, False)]
     return tables + recovery_tables(cell)
+
+
+def side_pairs(tables):
+    # a scan flop's tables of one pin, kind and edge, one for each side state, searched together at each point
+    groups = {}
+    for table in tables:
+        groups.setdefault(table.worst if table.side is not None else table.name, []).append(table)
+    return groups
 
 
 def gate_when(cell, pin):
@@ -83,10 +102,14 @@ class PulseTable:
     high: bool
     value: int
     released: str | None = None
+    # a scan flop's side state and the next-state expression that its when writes
+    side: dict | None = None
+    next_state: str | None = None
 
     @property
     def name(self):
-        return f"{self.pin}_pulse_{'high' if self.high else 'low'}_{self.data}{self.value}"
+        name = f"{self.pin}_pulse_{'high' if self.high else 'low'}_{self.data}{self.value}"
+        return name if self.side is None else f"{name}_{cells.side_name(self.side)}"
 
     @property
     def group(self):
@@ -94,6 +117,8 @@ class PulseTable:
 
     @property
     def when(self):
+        if self.next_state is not None:
+            return self.next_state if self.value else f"!({self.next_state})"
         data = self.data if self.value else f"!{self.data}"
         return data if self.released is None else f"{data} & {self.released}"
 
@@ -146,10 +171,19 @@ def pulse_tables(cell):
             # both enables low, written as the data at 0 with the others low
             tables += [PulseTable(entry["pin"], cell.data, level == "high", 0, gate_when(cell, cell.data))
                        for level in entry["levels"]]
+        elif cell.scan:
+            # each value of the next state through every clock side, the worst written with the next state as when
+            tables += [PulseTable(entry["pin"], pin, level == "high", value, None, side, cell.liberty["next_state"])
+                       for value in (1, 0) for level in entry["levels"] for pin, side in clock_sides(cell)]
         else:
             tables += [PulseTable(entry["pin"], entry["when"], level == "high", value, cell.released_when or None)
                        for value in (1, 0) for level in entry["levels"]]
     return tables
+
+
+def clock_sides(cell):
+    # (pin, levels of the other inputs) of each state that the clock's arcs and pulses are measured in
+    return [(side["pin"], {name: level for name, level in side.items() if name != "pin"}) for side in cell.clock_sides]
 
 
 def delay_name(cell, arc):
@@ -185,6 +219,10 @@ def delay_point(folder, slew, load, related=None):
     before = state.runs
     related = related or state.cell.clock
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{related} to output", "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
+    if state.cell.scan:
+        values = scan_delays(state, slew, load, context)
+        write_json(path, values)
+        return values, state.runs - before
     measure = flop.measure_delay if related == state.cell.clock else latch.measure_data_delay
     values = {start: measure(state.runner, state.setting, slew, load, context, start=start) for start in STARTS}
     write_json(path, values)
@@ -211,6 +249,17 @@ def gate_delays(state, slew, load, extra):
     for side in gate.sides(cell):
         setting, runner = state.view(side.pin, side.other)
         values[side.name(cell)] = {start: gate.measure_delay(runner, setting, side, slew, load, context, start) for start in STARTS}
+    return values
+
+
+def scan_delays(state, slew, load, context):
+    # both edges in every clock side of a scan flop from both starts, each through its own view
+    values = {}
+    for pin, side in clock_sides(state.cell):
+        setting, runner = state.view(pin, side)
+        where = dict(context, side=f"{pin} with {cells.side_name(side)}")
+        values[f"{pin}_{cells.side_name(side)}"] = {start: flop.measure_delay(runner, setting, slew, load, where, start=start)
+                                                    for start in STARTS}
     return values
 
 
@@ -243,6 +292,9 @@ def phase_check():
     if state.cell.kind == "clock_gate":
         context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "statetable"}
         gate.check_function(state.runner, state.setting, context)
+    if state.cell.scan:
+        context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "next state"}
+        scan.check_function(state.runner, state.setting, context)
     return None, state.runs - before
 
 
@@ -256,6 +308,10 @@ def capacitance_pin(folder, pin):
     # an asynchronous pin is pulsed over the value that it forces, so the output does not move; a clock gate's
     # enable is pulsed through its own view, with the other enable and the latch low, and its clock with both low
     stored = state.cell.asynchronous_pin(pin)["forces"] if pin in state.cell.released else 0
+    if state.cell.scan and pin != state.cell.clock:
+        values = scan_capacitance(state, pin, context)
+        write_json(path, values)
+        return values, state.runs - before
     setting, runner = state.view(pin) if pin in state.cell.enables else (state.setting, state.runner)
     values = flop.measure_capacitance(runner, setting, pin, CAPACITANCE_SLEW, context, stored=stored)
 
@@ -266,6 +322,20 @@ def capacitance_pin(folder, pin):
         values = larger_edges(values, other)
     write_json(path, values)
     return values, state.runs - before
+
+
+def scan_capacitance(state, pin, context):
+    # a scan flop's data inputs in each side state of their checks and both clock phases, the larger written,
+    # because the selected input loads its pin through the mux's pass gate
+    entry = next(entry for entry in state.cell.constraints if entry["pin"] == pin)
+    values = None
+    for side in entry["sides"]:
+        setting, runner = state.view(pin, side)
+        for active in (False, True):
+            where = dict(context, side=cells.side_name(side), clock="active" if active else "idle")
+            found = flop.measure_capacitance(runner, setting, pin, CAPACITANCE_SLEW, where, active)
+            values = found if values is None else larger_edges(values, found)
+    return values
 
 
 def larger_edges(first, second):
@@ -314,11 +384,14 @@ def probe_runner(state, table, constrained, related, start=SETTLED):
         measure = latch.probe_constraint if state.cell.kind == "latch" else flop.probe_constraint
         if state.cell.kind == "latch" and table.kind == "hold":
             reference["delay"] = hold_window(state, case, context)
+    setting, runner = (state.setting, state.runner) if getattr(table, "side", None) is None else state.view(table.pin, table.side)
+    if getattr(table, "side", None) is not None:
+        context["side"] = cells.side_name(table.side)
 
     def run(offset):
         captured, delay = reference_window(reference, 30.0 + 0.5 * related,
-                                           lambda window: measure(state.runner, state.setting, case, offset, window, context, start))
-        return Probe(math.inf if offset is None else offset, captured, delay, str(state.runner.folder))
+                                           lambda window: measure(runner, setting, case, offset, window, context, start))
+        return Probe(math.inf if offset is None else offset, captured, delay, str(runner.folder))
 
     return run, context, case, reference
 
@@ -424,6 +497,9 @@ def pulse_runner(state, table, slew, origin=SETTLED):
         case = flop.PulseCase(table.high, table.value, slew, load)
         measure = flop.probe_pulse
         arc = f"{'high' if table.high else 'low'} pulse of {table.pin} with {table.data} at {table.value}"
+        if table.side is not None:
+            setting, runner = state.view(table.data, table.side)
+            arc += f" and {cells.side_name(table.side)}"
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": arc, "slew": f"{slew:g} ps",
                "load": f"{load:g} fF", "start": start_name(origin)}
     if state.cell.kind == "clock_gate" and not case.enabled:
@@ -499,6 +575,27 @@ def constraint_line(folder, table, points, index_1, index_2, known, p):
     return {key: done[key] for key in points}, runs
 
 
+def side_line(folder, tables, points, index_1, index_2, known, p):
+    # the first side state is seeded from its neighbours, each later one from the first side state's result at
+    # the same point
+    done = {table.name: dict(known.get(table.name, {})) for table in tables}
+    runs = 0
+    first = tables[0]
+    for i, j in points:
+        for table in tables:
+            if table is first:
+                captures = {key: result[SETTLED].capture for key, result in done[first.name].items()}
+                pushouts = {key: result[SETTLED].pushout for key, result in done[first.name].items()
+                            if result[SETTLED].pushout is not None}
+                start, neighbour = neighbour_start(captures, i, j), neighbour_start(pushouts, i, j)
+            else:
+                start, neighbour = done[first.name][i, j][SETTLED].capture, done[first.name][i, j][SETTLED].pushout
+            result, count = constraint_point(Path(folder) / table.name, table, i, j, index_1[i], index_2[j], start, neighbour, p)
+            done[table.name][i, j] = result
+            runs += count
+    return {name: {key: points_done[key] for key in points} for name, points_done in done.items()}, runs
+
+
 @dataclass
 class Characterisation:
     cell: object
@@ -560,18 +657,37 @@ def prepare_states(pool, cell, origins=(history.ACTIVE,)):
             groups.setdefault((pin, other, stored), []).append((stored, data, clock, ()))
         submitted = [pool.submit(make_states, stored, keys, origin, (pin, other)) for origin in origins
                      for (pin, other, stored), keys in groups.items()]
+    elif cell.scan:
+        submitted = [pool.submit(make_states, stored, keys, origin, (pin, side)) for origin in origins
+                     for pin, side in scan_views(cell)
+                     for stored, keys in start_states(cell.side_view(pin, side)).items()]
     else:
         submitted = [pool.submit(make_states, stored, keys, origin) for origin in origins
                      for stored, keys in start_states(cell).items()]
     return sum(job.result()[1] for job in submitted)
 
 
+def scan_views(cell):
+    # every side state of the checks and of the clock's arcs, once
+    views = {}
+    for entry in cell.constraints:
+        for side in entry["sides"]:
+            views[entry["pin"], cells.side_name(side)] = (entry["pin"], dict(side))
+    for pin, side in clock_sides(cell):
+        views[pin, cells.side_name(side)] = (pin, side)
+    return list(views.values())
+
+
 def tracked(job, progress, table, line=True):
-    # a point job gives one value, a line job a mapping of its points
+    # a point job gives one value, a line job a mapping of its points, and a side-state line one for each table
     def done(future):
         if not future.cancelled() and future.exception() is None:
             result, runs = future.result()
-            progress.advance(table, len(result) if line else 1, runs)
+            if isinstance(table, list):
+                for number, name in enumerate(table):
+                    progress.advance(name, len(result[name]), runs if number == 0 else 0)
+            else:
+                progress.advance(table, len(result) if line else 1, runs)
 
     job.add_done_callback(done)
     return job
@@ -622,24 +738,12 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
                                           progress, table.name)
                       for table in pulses}
 
-        # first column of every table, then its rows in parallel
-        firsts = {table.name: tracked(pool.submit(constraint_line, results / table.name, table, [(i, 0) for i in range(rows)],
-                                                  *constraint_index, {}, p), progress, table.name) for table in tables}
-        constraints = {}
-        lines = {}
-        for table in tables:
-            column, count = firsts[table.name].result()
-            runs["constraint"] += count
-            constraints[table.name] = dict(column)
-            for i in range(rows):
-                known = {key: value for key, value in column.items() if key[0] == i}
-                lines[table.name, i] = tracked(pool.submit(constraint_line, results / table.name, table,
-                                                           [(i, j) for j in range(1, columns)], *constraint_index, known, p),
-                                               progress, table.name)
-        for (name, i), job in lines.items():
-            row, count = job.result()
-            runs["constraint"] += count
-            constraints[name].update(row)
+        # first column of every table, then its rows in parallel; a scan flop's side states of one pin, kind and
+        # edge go together
+        if cell.scan:
+            constraints = side_tables(pool, progress, results, side_pairs(tables), rows, columns, constraint_index, p, runs)
+        else:
+            constraints = plain_tables(pool, progress, results, tables, rows, columns, constraint_index, p, runs)
 
         pulse_results = {}
         for name, job in pulse_jobs.items():
@@ -662,6 +766,50 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
                             (list(constraint_index[0]), list(constraint_index[1])), runs, pulse_results, list(pulse_index))
 
 
+def plain_tables(pool, progress, results, tables, rows, columns, constraint_index, p, runs):
+    firsts = {table.name: tracked(pool.submit(constraint_line, results / table.name, table, [(i, 0) for i in range(rows)],
+                                              *constraint_index, {}, p), progress, table.name) for table in tables}
+    constraints = {}
+    lines = {}
+    for table in tables:
+        column, count = firsts[table.name].result()
+        runs["constraint"] += count
+        constraints[table.name] = dict(column)
+        for i in range(rows):
+            known = {key: value for key, value in column.items() if key[0] == i}
+            lines[table.name, i] = tracked(pool.submit(constraint_line, results / table.name, table,
+                                                       [(i, j) for j in range(1, columns)], *constraint_index, known, p),
+                                           progress, table.name)
+    for (name, i), job in lines.items():
+        row, count = job.result()
+        runs["constraint"] += count
+        constraints[name].update(row)
+    return constraints
+
+
+def side_tables(pool, progress, results, groups, rows, columns, constraint_index, p, runs):
+    names = {key: [table.name for table in group] for key, group in groups.items()}
+    firsts = {key: tracked(pool.submit(side_line, results, group, [(i, 0) for i in range(rows)], *constraint_index, {}, p),
+                           progress, names[key])
+              for key, group in groups.items()}
+    constraints = {}
+    lines = {}
+    for key, group in groups.items():
+        columns_done, count = firsts[key].result()
+        runs["constraint"] += count
+        constraints.update({name: dict(column) for name, column in columns_done.items()})
+        for i in range(rows):
+            known = {name: {point: value for point, value in column.items() if point[0] == i} for name, column in columns_done.items()}
+            lines[key, i] = tracked(pool.submit(side_line, results, group, [(i, j) for j in range(1, columns)], *constraint_index,
+                                                known, p), progress, names[key])
+    for (key, i), job in lines.items():
+        found, count = job.result()
+        runs["constraint"] += count
+        for name, row in found.items():
+            constraints[name].update(row)
+    return constraints
+
+
 def delay_tables(result, slews, related=None):
     names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
     points = result.delays[related or result.cell.clock]
@@ -669,6 +817,28 @@ def delay_tables(result, slews, related=None):
     return {name: Table(list(slews), list(result.load_index),
                         [[larger(points[i, j], name, f"{name} point {i},{j}") for j in range(columns)] for i in range(rows)])
             for name in names}
+
+
+def scan_delay_tables(result, slews):
+    # the slowest clock side of a scan flop at each point, each the larger of its starts
+    cell = result.cell
+    points = result.delays[cell.clock]
+    wanted = [f"{pin}_{cells.side_name(side)}" for pin, side in clock_sides(cell)]
+    rows, columns = len(slews), len(result.load_index)
+    tables = {}
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        values = []
+        for i in range(rows):
+            row = []
+            for j in range(columns):
+                where = f"{cell.clock} {name} point {i},{j}"
+                sides = points[i, j]
+                if not isinstance(sides, dict) or sorted(sides) != sorted(wanted):
+                    raise SearchError(f"{where} does not hold exactly the clock sides {', '.join(wanted)}")
+                row.append(max(larger(sides[side], name, f"{where} {side}") for side in wanted))
+            values.append(row)
+        tables[name] = Table(list(slews), list(result.load_index), values)
+    return tables
 
 
 def gate_delay_tables(result, slews, arc):

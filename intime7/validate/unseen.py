@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .. import cells, jobs, reports
+from .. import boolean, cells, jobs, reports
 from ..conventions import ConventionsError
 from ..measure import asynchronous, gate, latch
 from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, gate_delays, gate_slowest, larger,
@@ -106,12 +106,45 @@ def delay_tables(cell):
     return tables
 
 
+@dataclass
+class SideGroup:
+    # a group that takes the worst of several measured tables: a scan flop's check without when of a pin or its
+    # pulse width of one value of the next state, and the pulse group without when of a scan flop or clock gate
+    name: str
+    tables: list
+
+    @property
+    def group(self):
+        return self.tables[0].group
+
+
+def pulse_group_name(members, every):
+    name = f"{members[0].pin}_pulse_{'high' if members[0].high else 'low'}"
+    return name if every else f"{name}_next{members[0].value}"
+
+
 def described_tables(cell):
     # each table of the description under the key that finds its Liberty group:
     # pin, related pin, timing_type, table group and when
     tables = [((table.pin, table.related, table.timing_type(cell), table.group, table.when), table)
               for table in constraint_tables(cell)]
-    tables += [((table.pin, table.pin, PULSE, table.group, table.when), table) for table in pulse_tables(cell)]
+    if cell.scan:
+        groups = {}
+        for table in constraint_tables(cell):
+            groups.setdefault((table.pin, table.related, table.timing_type(cell), table.group, None), []).append(table)
+        tables += [(key, SideGroup(members[0].worst, members)) for key, members in groups.items()]
+        groups = {}
+        for table in pulse_tables(cell):
+            groups.setdefault((table.pin, table.pin, PULSE, table.group, table.when), []).append(table)
+            groups.setdefault((table.pin, table.pin, PULSE, table.group, None), []).append(table)
+        tables += [(key, SideGroup(pulse_group_name(members, key[4] is None), members)) for key, members in groups.items()]
+    else:
+        tables += [((table.pin, table.pin, PULSE, table.group, table.when), table) for table in pulse_tables(cell)]
+    if cell.kind == "clock_gate":
+        groups = {}
+        for table in pulse_tables(cell):
+            groups.setdefault((table.pin, table.pin, PULSE, table.group, None), []).append(table)
+        tables += [(key, SideGroup(pulse_group_name(members, True), members)) for key, members in groups.items()]
     tables += [((table.pin, table.related, table.timing_type, table.group, table.when), table) for table in delay_tables(cell)]
     described = dict(tables)
     if len(described) != len(tables) or len({table.name for _, table in tables}) != len(tables):
@@ -249,18 +282,30 @@ def interpolated(view, point):
     return bilinear(view.table, *point)
 
 
-def condition(timing, where):
+def condition(timing, where, pins=None):
+    # a conjunction is read term by term; any other expression, such as a scan flop's next state, must read
+    # only the cell's pins and is matched as written
     when = timing.attributes.get("when")
     if when is None:
         return None
     when = str(when).strip()
-    if not WHEN.fullmatch(when):
-        raise UnseenError(f"{where}: when {when!r} is not a conjunction of pins and their negations")
-    return " & ".join(term.strip() for term in when.split("&"))
+    if WHEN.fullmatch(when):
+        return " & ".join(term.strip() for term in when.split("&"))
+    try:
+        named = boolean.names(when)
+        boolean.evaluate(when, {pin: 0 for pin in named})
+    except boolean.ExpressionError as error:
+        raise UnseenError(f"{where}: when {when!r} is not a conjunction of pins and their negations, nor an expression "
+                          f"({error})") from None
+    if pins is None or not set(named) <= set(pins):
+        raise UnseenError(f"{where}: when {when!r} is not a conjunction of pins and their negations, nor an expression of "
+                          f"the cell's pins")
+    return when
 
 
-def pulse_view(library, pin, related, when, group, where):
-    if related != pin.names[0] or when is None:
+def pulse_view(library, pin, related, when, group, where, scan=False):
+    # a scan flop and a clock gate also write a group without when, the widest of the pin's groups
+    if related != pin.names[0] or (when is None and not scan):
         raise UnseenError(f"{where} needs the pin itself as related_pin and a when, has {related!r} and {when!r}")
     if not isinstance(group.table, Vector):
         raise UnseenError(f"{where} is not a one-axis table")
@@ -290,7 +335,10 @@ def constraint_views(path, cell_name, corner, cell=None):
     unit = library.attributes.get("time_unit")
     if unit != "1ps":
         raise UnseenError(f"{path}: time_unit is {unit!r}, not 1ps")
-    described = described_tables(cell or described_cell(cell_name))
+    cell = cell or described_cell(cell_name)
+    described = described_tables(cell)
+    # only a scan flop writes a when that is not a conjunction, its next state
+    pins = [name for pin in found.find("pin") for name in pin.names] if cell.scan else None
 
     views, problems = {}, []
     for pin in found.find("pin"):
@@ -302,9 +350,9 @@ def constraint_views(path, cell_name, corner, cell=None):
                 if group.kind not in CONSTRAINTS and not delay:
                     continue
                 where = f"{path} line {group.line}: {group.kind} of pin {', '.join(pin.names)} {timing_type}"
-                when = condition(timing, where)
+                when = condition(timing, where, pins)
                 if len(pin.names) == 1 and timing_type == PULSE:
-                    pulse_view(library, pin, related, when, group, where)
+                    pulse_view(library, pin, related, when, group, where, cell.scan or cell.kind == "clock_gate")
                 else:
                     timed_view(library, pin, timing_type, group, delay, where)
 
@@ -327,11 +375,12 @@ def matched_tables(cell, corner, liberty):
     pairs, problems = [], []
     omitted = set(cell.omitted.get(corner, []))
     for (_, related, timing_type, group, _), table in described_tables(cell).items():
-        if table.name in omitted:
+        members = table.tables if isinstance(table, SideGroup) else [table]
+        if any(member.name in omitted for member in members):
             continue
         view = views.get(table.name)
         if view is None:
-            problems.append(f"{liberty}: no table {table.name} ({group} of {table.pin}, {timing_type} to {related})")
+            problems.append(f"{liberty}: no table {table.name} ({group} of {members[0].pin}, {timing_type} to {related})")
         else:
             pairs.append((table, view))
     if problems:
@@ -406,6 +455,12 @@ def judged_point(view, constrained, related, results, runs, criterion):
                  value, interpolated(view, (constrained, related)), runs)
 
 
+def judged_group(view, constrained, related, results, runs, criterion):
+    # the worse side state, each the larger of its starts
+    values = [judged_point(view, constrained, related, result, runs, criterion).direct for result in results]
+    return replace(judged_point(view, constrained, related, results[0], runs, criterion), direct=max(values))
+
+
 def measure(short, corner, liberty, criterion="pushout", build=Path("build"), workers=None, p=PUSHOUT, stream=None):
     if criterion not in CRITERIA:
         raise UnseenError(f"criterion {criterion} is not one of {', '.join(CRITERIA)}")
@@ -440,14 +495,33 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
             elif isinstance(table, DelayTable) and (table.number, point) not in delays:
                 delays[table.number, point] = (pool.submit(direct_delay, *point) if table.edge is None else
                                                pool.submit(direct_asynchronous_delay, *point, table.number))
+        # a scan flop's side groups take the worse of their side states' searches at the point, shared with the
+        # side tables' own rows where those are judged too
+        searches = {}
+        for table, view, point in plan:
+            for member in (table.tables if isinstance(table, SideGroup) else [] if isinstance(table, DelayTable) else [table]):
+                if (member.name, point) not in searches:
+                    searches[member.name, point] = pool.submit(direct_point, member, *point, p)
         submitted = [(table, view, point, delays[table.number, point] if isinstance(table, DelayTable) else
-                      pool.submit(direct_point, table, *point, p))
+                      [searches[member.name, point] for member in table.tables] if isinstance(table, SideGroup) else
+                      searches[table.name, point])
                      for table, view, point in plan]
+        judged = {(table.name, point) for table, _, point in plan if not isinstance(table, (SideGroup, DelayTable))}
         shared = set()
         for table, view, (constrained, related), job in submitted:
             # any failure of one search is kept as an error of the check, and the other searches still report
             runs = 0
             try:
+                if isinstance(table, SideGroup):
+                    found = [member.result() for member in job]
+                    runs = 0
+                    for member, (_, count) in zip(table.tables, found):
+                        key = (member.name, (constrained, related))
+                        runs += 0 if key in judged or key in shared else count
+                        shared.add(key)
+                    points.append(judged_group(view, constrained, related, [result for result, _ in found], runs, criterion))
+                    progress.advance(view.name, 1, runs)
+                    continue
                 result, runs = job.result()
                 if view.delay:
                     key = (None if gated else table.number, constrained, related)
