@@ -302,7 +302,7 @@ The clock's minimum pulse width is the least width, between the 50% crossings of
      - low pulse of CLK
      - its rising edge for DFFHQNx1, its falling edge for DFFLQx4
 
-A pulse at the clock's active level starts with the capturing edge from the idle state. The other pulse starts from the active level, held from the operating point, and ends with the capturing edge. The search and its criteria are those of a setup table, with the width in place of the offset. The reference delay is the plain clock-to-output delay of one capturing edge from the settled state, the limit of an infinitely wide pulse, and the capture bracket of a table's first point runs from 1 ps to the transition plus 100 ps. A search whose 1 ps probe already captures stops with an error. A pulse that ends with the capturing edge reaches the output sooner from a narrow pulse than from the settled state (99.03 ps at an 86 ps width against a 131.36 ps reference for DFFLQx4's high pulse at 320 ps), so pushout rarely binds in those tables. Each value of D gets its own timing group with ``when`` (``D`` or ``!D``) and ``sdf_cond`` (``D`` or ``~D``), as in the kit, rather than the slower of the two without ``when``. The pulse tables load the output with the first load index, and each table runs as one line of seven points, each started from the one before.
+A pulse at the clock's active level starts with the capturing edge from the idle state. The other pulse starts from the active level, held from the operating point, and ends with the capturing edge. The search and its criteria are those of a setup table, with the width in place of the offset. The reference delay is the plain clock-to-output delay of one capturing edge from the settled state, the limit of an infinitely wide pulse, and the capture bracket of a table's first point runs from 1 ps to the transition plus 100 ps. A search whose 1 ps probe already captures stops with an error. A pulse that ends with the capturing edge reaches the output sooner from a narrow pulse than from the settled state (99.03 ps at an 86 ps width against a 131.36 ps reference for DFFLQx4's high pulse at 320 ps), so pushout rarely binds in those tables. Each value of D gets its own timing group with ``when`` (``D`` or ``!D``) and ``sdf_cond`` (``D`` or ``~D``), as in the kit, rather than the slower of the two without ``when``. OpenSTA takes the last ``min_pulse_width`` group of a pin whatever its ``when``, so it reads only the second of these, which stands on ``signoff/pending`` for these flops and the latch. The pulse tables load the output with the first load index, and each table runs as one line of seven points, each started from the one before.
 
 The latch has the high pulse of CLK only (``levels`` in its description), since a high pulse opens it and its falling edge stores D, while a low pulse limits nothing. Its probes are those of a flop's high pulse on a rising edge, with the delay measured from the opening edge and the reference taken from a lone opening edge.
 
@@ -352,7 +352,7 @@ ICGx2 is timed through views of the cell: the gate driven through one enable wit
 
 In every enable probe CLK falls again once GCLK has had four reference delays after the later input edge and a further reference delay, at least 20 ps, and never sooner than 155 ps (half the histories' period) after its rising ramp, so that a latch that resolves late still shows its pulse inside the run. A full pulse is GCLK within 10% of the high rail from the observe time until CLK's fall starts, and within 10% of the low rail from four reference delays after CLK's fall to the end. A runt, a GCLK peak between the two bands, fails capture: ENA rising 30.15 ps before CLK at tt, 5/5 ps, is such a case (``tests/test_gate.py``). The reference of the setup of a rising enable is a lone CLK edge with the enable high from the operating point, that of the hold of a falling enable the far offset, doubled as for the flops. A no-change probe times no output edge, so its window is the delay of a lone CLK edge with the enable high, which a worker keeps for each enable, transition, load and start. The four expected outputs follow from the gate's function and not from the table's name, the fault that the architecture's review found in its first plan.
 
-The pulse widths of CLK are indexed by its own transition, as for the flops, and load GCLK with the first load index.
+The pulse widths of CLK are indexed by its own transition, as for the flops, and load GCLK with the first load index. CLK also carries a ``min_pulse_width`` group without ``when``, written last, that holds the widest of the three groups at each point, because OpenSTA reads only the last group of a pin.
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +454,7 @@ An asserting pulse is a low pulse of the pin between two straight ramps of the i
 
 The delay states were chosen after reading the cell. Every clock and data level was measured, because CLK high is slower than CLK low by 4.6 ps for SETN at tt and 5 ps while D moves the delay by less than 1 ps. An asserting edge is also measured with the other pin already asserted wherever both together store a value other than the other pin alone, as SETN falling with RESETN low does. RESETN falling with SETN low, and RESETN rising with SETN low, move no output and have no arc.
 
-A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss six asserting pulse-width tables of DFFASRHQNx1 are left out this way, because between 160 and 320 ps the width bends and linear interpolation reads 2.04 to 2.36 ps low at 226 ps.
+A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss six asserting pulse-width tables of DFFASRHQNx1 are left out this way, because between 160 and 320 ps the width bends and linear interpolation reads 2.04 to 2.36 ps low at 226 ps. At ss the setup and hold tables of a rising ENA and a rising SE of ICGx2 are left out too, because bilinear interpolation reads 2.18 to 2.23 ps off at (226, 260) ps.
 
 The non-sequential checks between SETN and RESETN (``non_seq_setup_rising`` and ``non_seq_hold_rising``) are not built. They stand on ``signoff/pending``.
 
@@ -470,7 +470,7 @@ Own checks
      - Bound
    * - constraints at unseen points
      - ``intime7 unseen``
-     - for each constraint table (setup, hold, recovery and removal), a direct search from both starts, the larger taken, at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, the asserting pulses included, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions)
+     - for each constraint table (setup, hold, recovery and removal), a direct search from both starts, the larger taken, at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, the asserting pulses included, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions); a group that takes the worst of several measured tables (a scan flop's check without ``when``, and the pulse-width groups without ``when`` of the clock gate and the scan flop) takes the worst of their direct searches at the point
      - 2 ps, worst point
    * - combinational delays at unseen points
      - ``intime7 unseen``

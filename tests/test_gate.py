@@ -240,7 +240,9 @@ def test_each_enable_table_shows_its_expected_output(tmp_path, kind, rising):
     offset = committed("ENA", f"{kind}_rising", group, "!SE")
     case = gate.GateCase(kind, rising, 20.0, 20.0, 1.44)
     context = {"test": f"{kind} {group}"}
-    captured, reference = gate.probe_constraint(runner, setting, case, None, 30.0, context)
+    # the window of every probe is a lone CLK edge with the enable high, as a no-change probe's window is
+    enabled = gate.GateCase("setup", True, 20.0, 20.0, 1.44)
+    captured, reference = gate.probe_constraint(runner, setting, enabled, None, 30.0, context)
     assert captured and 10.0 < reference < 30.0
     assert gate.probe_constraint(runner, setting, case, offset, reference, context)[0]
     assert not gate.probe_constraint(runner, setting, case, offset, reference, context, pulse=not case.pulse)[0]

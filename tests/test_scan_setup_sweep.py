@@ -374,6 +374,9 @@ def measured(tmp_path_factory):
     return (folder, *measure(folder))
 
 
+# a listed miss while SDFHx2 is not characterised at tt (fresh:liberty:SDFHx2_ASAP7_75t_R/tt/present on
+# signoff/pending); once the library is committed the comparison gates as written
+@pytest.mark.xfail(not LIBERTY.is_file(), reason="SDFHx2 is not characterised at tt yet", strict=True)
 def test_committed_setup_matches_two_start_search(measured):
     _, results, wall = measured
     limits = {start: result["limit"] for start, result in results.items()}
