@@ -426,7 +426,7 @@ ICGx2 brought the first output that is a gated clock, enable checks whose expect
      - None. The issue asks for a state in which the pin moves no output, and with the gate enabled CLK moves GCLK. The manual states the state.
      - signoff's capacitance check (within a factor of 1.35 of its own simulation).
    * - 9
-     - The runt case named by the plan tested the pulse-width judge, not the enable checks' judge.
+     - The runt case named by the written design tested the pulse-width judge, not the enable checks' judge.
      - low
      - A second runt case: ENA rising 30.15 ps before CLK at tt, 5/5 ps, gives a GCLK peak between 10% and 90% of the rail, and the full-pulse judge fails it.
      - ``tests/test_gate.py`` (both runt cases).
@@ -475,7 +475,7 @@ SDFHx2 brought side states: each check is measured in views of the cell with eve
    * - 4
      - The second simulation's point, SE rising with D low and SI high, is the side state that the inversion rule leaves alone, and no hold is simulated a second time: a swapped edge in D high, SI low exchanges 23.83 and 34.69 ps, and a swapped side state 13.91 and 23.83 ps.
      - medium
-     - The issue names the point, and it is kept. The inverting side state was probed at the corners of the grid with the waveforms read (setup and hold of both SE edges at 5/5, 320/320, 5/320 and 320/5 ps, tt), and the function check drives every input level through a capturing edge. A second point in the inverting state is not written yet.
+     - The issue names the point, and it is kept. The inverting side state was searched at the corners of the grid before the long runs (the setup of both SE edges and the hold of its rising edge at 5/5 and 320/320 ps, and the setup and hold of both edges at 5/320 and 320/5 ps, tt), every search converged, and the waveforms of three probes were read. The function check drives every input level through a capturing edge. A second point in the inverting state is not written yet.
      - ``tests/test_scan_setup_sweep.py`` (the issue's point); not covered for the inverting state.
    * - 5
      - ``sdf_cond`` ``D & ~SI`` is not a condition that the SDF grammar allows in a timing check, which takes one signal, its inversion or a comparison with a constant; OpenSTA accepts it as text. The kit declares named condition nets in its Verilog model and uses their names.
@@ -488,7 +488,7 @@ SDFHx2 brought side states: each check is measured in views of the cell with eve
      - The runs per value are measured on SE's tables, the side states furthest apart.
      - ``reports/bench.rst`` (the SDFHx2 sample).
    * - 7
-     - The plan judged every unseen point by bilinear interpolation, but a pulse-width table has one axis.
+     - The written design judged every unseen point by bilinear interpolation, but a pulse-width table has one axis.
      - low
      - Pulse widths are judged by linear interpolation, as for the other cells, and a table that misses is left out and listed, as the manual states.
      - ``tests/test_unseen.py`` (linear interpolation in the last interval); ``tests/test_scan.py`` (the groups of each pulse).
@@ -498,4 +498,4 @@ SDFHx2 brought side states: each check is measured in views of the cell with eve
      - Each pick has a test with unequal values in both orders.
      - ``tests/test_scan.py``.
 
-The reviewer found these sound. The inversion rule gives the right expected levels for setup and hold of both SE edges in the inverting state, and all eight SE searches converged with their references capturing. Each ``when`` names the state that it was measured in, and the pulse ``when`` equals the next state or its complement over all eight input levels. The group without ``when`` is the worse pick for setup and hold alike, negative values included. With D equal to SI, SE moved QN by at most 1 mV for offsets from -60 to 200 ps at 20 ps and -60 to 60 ps at 320 ps. The setup of SE falling in the inverting state went from fail to pass once between 34.5 and 36.0 ps in 1.5 ps steps, so a widened bracket finds the same edge. No view leaves an input undriven. The largest capacitance of each pin lies in its side states (SE 1.047, D 0.511, SI 0.548 fF), CLK's is 0.459 fF in all eight states, and the kit's load index, grid and table count agree. The reviewer noted that the R netlist of SDFHx2 carries extracted resistance and capacitance, which the brief says the kit's netlists lack.
+The reviewer found these sound. The inversion rule gives the right expected levels for setup and hold of both SE edges in the inverting state, and all eight SE searches converged with their references capturing. Each ``when`` names the state that it was measured in, and the pulse ``when`` equals the next state or its complement over all eight input levels. The group without ``when`` is the worse pick for setup and hold alike, negative values included. With D equal to SI, SE moved QN by at most 1 mV for offsets from -60 to 200 ps at 20 ps and -60 to 60 ps at 320 ps. The setup of SE falling in the inverting state went from fail to pass once between 34.5 and 36.0 ps in 1.5 ps steps, so a widened bracket finds the same edge. No view leaves an input undriven. The largest capacitance of each pin lies in its side states (SE 1.047, D 0.511, SI 0.548 fF), CLK's is 0.459 fF in all eight states, and the kit's load index, grid and table count agree. The reviewer noted that the R netlist of SDFHx2 carries extracted resistance and capacitance, which the requirements say the kit's netlists lack.

@@ -10,7 +10,7 @@ from intime7.views.liberty import read_library
 from sweep_runs import BAND, ROOT, RunError, TEMPERATURE, VDD, prepare, simulate_deck, snapshot_deck
 from test_gate_setup_sweep import (ACTIVE_MARGIN, CLOCK_FALL, CLOCK_RISE, CYCLES, IDLE, PERIOD, RESOLUTION, STATE_KEEP,
                                    STATE_RAMP, STATE_STEP, BracketError, SweepError, agrees, bisect, cpu_seconds,
-                                   larger_start, passes, pwl)
+                                   describe, larger_start, passes, pwl)
 
 DECK = ROOT / "tests" / "cases" / "scan_setup_sweep.sp"
 LIBERTY = ROOT / "liberty" / "tt" / "SDFHx2_ASAP7_75t_R.lib"
@@ -357,15 +357,6 @@ def measure(folder):
     active = search(folder, "active", held, reference_held, [narrow, BRACKET])
     active["history_cpu"] = history_cpu
     return {"settled": settled, "active": active}, time.monotonic() - wall
-
-
-def describe(start, result):
-    captured = [offset for offset, (hit, _) in result["probes"].items() if hit]
-    text = (f"{start} start: reference delay {result['reference']:.3f} ps, passes pushout from {result['limit']:.3f} ps, "
-            f"lowest captured probe {min(captured):.2f} ps, {result['runs']} runs taking {result['cpu']:.1f} s of CPU time")
-    if "history_cpu" in result:
-        text += f" after {result['history_cpu']:.1f} s in the two histories"
-    return text
 
 
 @pytest.fixture(scope="module")
