@@ -512,6 +512,10 @@ Own checks
      - ``tests/test_gate_pulse_sweep.py``
      - the high pulse of CLK of ICGx2 with ENA high and SE low at tt, 5 ps transition and 1.44 fF on GCLK, from a deck template and driver of its own (``tests/cases/gate_pulse_sweep.sp``) that share no code with ``intime7/measure`` or ``intime7/simulation.py``; from ngspice's operating point and from the node voltages after 64 cycles at 310 ps of its own, the width is bisected to 0.1 ps for the narrowest pulse whose GCLK pulse reaches 90% of the supply, falls back within 10% and whose CLK-to-GCLK delay meets the 10% pushout bound against a lone CLK edge with ENA high, and the larger limit is compared with the committed table at 5 ps; a pulse 0.3 ps narrower must leave a runt between the bands
      - 0.5 ps
+   * - second simulation of the scan flop's setup
+     - ``tests/test_scan_setup_sweep.py``
+     - the setup of SE rising against CLK rising of SDFHx2 at tt, 20 ps on both pins, D low and SI high, 1.44 fF on QN, from a deck template and driver of its own (``tests/cases/scan_setup_sweep.sp``) that share no code with ``intime7/measure`` or ``intime7/simulation.py``; from ngspice's operating point with the slave loop held at the stored 0 by two nodes named from the netlist, and from the node voltages after 64 clock cycles of its own, the offset is bisected to 0.1 ps for the lowest offset whose QN falls to within 10% of its rail and whose CLK-to-QN delay meets the 10% pushout bound against a lone CLK edge with SE high, and the larger limit is compared with the committed table at (20, 20); a probe 0.3 ps under the limit must fail. While SDFHx2 is not characterised at tt the comparison is an expected failure; a run of this test at commit 2930cb5 gave 16.200 ps (settled) and 15.575 ps (active)
+     - 0.5 ps
    * - second simulation of SETN's release
      - ``tests/test_release_arc.py``
      - signoff's arcs check finds no input sequence that shows the preset arc of SETN rising while RESETN is low, and does not simulate it; a deck of its own (``tests/cases/release_arc.sp``) starts from ngspice's operating point with both pins low, raises SETN in 20 ps with 2.88 fF on QN at tt for each level of CLK and D, and the slowest delay is compared with the committed ``cell_rise`` at (20 ps, 2.88 fF)
@@ -544,6 +548,10 @@ These rules come from the review cases in ``design_review.rst`` and bind the par
      - ``$setuphold`` and ``$recrem`` carry delayed reference and data signals, and the behaviour is driven by the delayed signals, so negative limits capture the right data. The Icarus playback applies the same delays in its testbench and includes probes beyond each negative limit.
    * - Table refinement
      - A constraint table whose unseen point misses gains an index value in that interval, the new row or column is measured and the check is run again. The added runs count in the budget.
+   * - SDF
+     - An entry without COND is matched by OpenSTA to every arc, the conditional ones included, so a SETUPHOLD without COND comes before the conditional entries of its pin or is left out, and the ``read_sdf`` proof compares every conditional arc, with a case in the other order that must fail.
+   * - Conditions of the Verilog model and SDF
+     - A side state's condition is declared as a named net in the Verilog model, and that name is used in ``&&&``, ``sdf_cond`` and the SDF COND, because a timing-check condition in SDF takes one signal, its inversion or a comparison with a constant, not ``D & ~SI``.
 
 Cost
 ----
