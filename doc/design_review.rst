@@ -485,8 +485,8 @@ SDFHx2 brought side states: each check is measured in views of the cell with eve
    * - 6
      - Seeding the second side state at plus and minus 2 ps from the first misses SE by 9.9 ps (setup rise), 29.0 ps (setup fall) and 35.0 ps (hold fall), and D by 0.4 and 4.1 ps, so a sample on D would understate the cost.
      - low
-     - The runs per value are measured on SE's tables, the side states furthest apart.
-     - ``reports/bench.rst`` (the SDFHx2 sample).
+     - The runs per value are measured on SE's tables, the side states furthest apart. A first sample with the plain seed took 23 settled runs a point in the second side state against 16 to 22 in the first, so the second side state's seed is moved by the gap between the two at the point before it in the line.
+     - ``reports/bench.rst`` (the SDFHx2 sample); ``tests/test_scan.py`` (the seed across the gap at either neighbour, and without one).
    * - 7
      - The written design judged every unseen point by bilinear interpolation, but a pulse-width table has one axis.
      - low

@@ -395,7 +395,7 @@ SDFHx2 is timed through side states, each a view of the cell as for the clock ga
 
 With D high and SI low, SE's rising edge stores 0 and QN rises. Such a side state is inverting, and its view reads QN as the level of SE rather than its complement, so a setup of SE rising expects QN to rise, its settled reference holds SE high from the operating point, and a hold of SE rising expects the value that SE low selected. Each side state gives a ``setup_rising`` and a ``hold_rising`` group with ``when`` and ``sdf_cond`` naming it (``D & !SI`` and ``D & ~SI``), each with ``rise_constraint`` for the pin's rising edge and ``fall_constraint`` for its falling edge. The kit also writes one group of each pin and kind without ``when``. That group holds the larger of the two side states at every point, which is the worse for setup and for hold alike, negative values included, and it loses an edge whose table is left out in either side state.
 
-At each point the first side state of a pin, kind and edge is seeded from its neighbouring points, and the second from the first side state's result at the same point, the capture bracket at plus and minus 2 ps, as the active start is seeded from the settled one. The two run in one line job, so a table pair costs one job a row.
+At each point the first side state of a pin, kind and edge is seeded from its neighbouring points, and the second from the first side state's result at the same point, moved by the gap between the two side states at the point before it in the line (the capture bracket at plus and minus 2 ps, as the active start is seeded from the settled one). The side states of SE lie up to 35 ps apart, and a seed from the first side state alone widened the bracket of the second: in the setup of SE falling at tt, the first nine points of the second side state took 23 settled runs each against 16 to 22 for the first. The two run in one line job, so a table pair costs one job a row.
 
 The clock's pulse widths are searched in each of the four clock sides for each value of the next state, and the wider is written in two groups whose ``when`` is the next state, ``(SE & SI) | (!SE & D)``, or its complement. The CLK-to-QN arc is measured in the four clock sides from both starts, and the slowest is written without ``when``. D, SE and SI are each measured in both of their side states, with CLK low and with CLK high, where no clock edge comes and QN does not move, and the largest is written.
 

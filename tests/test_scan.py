@@ -358,3 +358,28 @@ def test_capacitance_takes_the_largest_side_state_and_phase(monkeypatch, largest
 
     monkeypatch.setattr(characterise.flop, "measure_capacitance", fake)
     assert characterise.scan_capacitance(State(), "SE", {}) == {"rise": 1.2, "fall": 1.1}
+
+
+# seeds of the second side state
+
+def seeds(value, gap_at=None):
+    first = {(1, 1): {"settled": point(value)}}
+    own = {}
+    if gap_at is not None:
+        first[gap_at] = {"settled": point(10.0)}
+        own[gap_at] = {"settled": point(40.0)}
+    return own, first
+
+
+@pytest.mark.parametrize("gap_at", [(1, 0), (0, 1)])
+def test_second_side_state_is_seeded_across_the_gap_at_a_neighbour(gap_at):
+    own, first = seeds(12.0, gap_at)
+    assert characterise.side_seed(own, first, 1, 1, "pushout") == 42.0
+    assert characterise.side_seed(own, first, 1, 1, "capture") == pytest.approx(41.0)
+
+
+def test_second_side_state_without_a_shared_neighbour_takes_the_first_result():
+    own, first = seeds(12.0)
+    assert characterise.side_seed(own, first, 1, 1, "pushout") == 12.0
+    own, first = seeds(12.0, (0, 0))
+    assert characterise.side_seed(own, first, 1, 1, "pushout") == 12.0

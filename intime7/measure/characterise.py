@@ -575,6 +575,20 @@ def constraint_line(folder, table, points, index_1, index_2, known, p):
     return {key: done[key] for key in points}, runs
 
 
+def side_seed(own, first, i, j, name):
+    # the first side state's result at the point, moved by the gap between the two side states at the nearest point
+    # that both have, because the side states of SE lie up to 35 ps apart and a seed that far off widens the bracket
+    value = getattr(first[i, j][SETTLED], name)
+    if value is None:
+        return None
+    for near in ((i, j - 1), (i - 1, j)):
+        if near in own and near in first:
+            mine, theirs = getattr(own[near][SETTLED], name), getattr(first[near][SETTLED], name)
+            if mine is not None and theirs is not None:
+                return value + mine - theirs
+    return value
+
+
 def side_line(folder, tables, points, index_1, index_2, known, p):
     # the first side state is seeded from its neighbours, each later one from the first side state's result at
     # the same point
@@ -589,7 +603,8 @@ def side_line(folder, tables, points, index_1, index_2, known, p):
                             if result[SETTLED].pushout is not None}
                 start, neighbour = neighbour_start(captures, i, j), neighbour_start(pushouts, i, j)
             else:
-                start, neighbour = done[first.name][i, j][SETTLED].capture, done[first.name][i, j][SETTLED].pushout
+                own, other = done[table.name], done[first.name]
+                start, neighbour = side_seed(own, other, i, j, "capture"), side_seed(own, other, i, j, "pushout")
             result, count = constraint_point(Path(folder) / table.name, table, i, j, index_1[i], index_2[j], start, neighbour, p)
             done[table.name][i, j] = result
             runs += count
