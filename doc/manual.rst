@@ -397,7 +397,7 @@ With D high and SI low, SE's rising edge stores 0 and QN rises. Such a side stat
 
 At each point the first side state of a pin, kind and edge is seeded from its neighbouring points, and the second from the first side state's result at the same point, moved by the gap between the two side states at the point before it in the line (the capture bracket at plus and minus 2 ps, as the active start is seeded from the settled one). The side states of SE lie up to 35 ps apart, and a seed from the first side state alone widened the bracket of the second: in the setup of SE falling at tt, the first nine points of the second side state took 23 settled runs each against 16 to 22 for the first. The two run in one line job, so a table pair costs one job a row.
 
-The clock's pulse widths are searched in each of the four clock sides for each value of the next state, and the wider is written in two groups whose ``when`` is the next state, ``(SE & SI) | (!SE & D)``, or its complement. The CLK-to-QN arc is measured in the four clock sides from both starts, and the slowest is written without ``when``. D, SE and SI are each measured in both of their side states, with CLK low and with CLK high, where no clock edge comes and QN does not move, and the largest is written.
+The clock's pulse widths are searched in each of the four clock sides for each value of the next state, and for each value the widest of the four is written in a group whose ``when`` is the next state, ``(SE & SI) | (!SE & D)``, or its complement. A third group without ``when``, written last, holds the wider of the two values at each point, because OpenSTA reads only the last ``min_pulse_width`` group of a pin. The CLK-to-QN arc is measured in the four clock sides from both starts, and the slowest is written without ``when``. D, SE and SI are each measured in both of their side states, with CLK low and with CLK high, where no clock edge comes and QN does not move, and the largest is written.
 
 Views
 -----
