@@ -2,7 +2,8 @@ from pathlib import Path
 
 from . import kit
 from .measure.characterise import (asynchronous_delay_tables, constraint_table, constraint_tables, delay_tables, gate_delay_tables,
-                                   pulse_tables, pulse_vector, release_when, scan_delay_tables, sdf_condition)
+                                   pulse_tables, pulse_vector, release_when, scan_delay_tables, sdf_condition,
+                                   widest_pulses)
 from .tables import greater
 from .views.liberty import write_library
 from .views.plots import plot_table
@@ -77,9 +78,7 @@ def cell_view(result, criterion="pushout"):
         group["tables"][table.group] = value if found is None else greater(found, value)
     for key, group in pulses.items():
         group["tables"] = {name: value for name, value in group["tables"].items() if key + (name,) not in dropped}
-    if cell.scan or cell.kind == "clock_gate":
-        # OpenSTA takes the last min_pulse_width group of a pin whatever its when, so a group without when holding
-        # the widest of the pin's groups comes last
+    if widest_pulses(cell):
         widest = {}
         for pin, when in list(pulses):
             found = widest.setdefault(pin, {})

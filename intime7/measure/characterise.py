@@ -181,6 +181,12 @@ def pulse_tables(cell):
     return tables
 
 
+def widest_pulses(cell):
+    # OpenSTA takes the last min_pulse_width group of a pin whatever its when, so these cells also write a group
+    # without when, last, with the widest of the pin's groups
+    return cell.scan or cell.kind == "clock_gate"
+
+
 def clock_sides(cell):
     # (pin, levels of the other inputs) of each state that the clock's arcs and pulses are measured in
     return [(side["pin"], {name: level for name, level in side.items() if name != "pin"}) for side in cell.clock_sides]

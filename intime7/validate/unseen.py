@@ -6,8 +6,8 @@ from pathlib import Path
 from .. import boolean, cells, jobs, reports
 from ..conventions import ConventionsError
 from ..measure import asynchronous, gate, latch
-from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, gate_delays, gate_slowest, larger,
-                                    prepare_states, pulse_tables, release_when, slowest)
+from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, gate_delays, gate_slowest,
+                                    larger, prepare_states, pulse_tables, release_when, slowest, widest_pulses)
 from ..measure.flop import STARTS
 from ..progress import Progress
 from ..simulation import SimulationError
@@ -136,11 +136,10 @@ def described_tables(cell):
         groups = {}
         for table in pulse_tables(cell):
             groups.setdefault((table.pin, table.pin, PULSE, table.group, table.when), []).append(table)
-            groups.setdefault((table.pin, table.pin, PULSE, table.group, None), []).append(table)
-        tables += [(key, SideGroup(pulse_group_name(members, key[4] is None), members)) for key, members in groups.items()]
+        tables += [(key, SideGroup(pulse_group_name(members, False), members)) for key, members in groups.items()]
     else:
         tables += [((table.pin, table.pin, PULSE, table.group, table.when), table) for table in pulse_tables(cell)]
-    if cell.kind == "clock_gate":
+    if widest_pulses(cell):
         groups = {}
         for table in pulse_tables(cell):
             groups.setdefault((table.pin, table.pin, PULSE, table.group, None), []).append(table)
@@ -303,9 +302,9 @@ def condition(timing, where, pins=None):
     return when
 
 
-def pulse_view(library, pin, related, when, group, where, scan=False):
+def pulse_view(library, pin, related, when, group, where, widest=False):
     # a scan flop and a clock gate also write a group without when, the widest of the pin's groups
-    if related != pin.names[0] or (when is None and not scan):
+    if related != pin.names[0] or (when is None and not widest):
         raise UnseenError(f"{where} needs the pin itself as related_pin and a when, has {related!r} and {when!r}")
     if not isinstance(group.table, Vector):
         raise UnseenError(f"{where} is not a one-axis table")
@@ -352,7 +351,7 @@ def constraint_views(path, cell_name, corner, cell=None):
                 where = f"{path} line {group.line}: {group.kind} of pin {', '.join(pin.names)} {timing_type}"
                 when = condition(timing, where, pins)
                 if len(pin.names) == 1 and timing_type == PULSE:
-                    pulse_view(library, pin, related, when, group, where, cell.scan or cell.kind == "clock_gate")
+                    pulse_view(library, pin, related, when, group, where, widest_pulses(cell))
                 else:
                     timed_view(library, pin, timing_type, group, delay, where)
 
