@@ -293,6 +293,16 @@ def test_function_check_fails_on_a_wrong_next_state(tmp_path):
             scan.check_function(runner, setting, {"cell": cell.name})
 
 
+@pytest.mark.parametrize("corner", ["ff", "ss"])
+def test_function_check_passes_at_the_other_corners(tmp_path, corner):
+    # at ss a clock phase of one settling allowance closed the slave before QN switched
+    cell = cells.load(SHORT)
+    conv = conventions.corner(corner)
+    setting = Setting(cell, conv.nom_voltage, conventions.load_index(cell.name, corner)[-1])
+    runner = Runner(tmp_path, conv, kit.rewrite(cell.name), states=tmp_path / "states", held=cell.held)
+    scan.check_function(runner, setting, {"cell": cell.name, "corner": corner})
+
+
 # unseen points
 
 def written_library(folder, result):

@@ -57,7 +57,9 @@ def check_function(runner, setting, context):
     # from a stored 0 with every input low, which the first step keeps
     cell = setting.cell
     output = next(iter(cell.outputs))
-    phase = setting.settle(FAST, 0.0)
+    # twice the settling allowance, as in the other function checks: at ss the clock-to-QN delay of this cell
+    # is about 85 ps with no load, and a 65 ps high phase closed the slave before it switched
+    phase = 2 * setting.settle(FAST, 0.0)
     held = start_state(runner, setting, 0, 0, context)
     deck, steps = function_deck(setting, phase, context, held)
     values = runner.run(deck, "function")
