@@ -64,7 +64,7 @@ A description may list asynchronous pins, each with its active level and the sto
 
 A clock gate's description names its two enables, ENA and then SE, with ENA as the data of the histories, and GCLK as ``clock & state``: high only while CLK is high and the latch holds 1. Its Liberty part gives ``clock_gating_integrated_cell`` latch_posedge_precontrol, the statetable, the internal pin IQ, GCLK's ``state_function`` and the four pin flags (``clock_gate_clock_pin`` on CLK, ``clock_gate_enable_pin`` on ENA, ``clock_gate_test_pin`` on SE, ``clock_gate_out_pin`` on GCLK). A description whose statetable is not a latch open while CLK is low passing ENA or SE, whose rows overlap with different next states, whose flags or ``state_function`` name other pins, or whose arcs, checks or pulses are not those below, is refused when it is read. Every characterisation of the gate starts with a function check of one run from a cleared latch through 22 moves of CLK, ENA and SE with 5 ps edges: every level of the enables with CLK low, each enable rising and falling while CLK is high, and the latch opening on both enables high from 0. GCLK is read at the end of each move against the statetable stepped move by move. Flipping the next state of any statetable row changes the expected outputs, so a netlist that differs from any row stops there.
 
-A scan flop's description gives each constraint entry its side states, the levels of every input but the clock and the timed pin, and lists ``clock_sides``, the states in which the clock's own arcs and pulse widths are measured, each storing through one pin (D with SE low and SI at either level, SI with SE high and D at either level). The first clock side also sets the levels at which SE and SI are held while D is the data of the histories and while CLK's capacitance is measured. The description is refused when it is read if ``next_state`` does not read every input but CLK, if a side state leaves an input unset or sets the timed pin, if a pin selects no change in one of its side states (SE with D equal to SI, or D with SE high), or if a clock side stores the complement of its pin. These rules pin the next state down to the mux, so a wrong ``next_state`` cannot be read, and every characterisation still starts with a function check of one run: every level of D, SE and SI is captured twice after a first edge that stores the complement of what it selects, 24 rising edges of CLK with 5 ps edges, and QN is read before each falling edge.
+A scan flop's description gives each constraint entry its side states, the levels of every input but the clock and the timed pin, and lists ``clock_sides``, the states in which the clock's own arcs and pulse widths are measured, each storing through one pin (D with SE low and SI at either level, SI with SE high and D at either level). The first clock side also sets the levels at which SE and SI are held while D is the data of the histories and while CLK's capacitance is measured. The description is refused when it is read if ``next_state`` does not read every input but CLK, if a side state leaves an input unset or sets the timed pin, if a pin selects no change in one of its side states (SE with D equal to SI, or D with SE high), or if a clock side stores the complement of its pin. These rules pin the next state down to the mux, so a wrong ``next_state`` cannot be read, and every characterisation still starts with a function check of one run: every level of D, SE and SI is captured twice after a first edge that stores the complement of what it selects, 24 rising edges of CLK with 5 ps edges, and QN is read before each falling edge. Each clock phase lasts twice the settling allowance (130 ps), as in the other cells' function checks. At ss the cell's clock-to-QN delay with no load is 81 ps, and a phase of one allowance (65 ps) closed the slave before QN had switched, so the check stopped the first ss run.
 
 Corners and conventions
 -----------------------

@@ -58,7 +58,7 @@ def check_function(runner, setting, context):
     cell = setting.cell
     output = next(iter(cell.outputs))
     # twice the settling allowance, as in the other function checks: at ss the clock-to-QN delay of this cell
-    # is about 85 ps with no load, and a 65 ps high phase closed the slave before it switched
+    # is 81 ps with no load, and a 65 ps high phase closed the slave before QN had switched
     phase = 2 * setting.settle(FAST, 0.0)
     held = start_state(runner, setting, 0, 0, context)
     deck, steps = function_deck(setting, phase, context, held)
