@@ -139,8 +139,13 @@ def step_study(options, arguments):
 
 
 def bench(options, arguments):
-    preflight(["tt"], area=True)
     from .validate import bench as study
+
+    if options.counts:
+        cell = cells.load(options.cell)
+        print(study.counts_report(Path(options.build) / "results" / cell.name / options.corner))
+        return
+    preflight(["tt"], area=True)
 
     results = Path(options.build) / "results" / "DFFHQNx1_ASAP7_75t_R" / "tt"
     if not results.is_dir():
@@ -222,6 +227,9 @@ def main(argv=None):
     timing = commands.add_parser("bench", help="run counts and costs of the DFFHQNx1 sample at tt")
     timing.add_argument("--build", default="build/sample")
     timing.add_argument("--workers", type=int)
+    timing.add_argument("--counts", action="store_true", help="only the runs per value of stored results, by pin and kind")
+    timing.add_argument("--cell", default="DFFHQNx1")
+    timing.add_argument("--corner", default="tt", choices=CORNERS)
     timing.set_defaults(handler=bench)
 
     options = parser.parse_args(arguments)

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from intime7.validate.bench import ci_stages, runs_per_value
+from intime7.validate.bench import ci_stages, counts_report, runs_by_kind, runs_per_value, table_kind
 
 
 def point(folder, name, stages, active=("reference", "capture")):
@@ -54,3 +54,35 @@ def test_pulse_widths_are_not_counted_as_constraint_values(tmp_path):
     point(tmp_path / "D_setup_rise", "0_0.json", ["reference"] + ["capture"] * 9 + ["pushout"] * 4)
     point(tmp_path / "CLK_pulse_high_D1", "0_0.json", ["reference"] + ["capture"] * 30)
     assert runs_per_value(tmp_path, "settled")["both"] == {"median": 14, "worst": 14, "points": 1}
+
+
+@pytest.mark.parametrize("name, kind", [("D_setup_rise_SE0_SI1", "D setup"), ("SE_hold_fall_D1_SI0", "SE hold"),
+                                        ("CLK_pulse_high_D1_SE0_SI0", "CLK pulse_high"), ("CLK_pulse_low_D0", "CLK pulse_low"),
+                                        ("RESETN_pulse_CLK1_D0", "RESETN pulse"), ("RESETN_recovery_rise", "RESETN recovery")])
+def test_table_kind_names_the_pin_and_kind(name, kind):
+    assert table_kind(name) == kind
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_runs_by_kind_in_both_orders(tmp_path, order):
+    counts = [12, 30, 17][::order]
+    for k, count in enumerate(counts):
+        point(tmp_path / "SE_setup_fall_D1_SI0", f"0_{k}.json", ["reference"] + ["capture"] * (count - 1), active=["capture"] * 3)
+    point(tmp_path / "CLK_pulse_low_D1_SE0_SI0", "0_0.json", ["reference"] * 2 + ["capture"] * 7)
+    point(tmp_path / "delay", "0_0.json", ["capture"] * 50)
+    settled = runs_by_kind(tmp_path, "settled")
+    assert settled == {"CLK pulse_low": {"median": 9, "worst": 9, "points": 1},
+                       "SE setup": {"median": 17, "worst": 30, "points": 3}}
+    assert runs_by_kind(tmp_path)["SE setup"] == {"median": 20, "worst": 33, "points": 3}
+    report = counts_report(tmp_path)
+    assert "  SE setup           median 17, worst 30, over 3 values" in report.splitlines()
+    assert report.count("ngspice runs per value") == 3
+
+
+def test_runs_by_kind_without_results_or_garbled_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no constraint or pulse-width results"):
+        runs_by_kind(tmp_path)
+    (tmp_path / "D_hold_fall").mkdir()
+    (tmp_path / "D_hold_fall" / "0_0.json").write_text("{\"settled\": {\"probes\": [")
+    with pytest.raises(ValueError):
+        runs_by_kind(tmp_path)

@@ -28,6 +28,38 @@ def runs_per_value(results, start=None):
             for name, values in (("capture", capture), ("pushout", pushout), ("both", both))}
 
 
+def table_kind(name):
+    # D_setup_rise_SE0_SI1 is a D setup, CLK_pulse_high_D1_SE0_SI0 a CLK pulse_high, RESETN_pulse_CLK1_D0 a RESETN pulse
+    pin, kind, *rest = name.split("_")
+    if kind == "pulse" and rest and rest[0] in ("high", "low"):
+        kind = f"pulse_{rest[0]}"
+    return f"{pin} {kind}"
+
+
+def runs_by_kind(results, start=None):
+    # every probe of a search is one ngspice run, its reference runs included; pulse widths count here
+    groups = {}
+    for path in sorted(Path(results).glob("*_*/*_*.json")):
+        if path.parent.name.startswith("delay"):
+            continue
+        data = json.loads(path.read_text())
+        starts = [start] if start else sorted(data)
+        groups.setdefault(table_kind(path.parent.name), []).append(sum(len(data[name]["probes"]) for name in starts))
+    if not groups:
+        raise FileNotFoundError(f"no constraint or pulse-width results under {results}")
+    return {kind: {"median": statistics.median(values), "worst": max(values), "points": len(values)}
+            for kind, values in sorted(groups.items())}
+
+
+def counts_report(results):
+    lines = []
+    for start in (*STARTS, None):
+        lines.append(f"ngspice runs per value, {start or 'both starts'}, reference runs included:")
+        for kind, entry in runs_by_kind(results, start).items():
+            lines.append(f"  {kind:<18} median {entry['median']:g}, worst {entry['worst']}, over {entry['points']} values")
+    return "\n".join(lines)
+
+
 def timed_search(table, slew):
     state = jobs.worker()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
