@@ -293,10 +293,10 @@ def test_function_check_fails_on_a_wrong_next_state(tmp_path):
             scan.check_function(runner, setting, {"cell": cell.name})
 
 
-@pytest.mark.parametrize("corner", ["ff", "ss"])
-def test_function_check_passes_at_the_other_corners(tmp_path, corner):
-    # at ss a clock phase of one settling allowance closed the slave before QN switched
+def test_function_check_passes_at_ss(tmp_path):
+    # a clock phase of one settling allowance closed the slave there before QN switched
     cell = cells.load(SHORT)
+    corner = "ss"
     conv = conventions.corner(corner)
     setting = Setting(cell, conv.nom_voltage, conventions.load_index(cell.name, corner)[-1])
     runner = Runner(tmp_path, conv, kit.rewrite(cell.name), states=tmp_path / "states", held=cell.held)

@@ -74,10 +74,9 @@ INVERTING_HOLD = Arc("hold", 1, 0)
 SLEW = 20.0
 RAMP = SLEW / 0.8
 LOAD = 1.44
-# halving this step left the settled limit at 16.2 ps and moved the reference and the delays beside the limit by
-# under 0.003 ps. in D high and SI low it moved the references by under 0.003 ps, and the probes at and 0.1 ps under
-# both settled limits and the active hold limit passed and failed as before
-STEP = 0.25
+# halving this step to 0.25 ps left all six limits of the three points equal and moved their references by under
+# 0.002 ps, and halving it again to 0.125 ps had moved them by under 0.003 ps
+STEP = 0.5
 
 # setup probe: SE rises at a fixed time and CLK follows it by the offset
 SELECT_AT = 60.0
@@ -408,7 +407,7 @@ def test_probe_deck_text():
         "cload QN 0 1.44f",
         ".ic v(xflop.n_m13_g)=0",
         ".ic v(xflop.n_m12_g)=0.7",
-        ".tran 0.25p 270.0000p 0.0000p 0.25p ",
+        ".tran 0.5p 270.0000p 0.0000p 0.5p ",
         ".meas tran before find v(qn) at=46.5000p",
         ".meas tran delay trig v(clk) val=0.35 rise=1 td=46.5000p targ v(qn) val=0.35 fall=1 td=46.5000p",
         ".meas tran observed find v(qn) at=210.0000p",
