@@ -120,7 +120,7 @@ The idle times follow the earlier second implementation, which carried every nod
 Results
 -------
 
-``intime7 history --cell CELL --corner CORNER --workers 3 --build build/history`` was run for DFFHQNx1, DFFLQx4 and DHLx1 at each corner at commit fd218c5, three cells at a time at low priority beside the library runs of ``reports/README.rst``. The DFFHQNx1 case above is part of the same report, ``reports/history.csv``, and ``intime7 history --report reports/history.csv`` gives the verdicts below. Each search stops with a bracket no wider than 0.1 ps, so a shortfall is known to about 0.1 ps. The study has not been run for DFFASRHQNx1 and ICGx2, whose tables are measured from the two starts only. Tables within the bound:
+``intime7 history --cell CELL --corner CORNER --workers 3 --build build/history`` was run for DFFHQNx1, DFFLQx4 and DHLx1 at each corner at commit fd218c5, three cells at a time at low priority beside the library runs of ``reports/README.rst``. The DFFHQNx1 case above is part of the same report, ``reports/history.csv``, and ``intime7 history --report reports/history.csv`` gives the verdicts below. Each search stops with a bracket no wider than 0.1 ps, so a shortfall is known to about 0.1 ps. The study has not been run for DFFASRHQNx1, ICGx2 and SDFHx2, whose tables are measured from the two starts only, and they stand on ``signoff/pending`` for it. Tables within the bound:
 
 .. list-table::
    :header-rows: 1
