@@ -475,8 +475,8 @@ SDFHx2 brought side states: each check is measured in views of the cell with eve
    * - 4
      - The second simulation's point, SE rising with D low and SI high, is the side state that the inversion rule leaves alone, and no hold is simulated a second time: a swapped edge in D high, SI low exchanges 23.83 and 34.69 ps, and a swapped side state 13.91 and 23.83 ps.
      - medium
-     - The issue names the point, and it is kept. The inverting side state was searched at the corners of the grid before the long runs (the setup of both SE edges and the hold of its rising edge at 5/5 and 320/320 ps, and the setup and hold of both edges at 5/320 and 320/5 ps, tt), every search converged, and the waveforms of three probes were read. The function check drives every input level through a capturing edge. A second point in the inverting state is not written yet.
-     - ``tests/test_scan_setup_sweep.py`` (the issue's point); not covered for the inverting state.
+     - The issue names the point, and it is kept. The inverting side state was searched at the corners of the grid before the long runs (the setup of both SE edges and the hold of its rising edge at 5/5 and 320/320 ps, and the setup and hold of both edges at 5/320 and 320/5 ps, tt), every search converged, and the waveforms of three probes were read. The function check drives every input level through a capturing edge. The second simulation now also times the setup and the hold of SE rising in the inverting state, D high and SI low, at tt, 20/20 ps and 1.44 fF. Against the committed tt library it reads 28.512 ps for the setup (table 28.457 ps) and -8.700 ps for the hold (table -8.633 ps). Its first history for the inverting setup, 63 cycles with SE high and a last one with SE low, reads 1.382 ps under the table, which takes SE held low through all 64 cycles, and that case stands as a listed miss.
+     - ``tests/test_scan_setup_sweep.py`` (all three points, and the listed miss ``miss:review:scan_inverting_setup_history``).
    * - 5
      - ``sdf_cond`` ``D & ~SI`` is not a condition that the SDF grammar allows in a timing check, which takes one signal, its inversion or a comparison with a constant; OpenSTA accepts it as text. The kit declares named condition nets in its Verilog model and uses their names.
      - low

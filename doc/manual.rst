@@ -52,7 +52,7 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - CLK, D, SE, SI
      - QN
      - ``ff (IQ, IQN)``, clocked_on CLK, next_state (SE & SI) | (!SE & D), QN = IQN
-     - not built yet
+     - tt
 
 The clock edge is read from the description (``clock_edge``, rise or fall). It is the edge from the clock's idle level to its active level, at which a flop captures and a latch opens, and it sets the clock's idle level in every deck (low before a rising edge, high before a falling one). A flop's constraints are timed against that edge and a latch's against the other one, at which it closes. A description whose ``clocked_on`` (flop), ``enable`` (latch) or clock delay ``timing_type`` names the other edge is refused when it is read, so the decks and the views cannot disagree. With the edge swapped in the decks, DFFLQx4's delay run finds no output edge and stops with an error.
 
@@ -402,7 +402,7 @@ The clock's pulse widths are searched in each of the four clock sides for each v
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts, and those of DFFASRHQNx1 by the same command with ``--workers 3`` (``reports/README.rst``). A cell with asynchronous pins also carries ``clear``, ``preset`` and the two variables in its ``ff`` group, its recovery, removal and asserting pulse-width groups, and its preset and clear arcs. The clock gate has no ``ff`` or ``latch`` group: it carries ``clock_gating_integrated_cell``, the statetable, the internal pin IQ, GCLK's ``state_function`` and the pin flags, and its libraries were written by the same command with ``--workers 3``.
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts, and those of DFFASRHQNx1 by the same command with ``--workers 3`` (``reports/README.rst``). A cell with asynchronous pins also carries ``clear``, ``preset`` and the two variables in its ``ff`` group, its recovery, removal and asserting pulse-width groups, and its preset and clear arcs. The clock gate has no ``ff`` or ``latch`` group: it carries ``clock_gating_integrated_cell``, the statetable, the internal pin IQ, GCLK's ``state_function`` and the pin flags, and its libraries were written by the same command with ``--workers 3``. The scan flop carries side-state groups with ``when`` and ``sdf_cond`` and the groups without ``when`` that take the worse side state, and its tt library was written by the same command with ``--workers 3`` from stored results. Its ff and ss libraries are not written yet.
 
 Asynchronous pins
 ~~~~~~~~~~~~~~~~~
@@ -454,7 +454,7 @@ An asserting pulse is a low pulse of the pin between two straight ramps of the i
 
 The delay states were chosen after reading the cell. Every clock and data level was measured, because CLK high is slower than CLK low by 4.6 ps for SETN at tt and 5 ps while D moves the delay by less than 1 ps. An asserting edge is also measured with the other pin already asserted wherever both together store a value other than the other pin alone, as SETN falling with RESETN low does. RESETN falling with SETN low, and RESETN rising with SETN low, move no output and have no arc.
 
-A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss six asserting pulse-width tables of DFFASRHQNx1 are left out this way, because between 160 and 320 ps the width bends and linear interpolation reads 2.04 to 2.36 ps low at 226 ps. At ss the setup and hold tables of a rising ENA and a rising SE of ICGx2 are left out too, because bilinear interpolation reads 2.18 to 2.23 ps off at (226, 260) ps.
+A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss six asserting pulse-width tables of DFFASRHQNx1 are left out this way, because between 160 and 320 ps the width bends and linear interpolation reads 2.04 to 2.36 ps low at 226 ps. At ss the setup and hold tables of a rising ENA and a rising SE of ICGx2 are left out too, because bilinear interpolation reads 2.18 to 2.23 ps off at (226, 260) ps. The list may also name a group that takes the worst of measured tables (a scan flop's group without ``when``, the pulse group of one next-state value, or the widest pulse group), which leaves out that group's edge and every group that takes the worst of it, while the measured tables and their own groups stay. At tt the hold of SE rising without ``when`` of SDFHx2 is left out this way, because its worse side state changes inside the last interval and the group interpolates 2.62 ps over the direct search at (226, 260) ps while each side state passes, and so is the low pulse of a stored 1, with the low pulse of the group without ``when``, because the width bends between 160 and 320 ps and reads 2.36 ps low at 226 ps.
 
 The non-sequential checks between SETN and RESETN (``non_seq_setup_rising`` and ``non_seq_hold_rising``) are not built. They stand on ``signoff/pending``.
 
@@ -512,9 +512,9 @@ Own checks
      - ``tests/test_gate_pulse_sweep.py``
      - the high pulse of CLK of ICGx2 with ENA high and SE low at tt, 5 ps transition and 1.44 fF on GCLK, from a deck template and driver of its own (``tests/cases/gate_pulse_sweep.sp``) that share no code with ``intime7/measure`` or ``intime7/simulation.py``; from ngspice's operating point and from the node voltages after 64 cycles at 310 ps of its own, the width is bisected to 0.1 ps for the narrowest pulse whose GCLK pulse reaches 90% of the supply, falls back within 10% and whose CLK-to-GCLK delay meets the 10% pushout bound against a lone CLK edge with ENA high, and the larger limit is compared with the committed table at 5 ps; a pulse 0.3 ps narrower must leave a runt between the bands
      - 0.5 ps
-   * - second simulation of the scan flop's setup
+   * - second simulation of the scan flop's setup and hold
      - ``tests/test_scan_setup_sweep.py``
-     - the setup of SE rising against CLK rising of SDFHx2 at tt, 20 ps on both pins, D low and SI high, 1.44 fF on QN, from a deck template and driver of its own (``tests/cases/scan_setup_sweep.sp``) that share no code with ``intime7/measure`` or ``intime7/simulation.py``; from ngspice's operating point with the slave loop held at the stored 0 by two nodes named from the netlist, and from the node voltages after 64 clock cycles of its own, the offset is bisected to 0.1 ps for the lowest offset whose QN falls to within 10% of its rail and whose CLK-to-QN delay meets the 10% pushout bound against a lone CLK edge with SE high, and the larger limit is compared with the committed table at (20, 20); a probe 0.3 ps under the limit must fail. While SDFHx2 is not characterised at tt the comparison is an expected failure; a run of this test at commit 2930cb5 gave 16.200 ps (settled) and 15.575 ps (active)
+     - the setup of SE rising against CLK rising of SDFHx2 at tt, 20 ps on both pins, D low and SI high, 1.44 fF on QN, from a deck template and driver of its own (``tests/cases/scan_setup_sweep.sp``) that share no code with ``intime7/measure`` or ``intime7/simulation.py``; from ngspice's operating point with the slave loop held at the stored 0 by two nodes named from the netlist, and from the node voltages after 64 clock cycles of its own, the offset is bisected to 0.1 ps for the lowest offset whose QN falls to within 10% of its rail and whose CLK-to-QN delay meets the 10% pushout bound against a lone CLK edge with SE high, and the larger limit is compared with the committed table at (20, 20); a probe 0.3 ps under the limit must fail. The same deck and driver time the setup and the hold of SE rising with D high and SI low, where SE's rise stores 0 and QN rises, and the setup there a second time from a history that holds SE low through all 64 cycles. Against the committed tt library the three points read 16.200, 28.512 and -8.700 ps (tables 16.145, 28.457 and -8.633 ps), and the inverting setup after 63 cycles with SE high and one with SE low reads 27.075 ps, a listed miss (``miss:review:scan_inverting_setup_history``)
      - 0.5 ps
    * - second simulation of SETN's release
      - ``tests/test_release_arc.py``

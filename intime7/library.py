@@ -1,9 +1,9 @@
 from pathlib import Path
 
 from . import kit
-from .measure.characterise import (asynchronous_delay_tables, constraint_table, constraint_tables, delay_tables, gate_delay_tables,
-                                   pulse_tables, pulse_vector, release_when, scan_delay_tables, sdf_condition,
-                                   widest_pulses)
+from .measure.characterise import (asynchronous_delay_tables, constraint_table, constraint_tables, delay_tables, feeds,
+                                   gate_delay_tables, left_out, pulse_tables, pulse_vector, release_when, scan_delay_tables,
+                                   sdf_condition, widest_pulses)
 from .tables import greater
 from .views.liberty import write_library
 from .views.plots import plot_table
@@ -18,9 +18,10 @@ def cell_view(result, criterion="pushout"):
     liberty = cell.liberty
     pins = []
     omitted = set(cell.omitted.get(result.conventions.corner, []))
-    known = {table.name for table in constraint_tables(cell) + pulse_tables(cell)}
+    known = {name for table in constraint_tables(cell) + pulse_tables(cell) for name in [table.name] + feeds(cell, table)}
     if omitted - known:
-        raise ValueError(f"{cell.name}: omitted tables {sorted(omitted - known)} are not constraint or pulse-width tables of the cell")
+        raise ValueError(f"{cell.name}: omitted tables {sorted(omitted - known)} are not constraint or pulse-width tables "
+                         f"or groups of the cell")
 
     for pin in cell.inputs:
         capacitance = result.capacitance[pin]
@@ -41,7 +42,7 @@ def cell_view(result, criterion="pushout"):
             # the group without when holds the worse side state, and lacks an edge while any side state is left out
             key = (table.pin, timing_type, table.related, None)
             found = worst.setdefault(key, {})
-            if table.name in omitted or found.get(table.group, True) is None:
+            if left_out(cell, omitted, table, table.worst) or found.get(table.group, True) is None:
                 found[table.group] = None
             else:
                 value = constraint_table(result, table.name, criterion)
@@ -67,7 +68,7 @@ def cell_view(result, criterion="pushout"):
     dropped = set()
     for table in pulse_tables(cell):
         key = (table.pin, table.when)
-        if table.name in omitted:
+        if left_out(cell, omitted, table, feeds(cell, table)[0] if cell.scan else None):
             dropped.add(key + (table.group,))
             continue
         group = pulses.setdefault(key, {
@@ -85,7 +86,9 @@ def cell_view(result, criterion="pushout"):
             for name, value in pulses[pin, when]["tables"].items():
                 found[name] = value if name not in found else greater(found[name], value)
         for pin, tables in widest.items():
-            kept = {name: value for name, value in tables.items() if not any(key[0] == pin and key[2] == name for key in dropped)}
+            kept = {name: value for name, value in tables.items()
+                    if not any(left_out(cell, omitted, table, feeds(cell, table)[-1]) for table in pulse_tables(cell)
+                               if table.pin == pin and table.group == name)}
             pulses[pin, None] = {"related_pin": pin, "timing_type": "min_pulse_width", "template": "mpw_constraint_template_7x7",
                                  "tables": kept}
     for (pin, _), group in pulses.items():

@@ -20,6 +20,11 @@ DESCRIPTION = (ROOT / "cells" / f"{SHORT}.toml").read_text()
 INPUTS = ("D", "SE", "SI")
 
 
+def plain_cell():
+    # the description without the tables that it leaves out at a corner, so that every group is written
+    return dataclasses.replace(cells.load(SHORT), omitted={})
+
+
 def write_cell(folder, text, name=SHORT):
     (folder / f"{name}.toml").write_text(text)
     return cells.load(name, folder)
@@ -201,7 +206,7 @@ def timing_groups(view, pin):
 
 @pytest.mark.parametrize("high_side", ["D0_SI1", "D1_SI0"])
 def test_group_without_when_takes_the_worse_side_state(high_side):
-    cell = cells.load(SHORT)
+    cell = plain_cell()
 
     def value(name, i, j):
         return 12.0 + i + 2 * j if name.endswith(high_side) else 10.0 + i + 2 * j
@@ -217,7 +222,7 @@ def test_group_without_when_takes_the_worse_side_state(high_side):
 
 
 def test_left_out_side_state_drops_the_edge_of_the_worse_group():
-    cell = cells.load(SHORT)
+    cell = plain_cell()
     cell.omitted = {"tt": ["SE_setup_rise_D1_SI0"]}
     view = cell_view(fake_result(cell, lambda name, i, j: 10.0))
     groups = [group for group in timing_groups(view, "SE") if group["timing_type"] == "setup_rising"]
@@ -227,9 +232,52 @@ def test_left_out_side_state_drops_the_edge_of_the_worse_group():
     assert sorted(side["tables"]) == ["fall_constraint"]
 
 
+def test_left_out_group_without_when_keeps_its_side_states():
+    cell = plain_cell()
+    cell.omitted = {"tt": ["SE_hold_rise"]}
+    view = cell_view(fake_result(cell, lambda name, i, j: 10.0))
+    groups = [group for group in timing_groups(view, "SE") if group["timing_type"] == "hold_rising"]
+    assert sorted(group.get("when", "") for group in groups) == ["", "!D & SI", "D & !SI"]
+    worst = next(group for group in groups if "when" not in group)
+    assert sorted(worst["tables"]) == ["fall_constraint"]
+    assert all(sorted(group["tables"]) == ["fall_constraint", "rise_constraint"] for group in groups if "when" in group)
+
+
+@pytest.mark.parametrize("name, next_one, widest", [("CLK_pulse_low_next1", ["rise_constraint"], ["rise_constraint"]),
+                                                     ("CLK_pulse_low", ["fall_constraint", "rise_constraint"], ["rise_constraint"]),
+                                                     ("CLK_pulse_low_D1_SE0_SI1", ["rise_constraint"], ["rise_constraint"])])
+def test_left_out_pulse_group_goes_with_the_groups_that_it_feeds(name, next_one, widest):
+    cell = plain_cell()
+    cell.omitted = {"tt": [name]}
+    view = cell_view(fake_result(cell, lambda name, i, j: 10.0))
+    groups = [group for group in timing_groups(view, "CLK") if group["timing_type"] == "min_pulse_width"]
+    one = next(group for group in groups if group.get("when") == cell.liberty["next_state"])
+    zero = next(group for group in groups if group.get("when") == f"!({cell.liberty['next_state']})")
+    assert sorted(one["tables"]) == next_one and sorted(zero["tables"]) == ["fall_constraint", "rise_constraint"]
+    assert "when" not in groups[-1] and sorted(groups[-1]["tables"]) == widest
+
+
+def test_omitted_name_that_is_no_table_or_group_fails():
+    cell = plain_cell()
+    cell.omitted = {"tt": ["SE_hold_rise_next1"]}
+    with pytest.raises(ValueError, match="SE_hold_rise_next1"):
+        cell_view(fake_result(cell, lambda name, i, j: 10.0))
+
+
+def test_left_out_asks_for_a_group_that_the_table_feeds():
+    cell = cells.load(SHORT)
+    table = next(table for table in characterise.pulse_tables(cell) if table.name == "CLK_pulse_low_D1_SE0_SI1")
+    assert characterise.feeds(cell, table) == ["CLK_pulse_low_next1", "CLK_pulse_low"]
+    assert characterise.left_out(cell, {"CLK_pulse_low_next1"}, table, "CLK_pulse_low")
+    assert not characterise.left_out(cell, {"CLK_pulse_low"}, table, "CLK_pulse_low_next1")
+    assert not characterise.left_out(cell, {"CLK_pulse_low_next1"}, table)
+    with pytest.raises(ValueError, match="feeds no group"):
+        characterise.left_out(cell, set(), table, "CLK_pulse_high")
+
+
 @pytest.mark.parametrize("slow", ["D_SE0_SI1", "SI_SE1_D0"])
 def test_clock_arc_takes_the_slowest_clock_side(slow):
-    cell = cells.load(SHORT)
+    cell = plain_cell()
     view = cell_view(fake_result(cell, lambda name, i, j: 10.0, delay_value=lambda side, name: 75.0 if side == slow else 70.0))
     arc = timing_groups(view, "QN")[0]
     assert arc["timing_type"] == "rising_edge" and "when" not in arc
@@ -237,7 +285,7 @@ def test_clock_arc_takes_the_slowest_clock_side(slow):
 
 
 def test_clock_arc_missing_a_side_fails():
-    cell = cells.load(SHORT)
+    cell = plain_cell()
     result = fake_result(cell, lambda name, i, j: 10.0)
     del result.delays[cell.clock][0, 0]["SI_SE1_D1"]
     with pytest.raises(SearchError, match="clock sides"):
@@ -246,7 +294,7 @@ def test_clock_arc_missing_a_side_fails():
 
 @pytest.mark.parametrize("wide", ["CLK_pulse_high_D1_SE0_SI1", "CLK_pulse_high_SI1_SE1_D0"])
 def test_pulse_width_takes_the_widest_clock_side(wide):
-    cell = cells.load(SHORT)
+    cell = plain_cell()
     view = cell_view(fake_result(cell, lambda name, i, j: 10.0, pulse_value=lambda name: 33.0 if name == wide else 30.0))
     groups = [group for group in timing_groups(view, "CLK") if group["timing_type"] == "min_pulse_width"]
     assert len(groups) == 3
@@ -260,7 +308,7 @@ def test_pulse_width_takes_the_widest_clock_side(wide):
 
 @pytest.mark.parametrize("wide", ["CLK_pulse_low_D1_SE0_SI0", "CLK_pulse_low_SI0_SE1_D1"])
 def test_pulse_group_without_when_takes_the_wider_value_in_either_order(wide):
-    cell = cells.load(SHORT)
+    cell = plain_cell()
     view = cell_view(fake_result(cell, lambda name, i, j: 10.0, pulse_value=lambda name: 33.0 if name == wide else 30.0))
     last = [group for group in timing_groups(view, "CLK") if group["timing_type"] == "min_pulse_width"][-1]
     assert "when" not in last and last["tables"]["fall_constraint"].values == [33.0, 34.0]
@@ -311,7 +359,7 @@ def written_library(folder, result):
 
 
 def test_every_written_group_matches_a_described_table(tmp_path):
-    cell = cells.load(SHORT)
+    cell = plain_cell()
     path = written_library(tmp_path, fake_result(cell, lambda name, i, j: 10.0 + i + j))
     pairs = unseen.matched_tables(cell, "tt", path)
     names = [table.name for table, _ in pairs]
@@ -323,12 +371,22 @@ def test_every_written_group_matches_a_described_table(tmp_path):
 
 
 def test_left_out_side_state_leaves_out_its_groups(tmp_path):
-    cell = cells.load(SHORT)
+    cell = plain_cell()
     cell.omitted = {"tt": ["SE_setup_rise_D1_SI0", "CLK_pulse_high_D1_SE0_SI1"]}
     path = written_library(tmp_path, fake_result(cell, lambda name, i, j: 10.0 + i + j))
     names = [table.name for table, _ in unseen.matched_tables(cell, "tt", path)]
     assert len(names) == 42 - 4
     assert not {"SE_setup_rise_D1_SI0", "SE_setup_rise", "CLK_pulse_high_next1", "CLK_pulse_high"} & set(names)
+
+
+def test_left_out_groups_are_not_expected_by_the_unseen_check(tmp_path):
+    cell = plain_cell()
+    cell.omitted = {"tt": ["SE_hold_rise", "CLK_pulse_low_next1"]}
+    path = written_library(tmp_path, fake_result(cell, lambda name, i, j: 10.0 + i + j))
+    names = [table.name for table, _ in unseen.matched_tables(cell, "tt", path)]
+    assert len(names) == 42 - 3
+    assert not {"SE_hold_rise", "CLK_pulse_low_next1", "CLK_pulse_low"} & set(names)
+    assert {"SE_hold_rise_D0_SI1", "SE_hold_rise_D1_SI0", "SE_hold_fall", "CLK_pulse_low_next0", "CLK_pulse_high"} <= set(names)
 
 
 @pytest.mark.parametrize("text, message", [("(SE & SI) | (!SE & Q)", "nor an expression"), ("(SE & SI | (!SE & D)", "unbalanced")])

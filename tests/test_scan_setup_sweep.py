@@ -493,25 +493,34 @@ def simulate(arc, folder, name, offset, window, held):
     return captured, delay
 
 
-def render_history(arc, select):
+def render_history(arc, select, held=False):
     # 63 rising edges store the value that the probes capture, with SE selecting it, then SE turns with CLK low so
     # that the 64th edge stores the other input, the probes' start value. a run that ends with SE at its first level
     # takes SE back after the last falling edge, and every run then idles with CLK low.
+    # a held history keeps SE low through all 64 edges, as the product's active start holds its data, and raises
+    # it after the last falling edge for a setup's reference; with SE low a hold would store its captured value,
+    # so only a setup takes it.
     # the clock gate's 2 ps step is kept, because a 1 ps step left every node within 0.11 mV of it
     edges = [(k * PERIOD + fraction * PERIOD, fraction == CLOCK_RISE) for k in range(CYCLES)
              for fraction in (CLOCK_RISE, CLOCK_FALL)]
-    first = arc.reference_select
-    select_edges = [((CYCLES - 1) * PERIOD, first == 0)] + ([(CYCLES * PERIOD, first == 1)] if select == first else [])
+    if held and arc.constraint != "setup":
+        raise SweepError(f"a held history of SE stores the captured value of a {arc.constraint}")
+    first = 0 if held else arc.reference_select
+    if held:
+        select_edges = [(CYCLES * PERIOD, True)] if select else []
+    else:
+        select_edges = [((CYCLES - 1) * PERIOD, first == 0)] + ([(CYCLES * PERIOD, first == 1)] if select == first else [])
     stop = CYCLES * PERIOD + STATE_RAMP / 2 + IDLE
-    text = render(arc, f"active history of {CYCLES} cycles storing {arc.stored}, SE ending at {select}",
+    kind = "held history" if held else "active history"
+    text = render(arc, f"{kind} of {CYCLES} cycles storing {arc.stored}, SE ending at {select}",
                   pwl(0, edges, STATE_RAMP), pwl(first, select_edges, STATE_RAMP), stop, STATE_STEP, stop - STATE_KEEP,
                   mode="uic")
     return text, stop
 
 
-def history(arc, folder, select):
-    text, stop = render_history(arc, select)
-    deck = folder / f"history_select_{select}.sp"
+def history(arc, folder, select, held=False):
+    text, stop = render_history(arc, select, held)
+    deck = folder / f"history_select_{select}{'_held' if held else ''}.sp"
     deck.write_text(text)
     values, where = snapshot_deck(folder, deck, stop)
 
@@ -551,6 +560,16 @@ def test_history_deck_text():
     assert render_history(INVERTING_HOLD, 0)[1] == 64 * 310.0 + 3.125 + 300.0
 
 
+def test_held_history_keeps_se_low_through_every_edge():
+    probe = render_history(INVERTING_SETUP, 0, held=True)[0].splitlines()
+    reference = render_history(INVERTING_SETUP, 1, held=True)[0].splitlines()
+    assert "vse SE 0 pwl(0.000000p 0)" in probe
+    assert "vse SE 0 pwl(0.000000p 0 19836.875000p 0 19843.125000p 0.7)" in reference
+    assert probe[0].endswith("held history of 64 cycles storing 1, SE ending at 0")
+    with pytest.raises(SweepError, match="held history"):
+        render_history(INVERTING_HOLD, 0, held=True)
+
+
 # search
 
 def search(arc, folder, start, held, reference_held, brackets):
@@ -578,14 +597,14 @@ def search(arc, folder, start, held, reference_held, brackets):
             "cpu": cpu_seconds() - started}
 
 
-def measure(arc, folder):
+def measure(arc, folder, held=False):
     prepare(folder, CELL)
     started, wall = cpu_seconds(), time.monotonic()
 
     # the hold's probes and reference share one history, since SE stays low in both until the clock edge
     selects = sorted({0, arc.reference_select})
     with ThreadPoolExecutor(max_workers=2) as pool:
-        histories = dict(zip(selects, pool.map(lambda select: history(arc, folder, select), selects)))
+        histories = dict(zip(selects, pool.map(lambda select: history(arc, folder, select, held), selects)))
     history_cpu = cpu_seconds() - started
 
     held = settled_start(arc)
@@ -663,6 +682,12 @@ def measured_inverting_setup(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
+def measured_inverting_setup_held(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("scan_inverting_setup_held")
+    return (folder, *measure(INVERTING_SETUP, folder, held=True))
+
+
+@pytest.fixture(scope="module")
 def measured_inverting_hold(tmp_path_factory):
     folder = tmp_path_factory.mktemp("scan_inverting_hold")
     return (folder, *measure(INVERTING_HOLD, folder))
@@ -684,9 +709,17 @@ def test_probe_under_the_limit_fails(measured):
     probe_under_the_limit(SETUP, measured)
 
 
-@UNCHARACTERISED
+# a listed miss (miss:review:scan_inverting_setup_history): after 63 edges with SE high and one with SE low the
+# active start reads 27.075 ps, 1.382 ps under the table's 28.457 ps, whose active start holds SE low throughout
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="a history with SE high for 63 cycles reads 1.382 ps under the table's active start")
 def test_committed_inverting_setup_matches_two_start_search(measured_inverting_setup):
     compare_committed(INVERTING_SETUP, measured_inverting_setup)
+
+
+@UNCHARACTERISED
+def test_committed_inverting_setup_matches_held_history_search(measured_inverting_setup_held):
+    compare_committed(INVERTING_SETUP, measured_inverting_setup_held)
 
 
 def test_inverting_setup_probe_under_the_limit_fails(measured_inverting_setup):

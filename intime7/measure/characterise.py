@@ -187,6 +187,28 @@ def widest_pulses(cell):
     return cell.scan or cell.kind == "clock_gate"
 
 
+def feeds(cell, table):
+    # the derived groups that a measured table's value reaches, nearest first: a scan flop's side state feeds the
+    # group without when of its pin, and a clock side's pulse the group of its next-state value, which feeds the
+    # widest group without when
+    if isinstance(table, ConstraintTable):
+        return [table.worst] if table.side is not None else []
+    if not isinstance(table, PulseTable):
+        return []
+    widest = f"{table.pin}_pulse_{'high' if table.high else 'low'}"
+    names = [f"{widest}_next{table.value}"] if cell.scan else []
+    return names + ([widest] if widest_pulses(cell) else [])
+
+
+def left_out(cell, omitted, table, group=None):
+    # a measured table, or the derived group that it feeds, is left out when its own name or the name of a table
+    # or nearer group that it takes the worst of is omitted
+    chain = [table.name] + feeds(cell, table)
+    if group is not None and group not in chain:
+        raise ValueError(f"{table.name} feeds no group named {group}")
+    return any(name in omitted for name in chain[:chain.index(group) + 1 if group else 1])
+
+
 def clock_sides(cell):
     # (pin, levels of the other inputs) of each state that the clock's arcs and pulses are measured in
     return [(side["pin"], {name: level for name, level in side.items() if name != "pin"}) for side in cell.clock_sides]

@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import boolean, cells, jobs, reports
 from ..conventions import ConventionsError
 from ..measure import asynchronous, gate, latch
-from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, gate_delays, gate_slowest,
+from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, gate_delays, gate_slowest, left_out,
                                     larger, prepare_states, pulse_tables, release_when, slowest, widest_pulses)
 from ..measure.flop import STARTS
 from ..progress import Progress
@@ -374,9 +374,12 @@ def matched_tables(cell, corner, liberty):
     pairs, problems = [], []
     omitted = set(cell.omitted.get(corner, []))
     for (_, related, timing_type, group, _), table in described_tables(cell).items():
-        members = table.tables if isinstance(table, SideGroup) else [table]
-        if any(member.name in omitted for member in members):
+        if isinstance(table, SideGroup):
+            if any(left_out(cell, omitted, member, table.name) for member in table.tables):
+                continue
+        elif not isinstance(table, DelayTable) and left_out(cell, omitted, table):
             continue
+        members = table.tables if isinstance(table, SideGroup) else [table]
         view = views.get(table.name)
         if view is None:
             problems.append(f"{liberty}: no table {table.name} ({group} of {members[0].pin}, {timing_type} to {related})")
