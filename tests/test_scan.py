@@ -370,23 +370,24 @@ def test_every_written_group_matches_a_described_table(tmp_path):
                                                               "CLK_pulse_low_SI0_SE1_D0", "CLK_pulse_low_SI0_SE1_D1"]
 
 
-def test_left_out_side_state_leaves_out_its_groups(tmp_path):
+@pytest.mark.parametrize("omitted, gone, kept", [
+    # a side-state table takes its group without when, and its pulse group of one next state, with it
+    (["SE_setup_rise_D1_SI0", "CLK_pulse_high_D1_SE0_SI1"],
+     {"SE_setup_rise_D1_SI0", "SE_setup_rise", "CLK_pulse_high_next1", "CLK_pulse_high"},
+     {"SE_setup_rise_D0_SI1", "CLK_pulse_high_next0"}),
+    # a derived group leaves out the groups that take its worst, and its side-state tables stay
+    (["SE_hold_rise", "CLK_pulse_low_next1"],
+     {"SE_hold_rise", "CLK_pulse_low_next1", "CLK_pulse_low"},
+     {"SE_hold_rise_D0_SI1", "SE_hold_rise_D1_SI0", "SE_hold_fall", "CLK_pulse_low_next0", "CLK_pulse_high"}),
+])
+def test_left_out_tables_are_not_expected_by_the_unseen_check(tmp_path, omitted, gone, kept):
     cell = plain_cell()
-    cell.omitted = {"tt": ["SE_setup_rise_D1_SI0", "CLK_pulse_high_D1_SE0_SI1"]}
+    cell.omitted = {"tt": omitted}
     path = written_library(tmp_path, fake_result(cell, lambda name, i, j: 10.0 + i + j))
     names = [table.name for table, _ in unseen.matched_tables(cell, "tt", path)]
-    assert len(names) == 42 - 4
-    assert not {"SE_setup_rise_D1_SI0", "SE_setup_rise", "CLK_pulse_high_next1", "CLK_pulse_high"} & set(names)
-
-
-def test_left_out_groups_are_not_expected_by_the_unseen_check(tmp_path):
-    cell = plain_cell()
-    cell.omitted = {"tt": ["SE_hold_rise", "CLK_pulse_low_next1"]}
-    path = written_library(tmp_path, fake_result(cell, lambda name, i, j: 10.0 + i + j))
-    names = [table.name for table, _ in unseen.matched_tables(cell, "tt", path)]
-    assert len(names) == 42 - 3
-    assert not {"SE_hold_rise", "CLK_pulse_low_next1", "CLK_pulse_low"} & set(names)
-    assert {"SE_hold_rise_D0_SI1", "SE_hold_rise_D1_SI0", "SE_hold_fall", "CLK_pulse_low_next0", "CLK_pulse_high"} <= set(names)
+    assert len(names) == 42 - len(gone)
+    assert not gone & set(names)
+    assert kept <= set(names)
 
 
 @pytest.mark.parametrize("text, message", [("(SE & SI) | (!SE & Q)", "nor an expression"), ("(SE & SI | (!SE & D)", "unbalanced")])

@@ -172,30 +172,20 @@ def test_larger_start_is_taken_in_either_order(settled, active, larger):
         assert larger_start(values) == larger
 
 
-@pytest.mark.parametrize("boundary", [0.05, 17.3, 51.15])
-def test_bisection_over_the_bracket_returns_the_passing_end(boundary):
-    limit, points = bisect(lambda offset: offset >= boundary, *BRACKET)
+@pytest.mark.parametrize("bracket, boundary", [(BRACKET, 0.05), (BRACKET, 17.3), (BRACKET, 51.15),
+                                               (HOLD_BRACKET, -25.55), (HOLD_BRACKET, -11.5),
+                                               (HOLD_BRACKET, -0.05), (HOLD_BRACKET, 0.0)])
+def test_bisection_over_the_bracket_returns_the_passing_end(bracket, boundary):
+    limit, points = bisect(lambda offset: offset >= boundary, *bracket)
     assert boundary <= limit <= boundary + RESOLUTION
     assert max(offset for offset, passed in points.items() if not passed) > limit - RESOLUTION - 1e-9
 
 
-@pytest.mark.parametrize("boundary", [-0.05, 51.25])
-def test_bisection_outside_the_bracket_fails(boundary):
+@pytest.mark.parametrize("bracket, boundary", [(BRACKET, -0.05), (BRACKET, 51.25),
+                                               (HOLD_BRACKET, -25.65), (HOLD_BRACKET, 0.05)])
+def test_bisection_outside_the_bracket_fails(bracket, boundary):
     with pytest.raises(BracketError, match="does not hold the boundary"):
-        bisect(lambda offset: offset >= boundary, *BRACKET)
-
-
-@pytest.mark.parametrize("boundary", [-25.55, -11.5, -0.05, 0.0])
-def test_bisection_over_the_hold_bracket_returns_the_passing_end(boundary):
-    limit, points = bisect(lambda offset: offset >= boundary, *HOLD_BRACKET)
-    assert boundary <= limit <= boundary + RESOLUTION
-    assert max(offset for offset, passed in points.items() if not passed) > limit - RESOLUTION - 1e-9
-
-
-@pytest.mark.parametrize("boundary", [-25.65, 0.05])
-def test_bisection_outside_the_hold_bracket_fails(boundary):
-    with pytest.raises(BracketError, match="does not hold the boundary"):
-        bisect(lambda offset: offset >= boundary, *HOLD_BRACKET)
+        bisect(lambda offset: offset >= boundary, *bracket)
 
 
 # arcs
