@@ -13,7 +13,11 @@ from . import kit
 DECKS = Path(__file__).parent / "decks"
 # a 10 pA current tolerance in place of 1 pA: at 1 pA Newton stalled on a settled 46 fF output (ff, 5 ps clock,
 # 12,927 steps in 161 s against 3,895 in 3.6 s) with delays equal to 0.001 ps
-OPTIONS = "reltol=1e-3 abstol=1e-11"
+# a direct Newton operating point of up to 400 iterations in place of ngspice's 100: at ff (0 degrees) a probe that
+# starts from a stored state of SDFHx2 needs about 200, and at 100 ngspice fell back to dynamic gmin stepping, 1,460
+# iterations and 18 s a run against 3 s; eight ff probes moved by 0.001 ps in delay, and one near its boundary by
+# 0.24 ps; at tt and ss the operating point converges in under 100 and nothing changes
+OPTIONS = "reltol=1e-3 abstol=1e-11 itl1=400"
 # the maximum step follows the slowest ramp of the run (see doc/time_step.rst for the study behind it)
 STEP_FRACTION = 0.02
 STEP_FLOOR = 0.75

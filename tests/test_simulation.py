@@ -396,3 +396,21 @@ def test_pin_capacitance_against_own_charge_integration(tmp_path, tt):
     for way in ("rise", "fall"):
         assert 0.1 < own[way] < 5.0
         assert product[way] == pytest.approx(own[way], rel=0.15), way
+
+
+def test_operating_point_of_a_stored_ff_state_needs_no_gmin_stepping(tmp_path):
+    # at ff (0 degrees) the direct Newton operating point of this SDFHx2 state takes about 200 iterations; with
+    # ngspice's limit of 100 it fell back to dynamic gmin stepping and took six times as long
+    folder = tmp_path / "ff"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi_path()}\nset num_threads=1\n")
+    (folder / "cell.sp").write_text(kit.rewrite("SDFHx2_ASAP7_75t_R"))
+    text = (CASES / "ff_operating_point.sp").read_text()
+    deck = text.replace("${models}", str(kit.model_path("ff"))).replace("${netlist}", "cell.sp")
+    (folder / "op.sp").write_text(deck.replace("${options}", simulation.OPTIONS))
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0 and not fatal_lines(done.stdout + done.stderr), done.stderr[-2000:]
+    values, failed = parse(done.stdout, done.stderr)
+    # the stored state holds QN low
+    assert not failed and 0 <= values["before"] < 0.01
+    assert "gmin stepping" not in (done.stdout + done.stderr).lower()
