@@ -31,10 +31,23 @@ RAIL_FRACTION = 0.01
 STATE_KEEP = 2.0
 # a run whose raw file ends earlier than this before its stop time has stopped early
 STOP_SLACK = 0.01
+# ngspice stops some runs with "timestep too small" at one maximum step and not at another: at ff a setup probe of
+# SDFHx2 with a 5 ps SE edge against an 80 ps clock stopped at 1.5 and 1.5625 ps and ran at 1.6, 1, 0.75 and 0.5 ps;
+# such a run is run once more at this fraction of its step, which the time-step study holds to within 0.04 ps of
+# the full step, and a second stop fails
+RETRY_STEP = 0.5
 
 
 class SimulationError(Exception):
     pass
+
+
+class StepError(SimulationError):
+    # a run that ngspice stopped with "timestep too small", which the runner runs once more at a shorter step
+    pass
+
+
+STEP_STOP = re.compile(r"timestep too small", re.I)
 
 
 def require_tool(name):
@@ -154,7 +167,7 @@ class Runner:
         self.runs = 0
         self.cpu = 0.0
 
-    def render(self, deck, name, keep=None):
+    def render(self, deck, name, keep=None, scale=1.0):
         vdd = self.conventions.nom_voltage
         signals = dict(deck.signals)
         signals.update({pin: Signal(level) for pin, level in self.held.items() if pin not in signals})
@@ -169,7 +182,7 @@ class Runner:
             step = max_step(max(slews), min(slews))
         if deck.transition:
             step = min(step, STEP_FLOOR)
-        step *= self.step_scale
+        step *= self.step_scale * scale
         # a deck with a state holds those nodes through the DC operating point and releases them at time zero,
         # any other starts from zero with uic; .nodeset alone lost the state in gmin stepping at ff
         initial = [f".ic v({node})={volts:.6g}" for node, volts in sorted(deck.state.items())]
@@ -185,7 +198,13 @@ class Runner:
         return path
 
     def run(self, deck, name="probe", optional=(), raw=None):
-        path = self.render(deck, name, None if raw is None else STATE_KEEP)
+        try:
+            return self.run_once(deck, name, optional, raw)
+        except StepError:
+            return self.run_once(deck, name, optional, raw, RETRY_STEP)
+
+    def run_once(self, deck, name, optional, raw, scale=1.0):
+        path = self.render(deck, name, None if raw is None else STATE_KEEP, scale)
         self.runs += 1
         command = ["ngspice", "-b", path.name] if raw is None else ["ngspice", "-b", "-r", raw, path.name]
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -202,7 +221,9 @@ class Runner:
         problems = fatal_lines(done.stdout + "\n" + done.stderr)
         if done.returncode != 0 or problems:
             detail = "; ".join(problems[:3]) or f"exit code {done.returncode}"
-            raise SimulationError(f"ngspice failed ({detail}): {describe(deck.context)}, run folder {self.folder}")
+            stepped = f" at {scale:g} of the step" if scale != 1.0 else ""
+            error = StepError if scale == 1.0 and any(STEP_STOP.search(line) for line in problems) else SimulationError
+            raise error(f"ngspice failed{stepped} ({detail}): {describe(deck.context)}, run folder {self.folder}")
         wanted = [measure.split()[2].lower() for measure in deck.measures if measure.lower().startswith(".meas")]
         missing = [name for name in wanted if name not in values and name not in optional]
         if missing:

@@ -287,10 +287,63 @@ def test_runner_failed_measure(tmp_path, tt, stand_in):
 
 
 def test_runner_fatal_line_fails(tmp_path, tt, stand_in):
+    # the stand-in stops every run, so the run at half the step stops too
     stdout, stderr = sample("good")
     stand_in(stdout, stderr + 'doAnalyses: TRAN:  Timestep too small; time = 1.0372e-10, timestep = 1.25e-22\n')
+    runner = Runner(tmp_path / "run", tt, RC_NETLIST)
     with pytest.raises(SimulationError, match="Timestep too small"):
-        Runner(tmp_path / "run", tt, RC_NETLIST).run(rc_deck(DELAY_MEASURES))
+        runner.run(rc_deck(DELAY_MEASURES))
+    assert runner.runs == 2
+
+
+def stopping_stand_in(tmp_path, monkeypatch, stops):
+    # a stand-in ngspice that stops the first `stops` runs with "timestep too small" and then prints good output,
+    # keeping the .tran line of every deck that it is given
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    stdout, stderr = sample("good")
+    (tmp_path / "out.txt").write_text(stdout)
+    (tmp_path / "err.txt").write_text(stderr)
+    (tmp_path / "stop.txt").write_text('doAnalyses: TRAN:  Timestep too small; time = 5.65144e-11, timestep = 1.9525e-24: '
+                                       'trouble with node "xcell.n_m0_g"\nrun simulation(s) aborted\n')
+    script = folder / "ngspice"
+    script.write_text(f"""#!/bin/sh
+grep '^.tran' "$2" >> '{tmp_path / "steps.txt"}'
+count=$(wc -l < '{tmp_path / "steps.txt"}')
+if [ "$count" -le {stops} ]; then cat '{tmp_path / "stop.txt"}' >&2; exit 1; fi
+cat '{tmp_path / "out.txt"}'
+cat '{tmp_path / "err.txt"}' >&2
+""")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    return tmp_path / "steps.txt"
+
+
+def test_runner_runs_a_stopped_deck_again_at_half_the_step(tmp_path, tt, monkeypatch):
+    steps = stopping_stand_in(tmp_path, monkeypatch, 1)
+    runner = Runner(tmp_path / "run", tt, RC_NETLIST)
+    values = runner.run(rc_deck(DELAY_MEASURES))
+    assert values["first_cross"] == pytest.approx(1.14142e-09, rel=1e-12)
+    first, second = [line.split()[1] for line in steps.read_text().splitlines()]
+    assert float(second.rstrip("p")) == pytest.approx(float(first.rstrip("p")) * simulation.RETRY_STEP, rel=1e-3)
+    assert runner.runs == 2
+
+
+def test_runner_stopped_twice_fails(tmp_path, tt, monkeypatch):
+    steps = stopping_stand_in(tmp_path, monkeypatch, 2)
+    runner = Runner(tmp_path / "run", tt, RC_NETLIST)
+    with pytest.raises(SimulationError, match=r"failed at 0.5 of the step \(doAnalyses: TRAN:  Timestep too small"):
+        runner.run(rc_deck(DELAY_MEASURES))
+    assert runner.runs == 2 and len(steps.read_text().splitlines()) == 2
+
+
+def test_runner_other_fatal_line_is_not_run_again(tmp_path, tt, stand_in):
+    stdout, stderr = sample("good")
+    stand_in(stdout, stderr + "Error: no such vector v(out)\n")
+    runner = Runner(tmp_path / "run", tt, RC_NETLIST)
+    with pytest.raises(SimulationError, match="no such vector") as error:
+        runner.run(rc_deck(DELAY_MEASURES))
+    assert runner.runs == 1 and "of the step" not in str(error.value)
 
 
 def test_runner_exit_code_fails(tmp_path, tt, stand_in):
