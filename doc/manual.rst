@@ -115,7 +115,7 @@ The maximum time step is the smallest of three figures:
 * 1.5625 ps,
 * a quarter of the fastest ramp of the run.
 
-A deck that measures an output transition (the delay tables) steps at the floor whatever its input ramps, because at the first load index the output edge lasts only 13 to 20 ps. The ceiling is the step that the 5 ps edges of the old conditioning cycle set in every run of the first time-step study. The floor was 1 ps until the study was run at ff, where halving it moved ``rise_transition`` at 5 ps and 0.72 fF by 0.055 ps. The last term was added after runs with a 10 ps data edge and a 320 ps clock stopped with "timestep too small" inside the data edge at a 5 ps step. The study of this rule at all three corners is in ``time_step.rst``.
+A deck that measures an output transition (the delay tables) steps at the floor whatever its input ramps, because at the first load index the output edge lasts only 13 to 20 ps. The ceiling is the step that the 5 ps edges of the old conditioning cycle set in every run of the first time-step study. The floor was 1 ps until the study was run at ff, where halving it moved ``rise_transition`` at 5 ps and 0.72 fF by 0.055 ps. The last term was added after runs with a 10 ps data edge and a 320 ps clock stopped with "timestep too small" inside the data edge at a 5 ps step. The study of this rule at all three corners is in ``time_step.rst``. A run that ngspice stops with "timestep too small" is run once more at half its maximum step, and a second stop fails the run. The ff run of SDFHx2 stopped on a setup probe of SE with a 5 ps edge against an 80 ps clock (offset 4.27 ps): the same deck stopped at 1.5 and 1.5625 ps and ran at 1.6, 1, 0.75 and 0.5 ps. The time-step study holds a constraint to within 0.04 ps on halving, at every corner.
 
 Delays are measured from the edge's own time, because ngspice prints measurements to six digits and an absolute crossing after 1 ns would keep only 0.01 ps. The output is measured just before the measured event, and a run whose output is not within 10% of the rail that the stored state gives stops with an error.
 
