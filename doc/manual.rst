@@ -105,7 +105,7 @@ Netlists
 Simulation
 ----------
 
-Every measurement is a batch transient deck rendered from ``intime7/decks/transient.sp`` into the run folder of a worker. Each worker of the process pool owns one folder for its life, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. The simulator options are set once in ``intime7/simulation.py``: trapezoidal integration, ``reltol=1e-3`` and ``abstol=1e-11``. The current tolerance is ten times ngspice's default because at 1 pA Newton stalled on a settled 46 fF output (ff, 5 ps clock: 12,927 steps in 161 s against 3,895 steps in 3.6 s at 10 pA, with delays equal to 0.001 ps). The direct Newton operating point may take 400 iterations, where ngspice's default is 100. At ff (0 degrees) a probe that starts from a stored state of SDFHx2 needs about 200, and with the default it fell back to dynamic gmin stepping: 18 s a run against 3 s, in eight probes of the ff run of SDFHx2 run both ways. Five of them moved by under 0.002 ps in delay, one by 0.012 ps, one near its boundary by 0.24 ps, and one whose operating point converged directly not at all. At tt the 24 decks drawn at random from the SDFHx2 tt run and its unseen points took 4 operating-point iterations each, so the limit changes nothing there. Some ff states still take gmin stepping after the 400 iterations; ``tests/test_simulation.py`` holds one state that must not.
+Every measurement is a batch transient deck rendered from ``intime7/decks/transient.sp`` into the run folder of a worker. Each worker of the process pool owns one folder for its life, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. The simulator options are set once in ``intime7/simulation.py``: trapezoidal integration, ``reltol=1e-3`` and ``abstol=1e-11``. The current tolerance is ten times ngspice's default because at 1 pA Newton stalled on a settled 46 fF output (ff, 5 ps clock: 12,927 steps in 161 s against 3,895 steps in 3.6 s at 10 pA, with delays equal to 0.001 ps). The direct Newton operating point may take 400 iterations, where ngspice's default is 100. At ff (0 degrees) a probe that starts from a stored state of SDFHx2 needs about 200, and with the default it fell back to dynamic gmin stepping: 18 s a run against 3 s, in eight probes of the ff run of SDFHx2 run both ways. Five of them moved by under 0.002 ps in delay, one by 0.012 ps, one near its boundary by 0.24 ps, and one whose operating point converged directly not at all. At tt the 24 decks drawn at random from the SDFHx2 tt run and its unseen points took 4 operating-point iterations each, and at ss the 12 decks drawn from the first minutes of the SDFHx2 ss run took 4 each, so the limit changes nothing there. Some ff states still take gmin stepping after the 400 iterations; ``tests/test_simulation.py`` holds one state that must not.
 
 Every command that runs ngspice first checks, in the parent process before any worker starts, that ``PDK_ROOT`` and ``FLOW_HOME`` are set, that ngspice is on ``PATH``, that the kit netlist, ``bsimcmg.osdi`` and the model card of each corner it uses are present and that the Liberty header of each of those corners can be read. Commands that write a Liberty file also check for the kit LEF, which gives the cell area. Anything missing is named on one line and the command exits with 1, while ``pending`` and ``unseen --report`` run no simulation and check none of it.
 

@@ -16,7 +16,8 @@ DECKS = Path(__file__).parent / "decks"
 # a direct Newton operating point of up to 400 iterations in place of ngspice's 100: at ff (0 degrees) a probe that
 # starts from a stored state of SDFHx2 needs about 200, and at 100 ngspice fell back to dynamic gmin stepping, 1,460
 # iterations and 18 s a run against 3 s; of eight ff probes compared, five moved by under 0.002 ps in delay, one by
-# 0.012 ps, one near its boundary by 0.24 ps, and one that converged directly not at all; 24 tt decks of SDFHx2 took 4 iterations each, so the limit changes nothing there
+# 0.012 ps, one near its boundary by 0.24 ps, and one that converged directly not at all; 24 tt and 12 ss decks of
+# SDFHx2 took 4 iterations each, so the limit changes nothing there
 OPTIONS = "reltol=1e-3 abstol=1e-11 itl1=400"
 # the maximum step follows the slowest ramp of the run (see doc/time_step.rst for the study behind it)
 STEP_FRACTION = 0.02
