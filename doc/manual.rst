@@ -52,7 +52,7 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - CLK, D, SE, SI
      - QN
      - ``ff (IQ, IQN)``, clocked_on CLK, next_state (SE & SI) | (!SE & D), QN = IQN
-     - tt
+     - tt, ff
 
 The clock edge is read from the description (``clock_edge``, rise or fall). It is the edge from the clock's idle level to its active level, at which a flop captures and a latch opens, and it sets the clock's idle level in every deck (low before a rising edge, high before a falling one). A flop's constraints are timed against that edge and a latch's against the other one, at which it closes. A description whose ``clocked_on`` (flop), ``enable`` (latch) or clock delay ``timing_type`` names the other edge is refused when it is read, so the decks and the views cannot disagree. With the edge swapped in the decks, DFFLQx4's delay run finds no output edge and stops with an error.
 
