@@ -52,7 +52,7 @@ Each cell has a description in ``cells/NAME.toml`` with its netlist ports, kind,
      - CLK, D, SE, SI
      - QN
      - ``ff (IQ, IQN)``, clocked_on CLK, next_state (SE & SI) | (!SE & D), QN = IQN
-     - tt, ff
+     - tt, ff, ss
 
 The clock edge is read from the description (``clock_edge``, rise or fall). It is the edge from the clock's idle level to its active level, at which a flop captures and a latch opens, and it sets the clock's idle level in every deck (low before a rising edge, high before a falling one). A flop's constraints are timed against that edge and a latch's against the other one, at which it closes. A description whose ``clocked_on`` (flop), ``enable`` (latch) or clock delay ``timing_type`` names the other edge is refused when it is read, so the decks and the views cannot disagree. With the edge swapped in the decks, DFFLQx4's delay run finds no output edge and stops with an error.
 
@@ -402,7 +402,7 @@ The clock's pulse widths are searched in each of the four clock sides for each v
 Views
 -----
 
-``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts, and those of DFFASRHQNx1 by the same command with ``--workers 3`` (``reports/README.rst``). A cell with asynchronous pins also carries ``clear``, ``preset`` and the two variables in its ``ff`` group, its recovery, removal and asserting pulse-width groups, and its preset and clear arcs. The clock gate has no ``ff`` or ``latch`` group: it carries ``clock_gating_integrated_cell``, the statetable, the internal pin IQ, GCLK's ``state_function`` and the pin flags, and its libraries were written by the same command with ``--workers 3``. The scan flop carries side-state groups with ``when`` and ``sdf_cond`` and the groups without ``when`` that take the worse side state, and its tt library was written by the same command with ``--workers 3`` from stored results. Its ff and ss libraries are not written yet.
+``liberty/CORNER/CELL.lib`` holds one library named ``CELL_CORNER``, with the header read from the kit, the cell's ``ff`` or ``latch`` group, the area from the kit's LEF (``asap7sc7p5t_28_R_1x_220121a.lef``), pin capacitances, the constraint tables, the clock's ``min_pulse_width`` groups and the delay tables. Its first line says that intime7 generated it and gives the command. The committed libraries of DFFHQNx1, DFFLQx4 and DHLx1 were written by ``intime7 characterise --cell CELL --corner CORNER --build build/release --out build/release/liberty --workers 4`` at tt, ff and ss, from both starts, and those of DFFASRHQNx1 by the same command with ``--workers 3`` (``reports/README.rst``). A cell with asynchronous pins also carries ``clear``, ``preset`` and the two variables in its ``ff`` group, its recovery, removal and asserting pulse-width groups, and its preset and clear arcs. The clock gate has no ``ff`` or ``latch`` group: it carries ``clock_gating_integrated_cell``, the statetable, the internal pin IQ, GCLK's ``state_function`` and the pin flags, and its libraries were written by the same command with ``--workers 3``. The scan flop carries side-state groups with ``when`` and ``sdf_cond`` and the groups without ``when`` that take the worse side state, and its tt library was written by the same command with ``--workers 3`` from stored results, its ff and ss libraries with ``--workers 2`` from stored results.
 
 Asynchronous pins
 ~~~~~~~~~~~~~~~~~
@@ -454,7 +454,7 @@ An asserting pulse is a low pulse of the pin between two straight ramps of the i
 
 The delay states were chosen after reading the cell. Every clock and data level was measured, because CLK high is slower than CLK low by 4.6 ps for SETN at tt and 5 ps while D moves the delay by less than 1 ps. An asserting edge is also measured with the other pin already asserted wherever both together store a value other than the other pin alone, as SETN falling with RESETN low does. RESETN falling with SETN low, and RESETN rising with SETN low, move no output and have no arc.
 
-A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss six asserting pulse-width tables of DFFASRHQNx1 are left out this way, because between 160 and 320 ps the width bends and linear interpolation reads 2.04 to 2.36 ps low at 226 ps. At ss the setup and hold tables of a rising ENA and a rising SE of ICGx2 are left out too, because bilinear interpolation reads 2.18 to 2.23 ps off at (226, 260) ps. The list may also name a group that takes the worst of measured tables (a scan flop's group without ``when``, the pulse group of one next-state value, or the widest pulse group), which leaves out that group's edge and every group that takes the worst of it, while the measured tables and their own groups stay. At tt the hold of SE rising without ``when`` of SDFHx2 is left out this way, because its worse side state changes inside the last interval and the group interpolates 2.62 ps over the direct search at (226, 260) ps while each side state passes, and so is the low pulse of a stored 1, with the low pulse of the group without ``when``, because the width bends between 160 and 320 ps and reads 2.36 ps low at 226 ps.
+A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss six asserting pulse-width tables of DFFASRHQNx1 are left out this way, because between 160 and 320 ps the width bends and linear interpolation reads 2.04 to 2.36 ps low at 226 ps. At ss the setup and hold tables of a rising ENA and a rising SE of ICGx2 are left out too, because bilinear interpolation reads 2.18 to 2.23 ps off at (226, 260) ps. The list may also name a group that takes the worst of measured tables (a scan flop's group without ``when``, the pulse group of one next-state value, or the widest pulse group), which leaves out that group's edge and every group that takes the worst of it, while the measured tables and their own groups stay. At tt and ss the hold of SE rising without ``when`` of SDFHx2 is left out this way, because its worse side state changes inside the last interval and the group interpolates 2.62 ps (tt) and 3.33 ps (ss) over the direct search at (226, 260) ps while each side state passes. At tt the low pulse of a stored 1 is left out too, with the low pulse of the group without ``when``, because the width bends between 160 and 320 ps and reads 2.36 ps low at 226 ps.
 
 The non-sequential checks between SETN and RESETN (``non_seq_setup_rising`` and ``non_seq_hold_rising``) are not built. They stand on ``signoff/pending``.
 

@@ -37,7 +37,7 @@ The requested cells were checked against the kit netlist. The kit has no cell na
 | DFFLQx4 | DFFLQx4_ASAP7_75t_R | characterised at tt, ff and ss |
 | DHLx1 | DHLx1_ASAP7_75t_R | characterised at tt, ff and ss |
 | ICGx2 | ICGx2_ASAP7_75t_R | characterised at tt, ff and ss; four enable checks at ss are left out while they miss their unseen point |
-| SDFHx2 | SDFHx2_ASAP7_75t_R | characterised at tt and ff, ss not yet; at tt the hold of SE rising without `when` and the low pulse of a stored 1 are left out while they miss their unseen point |
+| SDFHx2 | SDFHx2_ASAP7_75t_R | characterised at tt, ff and ss; the hold of SE rising without `when` (tt and ss) and the low pulse of a stored 1 (tt) are left out while they miss their unseen point |
 | ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | characterised at tt, ff and ss; six asserting pulse widths at ss are left out while they miss their unseen point |
 
 The reference manual is in `doc/`.
