@@ -465,8 +465,8 @@ SDFHx2 brought side states: each check is measured in views of the cell with eve
    * - 2
      - With two ``min_pulse_width`` groups of CLK whose ``when`` differ, OpenSTA takes the group read last: a high width of 40 ps for one value and 25 ps for the other required 25 ps in that order and 40 ps in the other.
      - high
-     - The scan flop's CLK also carries a ``min_pulse_width`` group without ``when``, written last, holding the wider of the two values at each point; an edge left out in either value is left out there too. The other flops write only their two ``when`` groups, as the kit does, and stand on the list.
-     - ``tests/test_scan.py`` (the group without ``when`` is last and holds the wider value, in either order); ``miss:review:pulse_width_last_group`` for DFFHQNx1, DFFLQx4 and DFFASRHQNx1.
+     - The scan flop's CLK also carries a ``min_pulse_width`` group without ``when``, written last, holding the wider of the two values at each point; an edge left out in either value is left out there too. DFFASRHQNx1 writes such a group for each of its pins since the third start was added. DFFHQNx1, DFFLQx4 and DHLx1 write only their two ``when`` groups, as the kit does, and stand on the list.
+     - ``tests/test_scan.py`` (the group without ``when`` is last and holds the wider value, in either order); ``miss:review:pulse_width_last_group`` for DFFHQNx1, DFFLQx4 and DHLx1.
    * - 3
      - The description judged each side state alone, never the list: an SE entry listing only D low and SI high was read, and its group without ``when`` would then hold 5.70 ps for the setup of SE falling where D high and SI low needs 34.69 ps.
      - high
@@ -499,3 +499,75 @@ SDFHx2 brought side states: each check is measured in views of the cell with eve
      - ``tests/test_scan.py``.
 
 The reviewer found these sound. The inversion rule gives the right expected levels for setup and hold of both SE edges in the inverting state, and all eight SE searches converged with their references capturing. Each ``when`` names the state that it was measured in, and the pulse ``when`` equals the next state or its complement over all eight input levels. The group without ``when`` is the worse pick for setup and hold alike, negative values included. With D equal to SI, SE moved QN by at most 1 mV for offsets from -60 to 200 ps at 20 ps and -60 to 60 ps at 320 ps. The setup of SE falling in the inverting state went from fail to pass once between 34.5 and 36.0 ps in 1.5 ps steps, so a widened bracket finds the same edge. No view leaves an input undriven. The largest capacitance of each pin lies in its side states (SE 1.047, D 0.511, SI 0.548 fF), CLK's is 0.459 fF in all eight states, and the kit's load index, grid and table count agree. The reviewer noted that the R netlist of SDFHx2 carries extracted resistance and capacitance, which the requirements say the kit's netlists lack.
+
+Review of the third start and refined grids
+-------------------------------------------
+
+DFFASRHQNx1 gained a third start for every check that begins with an asynchronous pin asserted, refined grids for tables whose unseen points miss, and a ``min_pulse_width`` group without ``when`` for each of its pins. Row 1 is the finding that led to the change, a second simulation kept apart from the project. Rows 2 and 3 come from the architecture review. Rows 4 to 11 come from one fresh reviewer, given the requirements and the written plan only, who worked cases with its own ngspice decks at tt (the kit's netlist without parasitics, 1.44 fF, a history clock with 100 ps edges, a 0.2 ps bracket) and with OpenSTA 3.1.0 on Liberty files of its own, before the long runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The recovery of RESETN was optimistic for a reset held low while the clock runs: at tt, (250, 100) ps, D and SETN high and 0.72 fF, a start after 64 cycles with RESETN low read -36.61 ps against -49.51 ps settled and a committed table that interpolated -39.64 ps, 3.03 ps under the larger. The active start runs its cycles with RESETN released and asserts it only afterwards.
+     - high
+     - A third start, the reset sequence, runs the 64 cycles with every pin that the check starts with asserted held at its active level and the data at the probe's level, then the 300 ps hold. Recovery, removal, SETN's release with RESETN low and SETN's assertion over RESETN low take it, and the largest of the three starts is written. A stored point that lacks a start is refused.
+     - ``tests/test_starts.py`` (the largest of three unequal starts in each order, the checks that take the third start, a stored point with two starts refused, the third start seeded from the first, the held pins of the running and finish decks, a pin released during the cycles refused); ``tests/test_recovery_sweep.py`` (the second simulation with a reset-sequence start of its own deck: at (250, 100) ps its three starts read -49.50, -39.60 and -36.90 ps against the project's searches of -49.55, -39.69 and -36.89 ps and the rebuilt tt table's -36.842 ps interpolated, and at (20, 20) ps -23.70, -21.90 and -21.10 ps against the table's -21.133 ps, which the old two-start sweep had put 0.767 ps over its larger start; the largest of three unequal starts in each order, with tables just past 0.5 ps); the rebuilt DFFASRHQNx1 libraries at tt and ss.
+   * - 2
+     - A derived group cannot merge refined and unrefined tables: with two of RESETN's four asserting pulse tables on eight values, ``tables.greater`` refuses a 7-value and an 8-value vector.
+     - medium
+     - A refinement names a family, the derived group that its tables feed, or a table that feeds none, and every member is measured on the same added values. The merge keeps its refusal.
+     - ``tests/test_refine.py`` (a family refined through one name refines every table that feeds its group, the merge of unequal indices refused, a recovery table refined on both axes alone).
+   * - 3
+     - The intervals that refinement creates were held by no check: signoff judges a pulse width at one grid point and a constraint roughly at one, so with 226 ps added the bend between 160 and 226 ps would go unseen.
+     - medium
+     - A refined table takes an unseen point at the geometric mean of each interval that an added value bounds (190 and 269 ps for 226 ps between 160 and 320 ps), one in the last interval, and the standard points that stay off its grid, in both axes where the table has two. The manual says that these points alone hold the new intervals.
+     - ``tests/test_refine.py`` (the points of a refined vector and of a table refined on one and on two axes, and of a library table read against its template); ``reports/unseen_points.csv``.
+   * - 4
+     - For an edge that the last ``min_pulse_width`` group lacks, OpenSTA 3.1.0 takes an earlier group that has it, whatever its ``when``, with no warning: with CLK groups for D (high 100, low 90) and for !D (70, 75) and a last group without ``when`` holding only the high table (60), the low check used 75 ps, not 90 ps, and with no group without ``when`` the high check used 70 ps, not 100 ps.
+     - high
+     - Where a table of a pin's edge is left out of the widest group, every ``min_pulse_width`` table of that pin and edge is left out, and the omitted row stands on the list. This also applies to the committed scan flop, whose low pulse of CLK at tt is now left out in every group.
+     - ``tests/test_refine.py`` (an edge left out of the widest group leaves the pin's edge out, and the other edge stays); ``miss:omitted:SDFHx2_ASAP7_75t_R/tt/CLK_pulse_low_next1``.
+   * - 5
+     - The plan gave no sign for removal, and the third start is the optimistic one there: for RESETN at (250, 100) ps the release had to follow the clock by 40.17 ps from the active start and by 32.04 ps from the third start. Stored in the recovery's sign, the third start's value would be written.
+     - medium
+     - Removal is stored as the release time minus the clock time, Liberty's sign, so the larger value is the pessimistic one, and the manual says so. The probes of the four corners of the grid at tt put the settled start largest for RESETN's removal (56.15 ps at 320/5 ps against 39.06 active and 35.74 reset).
+     - ``tests/test_starts.py`` (the largest of three starts in each position, negative and positive).
+   * - 6
+     - The plan keyed a refinement by derived group, and the only derived groups of DFFASRHQNx1 are one-axis pulse widths, so no two-axis table could be refined.
+     - medium
+     - A table that feeds no derived group is its own family, and a refinement may add values to ``index_1`` and ``index_2``.
+     - ``tests/test_refine.py`` (the recovery of RESETN refined on both axes, with the products of 190 and 269 ps among its unseen points).
+   * - 7
+     - The plan left a table that still misses with one or two added values in the library until its limit was reached.
+     - medium
+     - A table that misses is left out at every stage and stands on the list with its figures. The limit of three added values an axis only ends refinement.
+     - ``tests/test_refine.py`` (a table refined to its limit and omitted stays out with its group); ``tests/test_asynchronous.py`` (every omitted table stands on the list).
+   * - 8
+     - Repeated added values pass the plan's rules, and OpenSTA then warns of a non-increasing index.
+     - low
+     - A description with a repeated value, more than three values, a value on or outside the grid, or an axis other than ``index_1`` and ``index_2`` is refused with a named error. Added values are sorted into the index.
+     - ``tests/test_refine.py``.
+   * - 9
+     - A standard unseen point close to an added knot tests almost no interpolation (226.27 ps against a knot at 226 ps).
+     - low
+     - On a refined table a standard point within 1% of a knot is dropped.
+     - ``tests/test_refine.py`` (knots just inside and just outside 1% of 226 ps).
+   * - 10
+     - The plan did not give the history clock's transition, and a 160 or 320 ps edge does not fit a 155 ps half period.
+     - low
+     - Every history runs its clock and data with 5 ps edges whatever the table's transitions, as the active start does, and the manual says so.
+     - ``tests/test_starts.py`` (the running deck's edges).
+   * - 11
+     - The history study's bound of 0.1 ps equals the bisection bracket, so rounding alone can put a table on the list.
+     - low
+     - The bound stays as the specification gives it. A table that misses by one bracket stands on the list with its figures.
+     - ``miss:history:*`` rows.
+
+The reviewer found these sound. At tt, (250, 100) ps and 1.44 fF, the third start reads -25.93 ps for RESETN's recovery under the pushout criterion against -34.44 ps settled and -34.54 ps active, and the recovery reference delay is 48.26 ps from every start. QN stayed at or above 0.696 V through 64 cycles with RESETN held low. Holding D at the captured level is worse than at the forced level by 1.0 to 1.1 ps, and the 300 ps hold is 0.2 ps more pessimistic than a clock that runs into the probe. Every check that begins with a pin asserted takes the third start, and the pulse of RESETN with CLK high and D low, which starts released, keeps two. Stored results cannot mix between starts or grids, because the history states carry the fingerprint of their deck and a refined table keeps its points in its own folder. OpenSTA read a table's own 8-point ``index_1`` with no warning. SETN's recovery and removal, the pulse widths, ff and ss, and the history study were not worked by the reviewer. Before the long runs, the project's own searches of the four recovery and removal tables at the corners of the grid at tt converged from all three starts, and the waveforms of a 56-cycle segment with RESETN held low and of the finish that releases it were read: RESETN stays low through every cycle, QN stays between 0.692 and 0.713 V, and QN stays high when RESETN is released.

@@ -159,7 +159,7 @@ At ss the delay moves 0.065 to 0.104 ps at each doubling between 110 ps and 1.76
 Active start
 ~~~~~~~~~~~~
 
-The settled start is the limit of a cell that has been idle for milliseconds. A cell in a running design is clocked every cycle, and its floating nodes never reach their leakage balance. Every table value is therefore measured from two starts, settled and active, and the larger value is written. This holds for every constraint, pulse width, delay and transition. Pin capacitances are measured from the settled start only.
+The settled start is the limit of a cell that has been idle for milliseconds. A cell in a running design is clocked every cycle, and its floating nodes never reach their leakage balance. Every table value is therefore measured from two starts, settled and active, and the larger value is written. This holds for every constraint, pulse width, delay and transition. A check that starts with an asynchronous pin asserted takes a third start as well (see Asynchronous pins). Pin capacitances are measured from the settled start only.
 
 The active start carries every node of the cell as ``.ic`` out of a history run, the floating nodes included (the 396 nodes inside a DFFHQNx1 instance and its output). The history starts from ``uic`` with every node at 0 V and clocks the cell for 64 cycles with the data held at the value to be stored, so the last active edge stores it. A finish run then moves the clock to the probe's starting level and the data to its starting level, and holds both for 300 ps. The probe starts from the operating point with all of those nodes held, and releases them at time zero.
 
@@ -450,11 +450,17 @@ A start state may end with moves of the asynchronous pins, applied one after ano
 
 The offset of recovery is the clock's 50% crossing less the release's, and that of removal the release's less the clock's. Index_1 is the asynchronous pin's transition and index_2 the clock's. The recovery reference is one lone clock edge from a state in which the pin was asserted, then released and held, taken from each start. It is not a far release offset doubled, because at ss, 20/20 ps, RESETN's far offset doubled from 140 ps moved the delay by 0.116, 0.163 and 0.201 ps and never settled, while the lone edge gives 91.469 ps settled and 92.702 ps active (``tests/test_asynchronous.py``). A removal probe times no output edge, so its observe time comes from that start's recovery reference at the same clock transition and load. Its no-change criterion bounds any excursion of QN, from before the first edge to the end of the run, to 10% of the swing. Between the capture limit of recovery and the limit of removal lies a band in which QN runts, so the two are not mirror images where the release is slow (at tt, 320 ps on RESETN and 5 ps on CLK, captures stop at a release 43 ps after the clock and no change needs 56 ps). The limits are negative where the clock may precede the release, because RESETN reaches the master only through a keeper while CLK is high.
 
+A check that starts with an asynchronous pin asserted takes a third start, the reset sequence, because a design commonly holds its reset low for many cycles while the clock runs and then releases it, and neither of the other starts holds that history. Its 64 cycles run as the active start's, with every pin that the check starts with asserted held at its active level from time zero and the data held at the level that the probe uses (for recovery, the value that the first clock edge after the release must capture). The finish run then moves the clock to its starting level and makes the moves that follow the assertion, such as the release before the recovery reference, and holds for 300 ps. A history that would hold a pin at its released level, or that serves a check that asserts no pin, stops with a named error. The third start is taken by recovery and removal of both pins, by SETN's release with RESETN low and by SETN's assertion over RESETN low. It is seeded from the settled result as the active start is, it keeps its own reference, and the largest of the three values is written. Every history, this one included, drives its clock and data with 5 ps edges whatever the table's transitions. Removal is stored as the release time less the clock time, so the larger value is the pessimistic one for recovery and removal alike. At the corners of the grid at tt the third start is the largest for RESETN's recovery (-64.81 ps at 320/320 ps against -67.60 ps active and -77.55 ps settled), and the settled start for its removal.
+
 An asserting pulse is a low pulse of the pin between two straight ramps of the index transition, from the state that stores the other value. Its reference delay is one lone asserting edge. The search and criteria are those of the clock's pulse widths.
 
 The delay states were chosen after reading the cell. Every clock and data level was measured, because CLK high is slower than CLK low by 4.6 ps for SETN at tt and 5 ps while D moves the delay by less than 1 ps. An asserting edge is also measured with the other pin already asserted wherever both together store a value other than the other pin alone, as SETN falling with RESETN low does. RESETN falling with SETN low, and RESETN rising with SETN low, move no output and have no arc.
 
-A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss six asserting pulse-width tables of DFFASRHQNx1 are left out this way, because between 160 and 320 ps the width bends and linear interpolation reads 2.04 to 2.36 ps low at 226 ps. At ss the setup and hold tables of a rising ENA and a rising SE of ICGx2 are left out too, because bilinear interpolation reads 2.18 to 2.23 ps off at (226, 260) ps. The list may also name a group that takes the worst of measured tables (a scan flop's group without ``when``, the pulse group of one next-state value, or the widest pulse group), which leaves out that group's edge and every group that takes the worst of it, while the measured tables and their own groups stay. At tt and ss the hold of SE rising without ``when`` of SDFHx2 is left out this way, because its worse side state changes inside the last interval and the group interpolates 2.62 ps (tt) and 3.33 ps (ss) over the direct search at (226, 260) ps while each side state passes. At tt the low pulse of a stored 1 is left out too, with the low pulse of the group without ``when``, because the width bends between 160 and 320 ps and reads 2.36 ps low at 226 ps.
+A table whose unseen point misses is left out of the written library at that corner. The description lists it under ``omitted`` for the corner, the writer leaves it out, the unseen check stops expecting it, and ``signoff/pending`` names it as ``miss:omitted:CELL/CORNER/TABLE`` with its figures, which a test holds one to one with the description. At ss the setup and hold tables of a rising ENA and a rising SE of ICGx2 are left out too, because bilinear interpolation reads 2.18 to 2.23 ps off at (226, 260) ps. The list may also name a group that takes the worst of measured tables (a scan flop's group without ``when``, the pulse group of one next-state value, or the widest pulse group), which leaves out that group's edge and every group that takes the worst of it, while the measured tables and their own groups stay. At tt and ss the hold of SE rising without ``when`` of SDFHx2 is left out this way, because its worse side state changes inside the last interval and the group interpolates 2.62 ps (tt) and 3.33 ps (ss) over the direct search at (226, 260) ps while each side state passes. At tt the low pulse of a stored 1 is left out too, with the low pulse of the group without ``when``, because the width bends between 160 and 320 ps and reads 2.36 ps low at 226 ps.
+
+OpenSTA takes the last ``min_pulse_width`` group of a pin whatever its ``when``, and for an edge that this group lacks it takes an earlier group that has it. The scan flop, the clock gate and DFFASRHQNx1 therefore write a group without ``when`` for each pin with pulse widths, last, holding the widest of the pin's groups at each point. The ff library of DFFASRHQNx1 was written before this rule and before the third start, and stands on ``signoff/pending`` until it is rebuilt. Where a table of a pin's edge is left out of that group, every ``min_pulse_width`` table of that pin and edge is left out, so that no narrower group stands in for it. SDFHx2's low pulse of CLK at tt is left out in every group for this reason.
+
+A table whose unseen point misses may instead gain index values in the interval of the miss. The description names the family under ``refine`` for the corner, with the values added to ``index_1`` and, for a two-axis table, ``index_2``. A family is the derived group that its tables feed (for example ``RESETN_pulse_low``, the group without ``when`` that RESETN's four asserting pulse tables feed), or a table that feeds no derived group. Every member is measured on the same refined index, so the derived group merges tables on one index, and the merge still refuses unequal ones. Each refined table writes its own ``index_1`` and ``index_2``, which Liberty and OpenSTA allow, and keeps its stored points in a folder whose name carries the added values. An axis may gain at most three values, each strictly inside the template's index and off it, and a description that breaks these rules is refused. A table that still misses is left out and listed at every stage. The unseen points of a refined table lie at the geometric mean of each interval that an added value bounds, in the last interval, and at the standard points that stay more than 1% from every knot, in both axes where the table has two. signoff judges a pulse width at one grid point and a constraint at about one grid point, so these unseen points alone hold the new intervals. At ss the asserting pulse widths of DFFASRHQNx1 bend between 160 and 320 ps, where the plain grid read 2.04 to 2.36 ps low at 226 ps, so both pins' families gain 226 ps.
 
 The non-sequential checks between SETN and RESETN (``non_seq_setup_rising`` and ``non_seq_hold_rising``) are not built. They stand on ``signoff/pending``.
 
@@ -470,7 +476,7 @@ Own checks
      - Bound
    * - constraints at unseen points
      - ``intime7 unseen``
-     - for each constraint table (setup, hold, recovery and removal), a direct search from both starts, the larger taken, at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, the asserting pulses included, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions); a group that takes the worst of several measured tables (a scan flop's check without ``when``, and the pulse-width groups without ``when`` of the clock gate and the scan flop) takes the worst of their direct searches at the point
+     - for each constraint table (setup, hold, recovery and removal), a direct search from both starts, the larger taken, at (7.5, 7.5), (7.5, 30), (56, 113) and (226, 260) ps, off the grid in both axes, the first in the first interval of both and the last in the last interval of both, against the table's bilinear interpolation; for each pulse-width table, the asserting pulses included, a direct search at a 226 ps clock transition, in the last interval, against linear interpolation (stored with 226 ps as both transitions); a group that takes the worst of several measured tables (a scan flop's check without ``when``, and the pulse-width groups without ``when`` of the clock gate, the scan flop and DFFASRHQNx1) takes the worst of their direct searches at the point; a refined table takes the points that the rule for refined grids under Asynchronous pins gives
      - 2 ps, worst point
    * - combinational delays at unseen points
      - ``intime7 unseen``
@@ -502,7 +508,7 @@ Own checks
      - 0.5 ps
    * - second simulation of recovery
      - ``tests/test_recovery_sweep.py``
-     - the recovery of RESETN against CLK rising of DFFASRHQNx1 at tt, 20 ps on both pins, D and SETN high and 0.72 fF, from a deck template and driver of its own (``tests/cases/recovery_sweep.sp``) that share no code with ``intime7/measure``; from each of two starts of its own (the storage loops held through the operating point, and every node carried out of 64 cycles at 310 ps storing 0 before D rises and RESETN is asserted) the offset is bisected on a 0.1 ps grid from a 0.8 ps bracket, widened up to three times when it misses, to the lowest pass, each start is judged against a lone clock edge from its own state with RESETN asserted, released and held, and the larger limit is compared with the committed table at (20, 20)
+     - the recovery of RESETN against CLK rising of DFFASRHQNx1 at tt, 20 ps on both pins, D and SETN high and 0.72 fF, from a deck template and driver of its own (``tests/cases/recovery_sweep.sp``) that share no code with ``intime7/measure``; from each of three starts of its own (the storage loops held through the operating point, every node carried out of 64 cycles at 310 ps storing 0 before D rises and RESETN is asserted, and every node carried out of 64 cycles with RESETN held low and D high) the offset is bisected on a 0.1 ps grid from a 0.8 ps bracket, widened up to three times when it misses, to the lowest pass, each start is judged against a lone clock edge from its own state with RESETN asserted, released and held, and the largest limit is compared with the committed table at (20, 20) and with the table interpolated at (250, 100) ps
      - 0.5 ps
    * - second simulation of the clock gate's setup
      - ``tests/test_gate_setup_sweep.py``
@@ -527,7 +533,7 @@ Own checks
    * - history study
      - ``intime7 history``
      - at (56, 113) ps of every constraint table and 226 ps of every pulse table, the search repeated from 16 histories (idle times of 0.3, 1, 10 and 100 ns and 1, 10 and 100 us after one cycle, and 1, 8, 64, 256 and 1024 running cycles with the data held or toggling) besides the settled start, each seeded from the settled result; results in ``history.rst``
-     - the worse of the two starts within 0.1 ps of the worst history; a table that misses stands on ``signoff/pending``
+     - the worst of the table's starts within 0.1 ps of the worst history, with 1 to 1024 cycles with the pin held asserted for a table that starts with one asserted; a table that misses stands on ``signoff/pending``
 
 Sign-off
 --------

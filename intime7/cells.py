@@ -24,6 +24,9 @@ GATE_FLAGS = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin"
               "output": "clock_gate_out_pin"}
 GATE_DELAYS = ("combinational", "combinational_fall")
 INVERTED = {"state": "!state", "!state": "state"}
+# index values that a refinement may add to one axis of a family of tables
+REFINE_LIMIT = 3
+REFINE_AXES = ("index_1", "index_2")
 
 
 class CellError(Exception):
@@ -52,6 +55,8 @@ class Cell:
     both: int | None = None
     # tables left out of the written library at a corner, each named on signoff/pending with its measured miss
     omitted: dict = field(default_factory=dict)
+    # index values added at a corner to every table that feeds a derived group, named by that group
+    refine: dict = field(default_factory=dict)
     # a clock gate's enable and test pin; the one that is not the data sits low
     enables: list = field(default_factory=list)
     others: dict = field(default_factory=dict)
@@ -162,7 +167,7 @@ def load(short, folder=CELLS):
                     liberty=data["liberty"], delays=data.get("delay", []), constraints=data.get("constraint", []),
                     pulses=data.get("pulse", []), corners=data["corners"], asynchronous=data.get("asynchronous", []),
                     recoveries=data.get("recovery", []), omitted=data.get("omitted", {}), enables=data.get("enables", []),
-                    clock_sides=data.get("clock_sides", []))
+                    clock_sides=data.get("clock_sides", []), refine=data.get("refine", {}))
     except KeyError as error:
         raise CellError(f"{path}: missing key {error}") from None
     if cell.kind not in KINDS:
@@ -173,6 +178,7 @@ def load(short, folder=CELLS):
     if cell.kind == "clock_gate":
         check_gate(cell, path)
         check_omitted(cell, path)
+        check_refine(cell, path)
         cell.inputs = [port for port in cell.ports if port not in cell.supplies and port not in cell.outputs]
         return cell
     if cell.enables:
@@ -189,6 +195,7 @@ def load(short, folder=CELLS):
         raise CellError(f"{path}: a latch needs data_in {cell.data!r}, the description has {cell.liberty.get('data_in')!r}")
     check_asynchronous(cell, path)
     check_omitted(cell, path)
+    check_refine(cell, path)
     if cell.scan or cell.clock_sides:
         check_scan(cell, path)
     names = [entry["pin"] for entry in cell.asynchronous]
@@ -312,6 +319,36 @@ def check_omitted(cell, path):
         if corner not in cell.corners or not isinstance(names, list) or not names or len(set(names)) != len(names) \
                 or not all(isinstance(name, str) for name in names):
             raise CellError(f"{path}: omitted tables at {corner} must be a list of distinct table names of a described corner")
+
+
+def check_refine(cell, path):
+    if not isinstance(cell.refine, dict):
+        raise CellError(f"{path}: refine is a table of corners")
+    for corner, families in cell.refine.items():
+        if corner not in cell.corners or not isinstance(families, dict) or not families:
+            raise CellError(f"{path}: refine at {corner} must be a table of families of a described corner")
+        for family, axes in families.items():
+            where = f"{path}: refine of {family} at {corner}"
+            if not isinstance(axes, dict) or not axes or set(axes) - set(REFINE_AXES):
+                raise CellError(f"{where} must give added values under {' or '.join(REFINE_AXES)}")
+            for axis, values in axes.items():
+                if not isinstance(values, list) or not values or len(set(values)) != len(values) \
+                        or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in values):
+                    raise CellError(f"{where}: {axis} must be a list of distinct positive numbers")
+                if len(values) > REFINE_LIMIT:
+                    raise CellError(f"{where}: {axis} adds {len(values)} values, more than the limit of {REFINE_LIMIT}; "
+                                    f"a table that still misses stays omitted")
+
+
+def refined_index(cell, corner, family, axis, index):
+    # the template's index with the family's added values, in ascending order; an added value must fall inside
+    # the index and off it
+    added = cell.refine.get(corner, {}).get(family, {}).get(axis, [])
+    for value in added:
+        if not index[0] < value < index[-1] or value in index:
+            raise CellError(f"{cell.name}: refine of {family} at {corner} adds {value:g} to {axis}, which is not strictly "
+                            f"inside {index[0]:g} to {index[-1]:g} and off the grid {list(index)}")
+    return sorted(list(index) + [float(value) for value in added])
 
 
 def check_asynchronous(cell, path):

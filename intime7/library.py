@@ -2,8 +2,8 @@ from pathlib import Path
 
 from . import kit
 from .measure.characterise import (asynchronous_delay_tables, constraint_table, constraint_tables, delay_tables, feeds,
-                                   gate_delay_tables, left_out, pulse_tables, pulse_vector, release_when, scan_delay_tables,
-                                   sdf_condition, widest_pulses)
+                                   gate_delay_tables, left_out, pulse_edge_left_out, pulse_tables, pulse_vector, release_when,
+                                   scan_delay_tables, sdf_condition, widest_pulses)
 from .tables import greater
 from .views.liberty import write_library
 from .views.plots import plot_table
@@ -68,7 +68,8 @@ def cell_view(result, criterion="pushout"):
     dropped = set()
     for table in pulse_tables(cell):
         key = (table.pin, table.when)
-        if left_out(cell, omitted, table, feeds(cell, table)[0] if cell.scan else None):
+        if left_out(cell, omitted, table, feeds(cell, table)[0] if cell.scan else None) or \
+                pulse_edge_left_out(cell, omitted, table.pin, table.group):
             dropped.add(key + (table.group,))
             continue
         group = pulses.setdefault(key, {
@@ -145,8 +146,8 @@ def write(result, folder, command, criterion="pushout"):
 
 def plot(result, folder, p):
     paths = []
-    index_1, index_2 = result.constraint_index
     for table in constraint_tables(result.cell):
+        index_1, index_2 = result.indices.get(table.name, result.constraint_index)
         path = Path(folder) / result.conventions.corner / f"{result.cell.name}_{table.name}.png"
         title = f"{result.cell.name} {result.conventions.corner} {table.kind} of {table.pin} {'rising' if table.rising else 'falling'} (p = {p:g})"
         if table.when:
@@ -158,6 +159,7 @@ def plot(result, folder, p):
         path = Path(folder) / result.conventions.corner / f"{result.cell.name}_{table.name}.png"
         title = (f"{result.cell.name} {result.conventions.corner} {'high' if table.high else 'low'} pulse of {table.pin} "
                  f"when {table.when} (p = {p:g})")
-        plot_table(path, title, result.pulse_index, None, result.pulses[table.name], axis="width")
+        index = result.indices.get(table.name, [result.pulse_index])[0]
+        plot_table(path, title, index, None, result.pulses[table.name], axis="width")
         paths.append(path)
     return paths

@@ -343,8 +343,9 @@ def test_function_band_just_either_side(shift, passes):
             asynchronous.check_function(ShiftedRunner(setting, shift), setting, {})
 
 
-@pytest.mark.parametrize("number, count", [(1, 4), (2, 8), (3, 4)])
-def test_direct_asynchronous_delay_runs_every_side_state_of_its_arc(monkeypatch, number, count):
+# the side states that start with a pin asserted take a third start: SETN asserting over RESETN low, and the release
+@pytest.mark.parametrize("number, count, runs", [(1, 4, 8), (2, 8, 20), (3, 4, 12)])
+def test_direct_asynchronous_delay_runs_every_side_state_of_its_arc(monkeypatch, number, count, runs):
     from intime7 import jobs
     from intime7.validate import unseen
 
@@ -361,8 +362,9 @@ def test_direct_asynchronous_delay_runs_every_side_state_of_its_arc(monkeypatch,
     monkeypatch.setattr(asynchronous, "measure_asynchronous_delay", fake)
     values, _ = unseen.direct_asynchronous_delay(56.0, 17.28, number)
     sides = asynchronous.arc_sides(cell, cell.delays[number])
-    assert len(seen) == 2 * count and sorted(values) == sorted(side.name for side in sides)
-    assert characterise.slowest(values, "cell_rise", "case", sides) == 30.0 + 2 * count
+    assert len(seen) == runs and sorted(values) == sorted(side.name for side in sides)
+    assert characterise.slowest(values, "cell_rise", "case", sides,
+                                lambda side: characterise.side_starts(cell, cell.delays[number], side)) == 30.0 + runs
 
 
 def test_each_omitted_table_stands_on_the_pending_list():
@@ -399,9 +401,11 @@ def test_library_leaves_out_the_omitted_tables_and_refuses_unknown_names(monkeyp
     view = library.cell_view(result)
     timings = [(pin["name"], timing["related_pin"], timing["timing_type"], timing.get("when"))
                for pin in view["pins"] for timing in pin["timing"]]
-    assert ("SETN", "SETN", "min_pulse_width", "CLK & !D & RESETN") not in timings
     assert ("RESETN", "CLK", "removal_rising", "D & SETN") not in timings
-    assert ("SETN", "SETN", "min_pulse_width", "CLK & D & RESETN") in timings
+    # SETN's one pulse edge is left out of its widest group, so no group of SETN may stand in for it
+    assert not [timing for timing in timings if timing[0] == "SETN" and timing[2] == "min_pulse_width"]
+    resetn = [timing[3] for timing in timings if timing[0] == "RESETN" and timing[2] == "min_pulse_width"]
+    assert len(resetn) == 5 and resetn[-1] is None
     result.cell = replace(result.cell, omitted={"tt": ["SETN_pulse_CLK2_D0"]})
     with pytest.raises(ValueError, match="SETN_pulse_CLK2_D0"):
         library.cell_view(result)

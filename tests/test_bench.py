@@ -86,3 +86,16 @@ def test_runs_by_kind_without_results_or_garbled_fails(tmp_path):
     (tmp_path / "D_hold_fall" / "0_0.json").write_text("{\"settled\": {\"probes\": [")
     with pytest.raises(ValueError):
         runs_by_kind(tmp_path)
+
+
+def test_third_start_is_counted_where_a_table_holds_it(tmp_path):
+    point(tmp_path / "D_setup_rise", "0_0.json", ["reference"] + ["capture"] * 11)
+    folder = tmp_path / "RESETN_recovery_rise"
+    point(folder, "0_0.json", ["reference"] + ["capture"] * 15)
+    data = json.loads((folder / "0_0.json").read_text())
+    data["reset"] = {"probes": [{"stage": "capture", "offset": 0.0, "captured": True, "delay": 50.0}] * 19}
+    (folder / "0_0.json").write_text(json.dumps(data))
+    assert runs_by_kind(tmp_path, "reset") == {"RESETN recovery": {"median": 19, "worst": 19, "points": 1}}
+    assert runs_by_kind(tmp_path)["RESETN recovery"]["median"] == 16 + 2 + 19
+    report = counts_report(tmp_path)
+    assert report.count("ngspice runs per value") == 4 and "ngspice runs per value, reset, reference runs included:" in report

@@ -94,3 +94,36 @@ def test_study_histories_cover_idle_times_and_both_data_modes():
     assert len(names) == len(set(names)) == 16
     assert "cycles64_held" in names and "cycles1024_toggling" in names and "cycles1_held_idle1e+08" in names
     assert histories.ACTIVE == "cycles64_held"
+
+
+# a table studied with the reset sequence was written as the largest of three starts
+
+@pytest.mark.parametrize("settled, active, reset", [(-49.6, -39.7, -36.9), (-36.9, -39.7, -49.6), (-39.7, -36.9, -49.6)])
+def test_reset_sequence_table_is_held_by_the_largest_of_three_starts(settled, active, reset):
+    values = {"settled": settled, "cycles64_held": active, "cycles64_held_asserted": reset, "cycles1024_held_asserted": -36.85,
+              "cycles256_held": -40.0}
+    found = histories.verdicts(rows(values, "RESETN_recovery_rise"))
+    assert len(found) == 1 and found[0].starts == -36.9 and found[0].worst_history == "cycles1024_held_asserted"
+    assert found[0].shortfall == pytest.approx(0.05) and found[0].passed
+
+
+def test_reset_sequence_rows_without_the_third_start_fail():
+    values = {"settled": -49.6, "cycles64_held": -39.7, "cycles1024_held_asserted": -36.85}
+    with pytest.raises(HistoryError, match="no value from the cycles64_held_asserted start"):
+        histories.verdicts(rows(values, "RESETN_recovery_rise"))
+
+
+def test_reset_sequence_histories_serve_only_the_tables_that_start_with_a_pin_asserted():
+    from intime7 import cells
+    from intime7.measure import characterise
+
+    cell = cells.load("DFFASRHQNx1")
+    every = histories.HISTORIES + histories.RESET_HISTORIES
+    for table in characterise.constraint_tables(cell) + characterise.pulse_tables(cell):
+        found = histories.table_histories(table, every)
+        asserted = [item.name for item in found if item.asserted]
+        if table.name.split("_")[1] in ("recovery", "removal"):
+            assert asserted == [f"cycles{count}_held_asserted" for count in (1, 8, 64, 256, 1024)]
+        else:
+            assert asserted == []
+        assert len(found) - len(asserted) == len(histories.HISTORIES)

@@ -5,12 +5,17 @@ import re
 import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from string import Template
 
 import pytest
 
 from intime7 import kit
-from intime7.validate.hold_sweep import HoldSweepError, STARTS, capture_limit, compare_starts, pushout_limit, table_value
+from intime7.tables import Table
+from intime7.validate.hold_sweep import (ASSERTED_STARTS, HoldSweepError, STARTS, capture_limit, compare_starts, pushout_limit,
+                                         table_value)
+from intime7.validate.interpolate import bilinear
+from intime7.views.liberty import cell_tables, read_library
 from sweep_runs import BAND, LOAD, P, ROOT, RunError, TEMPERATURE, TOLERANCE, VDD, prepare, simulate_deck, snapshot_deck
 
 DECK = ROOT / "tests" / "cases" / "recovery_sweep.sp"
@@ -29,13 +34,45 @@ RESET_AT = 100.0
 CLOCK_AT = 60.0
 # the reference run observes as if its delay were 80 ps and checks afterwards that it is no longer
 FAR_WINDOW = 80.0
-# the limits lie near -23.7 ps (settled) and -21.9 ps (active) at tt, so each start is bisected from a 0.8 ps bracket
-# around its own limit, and a bracket that misses is widened away from the boundary at most three times, to span
-# -35.2 to -12.0 ps (settled) and -33.6 to -10.4 ps (active)
-BRACKETS = {"settled": (-24.0, -23.2), "active": (-22.4, -21.6)}
+# the limits lie near -23.7 ps (settled), -21.9 ps (active) and -21.1 ps (reset sequence) at tt, so each start is
+# bisected from a 0.8 ps bracket around its own limit, and a bracket that misses is widened away from the boundary at
+# most three times, to span -35.2 to -12.0 ps (settled) and -33.6 to -10.4 ps (active)
+BRACKETS = {"settled": (-24.0, -23.2), "active": (-22.4, -21.6), "reset": (-21.6, -20.8)}
 WIDENINGS = 3
 RESOLUTION = 0.1
 WORKERS = min(2, len(os.sched_getaffinity(0)))
+
+
+@dataclass(frozen=True)
+class SweepPoint:
+    reset_slew: float
+    clock_slew: float
+    brackets: dict
+    # the reference run observes as if its delay were this long and checks afterwards that it is no longer
+    window: float
+
+    @property
+    def reset_ramp(self):
+        return self.reset_slew / 0.8
+
+    @property
+    def clock_ramp(self):
+        return self.clock_slew / 0.8
+
+    @property
+    def reset_at(self):
+        # the release starts 20 ps into the run at least
+        return max(RESET_AT, self.reset_ramp / 2 + 20.0)
+
+    @property
+    def clock_at(self):
+        return max(CLOCK_AT, self.clock_ramp / 2 + 20.0)
+
+
+FAST = SweepPoint(SLEW, SLEW, BRACKETS, FAR_WINDOW)
+# a slow release after a reset held while the clock runs: the limits lie near -49.6 ps (settled), -39.7 ps (active)
+# and -36.9 ps (reset sequence) by the project's own searches at tt
+SLOW = SweepPoint(250.0, 100.0, {"settled": (-50.0, -49.2), "active": (-40.0, -39.2), "reset": (-37.2, -36.4)}, 160.0)
 
 # state runs and histories use 5 ps edges
 STATE_SLEW = 5.0
@@ -210,6 +247,38 @@ def test_bisections_of_both_starts_feed_the_comparison():
     assert compare_starts(sweeps, P, -21.9, TOLERANCE) == ({"settled": -23.7, "active": -21.9}, "active", [])
 
 
+def three_starts(settled, active, reset):
+    return {start: (recovery_sweep(limit), 60.0) for start, limit in zip(ASSERTED_STARTS, (settled, active, reset))}
+
+
+@pytest.mark.parametrize("limits", [(-49.6, -39.7, -36.9), (-36.9, -39.7, -49.6), (-39.7, -36.9, -49.6)])
+def test_largest_of_three_starts_is_taken_in_each_order(limits):
+    sweeps = three_starts(*limits)
+    largest = ASSERTED_STARTS[limits.index(-36.9)]
+    for ordered in (sweeps, dict(reversed(list(sweeps.items())))):
+        found, start, faults = compare_starts(ordered, P, -36.9, TOLERANCE, ASSERTED_STARTS)
+        assert start == largest and found[start] == -36.9 and faults == []
+    # a table that holds the second largest is a fault, and two starts are not enough
+    assert len(compare_starts(sweeps, P, -39.7, TOLERANCE, ASSERTED_STARTS)[2]) == 1
+    with pytest.raises(HoldSweepError, match="reset missing"):
+        compare_starts({start: sweeps[start] for start in STARTS}, P, -36.9, TOLERANCE, ASSERTED_STARTS)
+
+
+@pytest.mark.parametrize("table, faults", [(-36.9 + 0.5001, 1), (-36.9 - 0.5001, 1), (-36.9 + 0.4999, 0), (-36.9 - 0.4999, 0)])
+def test_three_start_table_just_past_tolerance_fails(table, faults):
+    assert len(compare_starts(three_starts(-49.6, -39.7, -36.9), P, table, TOLERANCE, ASSERTED_STARTS)[2]) == faults
+
+
+def test_slow_point_places_every_edge_inside_the_run():
+    # a 250 ps release ramps over 312.5 ps, so it is placed later than the fast point's
+    assert SLOW.reset_at == pytest.approx(176.25) and SLOW.clock_at == pytest.approx(82.5)
+    for start in ASSERTED_STARTS:
+        low, high = SLOW.brackets[start]
+        deck = render_probe(low, 80.0, {}, SLOW)
+        assert f"vresetn RESETN 0 pwl(0.000000p 0 20.000000p 0 332.500000p {VDD:g})" in deck
+        assert round((high - low) / RESOLUTION) == 8
+
+
 @pytest.mark.parametrize("limit, offsets", [
     (-22.0, [-34.0 + 2.0 * k for k in range(12)]),
     (-22.3, [-24.0, -23.0, -22.5, -22.3, -22.1, -22.0]),
@@ -315,14 +384,16 @@ def render(name, clock, data, reset, stop, step=STEP, start=0.0, held=None, mode
         initial=initial, mode=mode, measures="\n".join(measures))
 
 
-def render_probe(offset, reference, held):
+def render_probe(offset, reference, held, point=FAST):
     # with no offset the run is the reference: RESETN high throughout and one CLK edge
     if offset is None:
-        clock_at, reset, edges = CLOCK_AT, pwl(1, [], RAMP), [CLOCK_AT]
+        clock_at, reset, edges = point.clock_at, pwl(1, [], point.reset_ramp), [point.clock_at]
     else:
-        clock_at, reset, edges = RESET_AT + offset, pwl(0, [(RESET_AT, True)], RAMP), [RESET_AT, RESET_AT + offset]
-    before = min(edges) - RAMP / 2 - 1
-    later = max(edges) + RAMP / 2
+        clock_at = point.reset_at + offset
+        reset, edges = pwl(0, [(point.reset_at, True)], point.reset_ramp), [point.reset_at, clock_at]
+    ramps = [point.clock_ramp] + ([point.reset_ramp] if offset is not None else [])
+    before = min(edge - ramp / 2 for edge, ramp in zip([clock_at, point.reset_at], ramps)) - 1
+    later = max(edge + ramp / 2 for edge, ramp in zip([clock_at, point.reset_at], ramps))
     observe = later + 4 * reference
     stop = observe + 2 * reference
     half = f"{VDD / 2:g}"
@@ -337,18 +408,19 @@ def render_probe(offset, reference, held):
     if offset is not None:
         measures.append(f".meas tran reset_cross when v(resetn)={half} rise=1 td={before:.4f}p")
     name = "reference" if offset is None else f"offset {offset:+.3f} ps"
-    return render(name, pwl(0, [(clock_at, True)], RAMP), pwl(1, [], RAMP), reset, stop, held=held, measures=measures)
+    return render(name, pwl(0, [(clock_at, True)], point.clock_ramp), pwl(1, [], RAMP), reset, stop, held=held,
+                  measures=measures)
 
 
-def simulate(folder, name, offset, reference, held):
+def simulate(folder, name, offset, reference, held, point=FAST):
     deck = folder / f"{name}.sp"
-    deck.write_text(render_probe(offset, reference, held))
+    deck.write_text(render_probe(offset, reference, held, point))
     values, where = simulate_deck(folder, deck, MEASURES if offset is not None else REFERENCE_MEASURES)
 
     if abs(values["before"] - VDD) > BAND * VDD:
         raise RunError(f"{where}: QN at {values['before']:.3f} V before the edges, so the start does not hold QN high")
     clock_cross = values["clock_cross"] * 1e12
-    expected = CLOCK_AT if offset is None else RESET_AT + offset
+    expected = point.clock_at if offset is None else point.reset_at + offset
     if abs(clock_cross - expected) > 0.01:
         raise RunError(f"{where}: CLK crosses at {clock_cross:.3f} ps where {expected:.3f} ps is set")
     if offset is not None and abs(clock_cross - values["reset_cross"] * 1e12 - offset) > 0.01:
@@ -359,13 +431,13 @@ def simulate(folder, name, offset, reference, held):
     return offset, captured, delay
 
 
-def end_state(folder, name, title, clock, data, resets, stop, full):
+def end_state(folder, name, title, clock, data, resets, stop, full, reset_from=1):
     deck = folder / f"{name}.sp"
-    deck.write_text(render(title, clock, data, pwl(1, resets, STATE_RAMP), stop, STATE_STEP, stop - STATE_KEEP,
+    deck.write_text(render(title, clock, data, pwl(reset_from, resets, STATE_RAMP), stop, STATE_STEP, stop - STATE_KEEP,
                            mode="uic"))
     values, where = snapshot_deck(folder, deck, stop)
 
-    released = resets[-1][1]
+    released = resets[-1][1] if resets else bool(reset_from)
     inputs = {"clk": 0, "d": 1, "resetn": 1 if released else 0, "setn": 1, "qn": 1}
     wrong = {pin: values.get(f"v({pin})") for pin, level in inputs.items()
              if f"v({pin})" not in values or abs(values[f"v({pin})"] - level * VDD) > BAND * VDD}
@@ -413,6 +485,22 @@ def history(folder, released):
                      stop, True)
 
 
+def reset_history(folder, released):
+    # the clock runs with RESETN held low and D held at the 1 that the probe captures, then idles low; the
+    # reference releases RESETN after the cycles
+    edges = [(k * PERIOD + fraction * PERIOD, fraction == CLOCK_RISE) for k in range(CYCLES)
+             for fraction in (CLOCK_RISE, CLOCK_FALL)]
+    release = CYCLES * PERIOD + DATA_DELAY + 2 * RESET_DELAY
+    resets = [(release, True)] if released else []
+    stop = (release + STATE_RAMP / 2 if released else CYCLES * PERIOD) + IDLE
+    name = "reset_reference_history" if released else "reset_history"
+    title = f"reset sequence of {CYCLES} cycles with RESETN low{', then released' if released else ''}"
+    return end_state(folder, name, title, pwl(0, edges, STATE_RAMP), pwl(1, [], STATE_RAMP), resets, stop, True, reset_from=0)
+
+
+MAKERS = {"settled": settled_state, "active": history, "reset": reset_history}
+
+
 # sweep
 
 def cpu_seconds():
@@ -421,38 +509,39 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def sweep_start(pool, folder, start):
-    make = settled_state if start == "settled" else history
+def sweep_start(pool, folder, start, point=FAST):
+    make = MAKERS[start]
     started = cpu_seconds()
     held, reference_held = [job.result() for job in [pool.submit(make, folder, released) for released in (False, True)]]
     states = cpu_seconds() - started
 
-    _, captured, reference = pool.submit(simulate, folder, f"{start}_reference", None, FAR_WINDOW, reference_held).result()
+    _, captured, reference = pool.submit(simulate, folder, f"{start}_reference", None, point.window, reference_held,
+                                         point).result()
     if not captured or reference is None:
         raise SweepError(f"the {start} reference run does not take QN low")
-    if reference > FAR_WINDOW:
-        raise SweepError(f"{start} reference delay {reference:.3f} ps is over the {FAR_WINDOW:g} ps window of its own run")
+    if reference > point.window:
+        raise SweepError(f"{start} reference delay {reference:.3f} ps is over the {point.window:g} ps window of its own run")
 
     # the two ends of a bracket run side by side
     names = (f"{start}_probe_{k:02d}" for k in itertools.count())
 
     def probe(offsets):
-        jobs = [pool.submit(simulate, folder, next(names), offset, reference, held) for offset in offsets]
+        jobs = [pool.submit(simulate, folder, next(names), offset, reference, held, point) for offset in offsets]
         return [job.result() for job in jobs]
 
     try:
-        limit, points = bisect(probe, reference, *BRACKETS[start])
+        limit, points = bisect(probe, reference, *point.brackets[start])
     except SweepError as error:
         raise SweepError(f"{start} start, bisection: {error}") from None
     return {"limit": limit, "points": points, "reference": reference, "runs": 3 + len(points), "states": states,
             "cpu": cpu_seconds() - started}
 
 
-def measure(folder):
+def measure(folder, point=FAST, starts=STARTS):
     prepare(folder, CELL)
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = {start: sweep_start(pool, folder, start) for start in STARTS}
+        results = {start: sweep_start(pool, folder, start, point) for start in starts}
     return results, time.monotonic() - started
 
 
@@ -466,25 +555,45 @@ def describe(start, result):
             f"{result['cpu']:.1f} s of CPU time ({result['states']:.1f} s in the two state runs)")
 
 
-def test_committed_recovery_matches_two_start_ngspice_sweep(tmp_path):
-    results, wall = measure(tmp_path)
+def summarise(results, wall, point):
     runs = sum(result["runs"] for result in results.values())
     cpu = sum(result["cpu"] for result in results.values())
-    summary = "\n  ".join(
-        [f"recovery of RESETN rising against CLK rising at {SLEW:g}/{SLEW:g} ps, D and SETN high"]
+    return "\n  ".join(
+        [f"recovery of RESETN rising against CLK rising at {point.reset_slew:g}/{point.clock_slew:g} ps, D and SETN high"]
         + [describe(start, result) for start, result in results.items()]
         + [f"{runs} runs taking {cpu:.1f} s of CPU time in {wall:.1f} s on {WORKERS} workers"])
-    print(summary)
 
-    if not LIBERTY.is_file():
-        pytest.fail(f"{LIBERTY} does not exist, so the sweep has no table value to compare with\n  {summary}")
-    committed = table_value(LIBERTY, CELL, RECOVERY, "rise_constraint", SLEW, SLEW)
+
+def judge(results, summary, committed, starts, how):
     sweeps = {start: (result["points"], result["reference"]) for start, result in results.items()}
-    limits, larger, faults = compare_starts(sweeps, P, committed, TOLERANCE)
-    summary += (f"\n  table {committed:.3f} ps against the {larger} start's {limits[larger]:.2f} ps, "
+    limits, larger, faults = compare_starts(sweeps, P, committed, TOLERANCE, starts)
+    summary += (f"\n  table {committed:.3f} ps {how}against the {larger} start's {limits[larger]:.2f} ps, "
                 f"{committed - limits[larger]:+.3f} ps apart")
     print(summary)
     assert faults == [], summary + "\n" + "\n".join(faults)
 
     # the comparison reads the lowest pass from the probes, which must be the end that each bisection reported
     assert limits == {start: result["limit"] for start, result in results.items()}, summary
+
+
+def test_committed_recovery_matches_three_start_ngspice_sweep(tmp_path):
+    results, wall = measure(tmp_path, FAST, ASSERTED_STARTS)
+    summary = summarise(results, wall, FAST)
+    print(summary)
+    if not LIBERTY.is_file():
+        pytest.fail(f"{LIBERTY} does not exist, so the sweep has no table value to compare with\n  {summary}")
+    judge(results, summary, table_value(LIBERTY, CELL, RECOVERY, "rise_constraint", SLEW, SLEW), ASSERTED_STARTS, "")
+
+
+def committed_value(point):
+    # the slow point lies off the grid, so the table is read as the library's users read it
+    tables = cell_tables(read_library(LIBERTY), CELL)
+    table = tables[RECOVERY]["rise_constraint"]
+    if not isinstance(table, Table):
+        raise SweepError(f"{LIBERTY}: the recovery of RESETN is not a two-index table")
+    return bilinear(table, point.reset_slew, point.clock_slew)
+
+
+def test_committed_recovery_after_a_held_reset_matches_three_start_ngspice_sweep(tmp_path):
+    results, wall = measure(tmp_path, SLOW, ASSERTED_STARTS)
+    judge(results, summarise(results, wall, SLOW), committed_value(SLOW), ASSERTED_STARTS, "interpolated ")

@@ -243,18 +243,15 @@ def test_left_out_group_without_when_keeps_its_side_states():
     assert all(sorted(group["tables"]) == ["fall_constraint", "rise_constraint"] for group in groups if "when" in group)
 
 
-@pytest.mark.parametrize("name, next_one, widest", [("CLK_pulse_low_next1", ["rise_constraint"], ["rise_constraint"]),
-                                                     ("CLK_pulse_low", ["fall_constraint", "rise_constraint"], ["rise_constraint"]),
-                                                     ("CLK_pulse_low_D1_SE0_SI1", ["rise_constraint"], ["rise_constraint"])])
-def test_left_out_pulse_group_goes_with_the_groups_that_it_feeds(name, next_one, widest):
+@pytest.mark.parametrize("name", ["CLK_pulse_low_next1", "CLK_pulse_low", "CLK_pulse_low_D1_SE0_SI1"])
+def test_left_out_pulse_group_goes_with_every_group_of_its_edge(name):
+    # OpenSTA would take the low pulse from a group with when where the last group lacks it
     cell = plain_cell()
     cell.omitted = {"tt": [name]}
     view = cell_view(fake_result(cell, lambda name, i, j: 10.0))
     groups = [group for group in timing_groups(view, "CLK") if group["timing_type"] == "min_pulse_width"]
-    one = next(group for group in groups if group.get("when") == cell.liberty["next_state"])
-    zero = next(group for group in groups if group.get("when") == f"!({cell.liberty['next_state']})")
-    assert sorted(one["tables"]) == next_one and sorted(zero["tables"]) == ["fall_constraint", "rise_constraint"]
-    assert "when" not in groups[-1] and sorted(groups[-1]["tables"]) == widest
+    assert len(groups) == 3 and "when" not in groups[-1]
+    assert all(sorted(group["tables"]) == ["rise_constraint"] for group in groups)
 
 
 def test_omitted_name_that_is_no_table_or_group_fails():
@@ -371,14 +368,15 @@ def test_every_written_group_matches_a_described_table(tmp_path):
 
 
 @pytest.mark.parametrize("omitted, gone, kept", [
-    # a side-state table takes its group without when, and its pulse group of one next state, with it
+    # a side-state table takes its group without when, and its pulse group of one next state, with it; a pulse
+    # edge left out of the widest group leaves that edge of every pulse group
     (["SE_setup_rise_D1_SI0", "CLK_pulse_high_D1_SE0_SI1"],
-     {"SE_setup_rise_D1_SI0", "SE_setup_rise", "CLK_pulse_high_next1", "CLK_pulse_high"},
-     {"SE_setup_rise_D0_SI1", "CLK_pulse_high_next0"}),
+     {"SE_setup_rise_D1_SI0", "SE_setup_rise", "CLK_pulse_high_next1", "CLK_pulse_high", "CLK_pulse_high_next0"},
+     {"SE_setup_rise_D0_SI1", "CLK_pulse_low_next0", "CLK_pulse_low"}),
     # a derived group leaves out the groups that take its worst, and its side-state tables stay
     (["SE_hold_rise", "CLK_pulse_low_next1"],
-     {"SE_hold_rise", "CLK_pulse_low_next1", "CLK_pulse_low"},
-     {"SE_hold_rise_D0_SI1", "SE_hold_rise_D1_SI0", "SE_hold_fall", "CLK_pulse_low_next0", "CLK_pulse_high"}),
+     {"SE_hold_rise", "CLK_pulse_low_next1", "CLK_pulse_low", "CLK_pulse_low_next0"},
+     {"SE_hold_rise_D0_SI1", "SE_hold_rise_D1_SI0", "SE_hold_fall", "CLK_pulse_high_next0", "CLK_pulse_high"}),
 ])
 def test_left_out_tables_are_not_expected_by_the_unseen_check(tmp_path, omitted, gone, kept):
     cell = plain_cell()

@@ -261,3 +261,94 @@ def test_history_from_vdd_against_zero(tmp_path):
     print(f"setup of D falling at (250, 100) ps, tt, after 64 cycles: pushout {zero:.3f} ps from 0 V and {vdd:.3f} ps from VDD, "
           f"capture {zero_capture:.3f} and {vdd_capture:.3f} ps")
     assert abs(vdd - zero) <= 0.05, f"{vdd - zero:+.3f} ps between uic at 0 V and at VDD"
+
+
+# the third start, with the check's pins asserted through the cycles
+
+ASR = "DFFASRHQNx1"
+RESET = "reset"
+
+
+@pytest.mark.parametrize("values, expected", [
+    ((1.0, 2.0, 3.0), 3.0), ((3.0, 2.0, 1.0), 3.0), ((2.0, 3.0, 1.0), 3.0), ((-4.0, -2.5, -3.0), -2.5),
+])
+def test_largest_of_three_starts_in_each_order(values, expected):
+    point = dict(zip(characterise.ASSERTED_STARTS, (result(value, value) for value in values)))
+    assert characterise.chosen(point, "case", "pushout", characterise.ASSERTED_STARTS) == expected
+    # a table with the third start refuses a point with two, and the others refuse three
+    with pytest.raises(SearchError, match="exactly the starts settled, active, reset"):
+        characterise.chosen({start: point[start] for start in STARTS}, "case", "pushout", characterise.ASSERTED_STARTS)
+    with pytest.raises(SearchError, match="exactly the starts settled, active"):
+        characterise.chosen(point, "case", "pushout")
+
+
+def test_checks_that_start_with_a_pin_asserted_take_the_third_start():
+    cell = cells.load(ASR)
+    starts = {table.name: characterise.table_starts(table) for table in characterise.constraint_tables(cell)}
+    assert {name for name, found in starts.items() if RESET in found} == {
+        "RESETN_recovery_rise", "RESETN_removal_rise", "SETN_recovery_rise", "SETN_removal_rise"}
+    assert all(characterise.table_starts(table) == STARTS for table in characterise.pulse_tables(cell))
+    asserted = {(arc["related"], arc["edge"], side.name) for arc in cell.delays if "edge" in arc
+                for side in characterise.asynchronous.arc_sides(cell, arc) if RESET in characterise.side_starts(cell, arc, side)}
+    assert asserted == {("SETN", "assert", f"{side.name}_RESETN0") for side in characterise.asynchronous.SIDES} | \
+        {("SETN", "release", side.name) for side in characterise.asynchronous.SIDES}
+
+
+def test_stored_recovery_point_needs_three_starts(tmp_path):
+    table = next(table for table in characterise.constraint_tables(cells.load(ASR)) if table.name == "RESETN_recovery_rise")
+    path = tmp_path / "0_0.json"
+    path.write_text(json.dumps({start: result(1.0, 2.0).to_dict() for start in STARTS}))
+    with pytest.raises(SearchError, match="does not hold exactly the starts settled, active, reset"):
+        characterise.constraint_point(tmp_path, table, 0, 0, 5.0, 5.0, None, None, 0.10)
+
+
+def test_third_start_is_seeded_from_the_first(monkeypatch):
+    seen = []
+
+    def fake(table, constrained, related, start=None, neighbour_pushout=None, p=0.10, origin=SETTLED):
+        seen.append((origin, start, neighbour_pushout))
+        return result(-40.0, -39.0) if origin == SETTLED else result(-37.0, -36.5)
+
+    monkeypatch.setattr(characterise, "search", fake)
+    table = next(table for table in characterise.constraint_tables(cells.load(ASR)) if table.name == "RESETN_recovery_rise")
+    found = characterise.both_starts(table, 250.0, 100.0, -45.0, -44.0, 0.10)
+    assert seen == [(SETTLED, -45.0, -44.0), (ACTIVE, -40.0, -39.0), (RESET, -40.0, -39.0)]
+    assert characterise.chosen(found, "case", "pushout", characterise.table_starts(table)) == -36.5
+
+
+def test_reset_sequence_holds_the_pin_through_the_cycles_and_releases_it_after():
+    setting = setting_for(ASR)
+    cell = setting.cell
+    # the recovery reference asserts RESETN, then releases it before its lone clock edge
+    asserted, rest = history.split_side(cell, (("RESETN", 0), ("RESETN", 1)))
+    assert asserted == (("RESETN", 0),) and rest == (("RESETN", 1),)
+    deck = history.running_deck(setting, 1, "held", 4, None, "zero", {}, asserted)
+    assert deck.signals["RESETN"].initial == 0 and deck.signals["RESETN"].edges == []
+    assert deck.signals["D"].initial == 1 and deck.signals["D"].edges == [] and len(deck.signals["CLK"].edges) == 8
+    # the history clock keeps its 5 ps edges whatever the table's transitions
+    assert {edge.slew for edge in deck.signals["CLK"].edges} == {history.EDGE}
+    finish = history.finish_deck(setting, {"qn": 0.7}, 1, 1, 0, history.HOLD, {}, rest, asserted)
+    assert finish.signals["RESETN"].initial == 0 and [edge.rising for edge in finish.signals["RESETN"].edges] == [True]
+    # SETN's release with RESETN low holds both, and nothing moves after the cycles
+    assert history.split_side(cell, (("SETN", 0), ("RESETN", 0))) == ((("SETN", 0), ("RESETN", 0)), ())
+
+
+@pytest.mark.parametrize("asserted", [(("RESETN", 1),), (("SETN", 1),), (("RESETN", 0), ("RESETN", 0)), (("D", 0),)])
+def test_reset_sequence_with_a_pin_released_during_the_cycles_is_refused(asserted):
+    with pytest.raises(history.ReleasedHistoryError, match="cannot hold"):
+        history.running_deck(setting_for(ASR), 1, "held", 4, None, "zero", {}, asserted)
+
+
+def test_reset_sequence_for_a_check_that_asserts_no_pin_is_refused(tmp_path):
+    setting = setting_for(ASR)
+    runner = Runner(tmp_path, conventions.corner("tt"), kit.rewrite(setting.cell.name))
+    with pytest.raises(history.ReleasedHistoryError, match="needs a check that starts with an asynchronous pin asserted"):
+        history.history_state(runner, setting, history.RESET, 0, 0, 0, {}, ())
+
+
+def test_reset_sequence_history_is_held_data_only_and_named_apart():
+    assert history.RESET.name == "cycles64_held_asserted" and history.RESET.name != history.ACTIVE.name
+    with pytest.raises(SimulationError, match="holds its data"):
+        history.History(data="toggling", asserted=True)
+    with pytest.raises(SimulationError, match="true or false"):
+        history.History(asserted="yes")

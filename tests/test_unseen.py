@@ -598,6 +598,7 @@ ASR_TABLES = [
     "CLK_pulse_high_D1", "CLK_pulse_low_D1", "CLK_pulse_high_D0", "CLK_pulse_low_D0",
     "RESETN_pulse_CLK0_D0", "RESETN_pulse_CLK0_D1", "RESETN_pulse_CLK1_D0", "RESETN_pulse_CLK1_D1",
     "SETN_pulse_CLK0_D0", "SETN_pulse_CLK0_D1", "SETN_pulse_CLK1_D0", "SETN_pulse_CLK1_D1",
+    "CLK_pulse_high", "CLK_pulse_low", "RESETN_pulse_low", "SETN_pulse_low",
     "RESETN_assert_to_QN_cell_rise", "SETN_assert_to_QN_cell_fall", "SETN_release_to_QN_cell_rise",
 ]
 
@@ -660,9 +661,13 @@ def test_missing_asynchronous_delay_table_is_named(tmp_path):
         unseen.matched_tables(cells.load("DFFASRHQNx1"), "tt", path)
 
 
-def side_values(delays, transition=20.0):
-    return {side: {"settled": {"delay": delay, "transition": transition}, "active": {"delay": delay - 0.5, "transition": transition}}
-            for side, delay in delays.items()}
+def side_values(delays, transition=20.0, asserted=()):
+    # a side state that starts with a pin asserted also holds the third start
+    values = {side: {"settled": {"delay": delay, "transition": transition}, "active": {"delay": delay - 0.5, "transition": transition}}
+              for side, delay in delays.items()}
+    for side in asserted:
+        values[side]["reset"] = {"delay": delays[side] - 1.0, "transition": transition}
+    return values
 
 
 def test_asynchronous_delay_takes_the_slowest_side(tmp_path):
@@ -701,7 +706,7 @@ def test_asynchronous_delay_bound_is_five_percent_or_two_ps(tmp_path, point):
 def test_asynchronous_report_that_agrees_passes(tmp_path):
     asynchronous_library(tmp_path)
     points, problems = unseen.check_report(ASR_REPORT, tmp_path / "liberty")
-    assert problems == [] and len(points) == 56
+    assert problems == [] and len(points) == 60
     assert sorted({point.table for point in points}) == sorted(ASR_TABLES)
     worst = unseen.worst(points)
     assert (worst.table, worst.constrained, worst.related) == ("SETN_release_to_QN_cell_rise", 226.0, 34.56)
@@ -714,7 +719,7 @@ def test_asynchronous_report_beside_another_cell_passes(tmp_path):
     library(tmp_path)
     report = unseen.write_csv(tmp_path / "report.csv", unseen.read_rows(CASES / "unseen_good.csv") + unseen.read_rows(ASR_REPORT))
     points, problems = unseen.check_report(report, tmp_path / "liberty")
-    assert problems == [] and len(points) == 16 + 56
+    assert problems == [] and len(points) == 16 + 60
 
 
 def test_asynchronous_report_over_the_bound_or_short_of_a_row_fails(tmp_path):
@@ -742,8 +747,8 @@ def test_liberty_file_of_an_undescribed_cell_fails(tmp_path):
         unseen.check_report(ASR_REPORT, tmp_path / "liberty")
 
 
-def starts(value):
-    return {start: {"pushout": value, "capture": value} for start in ("settled", "active")}
+def starts(value, names=("settled", "active")):
+    return {start: {"pushout": value, "capture": value} for start in names}
 
 
 def written_result():
@@ -759,8 +764,11 @@ def written_result():
     for arc in cell.delays:
         if "edge" in arc:
             names = [side.name for side in asynchronous.arc_sides(cell, arc)]
-            delays[characterise.delay_name(cell, arc)] = {key: side_values({side: 25.0 + sum(key) for side in names}) for key in grid}
-    constraints = {table.name: {key: starts(5.0 + sum(key)) for key in grid} for table in characterise.constraint_tables(cell)}
+            asserted = [side.name for side in asynchronous.arc_sides(cell, arc) if "reset" in characterise.side_starts(cell, arc, side)]
+            delays[characterise.delay_name(cell, arc)] = {key: side_values({side: 25.0 + sum(key) for side in names}, 20.0, asserted)
+                                                          for key in grid}
+    constraints = {table.name: {key: starts(5.0 + sum(key), characterise.table_starts(table)) for key in grid}
+                   for table in characterise.constraint_tables(cell)}
     pulses = {table.name: {(i, 0): starts(40.0 + i) for i in range(3)} for table in characterise.pulse_tables(cell)}
     return characterise.Characterisation(cell, Conventions(**{**vars(conventions()), "templates": templates}), loads, delays,
                                          {pin: {"rise": 0.5, "fall": 0.5} for pin in cell.inputs}, constraints, (slews, slews),

@@ -9,7 +9,7 @@ from ..simulation import SimulationError
 from ..tables import Table, Vector
 from ..progress import Progress
 from . import asynchronous, flop, gate, history, latch, scan
-from .flop import SETTLED, STARTS
+from .flop import ASSERTED_START, SETTLED, STARTS
 from .search import PointResult, Probe, SearchError, neighbour_start, search_point
 
 CAPACITANCE_SLEW = 20.0
@@ -20,6 +20,7 @@ RECOVERY_KINDS = ("recovery", "removal")
 EDGE_VALUES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition"}
 # the narrowest clock pulse a width search tries
 LEAST_WIDTH = 1.0
+ASSERTED_STARTS = STARTS + (ASSERTED_START,)
 
 
 @dataclass
@@ -184,7 +185,7 @@ def pulse_tables(cell):
 def widest_pulses(cell):
     # OpenSTA takes the last min_pulse_width group of a pin whatever its when, so these cells also write a group
     # without when, last, with the widest of the pin's groups
-    return cell.scan or cell.kind == "clock_gate"
+    return cell.scan or cell.kind == "clock_gate" or bool(cell.asynchronous)
 
 
 def feeds(cell, table):
@@ -193,7 +194,7 @@ def feeds(cell, table):
     # widest group without when
     if isinstance(table, ConstraintTable):
         return [table.worst] if table.side is not None else []
-    if not isinstance(table, PulseTable):
+    if not isinstance(table, (PulseTable, AsynchronousPulseTable)):
         return []
     widest = f"{table.pin}_pulse_{'high' if table.high else 'low'}"
     names = [f"{widest}_next{table.value}"] if cell.scan else []
@@ -209,9 +210,60 @@ def left_out(cell, omitted, table, group=None):
     return any(name in omitted for name in chain[:chain.index(group) + 1 if group else 1])
 
 
+def pulse_edge_left_out(cell, omitted, pin, group):
+    # OpenSTA takes an edge that the last min_pulse_width group lacks from an earlier group, whatever its when, so
+    # an edge left out of the widest group is left out of every group of the pin
+    return widest_pulses(cell) and any(left_out(cell, omitted, table, feeds(cell, table)[-1]) for table in pulse_tables(cell)
+                                       if table.pin == pin and table.group == group)
+
+
+def family(cell, table):
+    # tables that feed one derived group share its name, and a refinement adds the same index values to them all
+    found = feeds(cell, table)
+    return found[-1] if found else table.name
+
+
+def table_index(cell, corner, table, constraint_index, pulse_index):
+    # one list for each axis of the table, with the values that the description adds for its family
+    name = family(cell, table)
+    if isinstance(table, (PulseTable, AsynchronousPulseTable)):
+        if "index_2" in cell.refine.get(corner, {}).get(name, {}):
+            raise cells.CellError(f"{cell.name}: refine of {name} at {corner} adds to index_2 of a pulse width, which has one axis")
+        return [cells.refined_index(cell, corner, name, "index_1", pulse_index)]
+    return [cells.refined_index(cell, corner, name, axis, index) for axis, index in zip(cells.REFINE_AXES, constraint_index)]
+
+
+def check_families(cell, corner, tables):
+    unknown = set(cell.refine.get(corner, {})) - {family(cell, table) for table in tables}
+    if unknown:
+        raise cells.CellError(f"{cell.name}: refine at {corner} names {sorted(unknown)}, which are not families of its tables")
+
+
+def results_folder(results, table, index, template):
+    # a refined table keeps its points apart, because a point is stored by its place in the index
+    if all(list(axis) == list(base) for axis, base in zip(index, template)):
+        return Path(results) / table.name
+    added = ["_".join(f"{value:g}" for value in axis if value not in base) or "none" for axis, base in zip(index, template)]
+    return Path(results) / f"{table.name}_added_{'_by_'.join(added)}"
+
+
 def clock_sides(cell):
     # (pin, levels of the other inputs) of each state that the clock's arcs and pulses are measured in
     return [(side["pin"], {name: level for name, level in side.items() if name != "pin"}) for side in cell.clock_sides]
+
+
+def table_starts(table):
+    # recovery and removal start with their pin asserted, so they also take the start that holds it asserted
+    # through the running cycles
+    if isinstance(table, ConstraintTable) and table.kind in RECOVERY_KINDS:
+        return ASSERTED_STARTS
+    return STARTS
+
+
+def side_starts(cell, arc, side):
+    # an asynchronous edge that starts with a pin asserted: the release, and an assertion over the other pin
+    _, moves = asynchronous.arc_start(cell, arc, side)
+    return ASSERTED_STARTS if moves else STARTS
 
 
 def delay_name(cell, arc):
@@ -302,7 +354,7 @@ def asynchronous_delay_point(folder, slew, load, number):
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": f"{arc['related']} {arc['edge']} to {arc['output']}",
                "slew": f"{slew:g} ps", "load": f"{load:g} fF"}
     values = {side.name: {start: asynchronous.measure_asynchronous_delay(state.runner, state.setting, arc, slew, load, side, context, start)
-                          for start in STARTS}
+                          for start in side_starts(state.cell, arc, side)}
               for side in asynchronous.arc_sides(state.cell, arc)}
     write_json(path, values)
     return values, state.runs - before
@@ -554,8 +606,10 @@ def pulse_search(table, slew, start=None, neighbour_pushout=None, p=0.10, origin
                      settled=lambda: run(None), least=LEAST_WIDTH)
 
 
-def both_starts(table, constrained, related, start, neighbour_pushout, p, origins=STARTS):
+def both_starts(table, constrained, related, start, neighbour_pushout, p, origins=None):
     # the first start is seeded from the neighbours, every later one from the first start's own result
+    origins = table_starts(table) if origins is None else origins
+
     def one(origin, seed, neighbour):
         if isinstance(table, (PulseTable, AsynchronousPulseTable)):
             return pulse_search(table, constrained, seed, neighbour, p, origin)
@@ -572,16 +626,16 @@ def starts_to_dict(results):
     return {start: result.to_dict() for start, result in results.items()}
 
 
-def starts_from_dict(data, where):
-    if not isinstance(data, dict) or sorted(data) != sorted(STARTS):
-        raise SearchError(f"stored result {where} does not hold exactly the starts {', '.join(STARTS)}")
-    return {start: PointResult.from_dict(data[start]) for start in STARTS}
+def starts_from_dict(data, where, expected=STARTS):
+    if not isinstance(data, dict) or sorted(data) != sorted(expected):
+        raise SearchError(f"stored result {where} does not hold exactly the starts {', '.join(expected)}")
+    return {start: PointResult.from_dict(data[start]) for start in expected}
 
 
 def constraint_point(folder, table, i, j, constrained, related, start, neighbour_pushout, p):
     path = Path(folder) / f"{i}_{j}.json"
     if path.exists():
-        return starts_from_dict(read_json(path), path), 0
+        return starts_from_dict(read_json(path), path, table_starts(table)), 0
     state = jobs.worker()
     before = state.runs
     results = both_starts(table, constrained, related, start, neighbour_pushout, p)
@@ -651,6 +705,8 @@ class Characterisation:
     runs: dict
     pulses: dict = field(default_factory=dict)
     pulse_index: list = field(default_factory=list)
+    # the index of each refined table, one list for each axis
+    indices: dict = field(default_factory=dict)
 
 
 def start_states(cell):
@@ -687,6 +743,9 @@ def make_states(stored, keys, origin=history.ACTIVE, view=None):
     context = {"cell": state.cell.name, "corner": state.conventions.corner, "arc": "start states"}
     setting, runner = (state.setting, state.runner) if view is None else state.view(*view)
     for _, data_level, clock, side in keys:
+        # a history that holds pins asserted serves only the states that start with one asserted
+        if origin.asserted and not history.split_side(setting.cell, side)[0]:
+            continue
         history.history_state(runner, setting, origin, stored, data_level, clock, context, side)
     return stored, state.runs - before
 
@@ -705,6 +764,7 @@ def prepare_states(pool, cell, origins=(history.ACTIVE,)):
                      for pin, side in scan_views(cell)
                      for stored, keys in start_states(cell.side_view(pin, side)).items()]
     else:
+        origins = tuple(origins) + ((history.RESET,) if cell.asynchronous and history.RESET not in origins else ())
         submitted = [pool.submit(make_states, stored, keys, origin) for origin in origins
                      for stored, keys in start_states(cell).items()]
     return sum(job.result()[1] for job in submitted)
@@ -751,6 +811,18 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
 
     tables = constraint_tables(cell)
     pulses = pulse_tables(cell)
+    # a sample on a shortened grid is not refined
+    check_families(cell, corner, tables + pulses)
+    indices = {} if size else {table.name: table_index(cell, corner, table, constraint_index, pulse_index)
+                               for table in tables + pulses}
+    indices = {name: index for name, index in indices.items()
+               if index != ([list(pulse_index)] if len(index) == 1 else [list(axis) for axis in constraint_index])}
+    if cell.scan and any(table.name in indices for table in tables):
+        raise cells.CellError(f"{cell.name}: a scan flop's side-state tables are not refined yet")
+    table_grid = {table.name: indices.get(table.name, [list(axis) for axis in constraint_index]) for table in tables}
+    pulse_grid = {table.name: indices.get(table.name, [list(pulse_index)])[0] for table in pulses}
+    folders = {table.name: results_folder(results, table, table_grid[table.name], constraint_index) for table in tables}
+    folders.update({table.name: results_folder(results, table, [pulse_grid[table.name]], [pulse_index]) for table in pulses})
     rows, columns = len(constraint_index[0]), len(constraint_index[1])
     # a clock gate's arcs share one run of every side state at each point
     gated = cell.kind == "clock_gate"
@@ -758,8 +830,8 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
     asynchronous_arcs = {delay_name(cell, arc): number for number, arc in enumerate(cell.delays) if "edge" in arc}
     sizes = {name: len(slews) * len(load_index) for name in list(arcs) + list(asynchronous_arcs)}
     sizes["capacitance"] = len(cell.inputs)
-    sizes.update({table.name: rows * columns for table in tables})
-    sizes.update({table.name: len(pulse_index) for table in pulses})
+    sizes.update({table.name: len(table_grid[table.name][0]) * len(table_grid[table.name][1]) for table in tables})
+    sizes.update({table.name: len(pulse_grid[table.name]) for table in pulses})
 
     with jobs.pool(Path(build) / "runs" / cell.name / corner, corner, short, workers, states=results / "states") as pool, \
             Progress(f"{cell.name} {corner}", sizes, stream=stream) as progress:
@@ -776,8 +848,9 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
                            for j, load in enumerate(load_index)})
 
         # a pulse table is one line of points, each started from the one before
-        pulse_jobs = {table.name: tracked(pool.submit(constraint_line, results / table.name, table,
-                                                      [(i, 0) for i in range(len(pulse_index))], pulse_index, [0.0], {}, p),
+        pulse_jobs = {table.name: tracked(pool.submit(constraint_line, folders[table.name], table,
+                                                      [(i, 0) for i in range(len(pulse_grid[table.name]))], pulse_grid[table.name],
+                                                      [0.0], {}, p),
                                           progress, table.name)
                       for table in pulses}
 
@@ -786,7 +859,7 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
         if cell.scan:
             constraints = side_tables(pool, progress, results, side_pairs(tables), rows, columns, constraint_index, p, runs)
         else:
-            constraints = plain_tables(pool, progress, results, tables, rows, columns, constraint_index, p, runs)
+            constraints = plain_tables(pool, progress, folders, tables, table_grid, p, runs)
 
         pulse_results = {}
         for name, job in pulse_jobs.items():
@@ -806,22 +879,24 @@ def characterise(short, corner, build=Path("build"), workers=None, p=0.10, size=
             runs["delay"] += count
 
     return Characterisation(cell, conv, load_index, delays, capacitance, constraints,
-                            (list(constraint_index[0]), list(constraint_index[1])), runs, pulse_results, list(pulse_index))
+                            (list(constraint_index[0]), list(constraint_index[1])), runs, pulse_results, list(pulse_index), indices)
 
 
-def plain_tables(pool, progress, results, tables, rows, columns, constraint_index, p, runs):
-    firsts = {table.name: tracked(pool.submit(constraint_line, results / table.name, table, [(i, 0) for i in range(rows)],
-                                              *constraint_index, {}, p), progress, table.name) for table in tables}
+def plain_tables(pool, progress, folders, tables, grids, p, runs):
+    firsts = {table.name: tracked(pool.submit(constraint_line, folders[table.name], table,
+                                              [(i, 0) for i in range(len(grids[table.name][0]))], *grids[table.name], {}, p),
+                                  progress, table.name) for table in tables}
     constraints = {}
     lines = {}
     for table in tables:
         column, count = firsts[table.name].result()
         runs["constraint"] += count
         constraints[table.name] = dict(column)
-        for i in range(rows):
+        index_1, index_2 = grids[table.name]
+        for i in range(len(index_1)):
             known = {key: value for key, value in column.items() if key[0] == i}
-            lines[table.name, i] = tracked(pool.submit(constraint_line, results / table.name, table,
-                                                       [(i, j) for j in range(1, columns)], *constraint_index, known, p),
+            lines[table.name, i] = tracked(pool.submit(constraint_line, folders[table.name], table,
+                                                       [(i, j) for j in range(1, len(index_2))], index_1, index_2, known, p),
                                            progress, table.name)
     for (name, i), job in lines.items():
         row, count = job.result()
@@ -916,8 +991,10 @@ def asynchronous_delay_tables(result, slews, arc):
     points = result.delays[delay_name(cell, arc)]
     names = asynchronous_groups(cell, arc)
     rows, columns = len(slews), len(result.load_index)
+    sides = asynchronous.arc_sides(cell, arc)
     return {name: Table(list(slews), list(result.load_index),
-                        [[slowest(points[i, j], name, f"{delay_name(cell, arc)} {name} point {i},{j}", asynchronous.arc_sides(cell, arc))
+                        [[slowest(points[i, j], name, f"{delay_name(cell, arc)} {name} point {i},{j}", sides,
+                                  lambda side: side_starts(cell, arc, side))
                           for j in range(columns)]
                          for i in range(rows)])
             for name in names}
@@ -936,35 +1013,38 @@ def release_when(cell, arc):
     return cell.released_terms({other["pin"]: other["active"]})[0]
 
 
-def slowest(sides, name, where, expected=asynchronous.SIDES):
-    wanted = [side.name for side in expected]
+def slowest(sides, name, where, expected=asynchronous.SIDES, starts=lambda side: STARTS):
+    wanted = {side.name: side for side in expected}
     if not isinstance(sides, dict) or sorted(sides) != sorted(wanted):
         raise SearchError(f"{where} does not hold exactly the side states {', '.join(wanted)}")
-    return max(larger(sides[side], EDGE_VALUES[name], f"{where} {side}") for side in wanted)
+    return max(larger(sides[label], EDGE_VALUES[name], f"{where} {label}", starts(side)) for label, side in wanted.items())
 
 
-def larger(starts, name, where):
-    # the worse of the starts is the larger value, for delays, transitions, constraints and pulse widths alike
-    if not isinstance(starts, dict) or sorted(starts) != sorted(STARTS):
-        raise SearchError(f"{where} does not hold exactly the starts {', '.join(STARTS)}")
-    values = [starts[start][name] if isinstance(starts[start], dict) else getattr(starts[start], name) for start in STARTS]
+def larger(starts, name, where, expected=STARTS):
+    # the worst of the starts is the larger value, for delays, transitions, constraints and pulse widths alike
+    if not isinstance(starts, dict) or sorted(starts) != sorted(expected):
+        raise SearchError(f"{where} does not hold exactly the starts {', '.join(expected)}")
+    values = [starts[start][name] if isinstance(starts[start], dict) else getattr(starts[start], name) for start in expected]
     if any(value is None for value in values):
         raise SearchError(f"{where} has no {name} result from every start")
     return max(values)
 
 
 def constraint_table(result, name, criterion):
-    index_1, index_2 = result.constraint_index
+    index_1, index_2 = result.indices.get(name, result.constraint_index)
     points = result.constraints[name]
-    values = [[chosen(points[i, j], f"{name} point {i},{j}", criterion) for j in range(len(index_2))] for i in range(len(index_1))]
+    starts = table_starts(next(table for table in constraint_tables(result.cell) if table.name == name))
+    values = [[chosen(points[i, j], f"{name} point {i},{j}", criterion, starts) for j in range(len(index_2))]
+              for i in range(len(index_1))]
     return Table(list(index_1), list(index_2), values)
 
 
 def pulse_vector(result, name, criterion):
+    index = result.indices.get(name, [result.pulse_index])[0]
     points = result.pulses[name]
-    values = [chosen(points[i, 0], f"{name} point {i}", criterion) for i in range(len(result.pulse_index))]
-    return Vector(list(result.pulse_index), values)
+    values = [chosen(points[i, 0], f"{name} point {i}", criterion) for i in range(len(index))]
+    return Vector(list(index), values)
 
 
-def chosen(point, where, criterion):
-    return larger(point, "pushout" if criterion == "pushout" else "capture", where)
+def chosen(point, where, criterion, starts=STARTS):
+    return larger(point, "pushout" if criterion == "pushout" else "capture", where, starts)

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from ..simulation import RAMP_SPAN, Deck, Edge, Signal, SimulationError
-from .history import ACTIVE, History, history_state, side_levels, side_moves, side_title
+from .history import ACTIVE, RESET, History, history_state, side_levels, side_moves, side_title
 
 FAST = 5.0
 CONDITION_EDGE = 20.0
@@ -24,6 +24,8 @@ LEAD = 10.0
 # every table value is measured from both starts and the larger is written
 SETTLED = "settled"
 STARTS = (SETTLED, "active")
+# a check that starts with an asynchronous pin asserted is also searched after the clock ran with the pin asserted
+ASSERTED_START = "reset"
 
 
 @dataclass
@@ -64,9 +66,11 @@ def state_deck(setting, stored, data_level, context, clock_active=False, side=()
 def history_of(start):
     if start == STARTS[1]:
         return ACTIVE
+    if start == ASSERTED_START:
+        return RESET
     if isinstance(start, History):
         return start
-    raise SimulationError(f"start {start!r} is neither {' nor '.join(STARTS)} nor a history")
+    raise SimulationError(f"start {start!r} is neither {', '.join(STARTS)} nor {ASSERTED_START} nor a history")
 
 
 def start_state(runner, setting, stored, data_level, context, clock_active=False, start=SETTLED, side=()):

@@ -37,26 +37,39 @@ MODES = ("held", "toggling")
 INITIALS = ("zero", "vdd")
 
 
+class ReleasedHistoryError(SimulationError):
+    pass
+
+
 @dataclass(frozen=True)
 class History:
     cycles: int = CYCLES
     data: str = "held"
     idle: float = HOLD
     initial: str = "zero"
+    # the asynchronous pins that the check starts with asserted are held asserted through the running cycles
+    asserted: bool = False
 
     def __post_init__(self):
         if self.cycles not in COUNTS or self.data not in MODES or self.idle not in IDLES or self.initial not in INITIALS:
             raise SimulationError(f"history of {self.cycles} cycles with data {self.data}, {self.idle:g} ps idle and nodes from "
                                   f"{self.initial} is not one of {COUNTS} cycles, {MODES}, {IDLES} ps and {INITIALS}")
+        if self.asserted is not True and self.asserted is not False:
+            raise SimulationError(f"history asserted flag {self.asserted!r} is not true or false")
+        if self.asserted and self.data != "held":
+            raise SimulationError(f"a history with its pins asserted holds its data, not {self.data}")
 
     @property
     def name(self):
         idle = "" if self.idle == HOLD else f"_idle{self.idle:g}"
         initial = "" if self.initial == "zero" else f"_from{self.initial}"
-        return f"cycles{self.cycles}_{self.data}{idle}{initial}"
+        asserted = "_asserted" if self.asserted else ""
+        return f"cycles{self.cycles}_{self.data}{asserted}{idle}{initial}"
 
 
 ACTIVE = History()
+# the reset sequence: the clock runs with the check's asynchronous pins asserted, then they are released
+RESET = History(asserted=True)
 
 
 def data_levels(stored, mode, count):
@@ -66,9 +79,10 @@ def data_levels(stored, mode, count):
     return [stored if (count - 1 - k) % 2 == 0 else 1 - stored for k in range(count)]
 
 
-def running_deck(setting, stored, mode, count, nodes, initial, context):
+def running_deck(setting, stored, mode, count, nodes, initial, context, asserted=()):
     cell = setting.cell
     idle = setting.idle()
+    held = held_pins(cell, asserted, context)
     levels = data_levels(stored, mode, count)
     clock = Signal(idle)
     data = Signal(stored if nodes is not None else levels[0])
@@ -85,12 +99,41 @@ def running_deck(setting, stored, mode, count, nodes, initial, context):
     if nodes is None:
         uic = True
         state = {} if initial == "zero" else {node: setting.vdd for node in setting_nodes(setting)}
-    return Deck(title=f"{cell.name} {count} cycles storing {stored} with {cell.data} {mode}", cell=cell.name, ports=cell.ports,
-                signals={cell.clock: clock, cell.data: data}, loads={}, stop=count * PERIOD, measures=[], context=context,
-                state=state, max_step=STEP, uic=uic)
+    signals = {cell.clock: clock, cell.data: data}
+    signals.update(held)
+    title = f"{cell.name} {count} cycles storing {stored} with {cell.data} {mode}" if not asserted else \
+        f"{cell.name} {count} cycles with {cell.data} at {stored}" + "".join(f" and {pin} at {level}" for pin, level in asserted)
+    return Deck(title=title, cell=cell.name, ports=cell.ports, signals=signals, loads={}, stop=count * PERIOD, measures=[],
+                context=context, state=state, max_step=STEP, uic=uic)
 
 
-def finish_deck(setting, nodes, stored, data_level, clock_level, hold, context, side=()):
+def held_pins(cell, asserted, context):
+    # a pin held through the cycles must sit at its active level, or the history would be the active start's
+    held = {}
+    names = {entry["pin"]: entry for entry in cell.asynchronous}
+    for pin, level in asserted:
+        if pin not in names or pin in held or level != names[pin]["active"]:
+            raise ReleasedHistoryError(f"{cell.name}: a history with its pins asserted cannot hold {pin} at {level} through the "
+                                       f"cycles, because only an asynchronous pin at its active level is held: {describe(context)}")
+        held[pin] = Signal(level)
+    return held
+
+
+def split_side(cell, side):
+    # the first move of each pin to its active level is held through the cycles instead; the moves after it,
+    # such as the release before a recovery reference, are made once the cycles have ended
+    active = {entry["pin"]: entry["active"] for entry in cell.asynchronous}
+    asserted, rest, moved = [], [], set()
+    for pin, level in side:
+        if pin not in moved and active.get(pin) == level and not rest:
+            asserted.append((pin, level))
+        else:
+            rest.append((pin, level))
+        moved.add(pin)
+    return tuple(asserted), tuple(rest)
+
+
+def finish_deck(setting, nodes, stored, data_level, clock_level, hold, context, side=(), asserted=()):
     # the last cycle stored the value; the clock moves to its starting level, then the data, then each
     # asynchronous pin of the side in turn
     cell = setting.cell
@@ -105,10 +148,12 @@ def finish_deck(setting, nodes, stored, data_level, clock_level, hold, context, 
         data.edges.append(Edge(moment, bool(data_level), EDGE))
         moment += DATA_AFTER
     signals = {cell.clock: clock, cell.data: data}
-    for time, pin, level in side_moves(cell, side, moment, DATA_AFTER):
+    signals.update(held_pins(cell, asserted, context))
+    for time, pin, level in side_moves(cell, side, moment, DATA_AFTER, asserted):
         signals.setdefault(pin, Signal(cell.released[pin])).edges.append(Edge(time, bool(level), EDGE))
     last = max(signal.last_edge_end() for signal in signals.values())
-    return Deck(title=f"{cell.name} inputs to their starting levels after storing {stored}" + side_title(side), cell=cell.name,
+    after = f"cycles with {' and '.join(f'{pin} at {level}' for pin, level in asserted)}" if asserted else f"storing {stored}"
+    return Deck(title=f"{cell.name} inputs to their starting levels after {after}" + side_title(side), cell=cell.name,
                 ports=cell.ports, signals=signals, loads={}, stop=last + hold, measures=[], context=context, state=nodes,
                 max_step=STEP)
 
@@ -121,9 +166,10 @@ def idle_deck(setting, nodes, data_level, clock_level, span, context, side=()):
                 measures=[], context=context, state=nodes, max_step=max(STEP, span / IDLE_STEPS))
 
 
-def side_moves(cell, side, first, spacing):
+def side_moves(cell, side, first, spacing, asserted=()):
     # asynchronous pins move one after another once the clock and data are at their levels
     levels = dict(cell.released)
+    levels.update(dict(asserted))
     moves = []
     for number, (pin, level) in enumerate(side):
         if pin not in levels or levels[pin] == level:
@@ -202,13 +248,14 @@ def segment_ends(mode, cycles):
     return sorted(ends)
 
 
-def running_state(runner, setting, stored, mode, cycles, initial, context):
+def running_state(runner, setting, stored, mode, cycles, initial, context, asserted=()):
     nodes, done = None, 0
+    held = "".join(f"_{pin}{level}" for pin, level in asserted)
     for count in segment_ends(mode, cycles):
-        name = f"running_{mode}_{initial}_{count}_{stored}"
+        name = f"running_{mode}_{initial}_{count}_{stored}{held}"
         segment = count - done
         nodes = stored_or_run(runner, setting, name, lambda nodes=nodes, segment=segment:
-                              running_deck(setting, stored, mode, segment, nodes, initial, context), context)
+                              running_deck(setting, stored, mode, segment, nodes, initial, context, asserted), context)
         done = count
     return nodes
 
@@ -216,11 +263,18 @@ def running_state(runner, setting, stored, mode, cycles, initial, context):
 def history_state(runner, setting, history, stored, data_level, clock_level, context, side=()):
     side = tuple(side)
     context = dict(context, history=history.name)
-    nodes = running_state(runner, setting, stored, history.data, history.cycles, history.initial, context)
+    asserted, rest = split_side(setting.cell, side) if history.asserted else ((), side)
+    if history.asserted and not asserted:
+        raise ReleasedHistoryError(f"{setting.cell.name}: history {history.name} needs a check that starts with an asynchronous "
+                                   f"pin asserted, and this one moves {side_title(side)[2:] or 'no pin'}: {describe(context)}")
+    # with a pin asserted the stored value is forced, so the data runs at the level that the probe uses
+    running = data_level if asserted else stored
+    nodes = running_state(runner, setting, running, history.data, history.cycles, history.initial, context, asserted)
     base = f"{history.data}_{history.initial}_{history.cycles}_{stored}{data_level}{clock_level}"
-    base += "".join(f"_{pin}{level}" for pin, level in side)
+    base += "".join(f"_held{pin}{level}" for pin, level in asserted) + "".join(f"_{pin}{level}" for pin, level in rest)
     nodes = stored_or_run(runner, setting, f"finish_{base}",
-                          lambda: finish_deck(setting, nodes, stored, data_level, clock_level, HOLD, context, side), context)
+                          lambda: finish_deck(setting, nodes, running, data_level, clock_level, HOLD, context, rest, asserted),
+                          context)
     done = HOLD
     for idle in IDLES[1:]:
         if idle > history.idle:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import cells, jobs
 from ..measure import characterise
-from ..measure.flop import STARTS
+from ..measure.flop import ASSERTED_START, STARTS
 
 SLEWS = (5.0, 40.0, 320.0)
 
@@ -43,6 +43,9 @@ def runs_by_kind(results, start=None):
         if path.parent.name.startswith("delay"):
             continue
         data = json.loads(path.read_text())
+        # only recovery and removal hold the third start
+        if start is not None and start not in data:
+            continue
         starts = [start] if start else sorted(data)
         groups.setdefault(table_kind(path.parent.name), []).append(sum(len(data[name]["probes"]) for name in starts))
     if not groups:
@@ -53,7 +56,9 @@ def runs_by_kind(results, start=None):
 
 def counts_report(results):
     lines = []
-    for start in (*STARTS, None):
+    third = any(ASSERTED_START in json.loads(path.read_text()) for path in Path(results).glob("*_*/*_*.json")
+                if not path.parent.name.startswith("delay"))
+    for start in (*STARTS, *([ASSERTED_START] if third else []), None):
         lines.append(f"ngspice runs per value, {start or 'both starts'}, reference runs included:")
         for kind, entry in runs_by_kind(results, start).items():
             lines.append(f"  {kind:<18} median {entry['median']:g}, worst {entry['worst']}, over {entry['points']} values")

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from .. import cells, jobs, reports
 from ..measure import history
-from ..measure.characterise import (PulseTable, both_starts, constraint_tables, make_states, pulse_search, pulse_tables, search,
-                                    start_name, start_states)
+from ..measure.characterise import (ASSERTED_STARTS, PulseTable, both_starts, constraint_tables, make_states, pulse_search,
+                                    pulse_tables, search, start_name, start_states, table_starts)
 from ..measure.flop import SETTLED
 from ..measure.search import SearchError
 from ..progress import Progress
@@ -21,7 +21,10 @@ COLUMNS = ["cell", "corner", "table", "index_1", "index_2", "history", "capture_
 IDLE_HISTORIES = [history.History(cycles=1, idle=idle) for idle in history.IDLES]
 RUNNING_HISTORIES = [history.History(cycles=count, data=mode) for mode in history.MODES for count in history.COUNTS]
 HISTORIES = list({item.name: item for item in IDLE_HISTORIES + RUNNING_HISTORIES}.values())
+# a table that starts with a pin asserted is also held to the clock running with the pin asserted
+RESET_HISTORIES = [history.History(cycles=count, asserted=True) for count in history.COUNTS]
 ACTIVE = start_name(history.ACTIVE)
+RESET = start_name(history.RESET)
 
 
 class HistoryError(Exception):
@@ -76,8 +79,14 @@ def state_groups(histories):
     # one job for each data mode and stored value walks its chain once, from the shortest history to the longest
     groups = {}
     for item in sorted(histories, key=lambda item: (item.cycles, item.idle)):
-        groups.setdefault((item.data, item.initial), []).append(item)
+        groups.setdefault((item.data, item.initial, item.asserted), []).append(item)
     return groups
+
+
+def table_histories(table, histories):
+    # the reset sequence serves only the tables that start with a pin asserted
+    asserted = ASSERTED_STARTS[-1] in table_starts(table)
+    return [item for item in histories if asserted or not item.asserted]
 
 
 def make_group(stored, keys, group):
@@ -93,9 +102,10 @@ def study(short, corner, build=Path("build") / "history", workers=None, p=0.10, 
     chosen = [table for table in constraint_tables(cell) + pulse_tables(cell) if tables is None or table.name in tables]
     if tables is not None and len(chosen) != len(set(tables)):
         raise HistoryError(f"{cell.name} has no table among {sorted(set(tables) - {table.name for table in chosen})}")
-    histories = HISTORIES if histories is None else histories
+    if histories is None:
+        histories = HISTORIES + (RESET_HISTORIES if any(ASSERTED_STARTS[-1] in table_starts(table) for table in chosen) else [])
     root = Path(build) / cell.name / corner
-    sizes = {table.name: len(histories) + 1 for table in chosen}
+    sizes = {table.name: len(table_histories(table, histories)) + 1 for table in chosen}
     rows = []
     with jobs.pool(root / "runs", corner, short, workers, states=root / "states") as pool, \
             Progress(f"{cell.name} {corner} history study", sizes, stream=stream) as progress:
@@ -113,7 +123,7 @@ def study(short, corner, build=Path("build") / "history", workers=None, p=0.10, 
             result, runs = settled[table.name].result()
             rows.append(Row(cell.name, corner, table.name, constrained, related, SETTLED, result.capture, value(result, "pushout"), runs))
             progress.advance(table.name, 1, runs)
-            for origin in histories:
+            for origin in table_histories(table, histories):
                 searches[table.name, origin.name] = pool.submit(history_search, table, constrained, related, result.capture,
                                                                 result.pushout, origin, p)
         for (name, history_name), job in searches.items():
@@ -154,7 +164,7 @@ class Verdict:
         return self.shortfall <= BOUND
 
     def line(self):
-        return (f"{self.cell} {self.corner} {self.table} at ({self.point[0]:g}, {self.point[1]:g}) ps: worse of the starts "
+        return (f"{self.cell} {self.corner} {self.table} at ({self.point[0]:g}, {self.point[1]:g}) ps: worst of the starts "
                 f"{self.starts:.3f} ps, worst of {self.rows} histories "
                 f"{self.worst:.3f} ps ({self.worst_history}), short by {self.shortfall:.3f} ps, bound {BOUND:g} ps: "
                 f"{'PASS' if self.passed else 'FAIL'}")
@@ -173,13 +183,15 @@ def verdicts(rows, criterion="pushout"):
         found[row.history] = row.pushout if criterion == "pushout" else row.capture
     judged = []
     for (cell, corner, table, point), found in tables.items():
-        missing = [name for name in (SETTLED, ACTIVE) if name not in found]
+        # a table studied with the reset sequence was written as the largest of three starts
+        starts = (SETTLED, ACTIVE, RESET) if any("_asserted" in name for name in found) else (SETTLED, ACTIVE)
+        missing = [name for name in starts if name not in found]
         if missing:
             raise HistoryError(f"{cell} {corner} {table} has no value from the {' and '.join(missing)} start")
         for name, number in found.items():
             if not isinstance(number, (int, float)) or isinstance(number, bool) or not math.isfinite(number):
                 raise HistoryError(f"{cell} {corner} {table} history {name} holds {number!r}")
-        starts = max(found[SETTLED], found[ACTIVE])
+        starts = max(found[name] for name in starts)
         worst_history = max(found, key=lambda name: found[name])
         judged.append(Verdict(cell, corner, table, point, starts, found[worst_history], worst_history, len(found)))
     return judged

@@ -6,6 +6,8 @@ from ..views.liberty import cell_tables, read_library
 
 
 STARTS = ("settled", "active")
+# a check that starts with a pin asserted is also swept after the clock ran with the pin asserted
+ASSERTED_STARTS = STARTS + ("reset",)
 
 
 class HoldSweepError(Exception):
@@ -106,27 +108,28 @@ def compare(points, reference, p, table, tolerance):
     return limit, table_faults(limit, table, tolerance)
 
 
-def start_entries(found, what):
+def start_entries(found, what, starts=STARTS):
     if not isinstance(found, dict):
         raise HoldSweepError(f"{what} {found!r} is not a mapping of start to value")
-    missing = [start for start in STARTS if start not in found]
-    unknown = sorted(repr(start) for start in found if start not in STARTS)
+    missing = [start for start in starts if start not in found]
+    unknown = sorted(repr(start) for start in found if start not in starts)
     if missing or unknown:
-        raise HoldSweepError(f"{what} must hold exactly the starts {', '.join(STARTS)}: "
+        raise HoldSweepError(f"{what} must hold exactly the starts {', '.join(starts)}: "
                              f"{', '.join(missing) or 'none'} missing and {', '.join(unknown) or 'none'} unknown")
-    return [(start, found[start]) for start in STARTS]
+    return [(start, found[start]) for start in starts]
 
 
-def larger_start(limits):
-    # a table value is the larger of the two starts, and a tie goes to the settled start
-    values = [(start, finite(value, f"limit of the {start} start")) for start, value in start_entries(limits, "start limits")]
+def larger_start(limits, starts=STARTS):
+    # a table value is the largest of the starts, and a tie goes to the one named first
+    values = [(start, finite(value, f"limit of the {start} start"))
+              for start, value in start_entries(limits, "start limits", starts)]
     return max(values, key=lambda entry: entry[1])
 
 
-def compare_starts(sweeps, p, table, tolerance):
+def compare_starts(sweeps, p, table, tolerance, starts=STARTS):
     # each start is judged against the reference delay of its own start
     limits = {}
-    for start, sweep in start_entries(sweeps, "start sweeps"):
+    for start, sweep in start_entries(sweeps, "start sweeps", starts):
         try:
             points, reference = sweep
         except (TypeError, ValueError):
@@ -135,5 +138,5 @@ def compare_starts(sweeps, p, table, tolerance):
             limits[start] = pushout_limit(points, reference, p)
         except HoldSweepError as error:
             raise HoldSweepError(f"{start} start: {error}") from None
-    start, limit = larger_start(limits)
+    start, limit = larger_start(limits, starts)
     return limits, start, table_faults(limit, table, tolerance)

@@ -7,12 +7,13 @@ from .. import boolean, cells, jobs, reports
 from ..conventions import ConventionsError
 from ..measure import asynchronous, gate, latch
 from ..measure.characterise import (asynchronous_groups, both_starts, constraint_tables, gate_delays, gate_slowest, left_out,
-                                    larger, prepare_states, pulse_tables, release_when, slowest, widest_pulses)
+                                    larger, prepare_states, pulse_edge_left_out, pulse_tables, release_when, side_starts, slowest,
+                                    table_starts, widest_pulses)
 from ..measure.flop import STARTS
 from ..progress import Progress
 from ..simulation import SimulationError
 from ..tables import Table, Vector
-from ..views.liberty import find_cell, read_library
+from ..views.liberty import find_cell, read_library, template_indices
 from .interpolate import bilinear, linear
 
 BOUND = 2.0
@@ -44,6 +45,8 @@ TIMING_TYPE = re.compile(r"^([a-z_]+)_(rising|falling)$")
 TERM = r"!?[A-Za-z_]\w*"
 WHEN = re.compile(rf"{TERM}(\s*&\s*{TERM})*")
 
+KNOT_MARGIN = 0.01
+
 # stored values carry four decimals, so a row's own error may differ from its difference by rounding only
 STORED_SLACK = 1e-3
 
@@ -63,6 +66,8 @@ class ConstraintView:
     constraint: str
     table: Table
     when: str | None = None
+    # the template's own index, against which a refined table's added values are found
+    grid: list | None = None
 
     @property
     def delay(self):
@@ -213,7 +218,50 @@ class Point:
 
 # points and judgement
 
-def unseen_points(table, where="table", points=POINTS):
+def geometric(low, high):
+    return float(round(math.sqrt(low * high)))
+
+
+def axis_positions(index, grid):
+    # one position inside each interval that an added value bounds, or inside the last interval
+    added = [value for value in index if value not in grid]
+    bounded = {(index[k - 1], index[k]) for k in range(1, len(index)) if index[k] in added or index[k - 1] in added}
+    return sorted({geometric(low, high) for low, high in bounded or {(index[-2], index[-1])}})
+
+
+def off_grid(value, index):
+    # a standard point within 1% of a knot that refinement adds would test almost no interpolation
+    return index[0] <= value <= index[-1] and all(abs(value - knot) > KNOT_MARGIN * knot for knot in index)
+
+
+def refined_points(table, grid, points):
+    # the standard points off the new grid, one in every interval that refinement creates and one in the last
+    # interval, in both axes where the table has two
+    if isinstance(table, Vector):
+        found = {point for point in points if off_grid(point[0], table.index_1)}
+        found |= {(value, value) for value in axis_positions(table.index_1, grid[0])}
+        if not any(point[0] > table.index_1[-2] for point in found):
+            found.add((geometric(*table.index_1[-2:]),) * 2)
+        return sorted(found)
+    indices = (table.index_1, table.index_2)
+    found = {point for point in points if all(off_grid(value, index) for value, index in zip(point, indices))}
+    found |= {(first, second) for first in axis_positions(table.index_1, grid[0]) for second in axis_positions(table.index_2, grid[1])}
+    if not any(point[0] > table.index_1[-2] and point[1] > table.index_2[-2] for point in found):
+        found.add((geometric(*table.index_1[-2:]), geometric(*table.index_2[-2:])))
+    return sorted(found)
+
+
+def refined(table, grid):
+    # a table is refined when its index holds the template's and more; a shortened sample grid is not
+    indices = [table.index_1] + ([] if isinstance(table, Vector) else [table.index_2])
+    if grid is None or len(grid) != len(indices) or any(not set(base) <= set(index) for base, index in zip(grid, indices)):
+        return False
+    return any(list(base) != list(index) for base, index in zip(grid, indices))
+
+
+def unseen_points(table, where="table", points=POINTS, grid=None):
+    if refined(table, grid):
+        return refined_points(table, grid, PULSE_POINTS if isinstance(table, Vector) else points)
     if isinstance(table, Vector):
         found = [point for point in PULSE_POINTS if table.index_1[0] <= point[0] <= table.index_1[-1]]
         if any(point[0] in table.index_1 for point in found):
@@ -270,7 +318,7 @@ def template_variables(library, name, where):
 
 def view_points(view):
     points = DELAY_POINTS if view.delay else POINTS
-    return unseen_points(view.table, view.where, points)
+    return unseen_points(view.table, view.where, points, view.grid)
 
 
 def interpolated(view, point):
@@ -336,6 +384,7 @@ def constraint_views(path, cell_name, corner, cell=None):
         raise UnseenError(f"{path}: time_unit is {unit!r}, not 1ps")
     cell = cell or described_cell(cell_name)
     described = described_tables(cell)
+    templates = template_indices(library, path)
     # only a scan flop writes a when that is not a conjunction, its next state
     pins = [name for pin in found.find("pin") for name in pin.names] if cell.scan else None
 
@@ -362,8 +411,10 @@ def constraint_views(path, cell_name, corner, cell=None):
                 elif table.name in views:
                     problems.append(f"{where}: a second table named {table.name}")
                 else:
+                    axes = templates.get(group.names[0], {})
+                    grid = [axes[axis] for axis in ("index_1", "index_2") if axis in axes] or None
                     views[table.name] = ConstraintView(cell_name, corner, table.name, pin.names[0], related, timing_type,
-                                                       group.kind, group.table, when)
+                                                       group.kind, group.table, when, grid)
     if problems:
         raise UnseenError("; ".join(problems))
     return views
@@ -378,6 +429,8 @@ def matched_tables(cell, corner, liberty):
             if any(left_out(cell, omitted, member, table.name) for member in table.tables):
                 continue
         elif not isinstance(table, DelayTable) and left_out(cell, omitted, table):
+            continue
+        if timing_type == PULSE and pulse_edge_left_out(cell, omitted, related, group):
             continue
         members = table.tables if isinstance(table, SideGroup) else [table]
         view = views.get(table.name)
@@ -427,7 +480,7 @@ def direct_asynchronous_delay(slew, load, number):
                "point": "unseen"}
     values = {side.name: {start: asynchronous.measure_asynchronous_delay(state.runner, state.setting, arc, slew, load, side,
                                                                          context, start)
-                          for start in STARTS}
+                          for start in side_starts(state.cell, arc, side)}
               for side in asynchronous.arc_sides(state.cell, arc)}
     return values, state.runs - before
 
@@ -441,14 +494,15 @@ def judged_delay(view, slew, load, values, runs, sides=asynchronous.SIDES, cell=
     elif view.timing_type == COMBINATIONAL:
         value = larger(values, view.constraint, view.where)
     else:
-        value = slowest(values, view.constraint, view.where, sides)
+        starts = (lambda side: side_starts(cell, arc, side)) if cell is not None and arc is not None else (lambda side: STARTS)
+        value = slowest(values, view.constraint, view.where, sides, starts)
     return Point(view.cell, view.corner, view.name, view.timing_type, view.constraint, DELAY, slew, load, value,
                  interpolated(view, (slew, load)), runs)
 
 
-def judged_point(view, constrained, related, results, runs, criterion):
+def judged_point(view, constrained, related, results, runs, criterion, starts=STARTS):
     try:
-        value = larger(results, "pushout" if criterion == "pushout" else "capture", view.where)
+        value = larger(results, "pushout" if criterion == "pushout" else "capture", view.where, starts)
     except Exception as error:
         raise UnseenError(f"{view.where} ({constrained:g}, {related:g}) ps: {error}") from None
     if not math.isfinite(value):
@@ -532,7 +586,7 @@ def measure(short, corner, liberty, criterion="pushout", build=Path("build"), wo
                     sides = asynchronous.arc_sides(cell, cell.delays[table.number]) if table.edge else ()
                     points.append(judged_delay(view, constrained, related, result, runs, sides, cell, cell.delays[table.number]))
                 else:
-                    points.append(judged_point(view, constrained, related, result, runs, criterion))
+                    points.append(judged_point(view, constrained, related, result, runs, criterion, table_starts(table)))
             except Exception as error:
                 problems.append(f"{view.where} ({constrained:g}, {related:g}) ps: {type(error).__name__}: {error}")
             progress.advance(view.name, 1, runs)

@@ -9,7 +9,7 @@ DPI = 60
 WINDOW = 4.0
 DELAY_SPAN = 3.0
 # one style for each start: captured marker, failed marker, line style of its limits
-STYLES = {"settled": ("o", "x", "-"), "active": ("s", "+", "--")}
+STYLES = {"settled": ("o", "x", "-"), "active": ("s", "+", "--"), "reset": ("D", "1", ":")}
 
 
 def _clamped(value, low, high):
@@ -85,11 +85,14 @@ def plot_table(path, title, index_1, index_2, results, axis="offset"):
         Line2D([], [], marker="x", color="tab:red", linestyle="", label="not captured, settled"),
         Line2D([], [], marker="s", color="tab:blue", fillstyle="none", linestyle="", label="captured, active"),
         Line2D([], [], marker="+", color="tab:red", linestyle="", label="not captured, active"),
+        Line2D([], [], marker="D", color="tab:blue", fillstyle="none", linestyle="", label="captured, reset sequence"),
+        Line2D([], [], marker="1", color="tab:red", linestyle="", label="not captured, reset sequence"),
         Line2D([], [], color="grey", label="reference delay"),
         Line2D([], [], color="tab:orange", label="pushout bound"),
         Line2D([], [], color="tab:green", label="capture"),
         Line2D([], [], color="tab:purple", label="pushout"),
         Line2D([], [], color="black", linestyle="--", label="active start"),
+        Line2D([], [], color="black", linestyle=":", label="reset-sequence start"),
         Line2D([], [], marker=">", color="grey", linestyle="", label="probe beyond the panel"),
     ]
     figure.legend(handles=handles, loc="lower center", ncol=5, fontsize=9)

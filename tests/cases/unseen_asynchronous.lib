@@ -62,6 +62,18 @@ library (DFFASRHQNx1_ASAP7_75t_R_tt) {
           values ("32.25, 41, 111");
         }
       }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          values ("42.25, 51, 121");
+        }
+        fall_constraint (mpw_constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          values ("32.25, 41, 111");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -188,6 +200,14 @@ library (DFFASRHQNx1_ASAP7_75t_R_tt) {
           values ("26.625, 31, 66");
         }
       }
+      timing () {
+        related_pin : "RESETN";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          values ("26.625, 31, 66");
+        }
+      }
     }
     pin (SETN) {
       direction : input;
@@ -257,6 +277,14 @@ library (DFFASRHQNx1_ASAP7_75t_R_tt) {
         timing_type : min_pulse_width;
         when : "CLK & D & RESETN";
         sdf_cond : "CLK & D & RESETN";
+        fall_constraint (mpw_constraint_template_3x3) {
+          index_1 ("5, 40, 320");
+          values ("28.625, 33, 68");
+        }
+      }
+      timing () {
+        related_pin : "SETN";
+        timing_type : min_pulse_width;
         fall_constraint (mpw_constraint_template_3x3) {
           index_1 ("5, 40, 320");
           values ("28.625, 33, 68");

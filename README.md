@@ -2,7 +2,7 @@
 
 intime7 characterises the ASAP7 R-flavour sequential cells in ngspice and writes their timing views. Every cell is simulated from the kit's own extracted netlist (`$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp`) through the compiled BSIM-CMG model `bsimcmg.osdi`, at the kit's TT, FF and SS model corners. Units, thresholds, corners and table templates are read from the headers of the flow's sequential RVT Liberty files in `$FLOW_HOME/platforms/asap7/lib/NLDM/`, and every number in a written view comes from the project's own ngspice runs.
 
-Every table value is measured from two starts and the larger is written: a settled cell, idle for milliseconds, and an active cell, whose every node is carried out of 64 cycles of a 310 ps clock. `intime7 history` holds that pair to longer and shorter histories of the cell (`doc/history.rst`).
+Every table value is measured from two starts and the larger is written: a settled cell, idle for milliseconds, and an active cell, whose every node is carried out of 64 cycles of a 310 ps clock. A check that starts with an asynchronous pin asserted (recovery, removal and the arcs of SETN with RESETN low) is also measured after 64 cycles with that pin held asserted, and the largest of the three is written. `intime7 history` holds that pair to longer and shorter histories of the cell (`doc/history.rst`).
 
 ## Set-up
 
