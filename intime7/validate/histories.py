@@ -4,9 +4,9 @@ from pathlib import Path
 
 from .. import cells, jobs, reports
 from ..measure import history
-from ..measure.characterise import (ASSERTED_STARTS, PulseTable, both_starts, constraint_tables, make_states, pulse_search,
-                                    pulse_tables, search, start_name, start_states, table_starts)
-from ..measure.flop import SETTLED
+from ..measure.characterise import (PulseTable, both_starts, constraint_tables, make_states, pulse_search, pulse_tables, search,
+                                    start_name, start_states, table_starts)
+from ..measure.flop import ASSERTED_START, SETTLED
 from ..measure.search import SearchError
 from ..progress import Progress
 from ..simulation import SimulationError
@@ -85,7 +85,7 @@ def state_groups(histories):
 
 def table_histories(table, histories):
     # the reset sequence serves only the tables that start with a pin asserted
-    asserted = ASSERTED_STARTS[-1] in table_starts(table)
+    asserted = ASSERTED_START in table_starts(table)
     return [item for item in histories if asserted or not item.asserted]
 
 
@@ -103,7 +103,7 @@ def study(short, corner, build=Path("build") / "history", workers=None, p=0.10, 
     if tables is not None and len(chosen) != len(set(tables)):
         raise HistoryError(f"{cell.name} has no table among {sorted(set(tables) - {table.name for table in chosen})}")
     if histories is None:
-        histories = HISTORIES + (RESET_HISTORIES if any(ASSERTED_STARTS[-1] in table_starts(table) for table in chosen) else [])
+        histories = HISTORIES + (RESET_HISTORIES if any(ASSERTED_START in table_starts(table) for table in chosen) else [])
     root = Path(build) / cell.name / corner
     sizes = {table.name: len(table_histories(table, histories)) + 1 for table in chosen}
     rows = []
