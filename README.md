@@ -33,11 +33,11 @@ The requested cells were checked against the kit netlist. The kit has no cell na
 
 | Requested | Kit cell | Status |
 |---|---|---|
-| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt, ff and ss |
-| DFFLQx4 | DFFLQx4_ASAP7_75t_R | characterised at tt, ff and ss |
-| DHLx1 | DHLx1_ASAP7_75t_R | characterised at tt, ff and ss |
-| ICGx2 | ICGx2_ASAP7_75t_R | characterised at tt, ff and ss; four enable checks at ss are left out while they miss their unseen point |
-| SDFHx2 | SDFHx2_ASAP7_75t_R | characterised at tt, ff and ss; the hold of SE rising without `when` (tt and ss) and the low pulse of a stored 1 (tt) are left out while they miss their unseen point |
-| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | characterised at tt, ff and ss; six asserting pulse widths at ss are left out while they miss their unseen point |
+| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | characterised at tt, ff and ss. OpenSTA reads only the last `min_pulse_width` group of a pin, and the clock's pulse widths are written only in groups with `when`, so OpenSTA checks only the widths with D low |
+| DFFLQx4 | DFFLQx4_ASAP7_75t_R | characterised at tt, ff and ss. OpenSTA reads only the last `min_pulse_width` group of a pin, and the clock's pulse widths are written only in groups with `when`, so OpenSTA checks only the widths with D low |
+| DHLx1 | DHLx1_ASAP7_75t_R | characterised at tt, ff and ss. OpenSTA reads only the last `min_pulse_width` group of a pin, and the clock's high pulse width is written only in groups with `when`, so OpenSTA checks only the width with D low |
+| ICGx2 | ICGx2_ASAP7_75t_R | characterised at tt, ff and ss. Four enable checks at ss are left out while they miss their unseen point |
+| SDFHx2 | SDFHx2_ASAP7_75t_R | characterised at tt, ff and ss. The hold of SE rising without `when` is left out at tt and ss while it misses its unseen point. Every low pulse of CLK at tt is left out too, because the low pulse of a stored 1 misses its unseen point and OpenSTA would otherwise take a narrower group |
+| ASYNC_DFFHx1 | DFFASRHQNx1_ASAP7_75t_R | characterised at tt, ff and ss. The ff library stands on `signoff/pending` until it is rebuilt. Its recovery and removal tables and SETN's arcs over RESETN low hold the larger of the settled and active starts only, which the second implementation read 2.81 to 3.33 ps optimistic for the recovery of RESETN at slow releases. It writes no `min_pulse_width` group without `when`, so OpenSTA checks only the last group with `when` of each pin |
 
 The reference manual is in `doc/`.
